@@ -1,0 +1,4 @@
+package require tcltest
+namespace import ::tcltest::*
+test real-1 {works} {expr {1}} 1
+cleanupTests

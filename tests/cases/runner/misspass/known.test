@@ -1,0 +1,5 @@
+package require tcltest
+namespace import ::tcltest::*
+test known-1 {works} {expr {1}} 1
+test known-2 {fixed now} {expr {2}} 2
+cleanupTests

@@ -1,0 +1,80 @@
+# snmdl design
+
+## pn_nand2s (planned)
+
+`pn_nand2s` is the stacked PN gate of Fig. 7 of the MDL paper. The top device (gate A) sits between Y and the middle node YM, and the bottom device (gate B) between YM and VSS. While A is high the top device ties Y and YM together, so the two outputs are not independent. A drain wired to one output pulls the other one too, and the load on one output slows the other. We therefore need one rule for the net rule and one for characterisation.
+
+The figures in this section come from schematic runs at tt with the study sizes: top device 1.5 um, bottom device 3 um (it carries both injector currents), l = 0.13 um, and 0.5 um injectors biased by an `inj_bias` copy. With both outputs on a unit load and A and B high, V_L is 47 mV on Y (3.9% of VDD) and 22 mV on YM, so these sizes meet the 10% rail gap at tt. The slow and sf corners were not run.
+
+### Outputs on wired nodes
+
+Y and YM get a port kind of their own, `nlinked`. It behaves as `nout`, with one extra condition.
+
+| kind | meaning | legal drivers of the net |
+|---|---|---|
+| `nlinked` | NMOS open drain that a conducting device can tie to a partner output in the same cell | lands on exactly one `pin`, and is the only drain on that net whenever its partner is connected |
+
+A slice may still wire Y into a WIRE-AND while YM is unconnected, or the reverse. It may never wire either output while both are connected. The slice generator refuses such a tie, and tcl/check/netrules.tcl reports it. Its tests need one net of each sort: YM wired to another drain with Y connected (reported), and Y wired with YM unconnected (accepted).
+
+The reason is a sneak path through the top device. With A high and B low, Y must be high. When another inverter's drain X shares the YM net and turns on, it also pulls Y low through the top device. Both nets still carry exactly one injector, so the injector count alone cannot catch this, and `signoff`'s logic check never drives a cell output from outside.
+
+| case3.sp, A high, B low | Y | YM |
+|---|---|---|
+| X wired to YM, X on | 103 mV (should be high) | 77 mV |
+| X wired to Y, X on | 77 mV | 103 mV (should be high) |
+| X wired to YM or Y, X off | 1200 mV | 1200 mV |
+| X wired to YM, X on, A low | 1200 mV | 37 mV |
+| X wired to Y, X on, YM unconnected | 37 mV | not read |
+
+The last row is the correct WIRE-AND, Y = !(A&B) & !X. Note that the wrong level is a clean 103 mV (8.6% of VDD), not a midlevel, so a simulation reads it as a valid 0.
+
+### Arcs from B
+
+Every arc from B (rise and fall of Y and of YM) is characterised with A high and with A low, and with the other output in each legal state: unconnected, on its unit load, and on its unit load plus its max_capacitance. The table takes the slowest of these at every grid point. The slowest state changes along the grid, so one side state found at one grid point is not enough here. Y and YM carry a max_capacitance of the receiver's capacitance plus 10 fF (see the next section for how the load is counted). At about 10 fF a loaded partner costs as much as an unconnected one, so a tighter limit gains little.
+
+The plan (snmdl architecture, Characterisation) would take these arcs at unit loads in the slowest side state only, which is far too fast. The delays below are from B at 50% to the output at 50%, with the measured output on its unit load only and a 20 ps (20% to 80%) input ramp.
+
+| case1.sp, state of the other output | B to Y rise, A high | B to YM rise, A high | B to YM rise, A low |
+|---|---|---|---|
+| unit load (the plan's table) | 72.3 ps | 77.2 ps | 99.8 ps |
+| unit load plus 5 fF | 97.7 ps | 102.7 ps | |
+| unit load plus 10 fF | 122.2 ps | 126.7 ps | |
+| unit load plus 20 fF | 169.9 ps | 172.8 ps | |
+| unconnected | 124.5 ps | 132.4 ps | |
+
+So the plan's YM table (slowest state A low, 99.8 ps) is 73% short when Y carries 20 fF, and the Y table is 135% short when YM does. The fall of Y from B goes from 23.4 ps to 40.6 ps with 20 fF on YM. Leaving the partner unconnected is no cure, because its node still has to be charged through the top device with no injector of its own. At 20 fF on YM itself the A-low state is the slowest again (354.7 ps against 317.0 ps with 20 fF on both outputs). The arcs from A were not run. The top device is off or YM is held low during them, so we expect no coupling there.
+
+`signoff` uses one fixture for the whole cell and loads both outputs alike, so its re-simulation of the B arcs will come out faster than these tables (72 ps against 124 ps for Y at light load). These arcs therefore go on the pending list with a reason starting 'tool:', and a bench of our own that re-simulates them in the worst state stands in.
+
+The figures in this section came from `ngspice -b case3.sp` and `ngspice -b case1.sp`, run in benches/review with ngspice-45 as its README shows.
+
+## Characterisation loads (planned)
+
+The net rule puts exactly one injected receiver on every connected MDL output net (snmdl architecture, Port kinds and the net rule), and the fixture already holds one unit load on each output (snmdl architecture, Characterisation). OpenSTA then adds that receiver's Liberty capacitance to the net a second time. With the plan's definition every MDL-to-MDL arc is therefore looked up as if the net carried an extra receiver.
+
+The load index of an MDL output is defined as the whole load that STA adds up on the net: the wire, every CMOS listener pin, and C_rcv, the Liberty rise_capacitance of the one injected receiver (`pn_inv1` A). The table entry at index C is simulated with the fixture's unit load plus C - C_rcv. The grid starts at C_rcv, because no legal net carries less. The datasheet states this definition.
+
+For `signoff` to re-simulate the same circuit (fixture plus the index), the fixture carries a capacitor of -C_rcv on every MDL output. This is safe only while every simulation adds at least C_rcv on the output. With no index load the net capacitance of the output turns negative somewhere between -1.0 fF and -1.48 fF, and ngspice then runs hundreds of volts off the rails or aborts. The first `signoff` run with this fixture should therefore be on `pn_inv4` alone. If any check (logic, leakage, capacitance) runs the fixture with a smaller load, the fixture stays without the capacitor, the characteriser applies the shift itself, and the MDL output arcs go on the pending list as 'tool:' with the characteriser's runs standing in. The fixture is the same at every corner, so it holds the smallest C_rcv of the corners. STA is then slightly pessimistic at the other corner. Only tt was run here.
+
+A fall is looked up at the receiver's fall_capacitance, which is larger than C_rcv, so a fall comes out a few picoseconds slow (see the table). We accept this because it is on the safe side for setup and small against the rise. We do not count only the wire and CMOS listeners in the index instead. OpenSTA always adds the receiver pin's Liberty capacitance, and that value has to stay the charge over swing, which `signoff` checks within a factor of 1.35 and which a CMOS driver of an MDL input really sees.
+
+The runs below use one `pn_inv4` drain (1 um driver) into a `pn_inv1` input over 0.5 fF of wire, with a 20 ps (20% to 80%) ramp on the driver gate. The real net is the fixture's unit load plus the wire. The receiver's charge over swing is the source current integrated over the 33 ps ramp. `signoff` may measure it over another window (the architecture's probe gave 4.0 to 6.1 fF with a different injector), so the two values from the probe are run as well.
+
+| case2.sp | rise | fall |
+|---|---|---|
+| receiver charge over swing | 1.48 fF | 3.44 fF |
+| real net | 46.9 ps | 17.9 ps |
+| plan: fixture plus lookup at the receiver's own capacitance | 65.0 ps (+38%) | 24.0 ps (+34%) |
+| plan: lookup at 4.0 fF | 95.3 ps (+103%) | 25.0 ps |
+| plan: lookup at 6.1 fF | 120.4 ps (+157%) | 28.7 ps |
+| fixture with -C_rcv, lookup at the receiver's capacitance | same circuit as the real net | 21.4 ps (+20%) |
+
+| case2_noload.sp, fixture capacitor with no index load | end of run | v(y) range |
+|---|---|---|
+| -1.0 fF | 1200 ps | 0.02 to 1.26 V |
+| -1.48 fF | 1200 ps | -808 to 494 V |
+| -4.0 fF | aborted at 25 ps | -916 to 479 V |
+
+The plan's error makes STA slow on every MDL-to-MDL arc. Setup then looks worse than it is, hold looks better than it is, and the comparison with sg13g2_stdcell is biased against MDL. Once the block is routed, one MDL path is timed in OpenSTA and simulated in ngspice on the extracted netlist to confirm the definition.
+
+The figures in this section came from `ngspice -b case2.sp` and `ngspice -b case2_noload.sp`, run in benches/review with ngspice-45. The second command exits with 1 because its last pass aborts.
