@@ -118,6 +118,46 @@ proc snmdl::template::read_gds {path {cellname ""}} {
     return [dict get $cells $cellname]
 }
 
+# Read the text form of a cell's shapes, one "LAYER DATATYPE x1 y1 x2 y2"
+# line (um) a rectangle, '#' lines and blank lines aside. Used for the
+# template's own test cases; any other line is an error.
+proc snmdl::template::read_shapes {path} {
+    if {![file readable $path]} {
+        error "cannot read shapes file $path"
+    }
+    set fd [open $path]
+    set lines [split [read $fd] \n]
+    close $fd
+    set shapes [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 6} {
+            error "$path:$number: expected LAYER DATATYPE x1 y1 x2 y2, got '$line'"
+        }
+        lassign $line layer datatype x1 y1 x2 y2
+        foreach value [list $layer $datatype] {
+            if {![string is integer -strict $value]} {
+                error "$path:$number: '$value' is not a layer or datatype number"
+            }
+        }
+        foreach value [list $x1 $y1 $x2 $y2] {
+            if {![string is double -strict $value]} {
+                error "$path:$number: '$value' is not a coordinate"
+            }
+        }
+        if {$x2 <= $x1 || $y2 <= $y1} {
+            error "$path:$number: empty or inverted rectangle"
+        }
+        dict lappend shapes "$layer $datatype" [list $x1 $y1 $x2 $y2]
+    }
+    return $shapes
+}
+
 # GDS 8-byte real: sign, 7-bit excess-64 exponent of 16, 56-bit mantissa
 proc snmdl::template::real8 {bytes offset} {
     binary scan $bytes @${offset}Wu whole

@@ -1,10 +1,14 @@
-* Written by snmdl::cell inj_bias from tcl/snmdl/templates/inj_bias.cdl
-* inj_bias: injector bias, rppd reference into a PMOS diode, NMOS mirror
+* inj_bias: injector bias for one row region of MDL cells
+* XR0 sets the reference through the diode MPD (twice a unit injector) into
+* VBP. MPM mirrors it into the NMOS diode MND for VBN. MPC and MNC are the
+* MOS capacitors on VBP (to VDD) and VBN (to VSS). The rppd body lies in
+* the NWell, so its third terminal is VDD.
 .SUBCKT inj_bias VBP VBN VDD VSS
+*.PININFO VBP:O VBN:O VDD:B VSS:B
 XR0 VBP VSS VDD rppd w=0.5u l=6.0u
 MPD VBP VBP VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 MPM VBN VBP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 MND VBN VBN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 MPC VDD VBP VDD VDD sg13_lv_pmos w=2.0u l=0.55u
-MNC VSS VBN VSS VSS sg13_lv_nmos w=7.70u l=0.32u
+MNC VSS VBN VSS VSS sg13_lv_nmos w=7.7u l=0.32u
 .ENDS

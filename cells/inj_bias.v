@@ -1,11 +1,10 @@
-// Written by snmdl::cell inj_bias from tcl/snmdl/templates/inj_bias.v
+// inj_bias: bias outputs as logic sees them, VBP low and VBN high
 `timescale 1ns/10ps
 `celldefine
 module inj_bias (VBP, VBN);
     output VBP;
     output VBN;
 
-    // bias levels as logic sees them: VBP near ground, VBN above VDD/2
     assign VBP = 1'b0;
     assign VBN = 1'b1;
 endmodule

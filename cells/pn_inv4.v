@@ -1,4 +1,4 @@
-// Written by snmdl::cell pn_inv from tcl/snmdl/templates/pn_inv.v
+// pn_inv4: PN MDL inverter with four drains; VBP is the injector bias
 `timescale 1ns/10ps
 `celldefine
 module pn_inv4 (A, VBP, Y0, Y1, Y2, Y3);

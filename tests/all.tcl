@@ -1,17 +1,4 @@
-# Run tests/*.test (or the named FILE.test ...) each in a child tclsh, check counts against the manifest and known misses; env SNMDL_TEST_DIR, SNMDL_TEST_MANIFEST, SNMDL_TEST_MISSES point elsewhere.
-#
-# Usage: tclsh tests/all.tcl ?FILE.test ...?
-#
-# Counted as failed, so that the run exits 1: a failed or skipped test; a
-# file that exits non-zero, crashes, or prints no single parseable tcltest
-# summary line; a file whose total is not its manifest count, or that is not
-# in the manifest; a manifest entry with no file (full run only); a garbled
-# or repeated manifest or misses line; a listed miss that passed or (full run
-# only) did not run. A failed or skipped test named in the misses list is
-# printed as a listed miss instead. Test names are read from tcltest's
-# "==== NAME FAILED", "++++ NAME PASSED" and "++++ NAME SKIPPED: ..." lines,
-# so a test file must not change -verbose itself, and names hold no spaces.
-# The closing line is "N passed, N failed".
+# Test runner: each tests/*.test in its own tclsh, checked against tests/manifest and tests/misses
 
 set tclsh [info nameofexecutable]
 set passed 0
@@ -216,7 +203,10 @@ set dir [file normalize [env_or SNMDL_TEST_DIR [file dirname [info script]]]]
 set counts [read_manifest [env_or SNMDL_TEST_MANIFEST [file join $dir manifest]]]
 set misses [read_misses [env_or SNMDL_TEST_MISSES [file join $dir misses]]]
 
-# Have tcltest name every test it passes, skips or fails.
+# Have tcltest name every test it passes, skips or fails. The names are
+# read back from its output, so a test file must not set -verbose itself,
+# and test names hold no spaces. SNMDL_TEST_DIR, SNMDL_TEST_MANIFEST and
+# SNMDL_TEST_MISSES point the runner at another folder (tests/runner.test).
 set env(TCLTEST_OPTIONS) [concat [env_or TCLTEST_OPTIONS ""] \
         {-verbose {body pass skip error}}]
 

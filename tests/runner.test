@@ -1,4 +1,4 @@
-# Tests of tests/all.tcl: runs it on the committed fixture folders tests/cases/runner/CASE/ (*.test, manifest, misses) via SNMDL_TEST_DIR.
+# tests/all.tcl on the folders in tests/cases/runner
 package require tcltest 2.5
 namespace import ::tcltest::*
 
