@@ -39,14 +39,22 @@ ci: cells
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
-# schematic runs of the cases in doc/design.md
+# schematic runs behind doc/design.md: the review cases at tt, the pn_inv
+# sizing sweep at tt, ss and sf
 REVIEW_DECKS := case1 case2 case3
+SIZING_CORNERS := "tt typ 1.2 25" "ss wcs 1.08 125" "sf typ 1.2 25" "sf wcs 1.08 125"
 review:
 	mkdir -p build/review
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
 	cd build/review && for deck in $(REVIEW_DECKS); do \
 		PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.out || exit 1; \
 		grep -E '^[a-z_0-9]+ += ' $$deck.out; done
+	cd build/review && for corner in $(SIZING_CORNERS); do \
+		set -- $$corner; \
+		printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_%s\n.param vdd=%s\n.temp %s\n' $$1 $$2 $$3 $$4 > corner.sp; \
+		echo "sizing at $$corner"; \
+		PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/review/sizing.sp > sizing.out || exit 1; \
+		grep -E '^(vl_mv|rail_gap)' sizing.out; done
 
 clean:
 	rm -rf build

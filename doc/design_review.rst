@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan was reviewed before any design work, in one round (DR1 to DR11),
+and a second set of cases was filed later by reading the plan and the
+specification (DR12 to DR14). DR15 came up while the first cells were built
+and changed how implants are drawn. Each row gives the failing case, how bad
+it is, what was done, and the test or run that covers it. Where the covering
+part is not built yet, the row names its row on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - A resistor-referenced ``cml_bias`` gives a swing of
+       (R_load/R_ref)(VDD - V_GS), which falls under the locked 300 mV at
+       ss (253 to 291 mV), and the latch tail leaves saturation.
+     - high
+     - ``cml_bias`` becomes a replica-bias loop holding the swing at a fixed
+       fraction of VDD, simulated at ss on the schematic before CML layout.
+     - not built: ``plan:cell:cml_bias``, ``snmdl:spec:cml_buf_swing``,
+       ``snmdl:spec:cml_latch_swing``
+   * - DR2
+     - F2 (injector widened) never fails the margin row, because the load
+       stage's threshold rises with the same widening.
+     - high
+     - ``mdl_dc`` terminates the load stage with a fixed reference injector
+       and also prints the rail gap. F2 gets two entries, 4 times wider
+       against the rail gap and 12 times wider against the margin.
+     - not built: ``plan:fault:f2``, ``snmdl:spec:pn_inv4_rail_gap``
+   * - DR3
+     - The block's exit net had a CMOS flip-flop on an MDL drain with no
+       injector, so it read 0 for ever while STA showed a normal rise.
+     - high
+     - Every connected open-drain net lands on exactly one injected input,
+       checked by tcl/check/netrules.tcl on the block netlist.
+     - not built: ``plan:netrules``
+   * - DR4
+     - Yosys removes a hand-instantiated ``tap`` (and would remove
+       ``inj_bias`` with power-pin outputs), so ``routed`` fails.
+     - high
+     - MDL cells are instantiated with ``(* keep *)`` and are on DONT_USE.
+       ``inj_bias`` has VBP and VBN as signal outputs in its Verilog and LEF.
+     - not built: ``plan:block``, ``snmdl:routed``
+   * - DR5
+     - A single-ended CML output never crosses 50% of VDD, so every delay
+       measure fails.
+     - medium
+     - The CML cells get Liberty files of their own with thresholds inside
+       the swing.
+     - not built: ``plan:cell:cml_latch``, ``plan:char``
+   * - DR6
+     - tcltest counts a test file that fails to source as zero tests and
+       exits 0.
+     - medium
+     - tests/all.tcl runs each file in its own tclsh, counts a file that
+       breaks as a failure, compares counts with tests/manifest and exits
+       non-zero on any failure.
+     - tests/runner.test, case runner-2.1 plants a file that fails to load;
+       run by ``make ci``
+   * - DR7
+     - Fixture bias and loads on the cell's VDD put about 96 uA into the
+       cell's leakage, against 0 to 32 uA in Liberty.
+     - medium
+     - The fixture runs ``inj_bias`` and the loads from a source ``vfx`` at
+       {vdd} on a node of its own (VDDF).
+     - the fixture of ``pn_inv4`` in signoff/snmdl.toml, used by ``logic``
+       now; the leakage items come with Liberty: ``snmdl:arcs``
+   * - DR8
+     - ``mdl_dc`` loaded only Y of ``pn_nand2s``; with both outputs loaded
+       V_L of Y sat on the 10% bound at ss.
+     - medium
+     - ``mdl_dc`` loads every output as the fixture does, and every device
+       is sized for all injector currents through it.
+     - not built: ``plan:cell:pn_nand2s``, ``snmdl:spec:pn_nand2s_rail_gap``
+   * - DR9
+     - Characterising every side state of every arc brought CI to about 63
+       minutes on 2 cores.
+     - medium
+     - Slowest side state found at one grid point, 3 by 3 setup and hold,
+       and ``make ci`` timed on 2 cores from the first issue on.
+     - the timed ``make ci`` run in doc/ci_budget.md; characterisation is
+       not built (``plan:char``)
+   * - DR10
+     - The requirements compare ``np_oai22`` with sg13g2_o22ai_1, which the
+       kit on this machine (0.3.0) does not have.
+     - medium
+     - Compare with sg13g2_o21ai_1 and with two sg13g2_or2_1 and one
+       sg13g2_nand2_1; the README says so.
+     - not built: ``plan:study:kit_comparison``
+   * - DR11
+     - ``magic -T ihp-sg13g2`` finds the technology file only in the working
+       folder and fails from a clean clone.
+     - low
+     - ``make setup`` links the kit's tech file and the files it includes
+       (a link to the main file alone still fails). snmdl.tcl sources the
+       kit's rcfile, which loads the technology from PDK_ROOT.
+     - tests/rcfile.test, cases rcfile-1.1 and rcfile-1.2; ``make cells`` in
+       .ci/run on a clean clone
+   * - DR12
+     - ``pn_nand2s``: with A high the top device ties Y to YM, so the load
+       on one output slows the other. With Y at 20 fF, B to YM took 173 ps
+       against 100 ps in the plan's table. With YM unconnected, B to Y took
+       125 ps against 72 ps.
+     - high
+     - The B arcs take the slowest of A high and low and of the other output
+       unconnected, on its unit load or at max_capacitance. ``signoff``'s
+       one fixture loads both outputs alike, so these arcs will need a
+       'tool:' row with our own bench.
+     - not built: ``plan:char:pn_nand2s``; figures from
+       benches/review/case1.sp (``make review``)
+   * - DR13
+     - STA counts the MDL receiver twice, once in the fixture and again as
+       its pin capacitance. An MDL-to-MDL rise came out at 65 ps against
+       47 ps (38% slow), or 103% slow at the plan's 4 fF.
+     - high
+     - The load index of an MDL output counts the receiver, and the entry at
+       index C is simulated as the fixture plus C minus the receiver's
+       capacitance. A negative fixture capacitor is used only if no check
+       runs the fixture with less load, because below that ngspice runs
+       hundreds of volts off the rails.
+     - not built: ``plan:char:load_index``; figures from
+       benches/review/case2.sp and case2_noload.sp
+   * - DR14
+     - ``pn_nand2s`` outputs on a wired node: with another drain on YM
+       turned on, A high and B low, Y sat at 103 mV instead of high. Each
+       net still has one injector, so the net rule sees nothing.
+     - high
+     - Y and YM get the port kind ``nlinked``: each must be the only drain
+       on its net while both are connected, enforced by the slice generator
+       and netrules.tcl.
+     - not built: ``plan:netrules:pn_nand2s``; figures from
+       benches/review/case3.sp
+   * - DR15
+     - Magic 8.3.629 writes mask hints to the .mag without their values,
+       and after a ``-T`` start with ``gds datestamp`` set it dropped the pSD
+       strip of ``pn_inv4`` from the GDS, so the two start-ups of DR11 gave
+       different layouts.
+     - medium
+     - The pSD strips and the EXTBlock over rppd are added to the GDS by
+       ``snmdl::finish_gds`` after Magic writes it, which also fixes the
+       dates. The GDS, not the .mag, is the layout that ``signoff`` judges.
+     - tests/rcfile.test, case rcfile-1.3 (both starts give the same bytes);
+       tests/template.test, cases template-4.1 and 4.2

@@ -1,5 +1,59 @@
 # snmdl design
 
+## Row template
+
+Every row cell sits on the kit's CoreSite: 3.78 um high (nine 0.42 um Metal1 tracks) and a whole number of 0.48 um sites wide. We copied the row values from the kit's LEF and from the layers of sg13g2_inv_1 and sg13g2_tielo in its GDS, so an MDL cell abuts a kit cell in any order and flip. template.tcl holds them in one dict, and `snmdl::template::check` reads a finished cell's GDS and lists every departure.
+
+| value | setting |
+|---|---|
+| Metal1 rails | 0.44 um, centred on y = 0 (VSS) and y = 3.78 um (VDD), full width |
+| ties | substrate tie Activ from -0.15 to 0.15 um under VSS, NWell tie from 3.63 to 3.93 um under VDD, full width, one contact a site |
+| NWell | from y = 1.75 um to 0.39 um above the row, 0.24 um past each side |
+| pSD | the tie strip (-0.18 to 0.18 um) and the PMOS strip (1.76 to 3.60 um), 0.07 um past each side |
+| device rows | NMOS Activ from 0.37 to 1.44 um, PMOS Activ from 2.06 to 3.42 um |
+
+Magic draws no implant of its own for these strips, and this Magic (8.3.629) loses mask hints, so the generator adds the pSD strips and the EXTBlock over rppd to the GDS after Magic writes it (`snmdl::finish_gds`, which also sets every date in the file to a fixed one). The GDS is therefore the layout of record. The .mag in build/mag lacks those layers and is kept only for looking at the cell in Magic.
+
+## pn_inv4
+
+A PN MDL stage is a PMOS injector on the input and one NMOS driver whose drain is split. In `pn_inv4` the injector (0.5/0.13 um, gate on VBP) sits at the left in the PMOS row, with its drain on A and its source on VDD. The driver gate is one straight poly line along x in the NMOS row. Four active fingers cross it, split by field oxide under the gate too, and merge below it into one source strip on VSS. Magic therefore extracts four parallel devices with a shared gate and source, as the hand-written cells/pn_inv4.cdl lists them. Each drain has its own Metal1 strip from the drain contacts up to y = 3.2 um, which is also its pin.
+
+| port | kind | pin |
+|---|---|---|
+| A | `pin` input, injector inside | Metal1 over the poly contact and the injector drain |
+| VBP | injector bias input | Metal1 over the injector gate contact |
+| Y0 to Y3 | `nout` open drains | vertical Metal1 strips, one a drain |
+| VDD, VSS | supply | the rails |
+
+The cell is 6.72 um (14 sites) by 3.78 um. `snmdl::cell pn_inv -drains N -ratio R` draws any variant with 1 to 8 drains. The ratio R' is (W/L) of one driver drain over (W/L) of the injector, so each drain is R' x 0.5 um wide, and the cell grows in x only.
+
+The library ratio is 2, and it is provisional until the `mdl_dc` bench on the extracted cell exists. A schematic sweep of one drain on one unit injector, biased as `inj_bias` is drawn, gave these low levels (`make review`, benches/review/sizing.sp):
+
+| R' | tt | ss | sf, 1.2 V, 25 C | sf, 1.08 V, 125 C |
+|---|---|---|---|---|
+| 1 | 73 mV | 76 mV | 84 mV | 98 mV (9.1% of VDD) |
+| 2 | 33 mV | 33 mV | 37 mV | 43 mV (3.9% of VDD) |
+| 4 | 15 mV | 15 mV | 17 mV | 19 mV |
+
+R' = 1 comes within one point of the 10% rail gap at sf, so we took 2. A larger ratio lowers V_L further but adds gate capacitance to A, which the injector has to charge on every rise.
+
+## inj_bias
+
+`inj_bias` sets VBP and VBN for one row region of MDL cells. An rppd resistor (0.5 by 6 um) pulls a reference current through a diode-connected PMOS of 1.0/0.13 um, twice a unit injector with the injector's channel length, so a unit injector carries about half the reference. A 0.5 um PMOS on VBP mirrors the unit current into a diode-connected NMOS (0.3/0.13 um) for VBN. VBP carries a PMOS capacitor to VDD (2.0/0.55 um) and VBN an NMOS capacitor to VSS (7.7/0.32 um under the resistor), so both start at their off level (VBP at VDD, VBN at ground) and keep injectors off until the reference settles.
+
+The resistor lies along x in the PMOS strip, inside the NWell, so its third terminal is VDD. The cell is 12.96 um (27 sites) wide.
+
+The bench benches/inj_bias.sp reads the unit current as the current into a `pn_inv4` input held at ground, with the bias fed by a 1 ns supply ramp. On the extracted netlists (`signoff sim signoff/snmdl.toml inj_bias`):
+
+| figure | tt | ss |
+|---|---|---|
+| unit_current_ua | 46.6 | 30.0 |
+| vbp_v | 0.284 | 0.208 |
+| vbn_v | 0.847 | 0.806 |
+| settle_ns (from the start of the ramp) | 0.99 | 1.00 |
+
+The locked window for the unit current is 20 to 100 uA at both corners. A schematic run of the same bias (1 um diode, 6 um rppd, 0.5 um injector into 0.1 V) gave 45.6 uA at tt and 29.3 uA at ss, within 3% of the extracted figures.
+
 ## pn_nand2s (planned)
 
 `pn_nand2s` is the stacked PN gate of Fig. 7 of the MDL paper. The top device (gate A) sits between Y and the middle node YM, and the bottom device (gate B) between YM and VSS. While A is high the top device ties Y and YM together, so the two outputs are not independent. A drain wired to one output pulls the other one too, and the load on one output slows the other. We therefore need one rule for the net rule and one for characterisation.

@@ -1,0 +1,49 @@
+# snmdl
+
+snmdl is a cell generator and library of CMOS multidrain logic (MDL) for IHP SG13G2, written in Magic Tcl. An MDL stage is a current injector on its input node and one driver whose drain is split into several outputs, so open drains tied on one input give a WIRE-AND for free. The library is meant for the ratioed, fast carry and select paths of an optical-link chip, next to the kit's own standard cells on the 1.2 V core supply. The plan holds MDL row cells and pitch-matched slices, CML cells with their bias and a termination, and a 4-bit lookahead carry generator built from the slices.
+
+This release has two cells. Every other part of the plan is listed in signoff/pending with its reason.
+
+| cell | ports | function |
+|---|---|---|
+| `pn_inv4` | A, VBP, Y0 to Y3, VDD, VSS | Yk = !A, PN MDL inverter with four drains |
+| `inj_bias` | VBP, VBN, VDD, VSS | bias of the PMOS (VBP) and NMOS (VBN) injectors of one row region |
+
+Both are row cells on the kit's CoreSite (3.78 um rows, 0.48 um sites) with the kit's rails, wells and ties, so they abut sg13g2_stdcell in any order and flip. doc/design.md describes them.
+
+## Getting started
+
+You need the tools on this machine's PATH (Magic, ngspice, KLayout's Python module, tclsh with tcltest) and the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk). From a fresh clone:
+
+```
+make cells    # links the kit's Magic tech files here, then builds every cell into build/
+make ci       # builds, runs the tests, runs signoff whole and prints signoff/pending
+```
+
+`make cells` writes build/mag, build/gds, build/cdl, build/lef and build/verilog. A single variant is drawn from Magic:
+
+```
+magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
+% snmdl::cell pn_inv -drains 4 -ratio 4
+```
+
+Magic's `-T ihp-sg13g2` finds the technology file only in the working folder, so `make setup` (run by `make cells`) links the kit's files here. snmdl.tcl sources the kit's ihp-sg13g2.magicrc, which loads the technology from `PDK_ROOT` when `-T` did not.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, which the project needs and does not ship. `make ci` runs `signoff run signoff/snmdl.toml` whole. Only a run whose last line is SIGNOFF PASS is signed off. Until every part is built the run ends SIGNOFF OPEN, with every open item on signoff/pending. `make drc`, `make lvs` and `make pex` run parts of it while working. signoff/snmdl.limits.toml is the locked specification and is never edited here.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| / | Makefile, snmdl.tcl (the Magic rcfile), template.tcl (row template and its check) |
+| tcl/snmdl/ | the generator: `snmdl::cell` and the cell families, with the CDL and Verilog templates |
+| cells/ | hand-written CDL and Verilog of every library cell |
+| lef/ | committed LEF, equal to what `make cells` builds (`make views` copies it) |
+| benches/ | ngspice decks for `signoff` and for the review cases |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tcltest files run by tests/all.tcl, own inputs in tests/cases/ |
+| doc/ | design notes, the design review and the CI budget |
+
+The requirements compare `np_oai22` with sg13g2_o22ai_1, which the kit on this machine (0.3.0) does not have. That comparison will use sg13g2_o21ai_1 and the same function built from two sg13g2_or2_1 and one sg13g2_nand2_1.
