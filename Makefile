@@ -54,7 +54,7 @@ review:
 		printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_%s\n.param vdd=%s\n.temp %s\n' $$1 $$2 $$3 $$4 > corner.sp; \
 		echo "sizing at $$corner"; \
 		PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/review/sizing.sp > sizing.out || exit 1; \
-		grep -E '^(vl_mv|rail_gap)' sizing.out; done
+		grep -E '^(vl_mv|rail_gap|unit_current)' sizing.out; done
 
 clean:
 	rm -rf build

@@ -7,6 +7,9 @@ vdd vdd 0 {vdd}
 xmd vbp vbp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xr vbp 0 vdd rppd w=0.5u l=6u
 * driver on, its drain loaded by one 0.5 um injector
+* a second injector into 0.1 V, as a check on the extracted inj_bias bench
+xmu u vbp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+vu u 0 0.1
 .param wn=1u
 xmn y vdd 0 0 sg13_lv_nmos w={wn} l=0.13u
 xmi y vbp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -23,5 +26,7 @@ foreach ratio 1 2 4
   echo vl_mv_r$ratio = $&vl_mv
   echo rail_gap_pct_r$ratio = $&gap_pct
 end
+let unit_ua = i(vu) * 1e6
+echo unit_current_ua = $&unit_ua
 .endc
 .end

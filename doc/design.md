@@ -52,7 +52,7 @@ The bench benches/inj_bias.sp reads the unit current as the current into a `pn_i
 | vbn_v | 0.847 | 0.806 |
 | settle_ns (from the start of the ramp) | 0.99 | 1.00 |
 
-The locked window for the unit current is 20 to 100 uA at both corners. A schematic run of the same bias (1 um diode, 6 um rppd, 0.5 um injector into 0.1 V) gave 45.6 uA at tt and 29.3 uA at ss, within 3% of the extracted figures.
+The locked window for the unit current is 20 to 100 uA at both corners. A schematic run of the same bias (1 um diode, 6 um rppd, 0.5 um injector into 0.1 V, `make review`, benches/review/sizing.sp) gave 45.6 uA at tt and 29.3 uA at ss, within 3% of the extracted figures.
 
 ## pn_nand2s (planned)
 
