@@ -36,20 +36,39 @@ proc snmdl::template::values {} {
 
 # ---------------------------------------------------------------- GDS reading
 
-# Read the boundaries of one cell of a GDS file into a dict of
-# "LAYER DATATYPE" -> list of rectangles {x1 y1 x2 y2} in um. Only what
-# Magic writes for a flat cell is accepted: rectangles, text and nothing
-# else. Anything else is an error, never skipped.
-proc snmdl::template::read_gds {path {cellname ""}} {
+# The records of a GDS file as a flat list of record type (two bytes, as
+# hex such as 0606) and the whole record, header included. A file that does
+# not split into whole records is an error.
+proc snmdl::template::gds_records {path} {
     if {![file readable $path]} {
         error "cannot read GDS file $path"
     }
     set fd [open $path rb]
     set data [read $fd]
     close $fd
-
+    set records {}
     set offset 0
     set length [string length $data]
+    while {$offset < $length} {
+        if {$offset + 4 > $length} {
+            error "GDS file $path ends inside a record header"
+        }
+        binary scan $data @${offset}SuSu size kind
+        if {$size < 4 || $offset + $size > $length} {
+            error "GDS file $path has a bad record length at byte $offset"
+        }
+        lappend records [format %04X $kind] \
+            [string range $data $offset [expr {$offset + $size - 1}]]
+        incr offset $size
+    }
+    return $records
+}
+
+# Read the boundaries of one cell of a GDS file into a dict of
+# "LAYER DATATYPE" -> list of rectangles {x1 y1 x2 y2} in um. Only what
+# Magic writes for a flat cell is accepted: rectangles, text and nothing
+# else. Anything else is an error, never skipped.
+proc snmdl::template::read_gds {path {cellname ""}} {
     set unit_um 0.001
     set cells [dict create]
     set current ""
@@ -57,17 +76,9 @@ proc snmdl::template::read_gds {path {cellname ""}} {
     set layer ""
     set datatype ""
     set ended 0
-    while {$offset < $length} {
-        if {$offset + 4 > $length} {
-            error "GDS file $path ends inside a record header"
-        }
-        binary scan $data @${offset}Sucuc size rectype datakind
-        if {$size < 4 || $offset + $size > $length} {
-            error "GDS file $path has a bad record length at byte $offset"
-        }
-        set body [string range $data [expr {$offset + 4}] [expr {$offset + $size - 1}]]
-        incr offset $size
-        switch -- [format %02X $rectype] {
+    foreach {kind record} [gds_records $path] {
+        set body [string range $record 4 end]
+        switch -- [string range $kind 0 1] {
             03 {
                 # UNITS: user units per database unit, metres per database unit
                 set unit_um [expr {[real8 $body 8] * 1e6}]

@@ -69,23 +69,13 @@ proc snmdl::cell {family args} {
 # of the template, EXTBlock over rppd). boxes is a list of
 # {layer datatype x1 y1 x2 y2} in um, added to the named cell.
 proc snmdl::finish_gds {path cell boxes} {
-    set fd [open $path rb]
-    set data [read $fd]
-    close $fd
     set date [binary format S12 {70 1 1 0 0 0 70 1 1 0 0 0}]
-    set offset 0
     set result {}
     set current ""
     set added 0
     set um_per_unit 0.001
-    while {$offset + 4 <= [string length $data]} {
-        binary scan $data @${offset}SuSu size kind
-        if {$size < 4 || $offset + $size > [string length $data]} {
-            error "bad GDS record length in $path at byte $offset"
-        }
-        set record [string range $data $offset [expr {$offset + $size - 1}]]
-        incr offset $size
-        switch -- [format %04X $kind] {
+    foreach {kind record} [snmdl::template::gds_records $path] {
+        switch -- $kind {
             0102 - 0502 {
                 set record [string range $record 0 3]$date
             }
