@@ -1,12 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any design work, in one round (DR1 to DR11),
-and a second set of cases was filed later by reading the plan and the
-specification (DR12 to DR14). DR15 came up while the first cells were built
-and changed how implants are drawn. Each row gives the failing case, how bad
-it is, what was done, and the test or run that covers it. Where the covering
-part is not built yet, the row names its row on signoff/pending.
+Rows DR1 to DR11 restate the findings of the round held on the plan
+before any design work, as read in the plan's design review document
+(Design review of the snmdl plan, its table of findings). DR12 to DR14 are the cases
+filed later from a reading of the plan and the specification, each run
+here as one schematic simulation at tt (``make review``). DR15 came up
+while the first cells were built and changed how implants are drawn.
+Each row gives the failing case, how bad it is, what was done, and the
+test or run that covers it. Where the covering part is not built yet, the
+row names its row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
