@@ -91,7 +91,9 @@ proc snmdl::template::read_gds {path {cellname ""}} {
             08 { set element boundary; set layer ""; set datatype "" }
             0C { set element text }
             0A - 0B - 09 - 2D {
-                error "GDS file $path holds an element this check does not read (record [format %02X $rectype])"
+                set code [string range $kind 0 1]
+                set what [dict get {0A SREF 0B AREF 09 PATH 2D BOX} $code]
+                error "GDS file $path holds an element this check does not read ($what, record $code)"
             }
             0D { binary scan $body Su layer }
             0E { binary scan $body Su datatype }

@@ -2,7 +2,7 @@
 
 set failed 0
 foreach {family options} {
-    pn_inv {-drains 4 -ratio 2}
+    pn_inv {-drains 4}
     inj_bias {}
 } {
     if {[catch {snmdl::cell $family {*}$options} message]} {

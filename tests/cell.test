@@ -43,9 +43,9 @@ foreach drains {1 2 3 4} {
 
         test cell-2.$id "drains $drains ratio $ratio: CDL lists one driver a drain" -body {
             set text [slurp [file join $out cdl $name.cdl]]
-            set width [format %.1fu [expr {$ratio * 0.5}]]
+            set width [format %gu [expr {round($ratio * 1.0 / 0.25 * 0.13 * 200) / 200.0}]]
             list [regexp -all -line "^MN\\d+ Y\\d+ A VSS VSS sg13_lv_nmos w=$width l=0.13u\$" $text] \
-                [regexp -all -line {^MP0 A VBP VDD VDD sg13_lv_pmos w=0.5u l=0.13u$} $text]
+                [regexp -all -line {^MP0 A VBP VDD VDD sg13_lv_pmos w=1.0u l=0.25u$} $text]
         } -result [list $drains 1]
 
         test cell-3.$id "drains $drains ratio $ratio: LEF size, site and output pins" -body {
@@ -67,11 +67,35 @@ foreach drains {1 2 3 4} {
     }
 }
 
-foreach options {{-drains 0} {-drains 9} {-drains two} {-ratio abc} {-ratio 0.2} {-ratio 1.003} {-colour red} {-drains}} {
+foreach options {
+    {-drains 0} {-drains 9} {-drains two} {-ratio abc} {-ratio 0.2} {-ratio 8.5}
+    {-colour red} {-drains} {-ratio 2 -driver_w 1.0} {-driver_w 0.25} {-driver_w 4.05}
+    {-driver_w 0.603} {-injector_w 0.25} {-injector_w 16.5} {-injector_w 2.57}
+    {-injector_l 0.12} {-injector_l 0.2525} {-driver_l 0.35} {-ratio 0.3 -injector_w 0.3}
+} {
     test cell-6.[join $options {}] "$options is refused" -body {
         expr {[string first "REFUSED $options\n" "$log\n"] >= 0}
     } -result 1
 }
+
+# names say what differs from the library cell
+foreach {options name} {
+    {-drains 4} pn_inv4
+    {-drains 4 -driver_w 0.8} pn_inv4_w0p8
+    {-drains 2 -injector_w 4.0} pn_inv2_i4x0p25
+    {-drains 1 -injector_w 0.5 -injector_l 0.13} pn_inv1_i0p5x0p13
+} {
+    test cell-8.[join $options {}] "$options is named $name" -body {
+        expr {[string first "NAMED $options -> $name\n" "$log\n"] >= 0}
+    } -result 1
+}
+
+# a wide injector is folded: the CDL keeps one device, the layout has
+# one gate a finger
+test cell-9.1 {an injector of 4 um is drawn as four fingers} -body {
+    set text [slurp [file join $out cdl pn_inv2_i4x0p25.cdl]]
+    regexp -line {^MP0 A VBP VDD VDD sg13_lv_pmos w=4.0u l=0.25u$} $text
+} -result 1
 
 test cell-6.family {an unknown family is refused} -body {
     expr {[string first "REFUSED family nokit_inv" $log] >= 0}

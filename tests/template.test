@@ -121,4 +121,39 @@ test template-4.6 {a boundary that is no rectangle is an error} -setup {
     removeFile ell.gds
 } -returnCodes error -match glob -result {*not a rectangle*}
 
+# A one-cell library whose cell holds one element, given as its records.
+# Cell y is there for the references to point at.
+proc element_gds {path element} {
+    set date [binary format S12 {70 1 1 0 0 0 70 1 1 0 0 0}]
+    set out [binary format SS 6 0x0002][binary format S 600]
+    append out [binary format SS 28 0x0102]$date
+    append out [binary format SSa2 6 0x0206 "x\0"]
+    append out [binary format SS 20 0x0305][binary format H16H16 3E4189374BC6A7F0 3944B82FA09B5A54]
+    append out [binary format SS 28 0x0502]$date[binary format SSa2 6 0x0606 "y\0"][binary format SS 4 0x0700]
+    append out [binary format SS 28 0x0502]$date[binary format SSa2 6 0x0606 "x\0"]
+    append out $element
+    append out [binary format SS 4 0x0700][binary format SS 4 0x0400]
+    set fd [open $path wb]
+    puts -nonewline $fd $out
+    close $fd
+}
+
+set sname [binary format SSa2 6 0x1206 "y\0"]
+set layer [binary format SSS 6 0x0D02 8][binary format SSS 6 0x0E02 0]
+set endel [binary format SS 4 0x1100]
+foreach {what code element} [list \
+    SREF 0A [binary format SS 4 0x0A00]$sname[binary format SSI2 12 0x1003 {0 0}]$endel \
+    AREF 0B [binary format SS 4 0x0B00]$sname[binary format SSSS 8 0x1302 2 2][binary format SSI6 28 0x1003 {0 0 2000 0 0 2000}]$endel \
+    PATH 09 [binary format SS 4 0x0900]$layer[binary format SSI 8 0x0F03 200][binary format SSI4 20 0x1003 {0 0 2000 0}]$endel \
+    BOX 2D [binary format SS 4 0x2D00][binary format SSS 6 0x0D02 8][binary format SSS 6 0x2E02 0][binary format SSI10 44 0x1003 {0 0 2000 0 2000 500 0 500 0 0}]$endel] {
+    test template-5.$what "a $what is an error that names it" -setup {
+        set path [makeFile {} element.gds]
+        element_gds $path $element
+    } -body {
+        snmdl::template::read_gds $path x
+    } -cleanup {
+        removeFile element.gds
+    } -returnCodes error -match glob -result "GDS file * holds an element this check does not read ($what, record $code)"
+}
+
 cleanupTests

@@ -4,8 +4,9 @@ namespace eval snmdl::bias {
     namespace import ::snmdl::draw::*
 }
 
+# The unit injector that the cell mirrors, and the reference resistor (um)
 proc snmdl::bias::inj_defaults {} {
-    return {resistor_w 0.5 resistor_l 6.0 name inj_bias}
+    return {injector_w 1.0 injector_l 0.25 resistor_w 0.5 resistor_l 3.75 name inj_bias}
 }
 
 proc snmdl::bias::inj_name {params} {
@@ -13,16 +14,20 @@ proc snmdl::bias::inj_name {params} {
 }
 
 proc snmdl::bias::inj_check {params} {
-    foreach key {resistor_w resistor_l} {
-        if {![string is double -strict [dict get $params $key]]} {
-            error "inj_bias: -$key must be a number"
+    foreach {key lo hi} {injector_w 0.3 16 injector_l 0.13 0.5 resistor_w 0.5 0.5 resistor_l 1.5 8} {
+        set value [dict get $params $key]
+        if {![string is double -strict $value]} {
+            error "inj_bias: -$key must be a number, not '$value'"
         }
-    }
-    if {[dict get $params resistor_w] != 0.5} {
-        error "inj_bias: the layout is drawn for a 0.5 um wide resistor"
-    }
-    if {[dict get $params resistor_l] < 2.0 || [dict get $params resistor_l] > 8.0} {
-        error "inj_bias: -resistor_l must lie from 2 to 8 um"
+        if {$value < $lo || $value > $hi} {
+            if {$lo == $hi} {
+                error "inj_bias: the layout is drawn for -$key $lo um only, not $value"
+            }
+            error "inj_bias: -$key must lie from $lo to $hi um, not $value"
+        }
+        if {abs($value * 200.0 - round($value * 200.0)) > 1e-6} {
+            error "inj_bias: -$key $value is off the 5 nm grid"
+        }
     }
 }
 
@@ -43,6 +48,8 @@ proc snmdl::bias::device {kind x1 x2 ya gate_y1 gate_y2 yb lower_cut upper_cut} 
 
 proc snmdl::bias::inj_draw {params} {
     set rl [dict get $params resistor_l]
+    set wp [dict get $params injector_w]
+    set lp [dict get $params injector_l]
     # rppd reference along x in the PMOS strip: VSS end left, VBP end right
     # 0.40 um from the edge, so EXTBlock clears a mirrored neighbour's (EXT.b)
     set body_x1 0.83
@@ -59,21 +66,34 @@ proc snmdl::bias::inj_draw {params} {
     set vss_x [expr {$body_x1 - 0.28}]
     rect metal1 [expr {$vss_x - 0.13}] 0 [expr {$vss_x + 0.13}] 2.70
 
+    # The NMOS capacitor keeps its width under the resistor. Under 0.5 um
+    # injectors the mirror moves right instead, so that the NMOS diode
+    # below it stays 0.55 um clear of the capacitor.
+    set cn_x1 [expr {$body_x1 + 0.17}]
+    set cn_x2 [expr {$cn_x1 + $rl + 1.70}]
+
     # x positions past the resistor
     set p [expr {$body_x2 + 0.61}]
     set mpd_x1 [expr {$p + 0.41}]
-    set mpd_x2 [expr {$mpd_x1 + 1.0}]
-    set mpm_x1 [expr {$mpd_x2 + 0.30}]
-    set mpm_x2 [expr {$mpm_x1 + 0.5}]
+    set mpd_x2 [expr {$mpd_x1 + 2.0 * $wp}]
+    set mpm_x1 [expr {max($mpd_x2 + 0.30, $cn_x2 + 0.45)}]
+    set mpm_x2 [expr {$mpm_x1 + $wp}]
     set cp_x1 [expr {$mpm_x2 + 0.40}]
     set cp_x2 [expr {$cp_x1 + 2.0}]
 
-    # PMOS diode (1.0 um) and mirror (0.5 um) share one gate along x
-    device pmos $mpd_x1 $mpd_x2 2.10 2.55 2.68 3.10 2.25 2.94
-    device pmos $mpm_x1 $mpm_x2 2.10 2.55 2.68 3.10 2.25 2.94
-    rect poly $p 2.465 [expr {$p + 0.30}] 2.765
+    # A longer injector grows the gate upwards and pushes the source
+    # contacts and the top of the Activ up with it
+    set gate_y1 2.55
+    set gate_y2 [expr {$gate_y1 + $lp}]
+    set source_y [expr {max(2.94, $gate_y2 + 0.19)}]
+    set top_y [expr {$source_y + 0.16}]
+
+    # PMOS diode (two injectors wide) and mirror (one) share one gate along x
+    device pmos $mpd_x1 $mpd_x2 2.10 $gate_y1 $gate_y2 $top_y 2.25 $source_y
+    device pmos $mpm_x1 $mpm_x2 2.10 $gate_y1 $gate_y2 $top_y 2.25 $source_y
+    rect poly $p 2.465 [expr {$p + 0.30}] [expr {max(2.765, $gate_y2)}]
     cut pc [expr {$p + 0.15}] 2.615
-    rect poly [expr {$p + 0.30}] 2.55 [expr {$cp_x1 - 0.22}] 2.68
+    rect poly [expr {$p + 0.30}] $gate_y1 [expr {$cp_x1 - 0.22}] $gate_y2
 
     # PMOS capacitor on VBP, both diffusions on VDD
     device pmos $cp_x1 $cp_x2 2.08 2.45 3.00 3.36 2.23 3.21
@@ -86,8 +106,9 @@ proc snmdl::bias::inj_draw {params} {
     rect metal1 [expr {$p + 0.02}] 2.12 [expr {$mpd_x2 - 0.05}] 2.38
 
     # VDD: diode and mirror sources, capacitor diffusions
-    rect metal1 [expr {$mpd_x1 + 0.05}] 2.81 [expr {$mpd_x2 - 0.05}] 3.78
-    rect metal1 [expr {$mpm_x1 + 0.05}] 2.81 [expr {$mpm_x2 - 0.05}] 3.78
+    set vdd_y [expr {$source_y - 0.13}]
+    rect metal1 [expr {$mpd_x1 + 0.05}] $vdd_y [expr {$mpd_x2 - 0.05}] 3.78
+    rect metal1 [expr {$mpm_x1 + 0.05}] $vdd_y [expr {$mpm_x2 - 0.05}] 3.78
     rect metal1 [expr {$cp_x1 + 0.05}] 3.08 [expr {$cp_x2 + 0.31}] 3.78
     rect metal1 [expr {$cp_x1 + 0.05}] 2.10 [expr {$cp_x2 + 0.31}] 2.36
     rect metal1 [expr {$cp_x2 + 0.05}] 2.10 [expr {$cp_x2 + 0.31}] 3.78
@@ -106,8 +127,6 @@ proc snmdl::bias::inj_draw {params} {
     rect metal1 [expr {$mpm_x1 + 0.05}] 2.12 [expr {$mpm_x2 - 0.05}] 2.38
 
     # NMOS capacitor on VBN under the resistor, its gate joins the diode's
-    set cn_x1 [expr {$body_x1 + 0.17}]
-    set cn_x2 [expr {$mnd_x1 - 0.55}]
     device nmos $cn_x1 $cn_x2 0.37 0.71 1.03 1.37 0.52 1.22
     rect poly [expr {$cn_x1 - 0.18}] 0.71 [expr {$cn_x2 + 0.18}] 1.03
     rect poly [expr {$cn_x2 + 0.18}] 0.75 $mnd_x1 0.88
@@ -131,7 +150,9 @@ proc snmdl::bias::inj_draw {params} {
 proc snmdl::bias::inj_views {params} {
     # the NMOS capacitor fills the room under the resistor
     set cap_w [format %.2f [expr {[dict get $params resistor_l] + 1.70}]]
+    set wp [dict get $params injector_w]
     return [dict create outputs {} inputs {} function {} \
         resistor_w [dict get $params resistor_w] resistor_l [dict get $params resistor_l] \
-        cap_w $cap_w]
+        diode_w [expr {2.0 * $wp}] mirror_w [expr {double($wp)}] \
+        injector_l [expr {double([dict get $params injector_l])}] cap_w $cap_w]
 }

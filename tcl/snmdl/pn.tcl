@@ -4,10 +4,57 @@ namespace eval snmdl::pn {
     namespace import ::snmdl::draw::*
 }
 
-# Injector and driver channel sizes in um. The library ratio comes from the
-# sizing rule; see cells/pn_inv4.cdl for its status.
+# Channel sizes in um. driver_w is one drain; it comes from the library
+# sizing unless -driver_w or -ratio is given.
 proc snmdl::pn::inv_defaults {} {
-    return {drains 4 ratio 2 injector_w 0.5 injector_l 0.13 driver_l 0.13 name ""}
+    return {drains 4 ratio {} driver_w {} injector_w 1.0 injector_l 0.25 driver_l 0.13 name ""}
+}
+
+# Driver width of one drain in the library cells
+proc snmdl::pn::library_driver_w {} {
+    return 0.65
+}
+
+# Lengths on Magic's 5 nm grid, as integers
+proc snmdl::pn::grid {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc snmdl::pn::on_grid {value} {
+    return [expr {abs($value * 200.0 - round($value * 200.0)) < 1e-6}]
+}
+
+proc snmdl::pn::snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc snmdl::pn::snap_up {value} {
+    return [expr {ceil($value * 200.0 - 1e-6) / 200.0}]
+}
+
+# Driver width of one drain in um
+proc snmdl::pn::driver_w {params} {
+    set ratio [dict get $params ratio]
+    set width [dict get $params driver_w]
+    if {$ratio ne ""} {
+        set wn [expr {$ratio * [dict get $params injector_w] \
+            / [dict get $params injector_l] * [dict get $params driver_l]}]
+        return [snap $wn]
+    }
+    if {$width ne ""} {
+        return $width
+    }
+    return [library_driver_w]
+}
+
+# R' = (W/L) of one drain over (W/L) of the injector
+proc snmdl::pn::ratio {params} {
+    return [expr {[driver_w $params] / [dict get $params driver_l] \
+        / ([dict get $params injector_w] / [dict get $params injector_l])}]
+}
+
+proc snmdl::pn::tag {value} {
+    return [string map {. p} [format %g $value]]
 }
 
 proc snmdl::pn::inv_name {params} {
@@ -15,11 +62,30 @@ proc snmdl::pn::inv_name {params} {
         return [dict get $params name]
     }
     set name pn_inv[dict get $params drains]
-    set library [dict get [inv_defaults] ratio]
-    if {[dict get $params ratio] != $library} {
-        append name _r[string map {. p} [dict get $params ratio]]
+    set defaults [inv_defaults]
+    if {[dict get $params ratio] ne ""} {
+        append name _r[tag [dict get $params ratio]]
+    } elseif {[driver_w $params] != [library_driver_w]} {
+        append name _w[tag [driver_w $params]]
+    }
+    if {[dict get $params driver_l] != [dict get $defaults driver_l]} {
+        append name _l[tag [dict get $params driver_l]]
+    }
+    foreach key {injector_w injector_l} {
+        if {[dict get $params $key] != [dict get $defaults $key]} {
+            append name _i[tag [dict get $params injector_w]]x[tag [dict get $params injector_l]]
+            break
+        }
     }
     return $name
+}
+
+proc snmdl::pn::number {params key lo hi} {
+    set value [dict get $params $key]
+    if {![string is double -strict $value] || $value < $lo || $value > $hi} {
+        error "pn_inv: -$key must be a number from $lo to $hi, not '$value'"
+    }
+    return $value
 }
 
 proc snmdl::pn::inv_check {params} {
@@ -27,101 +93,174 @@ proc snmdl::pn::inv_check {params} {
     if {![string is integer -strict $drains] || $drains < 1 || $drains > 8} {
         error "pn_inv: -drains must be an integer from 1 to 8, not '$drains'"
     }
-    set ratio [dict get $params ratio]
-    if {![string is double -strict $ratio] || $ratio < 0.3 || $ratio > 8} {
-        error "pn_inv: -ratio must be a number from 0.3 to 8, not '$ratio'"
+    if {[dict get $params ratio] ne "" && [dict get $params driver_w] ne ""} {
+        error "pn_inv: give -ratio or -driver_w, not both"
     }
-    # finger widths stay on the 5 nm grid
-    set width [expr {$ratio * [dict get $params injector_w]}]
-    if {abs($width * 200.0 - round($width * 200.0)) > 1e-6} {
-        error "pn_inv: ratio $ratio gives a driver width off the 5 nm grid"
+    number $params injector_w 0.3 16
+    number $params injector_l 0.13 1.0
+    number $params driver_l 0.13 0.3
+    if {[dict get $params ratio] ne ""} {
+        number $params ratio 0.3 8
+    }
+    if {[dict get $params driver_w] ne ""} {
+        number $params driver_w 0.3 4
+    }
+    foreach key {injector_w injector_l driver_l driver_w} {
+        set value [dict get $params $key]
+        if {$value ne "" && ![on_grid $value]} {
+            error "pn_inv: -$key $value is off the 5 nm grid"
+        }
+    }
+    injector_fingers [dict get $params injector_w]
+    set wn [driver_w $params]
+    if {$wn < 0.3 || $wn > 4} {
+        error "pn_inv: ratio [dict get $params ratio] gives a driver of $wn um, outside 0.3 to 4 um"
     }
 }
 
-# Driver width of one drain in um
-proc snmdl::pn::driver_w {params} {
-    set wn [expr {[dict get $params ratio] * [dict get $params injector_w] \
-        * [dict get $params driver_l] / [dict get $params injector_l]}]
-    return [expr {round($wn * 200.0) / 200.0}]
+# Finger count and width of the injector. Fingers stand vertically in the
+# PMOS row, which holds at most 1.28 um of Activ under the gate ends, and
+# all fingers have one width on the 5 nm grid.
+proc snmdl::pn::injector_fingers {width} {
+    set units [grid $width]
+    set most [grid 1.28]
+    for {set count [expr {($units + $most - 1) / $most}]} {$count <= $units / 60} {incr count} {
+        if {$units % $count == 0} {
+            return [list $count [expr {$units / $count}]]
+        }
+    }
+    error "pn_inv: an injector of $width um does not split into equal fingers of 0.3 to 1.28 um on the 5 nm grid"
+}
+
+# Contact centres between lo and hi on the grid. Only the first centre
+# is snapped, because rounding each one alone can bring two cuts 5 nm too
+# close. The centred row leaves at least 2.5 nm at each end whenever the
+# first centre falls between grid points, so the snap stays inside.
+proc snmdl::pn::cuts {lo hi} {
+    set centres [cut_centres $lo $hi]
+    set first [snap [lindex $centres 0]]
+    set snapped {}
+    for {set k 0} {$k < [llength $centres]} {incr k} {
+        lappend snapped [expr {$first + $k * 0.34}]
+    }
+    return $snapped
 }
 
 # Draw into the current (empty) edit cell. Returns the cell width.
 #
-# The driver gate runs straight along x at y = 0.75 to 0.88. Each drain is
-# its own active finger above the gate, split from its neighbours by field
-# oxide under the gate too, and all fingers merge below the gate into one
-# source strip on VSS. Magic extracts one device per finger.
+# The injector sits at the left in the PMOS row as folded fingers with
+# vertical gates: source columns on VDD, drain columns on A, the gates
+# joined by a poly bar below the Activ that ends in the VBP contact at the
+# cell's left edge. The driver gate runs straight along x in the NMOS row.
+# Each drain is its own active finger above the gate, split from its
+# neighbours by field oxide under the gate too, and all fingers merge below
+# the gate into one source strip on VSS. Magic extracts one device per
+# finger.
 proc snmdl::pn::inv_draw {params} {
     set drains [dict get $params drains]
     set wn [driver_w $params]
-    set wp [dict get $params injector_w]
     set lp [dict get $params injector_l]
     set ln [dict get $params driver_l]
+    lassign [injector_fingers [dict get $params injector_w]] count units
 
-    # injector: vertical active, gate along x, drain (A) below, source above
-    set px1 0.30
-    set px2 [expr {$px1 + $wp}]
-    set gate_y1 2.55
-    set gate_y2 [expr {$gate_y1 + $lp}]
-    rect pdiff $px1 2.10 $px2 $gate_y1
-    rect pmos $px1 $gate_y1 $px2 $gate_y2
-    rect pdiff $px1 $gate_y2 $px2 3.10
-    set pcx [expr {($px1 + $px2) / 2.0}]
-    foreach x [cut_centres [expr {$px1 + 0.07}] [expr {$px2 - 0.07}]] {
-        cut pdc $x 2.25
-        cut pdc $x 2.94
+    # injector columns: even ones are sources, odd ones drains
+    set ya 2.10
+    set pitch [expr {$lp + 0.38}]
+    set x_first 0.74
+    set columns {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend columns [snap [expr {$x_first + $k * $pitch}]]
     }
-    rect poly 0.12 $gate_y1 $px1 $gate_y2
-    rect poly $px2 $gate_y1 1.30 $gate_y2
+    set x_last [lindex $columns end]
 
-    # VBP contact right of the injector
-    rect poly 1.00 2.465 1.30 2.765
-    cut pc 1.15 2.615
-    rect metal1 1.02 2.20 1.28 3.20
+    # injector fingers
+    set bar_y1 1.77
+    set bar_y2 1.92
+    set yb [expr {$ya + $units / 200.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set xl [lindex $columns $k]
+        set xr [lindex $columns [expr {$k + 1}]]
+        set gx1 [expr {$xl + 0.19}]
+        set gx2 [expr {$gx1 + $lp}]
+        rect pdiff [expr {$xl - 0.15}] $ya $gx1 $yb
+        rect pmos $gx1 $ya $gx2 $yb
+        rect pdiff $gx2 $ya [expr {$xr + 0.15}] $yb
+        rect poly $gx1 $bar_y1 $gx2 $ya
+        rect poly $gx1 $yb $gx2 [expr {$yb + 0.18}]
+    }
 
-    # injector source to VDD, drain down to the A contact
-    rect metal1 0.39 2.81 0.71 3.78
-    rect metal1 0.39 1.45 0.71 2.38
+    # contacts and Metal1 of each column: sources up to VDD, drains down
+    set centres [cuts [expr {$ya + 0.07}] [expr {$yb - 0.07}]]
+    set drain_columns {}
+    set k 0
+    foreach x $columns {
+        foreach y $centres {
+            cut pdc $x $y
+        }
+        if {$k % 2 == 0} {
+            rect metal1 [expr {$x - 0.08}] [expr {[lindex $centres 0] - 0.13}] [expr {$x + 0.08}] 3.78
+        } else {
+            rect metal1 [expr {$x - 0.08}] 1.31 [expr {$x + 0.08}] [expr {[lindex $centres end] + 0.13}]
+            lappend drain_columns $x
+        }
+        incr k
+    }
 
-    # A contact and the poly down to the driver gate
+    # gate bar and the VBP contact at the left edge
+    set gate_end [expr {[lindex $columns end-1] + 0.19 + $lp}]
+    rect poly 0.20 $bar_y1 $gate_end $bar_y2
+    rect poly 0.20 1.70 0.50 2.00
+    cut pc 0.35 1.85
+    rect metal1 0.22 1.72 0.48 3.20
+
+    # A: drain columns down to a bar, a poly contact under the first drain
+    # column, and the poly down to the driver gate
+    set xa [lindex $drain_columns 0]
+    set a_x1 [expr {$xa - 0.13}]
+    set a_x2 [expr {max([lindex $drain_columns end] + 0.08, $xa + 0.13)}]
+    rect metal1 $a_x1 1.31 $a_x2 1.57
+    rect poly [expr {$xa - 0.15}] 1.29 [expr {$xa + 0.15}] 1.59
+    cut pc $xa 1.44
     set gy1 0.75
     set gy2 [expr {$gy1 + $ln}]
-    rect poly 0.40 $gy1 0.70 1.78
-    cut pc $pcx 1.63
+    rect poly [expr {$xa - 0.15}] $gy1 [expr {$xa + 0.15}] 1.29
 
-    # driver fingers
+    # driver fingers start clear of the injector's Metal1 and the A bar
+    set strip_edge [expr {max($x_last + 0.08, $a_x2) + 0.18}]
+    set x0 [snap_up [expr {max($strip_edge + 0.13 - $wn / 2.0, $a_x2 + 0.18 - 0.02, $xa + 0.22)}]]
     set gap 0.26
-    set x0 [expr {max(1.20, 1.59 - $wn / 2.0)}]
-    set fingers {}
+    set driver_fingers {}
     for {set k 0} {$k < $drains} {incr k} {
-        set x1 [expr {$x0 + $k * ($wn + $gap)}]
-        lappend fingers [list $x1 [expr {$x1 + $wn}]]
+        set x1 [snap [expr {$x0 + $k * ($wn + $gap)}]]
+        lappend driver_fingers [list $x1 [snap [expr {$x1 + $wn}]]]
     }
-    set xs [lindex $fingers 0 0]
-    set xe [lindex $fingers end 1]
+    set xs [lindex $driver_fingers 0 0]
+    set xe [lindex $driver_fingers end 1]
 
     # source strip and its contacts to the VSS rail
     rect ndiff $xs 0.37 $xe 0.67
-    foreach x [cut_centres [expr {$xs + 0.07}] [expr {$xe - 0.07}]] {
+    foreach x [cuts [expr {$xs + 0.07}] [expr {$xe - 0.07}]] {
         cut ndc $x 0.52
     }
     rect metal1 $xs 0 $xe 0.65
 
     # gate, straight along x
-    rect poly 0.70 $gy1 [expr {$xe + 0.18}] $gy2
+    rect poly [expr {$xa - 0.15}] $gy1 [expr {$xe + 0.18}] $gy2
+    set drain_y [expr {$gy2 + 0.19}]
     set outputs {}
-    foreach finger $fingers {
+    foreach finger $driver_fingers {
         lassign $finger x1 x2
         rect ndiff $x1 0.67 $x2 $gy1
         rect nmos $x1 $gy1 $x2 $gy2
-        rect ndiff $x1 $gy2 $x2 1.24
-        foreach x [cut_centres [expr {$x1 + 0.07}] [expr {$x2 - 0.07}]] {
-            cut ndc $x 1.08
+        rect ndiff $x1 $gy2 $x2 [expr {$drain_y + 0.15}]
+        foreach x [cuts [expr {$x1 + 0.07}] [expr {$x2 - 0.07}]] {
+            cut ndc $x $drain_y
         }
-        rect metal1 [expr {$x1 + 0.02}] 0.95 [expr {$x2 - 0.02}] 1.21
-        set cx [expr {($x1 + $x2) / 2.0}]
-        rect metal1 [expr {$cx - 0.13}] 0.95 [expr {$cx + 0.13}] 3.20
-        lappend outputs [list [expr {$cx - 0.13}] 0.95 [expr {$cx + 0.13}] 3.20]
+        rect metal1 [expr {$x1 + 0.02}] [expr {$drain_y - 0.13}] [expr {$x2 - 0.02}] [expr {$drain_y + 0.13}]
+        set sx [snap [expr {($x1 + $x2) / 2.0 - 0.13}]]
+        set shape [list $sx [expr {$drain_y - 0.13}] [expr {$sx + 0.26}] 3.20]
+        rect metal1 {*}$shape
+        lappend outputs $shape
     }
 
     set site [dict get [snmdl::template::values] site_width]
@@ -130,8 +269,8 @@ proc snmdl::pn::inv_draw {params} {
 
     # ports in the order of the schematic
     set index 1
-    snmdl::draw::pin A $index 0.39 1.45 0.71 2.38 input signal
-    snmdl::draw::pin VBP [incr index] 1.02 2.20 1.28 3.20 input signal
+    snmdl::draw::pin A $index $a_x1 1.31 $a_x2 1.57 input signal
+    snmdl::draw::pin VBP [incr index] 0.22 1.72 0.48 3.20 input signal
     set k 0
     foreach shape $outputs {
         snmdl::draw::pin Y$k [incr index] {*}$shape output signal

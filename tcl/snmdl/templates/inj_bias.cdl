@@ -2,8 +2,8 @@
 * @NAME@: injector bias, rppd reference into a PMOS diode, NMOS mirror
 .SUBCKT @NAME@ VBP VBN VDD VSS
 XR0 VBP VSS VDD rppd w=@RESISTOR_W@ l=@RESISTOR_L@
-MPD VBP VBP VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-MPM VBN VBP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+MPD VBP VBP VDD VDD sg13_lv_pmos w=@DIODE_W@ l=@INJECTOR_L@
+MPM VBN VBP VDD VDD sg13_lv_pmos w=@MIRROR_W@ l=@INJECTOR_L@
 MND VBN VBN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 MPC VDD VBP VDD VDD sg13_lv_pmos w=2.0u l=0.55u
 MNC VSS VBN VSS VSS sg13_lv_nmos w=@CAP_W@ l=0.32u

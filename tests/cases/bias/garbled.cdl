@@ -1,0 +1,4 @@
+* a length that is a word
+.SUBCKT inj_bias VBP VBN VDD VSS
+XR0 VBP VSS VDD rppd w=0.5u l=six
+.ENDS
