@@ -6,7 +6,7 @@ MAGIC_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 MAGIC := magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
 SIGNOFF := signoff run signoff/snmdl.toml
 
-.PHONY: setup cells views drc lvs pex test ci review clean
+.PHONY: setup cells views decks drc lvs pex test ci review compare sizing clean
 
 # Magic's -T looks in the working folder only, so link the kit's tech
 # file and the files it includes here (git ignores them).
@@ -20,6 +20,10 @@ cells: setup
 # copy rebuilt LEF over the committed views
 views: cells
 	cp build/lef/pn_inv4.lef build/lef/inj_bias.lef lef/
+
+# benches/mdl_dc.sp is written from the row table in tcl/bench/mdl_dc.tcl
+decks:
+	tclsh tcl/bench/mdl_dc.tcl benches/mdl_dc.sp
 
 drc:
 	$(SIGNOFF) --only drc,abutment
@@ -55,6 +59,16 @@ review:
 		echo "sizing at $$corner"; \
 		PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/review/sizing.sp > sizing.out || exit 1; \
 		grep -E '^(vl_mv|rail_gap|unit_current)' sizing.out; done
+
+# pn_inv4 against sg13g2_inv_1 in the chain bench, into doc/comparison.md
+compare: cells
+	signoff extract signoff/snmdl.toml pn_inv4 inj_bias sg13g2_inv_1 --to build/compare/extracted --out build/compare/signoff
+	tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md
+
+# the pn_inv4 sizing sweep on extracted variants, into doc/sizing.md
+sizing: setup
+	rm -rf build/sizing
+	tclsh tcl/bench/sizing.tcl build/sizing doc/sizing.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,78 @@
+* mdl_dc: worst MDL output levels against the load threshold, written by tcl/bench/mdl_dc.tcl
+
+vdd vdd 0 {vdd}
+
+* bias and loads from a supply of their own, as in the fixture
+vfx vddf 0 {vdd}
+
+* one swept input for the threshold stage of every row
+vsweep vm_in 0 0
+
+* pn_inv4, A high, every output on a pn_inv4 input
+xpn_inv4_bias pn_inv4_vbp pn_inv4_vbn vddf 0 inj_bias
+vpn_inv4_a pn_inv4_a 0 {vdd}
+xpn_inv4 pn_inv4_a pn_inv4_vbp pn_inv4_y0 pn_inv4_y1 pn_inv4_y2 pn_inv4_y3 vdd 0 pn_inv4
+vpn_inv4_y0 pn_inv4_y0_load pn_inv4_y0 0
+xpn_inv4_y0_load pn_inv4_y0_load pn_inv4_vbp pn_inv4_y0_load_y0 pn_inv4_y0_load_y1 pn_inv4_y0_load_y2 pn_inv4_y0_load_y3 vddf 0 pn_inv4
+vpn_inv4_y1 pn_inv4_y1_load pn_inv4_y1 0
+xpn_inv4_y1_load pn_inv4_y1_load pn_inv4_vbp pn_inv4_y1_load_y0 pn_inv4_y1_load_y1 pn_inv4_y1_load_y2 pn_inv4_y1_load_y3 vddf 0 pn_inv4
+vpn_inv4_y2 pn_inv4_y2_load pn_inv4_y2 0
+xpn_inv4_y2_load pn_inv4_y2_load pn_inv4_vbp pn_inv4_y2_load_y0 pn_inv4_y2_load_y1 pn_inv4_y2_load_y2 pn_inv4_y2_load_y3 vddf 0 pn_inv4
+vpn_inv4_y3 pn_inv4_y3_load pn_inv4_y3 0
+xpn_inv4_y3_load pn_inv4_y3_load pn_inv4_vbp pn_inv4_y3_load_y0 pn_inv4_y3_load_y1 pn_inv4_y3_load_y2 pn_inv4_y3_load_y3 vddf 0 pn_inv4
+
+* pn_inv4 load stage threshold, its output on the reference injector
+xpn_inv4_vm vm_in pn_inv4_vbp pn_inv4_vm_out pn_inv4_vm_y1 pn_inv4_vm_y2 pn_inv4_vm_y3 vddf 0 pn_inv4
+xpn_inv4_vm_ref pn_inv4_vm_out pn_inv4_vbp vddf vddf sg13_lv_pmos w=1.0u l=0.25u
+
+.control
+set num_threads=1
+
+op
+let supply = v(vdd)
+set supply = "$&supply"
+
+* pn_inv4 levels
+let pn_inv4_y0_mv = v(pn_inv4_y0) * 1000
+let pn_inv4_y1_mv = v(pn_inv4_y1) * 1000
+let pn_inv4_y2_mv = v(pn_inv4_y2) * 1000
+let pn_inv4_y3_mv = v(pn_inv4_y3) * 1000
+echo "pn_inv4 output levels in mV: Y0 $&pn_inv4_y0_mv Y1 $&pn_inv4_y1_mv Y2 $&pn_inv4_y2_mv Y3 $&pn_inv4_y3_mv"
+let pn_inv4_vl_mv = pn_inv4_y0_mv
+if pn_inv4_y1_mv > pn_inv4_vl_mv
+  let pn_inv4_vl_mv = pn_inv4_y1_mv
+end
+if pn_inv4_y2_mv > pn_inv4_vl_mv
+  let pn_inv4_vl_mv = pn_inv4_y2_mv
+end
+if pn_inv4_y3_mv > pn_inv4_vl_mv
+  let pn_inv4_vl_mv = pn_inv4_y3_mv
+end
+let pn_inv4_rail_gap_pct = pn_inv4_vl_mv / supply / 10
+let pn_inv4_ion_ua = (i(vpn_inv4_y0) + i(vpn_inv4_y1) + i(vpn_inv4_y2) + i(vpn_inv4_y3)) * 1e6
+echo "pn_inv4_vl_mv = $&pn_inv4_vl_mv"
+echo "pn_inv4_rail_gap_pct = $&pn_inv4_rail_gap_pct"
+echo "pn_inv4_ion_ua = $&pn_inv4_ion_ua"
+set pn_inv4_vl_mv = "$&pn_inv4_vl_mv"
+
+* load stage thresholds
+dc vsweep 0 $supply 1m
+let last = length(v(vm_in)) - 1
+
+* pn_inv4 load stage threshold
+if vecmin(v(pn_inv4_vm_out)) ge $supply / 2
+  echo "error: the pn_inv4 load stage never pulls its output below half the supply"
+  quit 1
+end
+let pn_inv4_vm_gap = v(pn_inv4_vm_out) - v(vm_in)
+if pn_inv4_vm_gap[0] le 0 | pn_inv4_vm_gap[last] ge 0
+  echo "error: the transfer curve of the pn_inv4 load stage does not cross V_out = V_in"
+  quit 1
+end
+meas dc pn_inv4_vm_v when v(pn_inv4_vm_out)=v(vm_in) cross=1
+let pn_inv4_vm_mv = pn_inv4_vm_v * 1000
+let pn_inv4_margin_mv = pn_inv4_vm_mv - $pn_inv4_vl_mv
+echo "pn_inv4_vm_mv = $&pn_inv4_vm_mv"
+echo "pn_inv4_margin_mv = $&pn_inv4_margin_mv"
+.endc
+.end

@@ -1,0 +1,313 @@
+# Sizing sweep of pn_inv4 on extracted variants (make sizing)
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here spice.tcl]
+source [file join $here mdl_dc.tcl]
+source [file join $here chain.tcl]
+
+namespace eval snmdl::sizing {
+    variable root [file dirname [file dirname $::here]]
+    variable corners {tt ss sf_hot}
+    # the rail gap rule of the specification, in % of VDD
+    variable rail_gap_max 10.0
+}
+
+# A variant is a dict of driver_w injector_w injector_l resistor_l (um)
+proc snmdl::sizing::name {variant} {
+    set parts {}
+    foreach {key letter} {driver_w d injector_w i injector_l l resistor_l r} {
+        lappend parts $letter[string map {. p} [format %g [dict get $variant $key]]]
+    }
+    return [join $parts _]
+}
+
+# One Magic run builds every variant under folder/NAME, with the library's
+# cell names so that the benches instantiate them unchanged
+proc snmdl::sizing::build {variants folder} {
+    variable root
+    file mkdir $folder
+    set script [file join $folder build.tcl]
+    set fd [open $script w]
+    foreach variant $variants {
+        set out [file join $folder [name $variant]]
+        puts $fd [list snmdl::cell pn_inv -drains 4 -name pn_inv4 \
+            -driver_w [dict get $variant driver_w] \
+            -injector_w [dict get $variant injector_w] \
+            -injector_l [dict get $variant injector_l] -out $out]
+        puts $fd [list snmdl::cell inj_bias \
+            -injector_w [dict get $variant injector_w] \
+            -injector_l [dict get $variant injector_l] \
+            -resistor_l [dict get $variant resistor_l] -out $out]
+    }
+    puts $fd "exit 0"
+    close $fd
+    exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile snmdl.tcl "$2" < /dev/null} \
+        sh $root $script > [file join $folder build.log] 2>@1
+}
+
+# signoff extract of one variant, which also runs the LVS match
+proc snmdl::sizing::extract {variant folder} {
+    variable root
+    set name [name $variant]
+    set out [file join $folder $name]
+    if {![string match $root/* [file normalize $folder]]} {
+        error "the variant folder $folder must lie inside the project, for signoff/study.toml"
+    }
+    set relative [string range [file normalize $folder] [string length $root/] end]
+    exec sh -c {cd "$1" && exec signoff extract signoff/study.toml -D folder="$2" -D variant="$3" \
+        pn_inv4 inj_bias --to "$4/extracted" --out "$4/signoff"} sh $root $relative $name $out \
+        > [file join $out extract.log] 2>@1
+    return [list [file join $out extracted pn_inv4.spice] [file join $out extracted inj_bias.spice]]
+}
+
+# The figures of one variant: mdl_dc at every sizing corner, the unit
+# current at those and at ff_cold, and the chain delay at tt
+proc snmdl::sizing::measure {variant folder} {
+    variable root
+    variable corners
+    set name [name $variant]
+    set netlists [list [file join $folder $name extracted pn_inv4.spice] \
+        [file join $folder $name extracted inj_bias.spice]]
+    set result [dict create]
+    foreach corner $corners {
+        set dc [snmdl::mdl_dc::run [file join $folder $name mdl_dc_$corner] $corner $netlists]
+        dict set result $corner [dict get $dc pn_inv4]
+    }
+    foreach corner [concat $corners ff_cold] {
+        set bias [snmdl::spice::bench [file join $folder $name bias_$corner] \
+            [file join $root benches inj_bias.sp] $corner $netlists {unit_current_ua}]
+        dict set result unit_ua $corner [dict get $bias unit_current_ua]
+    }
+    dict set result chain [snmdl::chain::variant_delay [file join $folder $name chain_tt] tt \
+        [file join $folder $name extracted]]
+    return $result
+}
+
+# The worst rail gap of a variant over the sizing corners
+proc snmdl::sizing::worst_gap {result} {
+    variable corners
+    set worst ""
+    foreach corner $corners {
+        if {![dict exists $result $corner rail_gap_pct]} {
+            error "no rail gap at $corner"
+        }
+        set gap [dict get $result $corner rail_gap_pct]
+        if {$worst eq "" || $gap > $worst} {
+            set worst $gap
+        }
+    }
+    return $worst
+}
+
+# The variant with the narrowest driver whose worst rail gap stays within
+# bound. results is a list of variant and result pairs of one injector and
+# bias; it is an error if none meets the bound.
+proc snmdl::sizing::pick {results bound} {
+    set best ""
+    foreach {variant result} $results {
+        if {[worst_gap $result] > $bound} {
+            continue
+        }
+        if {$best eq "" || [dict get $variant driver_w] < [dict get $best driver_w]} {
+            set best $variant
+        }
+    }
+    if {$best eq ""} {
+        error "no variant keeps the rail gap within $bound %"
+    }
+    return $best
+}
+
+# Mean and sample standard deviation
+proc snmdl::sizing::stats {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "need at least two samples, not $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# The rail gap of one variant over mismatch samples with seeds 1 to count
+proc snmdl::sizing::mismatch {variant folder corner count} {
+    set name [name $variant]
+    set netlists [list [file join $folder $name extracted pn_inv4.spice] \
+        [file join $folder $name extracted inj_bias.spice]]
+    set gaps {}
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        set dc [snmdl::mdl_dc::run [file join $folder $name mismatch_$corner] $corner $netlists $seed]
+        lappend gaps [dict get $dc pn_inv4 rail_gap_pct]
+    }
+    return $gaps
+}
+
+# The bound on the nominal rail gap that leaves room for mismatch: limit
+# over the factor by which mean + sigmas x sigma of the samples lies above
+# the nominal figure. A factor under 1 is taken as 1, so the guard never
+# loosens the limit.
+proc snmdl::sizing::guarded_bound {limit nominal mean sigma sigmas} {
+    if {$nominal <= 0 || $sigma < 0} {
+        error "no guard from a nominal of $nominal and a sigma of $sigma"
+    }
+    set factor [expr {max(1.0, ($mean + $sigmas * $sigma) / $nominal)}]
+    return [expr {$limit / $factor}]
+}
+
+# R' of a variant: (W/L) of one drain over (W/L) of the injector
+proc snmdl::sizing::ratio {variant} {
+    expr {[dict get $variant driver_w] / 0.13 \
+        / ([dict get $variant injector_w] / [dict get $variant injector_l])}
+}
+
+# The sweep: the library's injector and bias over driver widths, and two
+# other biases for comparison (the earlier 0.5/0.13 um injector on a 6 um
+# rppd, and the library injector at a lower current)
+namespace eval snmdl::sizing {
+    variable families {
+        library {injector_w 1.0 injector_l 0.25 resistor_l 3.75
+                 drivers {0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.9 1.05}}
+        earlier {injector_w 0.5 injector_l 0.13 resistor_l 6.0 drivers {0.55 0.65 1.0}}
+        lower   {injector_w 1.0 injector_l 0.25 resistor_l 8.0 drivers {0.5 0.6}}
+    }
+    # Mismatch guard: the nominal rail gap times the factor by which the
+    # mean plus guard_sigmas standard deviations of the mismatch samples
+    # lies above it. The kit's mismatch models also move the mean.
+    variable guard_sigmas 3
+    variable samples 30
+}
+
+proc snmdl::sizing::variants {family} {
+    variable families
+    set entry [dict get $families $family]
+    set list {}
+    foreach driver [dict get $entry drivers] {
+        lappend list [dict create driver_w $driver injector_w [dict get $entry injector_w] \
+            injector_l [dict get $entry injector_l] resistor_l [dict get $entry resistor_l]]
+    }
+    return $list
+}
+
+proc snmdl::sizing::row {family variant result} {
+    set cells [list $family [format %.2f [dict get $variant driver_w]] \
+        [format %g/%g [dict get $variant injector_w] [dict get $variant injector_l]] \
+        [format %g [dict get $variant resistor_l]] [format %.2f [ratio $variant]]]
+    foreach corner {tt ss sf_hot} {
+        lappend cells [format %.1f [dict get $result $corner vl_mv]]
+    }
+    lappend cells [format %.2f [worst_gap $result]]
+    set margin [tcl::mathfunc::min {*}[lmap corner {tt ss sf_hot} {dict get $result $corner margin_mv}]]
+    lappend cells [format %.0f $margin] [format %.1f [dict get $result tt ion_ua]]
+    lappend cells [join [lmap corner {tt ss ff_cold} {format %.1f [dict get $result unit_ua $corner]}] " / "]
+    dict with result chain {
+        lappend cells [format "%.1f / %.1f / %.1f" $rise_ps $fall_ps $mean_ps]
+    }
+    return "| [join $cells { | }] |"
+}
+
+proc snmdl::sizing::commit {} {
+    variable root
+    set commit [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
+proc snmdl::sizing::main {folder page} {
+    variable families
+    variable guard_sigmas
+    variable samples
+    variable rail_gap_max
+    set all {}
+    set list {}
+    foreach family [dict keys $families] {
+        foreach variant [variants $family] {
+            lappend all $family $variant
+            lappend list $variant
+        }
+    }
+    build $list $folder
+    set results {}
+    set lines {}
+    set count [expr {[llength $all] / 2}]
+    set done 0
+    foreach {family variant} $all {
+        extract $variant $folder
+        set result [measure $variant $folder]
+        lappend results $family $variant $result
+        lappend lines [row $family $variant $result]
+        puts "sizing: [incr done] of $count, [name $variant]"
+        flush stdout
+    }
+
+    # provisional pick without the guard, its mismatch spread at sf_hot,
+    # then the pick with the guard
+    set library {}
+    foreach {family variant result} $results {
+        if {$family eq "library"} {
+            lappend library $variant $result
+        }
+    }
+    set first [pick $library $rail_gap_max]
+    lassign [stats [mismatch $first $folder sf_hot $samples]] mean sigma
+    set nominal [dict get $library $first sf_hot rail_gap_pct]
+    set bound [guarded_bound $rail_gap_max $nominal $mean $sigma $guard_sigmas]
+    set chosen [pick $library $bound]
+    set chosen_result [dict get $library $chosen]
+    set spreads {}
+    foreach corner {tt sf_hot} {
+        set gaps [mismatch $chosen $folder $corner $samples]
+        lassign [stats $gaps] m s
+        lappend spreads [format "| %s | %d | %.2f | %.3f | %.2f | %.2f |" $corner $samples $m $s \
+            [tcl::mathfunc::max {*}$gaps] [expr {$m + $guard_sigmas * $s}]]
+    }
+
+    set text "# pn_inv4 sizing sweep\n\n"
+    append text "Written by tcl/bench/sizing.tcl (`make sizing`) at commit [commit]. "
+    append text "Every variant is a pn_inv4 with four drains and an inj_bias built for its injector, "
+    append text "extracted by `signoff extract signoff/study.toml`. V_L and the margin come from the "
+    append text "mdl_dc bench, the unit current from benches/inj_bias.sp, and the stage delay from the "
+    append text "chain bench with every drain loaded (tcl/bench/chain.tcl). sf_hot is sf at 1.08 V and "
+    append text "125 C with the low-resistance rppd corner, ff_cold is ff at 1.32 V and -40 C.\n\n"
+    append text "| bias | driver (um) | injector (um) | rppd (um) | R' | V_L tt (mV) | V_L ss (mV) "
+    append text "| V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) "
+    append text "| unit current tt / ss / ff_cold (uA) | stage delay tt rise / fall / mean (ps) |\n"
+    append text "|[string repeat ---| 13]\n"
+    append text [join $lines \n]\n\n
+    append text "## Mismatch\n\n"
+    append text [format "The first pick without a guard was the %.2f um driver, with a nominal rail gap of %.2f%% at sf_hot. Over %d mismatch samples at sf_hot its rail gap had a mean of %.2f%% and a standard deviation of %.3f%%, so the mean plus %d standard deviations lies %.1f%% above the nominal figure. " \
+        [dict get $first driver_w] $nominal $samples $mean $sigma $guard_sigmas \
+        [expr {100.0 * (($mean + $guard_sigmas * $sigma) / $nominal - 1.0)}]]
+    append text [format "The nominal rail gap must therefore stay within %.2f%% at every sizing corner. The rail gap of the chosen variant over the same number of samples:\n\n" $bound]
+    append text "| corner | samples | mean (%) | standard deviation (%) | highest (%) | mean + ${guard_sigmas} sigma (%) |\n"
+    append text "|---|---|---|---|---|---|\n"
+    append text [join $spreads \n]\n\n
+    append text "## Chosen\n\n"
+    append text [format "The narrowest driver within the guarded bound is %.2f um (R' = %.2f) with the %g/%g um injector on a %g um rppd. Its figures:\n\n" \
+        [dict get $chosen driver_w] [ratio $chosen] [dict get $chosen injector_w] \
+        [dict get $chosen injector_l] [dict get $chosen resistor_l]]
+    append text "| corner | V_L (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) | unit current (uA) |\n"
+    append text "|---|---|---|---|---|---|---|\n"
+    foreach corner {tt ss sf_hot} {
+        dict with chosen_result $corner {
+            append text [format "| %s | %.1f | %.2f | %.1f | %.1f | %.1f | %.1f |\n" $corner \
+                $vl_mv $rail_gap_pct $vm_mv $margin_mv $ion_ua [dict get $chosen_result unit_ua $corner]]
+        }
+    }
+    append text [format "\nAt ff_cold the unit current is %.1f uA.\n" [dict get $chosen_result unit_ua ff_cold]]
+    snmdl::spice::write $page $text
+    return $chosen
+}
+
+# tclsh tcl/bench/sizing.tcl FOLDER PAGE runs the sweep and writes the page
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh tcl/bench/sizing.tcl FOLDER PAGE"
+        exit 2
+    }
+    snmdl::sizing::main {*}$argv
+}

@@ -1,0 +1,150 @@
+# ngspice runs outside signoff: corners, model header, one run folder a job
+
+namespace eval snmdl::spice {
+    # Corners by name. tt and ss are the specification's. sf_hot is the
+    # sizing corner: slow NMOS, fast PMOS and the low-resistance rppd corner
+    # give the highest V_L. ff_cold gives the highest injector current.
+    variable corners [dict create \
+        tt      {process tt vdd 1.2  temp 25  res typ cap typ hbt typ} \
+        ss      {process ss vdd 1.08 temp 125 res wcs cap wcs hbt wcs} \
+        sf_hot  {process sf vdd 1.08 temp 125 res bcs cap typ hbt typ} \
+        ff_cold {process ff vdd 1.32 temp -40 res bcs cap bcs hbt bcs} \
+        fs_cold {process fs vdd 1.32 temp -40 res typ cap typ hbt typ}]
+}
+
+proc snmdl::spice::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name', expected one of: [dict keys $corners]"
+    }
+    return [dict get $corners $name]
+}
+
+# The kit, under PDK_ROOT or else /opt/pdk as the Makefile has it
+proc snmdl::spice::pdk {} {
+    set root /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set root $::env(PDK_ROOT)
+    }
+    if {![file isdirectory $root/ihp-sg13g2]} {
+        error "PDK_ROOT must point at the folder that holds ihp-sg13g2"
+    }
+    return $root/ihp-sg13g2
+}
+
+# Model lines, temperature and vdd of a corner, the same sections that
+# signoff loads. A seed of 1 or more draws one mismatch sample.
+proc snmdl::spice::header {name {seed ""}} {
+    set c [corner $name]
+    set folder [pdk]/libs.tech/ngspice/models
+    set end [expr {$seed eq "" ? "" : "_mismatch"}]
+    set process [dict get $c process]
+    set diode [expr {$process in {ss ff} ? $process : "tt"}]
+    set lines {}
+    foreach {file section} [list \
+        MOSlv mos_$process$end MOShv mos_$process$end \
+        RES res_[dict get $c res]$end CAP cap_[dict get $c cap]$end \
+        HBT hbt_[dict get $c hbt]$end DIO dio_$diode] {
+        lappend lines ".lib $folder/corner$file.lib $section"
+    }
+    lappend lines ".include $folder/sg13g2_bondpad.lib"
+    lappend lines ".option seed=[expr {$seed eq "" ? 1 : $seed}]"
+    lappend lines ".temp [dict get $c temp]"
+    lappend lines ".param vdd=[dict get $c vdd]"
+    return [join $lines \n]\n
+}
+
+# Write deck into folder beside a start-up file that loads the kit's OSDI
+# models, run ngspice there in one thread, and return what it printed.
+# A non-zero exit or an error line from ngspice is an error.
+proc snmdl::spice::run {folder deck} {
+    file mkdir $folder
+    set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
+    foreach osdi [lsort [glob -nocomplain [pdk]/libs.tech/ngspice/osdi/*.osdi]] {
+        lappend init "osdi $osdi"
+    }
+    write [file join $folder .spiceinit] [join $init \n]\n
+    write [file join $folder deck.sp] $deck
+    set command [list env SPICE_USERINIT_DIR=[file normalize $folder] PDK=ihp-sg13g2 \
+        ngspice -b deck.sp]
+    set code [catch {exec sh -c {cd "$1" && shift && exec "$@" 2>&1} sh $folder {*}$command} out]
+    write [file join $folder run.out] $out
+    if {$code} {
+        regsub {\nchild process exited abnormally$} $out {} out
+        set lines [split [string trim $out] \n]
+        set first [lsearch -inline -regexp $lines {(?i)^\s*(error|fatal)}]
+        if {$first eq ""} {
+            set first [lindex $lines end]
+        }
+        error "ngspice failed in $folder: [string trim $first]"
+    }
+    foreach line [split $out \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
+            error "ngspice reported '[string trim $line]' in $folder"
+        }
+    }
+    return $out
+}
+
+proc snmdl::spice::write {path text} {
+    set fd [open $path w]
+    puts -nonewline $fd $text
+    close $fd
+}
+
+# The figures that a run printed as "name = number", for exactly the
+# names asked for. A name printed twice, missing, or with a value that is
+# not a finite number is an error.
+proc snmdl::spice::figures {out names} {
+    set found [dict create]
+    foreach line [split $out \n] {
+        if {![regexp {^([A-Za-z_][A-Za-z_0-9]*) = (.*)$} [string trim $line] -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            error "figure $name printed twice"
+        }
+        set value [string trim $value]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] \
+                || [string match -nocase *inf* $value]} {
+            error "figure $name is not a number: '$value'"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "figure $name was not printed"
+        }
+    }
+    return $found
+}
+
+# A deck as signoff would run it: its title line, then the corner's model
+# lines and the netlists, then the rest of the deck
+proc snmdl::spice::with_models {deck corner netlists {seed ""}} {
+    set title [lindex [split $deck \n] 0]
+    set body [join [lrange [split $deck \n] 1 end] \n]
+    if {![string match {\**} $title]} {
+        error "a deck starts with its title line, not '$title'"
+    }
+    set text "$title\n[header $corner $seed]"
+    foreach path $netlists {
+        if {![file readable $path]} {
+            error "no netlist $path"
+        }
+        append text ".include [file normalize $path]\n"
+    }
+    return $text$body
+}
+
+# Run a deck file at a corner on the given netlists and read its figures
+proc snmdl::spice::bench {folder path corner netlists names {seed ""}} {
+    set fd [open $path]
+    set deck [read $fd]
+    close $fd
+    set out [run $folder [with_models $deck $corner $netlists $seed]]
+    return [figures $out $names]
+}

@@ -1,0 +1,5 @@
+* mdl_cell with a capacitor value in SI units, written for tests/chain.test
+.subckt mdl_cell A VBP Y0 VDD VSS
+X0 Y0 A VSS VSS sg13_lv_nmos w=1u l=0.13u
+Cw0 A VSS 0.4f
+.ends

@@ -1,0 +1,13 @@
+# a SIZE line with no BY, written for tests/chain.test
+VERSION 5.7 ;
+MACRO mdl_cell
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 6.720 3.780 ;
+  SITE CoreSite ;
+END mdl_cell
+MACRO kit_cell
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+END kit_cell
+END LIBRARY

@@ -1,0 +1,5 @@
+* Stand-in cells for tests/mdl_dc.test: the bias alone, no pn_inv4
+.subckt inj_bias VBP VBN VDD VSS
+vbp VDD VBP 0.9
+vbn VBN VSS 0.85
+.ends inj_bias

@@ -1,0 +1,420 @@
+# snmdl::chain: readers, decks, the table and a short run on extracted netlists
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases chain]
+source [file join $root tcl bench chain.tcl]
+
+proc case {name} {
+    snmdl::chain::slurp [file join $::cases $name]
+}
+
+# the message of an error, or "no error"
+proc fails {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# figure reader
+test chain-1.1 {static figures are read} -body {
+    dict get [snmdl::chain::figures static [case static.out]] static_low_a
+} -result 4.62374e-5
+
+test chain-1.2 {delay figures are read, the measure lines left alone} -body {
+    set figures [snmdl::chain::figures delay [case delay.out]]
+    list [dict size $figures] [dict get $figures rise_s] [dict get $figures out_at_input_v]
+} -result {5 8.63581e-11 0.119526}
+
+test chain-1.3 {rate figures are read} -body {
+    dict get [snmdl::chain::figures rate [case rate.out]] out_max_v
+} -result 1.20917
+
+test chain-1.4 {hand figures are read} -body {
+    dict get [snmdl::chain::figures hand [case hand.out]] node_charge_c
+} -result 3.90779e-15
+
+test chain-1.5 {a missing figure fails} -body {
+    fails {snmdl::chain::figures delay [case delay_missing.out]}
+} -result {figure fall_s was not printed}
+
+test chain-1.6 {a doubled figure fails} -body {
+    fails {snmdl::chain::figures delay [case delay_doubled.out]}
+} -result {figure pair_rise_s printed twice}
+
+test chain-1.7 {a figure with a unit stuck on fails} -body {
+    fails {snmdl::chain::figures delay [case delay_unit.out]}
+} -match glob -result {figure fall_s is not a number*}
+
+test chain-1.8 {a nan figure fails} -body {
+    fails {snmdl::chain::figures delay [case delay_nan.out]}
+} -match glob -result {figure fall_s is not a number*}
+
+test chain-1.9 {a zero delay fails} -body {
+    fails {snmdl::chain::figures delay [case delay_zero.out]}
+} -result {delay rise_s is 0.0, not positive}
+
+test chain-1.10 {a negative pair delay fails} -body {
+    fails {snmdl::chain::figures delay [case delay_negative.out]}
+} -result {delay pair_fall_s is -1.79265e-10, not positive}
+
+test chain-1.11 {the smallest positive delay passes} -body {
+    dict get [snmdl::chain::figures delay [case delay_tiny.out]] rise_s
+} -result 1e-18
+
+test chain-1.12 {a negative node charge fails} -body {
+    fails {snmdl::chain::figures hand [case hand_negative.out]}
+} -result {node_charge_c is -3.90779e-15, not positive}
+
+test chain-1.13 {an unknown deck kind fails} -body {
+    fails {snmdl::chain::figures ac [case delay.out]}
+} -result {unknown deck kind 'ac'}
+
+test chain-1.14 {a figure of another kind's output is missing} -body {
+    fails {snmdl::chain::figures rate [case static.out]}
+} -result {figure supply_a was not printed}
+
+# full swing at 1.2 V: the highest low and the lowest high decide
+test chain-2.1 {both nodes within the rail bands} -body {
+    snmdl::chain::full_swing 1.2 {0.03 0.05} {1.19 1.2}
+} -result 1
+
+test chain-2.2 {the higher low decides, given first} -body {
+    snmdl::chain::full_swing 1.2 {0.2 0.05} {1.19 1.2}
+} -result 0
+
+test chain-2.3 {the higher low decides, given last} -body {
+    snmdl::chain::full_swing 1.2 {0.05 0.2} {1.19 1.2}
+} -result 0
+
+test chain-2.4 {the lower high decides, given first} -body {
+    snmdl::chain::full_swing 1.2 {0.03 0.05} {1.0 1.19}
+} -result 0
+
+test chain-2.5 {the lower high decides, given last} -body {
+    snmdl::chain::full_swing 1.2 {0.03 0.05} {1.19 1.0}
+} -result 0
+
+test chain-2.6 {a low on the band edge passes} -body {
+    snmdl::chain::full_swing 1.2 {0.03 0.12} {1.19 1.2}
+} -result 1
+
+test chain-2.7 {a low just past the band fails} -body {
+    snmdl::chain::full_swing 1.2 {0.03 0.1201} {1.19 1.2}
+} -result 0
+
+test chain-2.8 {a high on the band edge passes} -body {
+    snmdl::chain::full_swing 1.2 {0.03 0.05} {1.08 1.2}
+} -result 1
+
+test chain-2.9 {a high just past the band fails} -body {
+    snmdl::chain::full_swing 1.2 {0.03 0.05} {1.0799 1.2}
+} -result 0
+
+test chain-2.10 {no levels fail} -body {
+    fails {snmdl::chain::full_swing 1.2 {} {1.2}}
+} -result {full swing needs at least one low and one high}
+
+# hand figure over measurement within a factor of 2
+foreach {id ratio result} {1 1.0 1  2 2.0 1  3 2.001 0  4 0.5 1  5 0.4999 0} {
+    test chain-3.$id "ratio $ratio" -body {
+        snmdl::chain::agrees $ratio
+    } -result $result
+}
+
+test chain-3.6 {a garbled ratio fails} -body {
+    fails {snmdl::chain::agrees 1.0x}
+} -result {ratio '1.0x' is not a positive number}
+
+test chain-3.7 {a zero ratio fails} -body {
+    fails {snmdl::chain::agrees 0}
+} -result {ratio '0' is not a positive number}
+
+# the measured rise between the two hand figures, given in either order
+foreach {id value a b result} {1 86 90 76 1  2 86 76 90 1  3 95 90 76 0  4 95 76 90 0  5 70 90 76 0  6 70 76 90 0} {
+    test chain-3.[expr {$id + 7}] "$value between $a and $b" -body {
+        snmdl::chain::between $value $a $b
+    } -result $result
+}
+
+# netlist readers
+test chain-4.1 {ports in order, continuation joined} -body {
+    snmdl::chain::ports [file join $cases cell.spice] mdl_cell
+} -result {A VBP Y0 Y1 VDD VSS}
+
+test chain-4.2 {a cell in capitals is found} -body {
+    snmdl::chain::ports [file join $cases cell.spice] kit_cell
+} -result {Y A VDD VSS}
+
+test chain-4.3 {a cell defined twice fails} -body {
+    fails {snmdl::chain::ports [file join $cases twice.spice] mdl_cell}
+} -match glob -result {*defines subcircuit mdl_cell 2 times, expected once}
+
+test chain-4.4 {a cell without .ends fails} -body {
+    fails {snmdl::chain::ports [file join $cases noends.spice] mdl_cell}
+} -match glob -result {*subcircuit mdl_cell has no .ends}
+
+test chain-4.5 {a cell the file lacks fails} -body {
+    fails {snmdl::chain::ports [file join $cases cell.spice] nokit_inv}
+} -match glob -result {*defines subcircuit nokit_inv 0 times, expected once}
+
+test chain-4.6 {a missing netlist fails} -body {
+    fails {snmdl::chain::ports [file join $cases none.spice] mdl_cell}
+} -match glob -result {no netlist *none.spice}
+
+test chain-4.7 {a parameter on the subcircuit line fails} -body {
+    fails {snmdl::chain::ports [file join $cases param.spice] mdl_cell}
+} -match glob -result {*has a parameter (w=1u)}
+
+test chain-4.8 {capacitors on a port are summed, a continued one too} -body {
+    format %.4g [snmdl::chain::wirecap [file join $cases cell.spice] mdl_cell A]
+} -result 5.25e-16
+
+test chain-4.9 {a capacitor value with a unit fails} -body {
+    fails {snmdl::chain::wirecap [file join $cases badcap.spice] mdl_cell A}
+} -match glob -result {*capacitor line not understood: Cw0 A VSS 0.4f}
+
+test chain-4.10 {devices counted by model and size} -body {
+    snmdl::chain::devices [file join $cases cell.spice] mdl_cell
+} -result {{2 sg13_lv_nmos w=1u l=0.13u} {1 sg13_lv_pmos w=0.5u l=0.13u}}
+
+test chain-4.11 {drains in order of their number} -body {
+    snmdl::chain::drains {A Y10 Y2 VBP Y0 YM Y1}
+} -result {Y0 Y1 Y2 Y10}
+
+# LEF size
+test chain-5.1 {the size of the first macro} -body {
+    snmdl::chain::size [file join $cases cells.lef] mdl_cell
+} -result {6.720 3.780}
+
+test chain-5.2 {the size of the second macro} -body {
+    snmdl::chain::size [file join $cases cells.lef] kit_cell
+} -result {1.44 3.78}
+
+test chain-5.3 {a macro without SIZE fails} -body {
+    fails {snmdl::chain::size [file join $cases nosize.lef] kit_cell}
+} -match glob -result {*0 SIZE lines for macro kit_cell, expected one}
+
+test chain-5.4 {a garbled SIZE fails} -body {
+    fails {snmdl::chain::size [file join $cases badsize.lef] mdl_cell}
+} -match glob -result {*SIZE of mdl_cell not understood: SIZE 6.720 3.780 ;}
+
+test chain-5.5 {two SIZE lines fail} -body {
+    fails {snmdl::chain::size [file join $cases twice.lef] kit_cell}
+} -match glob -result {*2 SIZE lines for macro kit_cell, expected one}
+
+test chain-5.6 {a missing macro fails} -body {
+    fails {snmdl::chain::size [file join $cases cells.lef] nokit_inv}
+} -match glob -result {*0 SIZE lines for macro nokit_inv, expected one}
+
+# decks, from the hand-written cells
+set decks [file join $root build test chain decks]
+file mkdir $decks
+foreach name {mdl_cell kit_cell bias_cell} {
+    file copy -force [file join $cases cell.spice] [file join $decks $name.spice]
+}
+set mdl [dict create cell mdl_cell bias bias_cell folder $decks load pn_all]
+
+proc lines {deck pattern} {
+    llength [lsearch -all -regexp [split $deck \n] $pattern]
+}
+
+# instances of cell, wires, instances on VDDM, and what line 2 says
+proc shape {setup} {
+    set setup [dict replace $setup folder $::decks]
+    set deck [snmdl::chain::deck delay $setup tt]
+    list [lines $deck " [dict get $setup cell]\$"] [lines $deck {^cw_}] \
+        [lines $deck { VDDM .*[a-z_]+$}] [lindex [split $deck \n] 1] [lines $deck {m=}]
+}
+
+test chain-6.1 {every drain loaded: a side load on each other drain} -body {
+    shape [dict create cell mdl_cell bias bias_cell load pn_all]
+} -result {13 12 1 {* Written by snmdl::chain::deck (tcl/bench/chain.tcl)} 0}
+
+test chain-6.2 {fan-out 1 leaves the other drains open} -body {
+    shape [dict create cell mdl_cell bias bias_cell load pn_fo1]
+} -result {7 6 1 {* Written by snmdl::chain::deck (tcl/bench/chain.tcl)} 0}
+
+test chain-6.3 {kit fan-out 4: three side loads on each output net} -body {
+    shape [dict create cell kit_cell load kit_fo4]
+} -result {25 6 1 {* Written by snmdl::chain::deck (tcl/bench/chain.tcl)} 0}
+
+test chain-6.4 {an MDL chain has one bias instance} -body {
+    set deck [snmdl::chain::deck static [dict replace $mdl load pn_fo1] tt]
+    lines $deck {^xbias .* bias_cell$}
+} -result 1
+
+test chain-6.5 {an unknown load fails} -body {
+    fails {snmdl::chain::deck delay [dict replace $mdl load pn_fo2] tt}
+} -result {unknown load 'pn_fo2', expected one of: pn_fo1 pn_all kit_fo1 kit_fo4}
+
+test chain-6.6 {an unknown deck kind fails} -body {
+    fails {snmdl::chain::deck ac $mdl tt}
+} -result {unknown deck kind 'ac', expected one of: static delay rate hand}
+
+test chain-6.7 {a rate that is no number fails} -body {
+    fails {snmdl::chain::deck rate $mdl tt fast}
+} -result {a rate deck takes one rate in Hz, not 'fast'}
+
+test chain-6.8 {a rate of zero fails} -body {
+    fails {snmdl::chain::deck rate $mdl tt 0}
+} -result {a rate deck takes one rate in Hz, not '0'}
+
+test chain-6.9 {a low rate gives a deck} -body {
+    lines [snmdl::chain::deck rate $mdl tt 1e6] {^vin n0 0 pulse\(0 1.2 0 }
+} -result 1
+
+test chain-6.10 {a kit cell as an MDL load fails} -body {
+    fails {snmdl::chain::deck delay [dict replace $mdl cell kit_cell] tt}
+} -result {kit_cell has no port VBP}
+
+test chain-6.11 {a missing netlist fails} -body {
+    fails {snmdl::chain::variant_delay [file join $root build test chain none] tt [file join $cases none] -cell nokit_inv}
+} -match glob -result {no netlist *nokit_inv.spice}
+
+test chain-6.12 {an unknown option of variant_delay fails} -body {
+    fails {snmdl::chain::variant_delay [file join $root build test chain none] tt $cases -drains 4}
+} -result {snmdl::chain::variant_delay: unknown option '-drains'}
+
+test chain-6.13 {an unknown corner fails} -body {
+    fails {snmdl::chain::deck delay $mdl nokit}
+} -match glob -result {unknown corner 'nokit'*}
+
+test chain-6.14 {the averaging window is whole periods} -body {
+    lmap rate {1e9 5e9 3e9 0.3e9} {
+        lmap time [snmdl::chain::window $rate] {format %.4g [expr {$time * 1e9}]}
+    }
+} -result {{2 4} {2 4} {2 4} {3.333 6.667}}
+
+# table and document
+set row [case row.txt]
+set hand [case hand.txt]
+set rows {}
+foreach load {pn_fo1 pn_all kit_fo1 kit_fo4} {
+    set cell [expr {[string match pn* $load] ? "pn_inv4" : "sg13g2_inv_1"}]
+    lappend rows [dict merge [dict create cell $cell load $load corner tt] $row]
+}
+set info [dict create command {tclsh tcl/bench/chain.tcl a b c} commit abc1234 changes {} \
+    netlists a ngspice ngspice-45 cell pn_inv4 kit sg13g2_inv_1 bias inj_bias corners tt \
+    devices {pn_inv4 {{4 sg13_lv_nmos w=1u l=0.13u} {1 sg13_lv_pmos w=0.5u l=0.13u}}}]
+set areas [dict create pn_inv4 {6.720 3.780 lef/pn_inv4.lef} sg13g2_inv_1 {1.44 3.78 kit}]
+
+test chain-7.1 {a complete table has a line a row} -body {
+    lassign [snmdl::chain::tables $rows] delays powers
+    list [llength [split $delays \n]] [llength [split $powers \n]] \
+        [string match {*| 86.3 | 93.2 | 89.7 |*} $delays]
+} -result {6 6 1}
+
+test chain-7.2 {a run short of full swing shows its node ranges, not its power} -body {
+    lassign [snmdl::chain::tables $rows] delays powers
+    list [string match {*| 42.6 | no full swing (input 0.03 to 0.04 V, output 1.20 to 1.20 V) | 3.83 |*} $powers] \
+        [string match *55.5* $powers]
+} -result {1 0}
+
+test chain-7.3 {no full swing at 1 GHz leaves no PDP} -body {
+    set short [lreplace $rows 0 0 [dict replace [lindex $rows 0] swing_1ghz 0]]
+    lassign [snmdl::chain::tables $short] delays powers
+    lindex [split $powers \n] 2
+} -match glob -result {*no full swing (input 0.03 to 1.19 V, output 0.04 to 1.21 V) | no full swing (input 0.03 to 0.04 V, output 1.20 to 1.20 V) | no full swing |}
+
+test chain-7.4 {a missing figure is refused} -body {
+    fails {snmdl::chain::tables [lreplace $rows 1 1 [dict remove [lindex $rows 1] static_high_a]]}
+} -result {table: pn_inv4 pn_all tt has no figure static_high_a}
+
+test chain-7.5 {a missing swing figure is refused} -body {
+    fails {snmdl::chain::tables [lreplace $rows 3 3 [dict remove [lindex $rows 3] swing_5ghz]]}
+} -result {table: sg13g2_inv_1 kit_fo4 tt has no figure swing_5ghz}
+
+test chain-7.6 {a garbled figure is refused} -body {
+    fails {snmdl::chain::tables [lreplace $rows 2 2 [dict replace [lindex $rows 2] mean_ps 26.2ps]]}
+} -result {table: figure mean_ps of sg13g2_inv_1 kit_fo1 is not a number: '26.2ps'}
+
+test chain-7.7 {no rows are refused} -body {
+    fails {snmdl::chain::tables {}}
+} -result {table: no results}
+
+test chain-7.8 {the document holds every section and the ratio} -body {
+    set text [snmdl::chain::document $info $rows $areas $hand]
+    list [string match "<!-- Written by snmdl::chain::document*" $text] \
+        [regexp -all -line {^## } $text] \
+        [string match {*| `pn_inv4` with every drain loaded over sg13g2_inv_1 at fan-out 4 | 1.00 |*} $text] \
+        [string match {*at commit abc1234, and the working tree was clean.*} $text] \
+        [string match "*## Misses\n\nNone.*" $text]
+} -result {1 7 1 1 1}
+
+test chain-7.9 {a hand figure off by more than the factor is listed as a miss} -body {
+    set text [snmdl::chain::document $info $rows $areas [dict replace $hand ratio 2.3 agrees 0]]
+    string match "*## Misses\n\n- The hand figure for the rise is 2.30 times*" $text
+} -result 1
+
+test chain-7.10 {a hand figure without its current is refused} -body {
+    fails {snmdl::chain::document $info $rows $areas [dict remove $hand current_ua]}
+} -result {document: the hand figure has no current_ua}
+
+test chain-7.11 {a corner without the fan-out 4 row is refused} -body {
+    fails {snmdl::chain::document $info [lrange $rows 0 2] $areas $hand}
+} -result {table: 0 results for kit_fo4 at tt, expected one}
+
+test chain-7.12 {a dirty tree is named} -body {
+    set text [snmdl::chain::document [dict replace $info changes {a.tcl b.tcl}] $rows $areas $hand]
+    string match {*uncommitted changes in a.tcl, b.tcl.*} $text
+} -result 1
+
+test chain-7.13 {values with an SI prefix} -body {
+    lmap value {4.62374e-5 1.6452e-10 4.5e-11 0.000123044 -2e-9 0 1.0} {snmdl::chain::si $value A}
+} -result {{46.2 uA} {165 pA} {45.0 pA} {123 uA} {-2.00 nA} {0 A} {1.00 A}}
+
+test chain-7.14 {a sentence of one, two and three items} -body {
+    list [snmdl::chain::sentence a] [snmdl::chain::sentence {a b}] [snmdl::chain::sentence {a b c}]
+} -result {a {a and b} {a, b and c}}
+
+test chain-7.15 {a hand figure from a low level above 50% is refused} -body {
+    fails {snmdl::chain::hand $mdl tt [file join $decks hand] {low_v 0.61 rise_ps 80 out_at_input_v 0.1}}
+} -result {hand figure: the low level 0.61 V is not below 50% of VDD}
+
+test chain-7.16 {the mean is half the pair delay over both edges} -body {
+    snmdl::chain::picoseconds {rise_s 80e-12 fall_s 90e-12 pair_rise_s 170e-12 pair_fall_s 190e-12}
+} -result {rise_ps 80.0 fall_ps 90.0 mean_ps 90.0}
+
+# short run on the extracted netlists at tt
+set run [file join $root build test chain]
+set netlists [file join $run extracted]
+file delete -force $netlists [file join $run signoff] [file join $run tt]
+set extracted [catch {exec sh -c "cd '$root' && signoff extract -j 1 signoff/snmdl.toml \
+    pn_inv4 inj_bias sg13g2_inv_1 --to '$netlists' --out '[file join $run signoff]' 2>&1"} message]
+
+test chain-8.1 {signoff extracts the three cells} -body {
+    list $extracted [file isfile [file join $netlists pn_inv4.spice]] \
+        [file isfile [file join $netlists inj_bias.spice]] [file isfile [file join $netlists sg13g2_inv_1.spice]]
+} -result {0 1 1 1}
+
+test chain-8.2 {pn_inv4 with every drain loaded: delays of a few tens of ps} -body {
+    set delay [snmdl::chain::variant_delay [file join $run tt pn_all delay] tt $netlists]
+    set out {}
+    foreach name {rise_ps fall_ps mean_ps} {
+        set value [dict get $delay $name]
+        lappend out [expr {$value > 20 && $value < 400}]
+    }
+    set out
+} -result {1 1 1}
+
+test chain-8.3 {sg13g2_inv_1 at fan-out 1: every figure, and a faster stage than pn_inv4} -body {
+    set setup [dict create cell sg13g2_inv_1 bias inj_bias folder $netlists load kit_fo1]
+    set stage [snmdl::chain::stage $setup tt [file join $run tt kit_fo1]]
+    list [expr {[dict get $stage mean_ps] < [dict get $delay mean_ps]}] \
+        [dict get $stage swing_1ghz] [expr {[dict get $stage power_1ghz_uw] > 0}] \
+        [expr {[dict get $stage static_low_a] < 1e-6}]
+} -result {1 1 1 1}
+
+test chain-8.4 {the hand figure for the pn_inv4 rise lands within a factor of 2} -body {
+    set setup [dict create cell pn_inv4 bias inj_bias folder $netlists load pn_all]
+    set static [snmdl::chain::simulate static $setup tt [file join $run tt pn_all static]]
+    set stage [dict create low_v [dict get $static out_low_v] rise_ps [dict get $delay rise_ps] \
+        out_at_input_v [dict get [snmdl::chain::figures delay \
+            [snmdl::chain::slurp [file join $run tt pn_all delay run.out]]] out_at_input_v]]
+    dict get [snmdl::chain::hand $setup tt [file join $run tt pn_all hand] $stage] agrees
+} -result 1
+
+cleanupTests
