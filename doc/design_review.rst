@@ -7,6 +7,8 @@ before any design work, as read in the plan's design review document
 filed later from a reading of the plan and the specification, each run
 here as one schematic simulation at tt (``make review``). DR15 came up
 while the first cells were built and changed how implants are drawn.
+DR16 to DR19 restate the review of the next steps in the same document
+(its section Review of the next steps).
 Each row gives the failing case, how bad it is, what was done, and the
 test or run that covers it. Where the covering part is not built yet, the
 row names its row on signoff/pending.
@@ -36,7 +38,10 @@ row names its row on signoff/pending.
      - ``mdl_dc`` terminates the load stage with a fixed reference injector
        and also prints the rail gap. F2 gets two entries, 4 times wider
        against the rail gap and 12 times wider against the margin.
-     - not built: ``plan:fault:f2``, ``snmdl:spec:pn_inv4_rail_gap``
+     - the ``[[fault]]`` entries ``f2_injector_x4`` (against
+       ``spec:pn_inv4_rail_gap``) and ``f2_injector_x12`` (against
+       ``spec:pn_inv4_margin``) in ``signoff run``; the reference injector
+       is a plain device line in benches/mdl_dc.sp
    * - DR3
      - The block's exit net had a CMOS flip-flop on an MDL drain with no
        injector, so it read 0 for ever while STA showed a normal rise.
@@ -151,3 +156,49 @@ row names its row on signoff/pending.
        dates. The GDS, not the .mag, is the layout that ``signoff`` judges.
      - tests/rcfile.test, case rcfile-1.3 (both starts give the same bytes);
        tests/template.test, cases template-4.1 and 4.2
+   * - DR16
+     - The pin capacitance of an injected input, counted with the
+       injector's current, falls with slew (1.30 fF at 20 ps, -2.33 fF at
+       100 ps for a ``pn_inv1`` input), so the load grid that starts at
+       C_rcv starts below zero and STA adds the fall value on every MDL
+       fall.
+     - high
+     - One capacitance for both edges, the gate and junction charge at a
+       fast edge without the injector's current, used as C_rcv.
+     - not built: ``plan:char``, ``plan:char:load_index``
+   * - DR17
+     - The load index named ``pn_inv1`` A for every output. A PMOS-injected
+       load on an NP output leaves Y at VDD, and STA would add the wrong
+       receiver's capacitance.
+     - medium
+     - The unit load and C_rcv follow the output's kind: a PN input for
+       NMOS drains, an ``nn_buf`` input for PMOS drains. ``nn_buf`` is
+       drawn before ``np_oai22``.
+     - the load table of tcl/bench/mdl_dc.tcl by output kind, with P-type
+       stand-in rows in tests/mdl_dc.test; the fixtures and C_rcv are not
+       built (``plan:cell:nn_buf``, ``plan:cell:np_oai22``,
+       ``plan:char:load_index``)
+   * - DR18
+     - The flow's floorplan step runs ``eliminate_dead_logic``, which deletes
+       an exit-load MDL cell whose outputs are open and leaves the exit net
+       with no injector; netrules.tcl on the Yosys netlist and ``routed``
+       both pass.
+     - high
+     - ``set_dont_touch`` on every MDL, ``inj_bias`` and ``tap`` instance
+       and on MDL and bias nets in the first flow hook; ``tap`` is CORE
+       WELLTAP; netrules.tcl also runs on the final netlist.
+     - not built: ``plan:block``, ``plan:netrules``, ``snmdl:routed``
+   * - DR19
+     - The driver width was the ratio times the injector width, so a patch
+       of ``injector_w`` widened the drivers too, and a wider injector's
+       contacts landed under the VBP strip, shorting VBP, A and VDD. F2
+       would then fail for the wrong reason.
+     - medium
+     - The driver width is a parameter of its own (``-driver_w``, or
+       ``-ratio`` turned into a width), and the injector is drawn as folded
+       fingers with vertical gates, its VBP contact at the cell's left
+       edge. The F2 patches change ``injector_w`` and the CDL's injector
+       line only.
+     - tests/faults.test, cases faults-4.* (each F2 copy passes the LVS
+       match of ``signoff extract``); tests/generator.test (4 and 12 um
+       injectors in the kit's DRC decks); the F2 ``[[fault]]`` entries

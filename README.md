@@ -25,6 +25,14 @@ make ci       # builds, runs the tests, runs signoff whole and prints signoff/pe
 ```
 magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
 % snmdl::cell pn_inv -drains 4 -ratio 4
+% snmdl::cell pn_inv -drains 2 -driver_w 0.8 -injector_w 2.0
+```
+
+Two studies run outside CI and write their pages in doc/:
+
+```
+make compare  # pn_inv4 against sg13g2_inv_1 in the chain bench, doc/comparison.md
+make sizing   # the pn_inv4 sizing sweep on extracted variants, doc/sizing.md
 ```
 
 Magic's `-T ihp-sg13g2` finds the technology file only in the working folder, so `make setup` (run by `make cells`) links the kit's files here. snmdl.tcl sources the kit's ihp-sg13g2.magicrc, which loads the technology from `PDK_ROOT` when `-T` did not.
@@ -39,11 +47,12 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 |---|---|
 | / | Makefile, snmdl.tcl (the Magic rcfile), template.tcl (row template and its check) |
 | tcl/snmdl/ | the generator: `snmdl::cell` and the cell families, with the CDL and Verilog templates |
+| tcl/bench/ | plain tclsh benches and studies: the mdl_dc deck writer, the chain bench, the sizing sweep, the hand calculation, and the ngspice runner they share |
 | cells/ | hand-written CDL and Verilog of every library cell |
 | lef/ | committed LEF, equal to what `make cells` builds (`make views` copies it) |
-| benches/ | ngspice decks for `signoff` and for the review cases |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice decks for `signoff` (inj_bias.sp, and mdl_dc.sp written by `make decks`) and for the review cases |
+| signoff/ | sign-off configuration, the locked limits, the pending list, and study.toml (variants for `signoff extract` only) |
 | tests/ | tcltest files run by tests/all.tcl, own inputs in tests/cases/ |
-| doc/ | design notes, the design review and the CI budget |
+| doc/ | design notes, the sizing sweep, the kit comparison, the design review and the CI budget |
 
 The requirements compare `np_oai22` with sg13g2_o22ai_1, which the kit on this machine (0.3.0) does not have. That comparison will use sg13g2_o21ai_1 and the same function built from two sg13g2_or2_1 and one sg13g2_nand2_1.

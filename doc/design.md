@@ -16,43 +16,61 @@ Magic draws no implant of its own for these strips, and this Magic (8.3.629) los
 
 ## pn_inv4
 
-A PN MDL stage is a PMOS injector on the input and one NMOS driver whose drain is split. In `pn_inv4` the injector (0.5/0.13 um, gate on VBP) sits at the left in the PMOS row, with its drain on A and its source on VDD. The driver gate is one straight poly line along x in the NMOS row. Four active fingers cross it, split by field oxide under the gate too, and merge below it into one source strip on VSS. Magic therefore extracts four parallel devices with a shared gate and source, as the hand-written cells/pn_inv4.cdl lists them. Each drain has its own Metal1 strip from the drain contacts up to y = 3.2 um, which is also its pin.
+A PN MDL stage is a PMOS injector on the input and one NMOS driver whose drain is split. In `pn_inv4` the injector (1.0/0.25 um, gate on VBP) sits at the left in the PMOS row with a vertical gate, its source column on VDD and its drain column on A. A wider injector is folded into more fingers of at most 1.28 um each, with the gates joined by a poly bar under the Activ that ends in the VBP contact at the cell's left edge. The driver gate is one straight poly line along x in the NMOS row. Four active fingers cross it, split by field oxide under the gate too, and merge below it into one source strip on VSS. Magic therefore extracts four parallel devices with a shared gate and source, as the hand-written cells/pn_inv4.cdl lists them. Each drain has its own Metal1 strip from the drain contacts up to y = 3.2 um, which is also its pin.
 
 | port | kind | pin |
 |---|---|---|
-| A | `pin` input, injector inside | Metal1 over the poly contact and the injector drain |
-| VBP | injector bias input | Metal1 over the injector gate contact |
+| A | `pin` input, injector inside | Metal1 bar over the A poly contact, joined to the injector's drain column |
+| VBP | injector bias input | Metal1 strip over the VBP poly contact at the left edge |
 | Y0 to Y3 | `nout` open drains | vertical Metal1 strips, one a drain |
 | VDD, VSS | supply | the rails |
 
-The cell is 6.72 um (14 sites) by 3.78 um. `snmdl::cell pn_inv -drains N -ratio R` draws any variant with 1 to 8 drains. The ratio R' is (W/L) of one driver drain over (W/L) of the injector, so each drain is R' x 0.5 um wide, and the cell grows in x only.
-
-The library ratio is 2, and it is provisional until the `mdl_dc` bench on the extracted cell exists. A schematic sweep of one drain on one unit injector, biased as `inj_bias` is drawn, gave these low levels (`make review`, benches/review/sizing.sp):
-
-| R' | tt | ss | sf, 1.2 V, 25 C | sf, 1.08 V, 125 C |
-|---|---|---|---|---|
-| 1 | 73 mV | 76 mV | 84 mV | 98 mV (9.1% of VDD) |
-| 2 | 33 mV | 33 mV | 37 mV | 43 mV (3.9% of VDD) |
-| 4 | 15 mV | 15 mV | 17 mV | 19 mV |
-
-R' = 1 comes within one point of the 10% rail gap at sf, so we took 2. A larger ratio lowers V_L further but adds gate capacitance to A, which the injector has to charge on every rise.
+The cell is 5.76 um (12 sites) by 3.78 um. Each driver drain is 0.65/0.13 um, so R' = (W/L of one drain)/(W/L of the injector) is 1.25. `snmdl::cell pn_inv` draws any variant with 1 to 8 drains. The driver width is set with `-driver_w` or, as R', with `-ratio` (the width is then R' times the injector's W/L times the driver length, rounded to the 5 nm grid), and the injector with `-injector_w` and `-injector_l`. An injector width must split into equal fingers on the grid. tests/generator.test builds a grid of these options, from the smallest accepted driver and injector to a 12 um injector and 8 drains, and runs the kit's KLayout DRC decks on all of them.
 
 ## inj_bias
 
-`inj_bias` sets VBP and VBN for one row region of MDL cells. An rppd resistor (0.5 by 6 um) pulls a reference current through a diode-connected PMOS of 1.0/0.13 um, twice a unit injector with the injector's channel length, so a unit injector carries about half the reference. A 0.5 um PMOS on VBP mirrors the unit current into a diode-connected NMOS (0.3/0.13 um) for VBN. VBP carries a PMOS capacitor to VDD (2.0/0.55 um) and VBN an NMOS capacitor to VSS (7.7/0.32 um under the resistor), so both start at their off level (VBP at VDD, VBN at ground) and keep injectors off until the reference settles.
+`inj_bias` sets VBP and VBN for one row region of MDL cells. An rppd resistor (0.5 by 3.75 um) pulls a reference current through a diode-connected PMOS of 2.0/0.25 um, twice a unit injector at the injector's length, so a unit injector carries about half the reference. A 1.0/0.25 um PMOS on VBP, one unit injector, mirrors the unit current into a diode-connected NMOS (0.3/0.13 um) for VBN. VBP carries a PMOS capacitor to VDD (2.0/0.55 um) and VBN an NMOS capacitor to VSS (5.45/0.32 um under the resistor), so both start at their off level (VBP at VDD, VBN at ground) and keep injectors off until the reference settles. The generator takes `-injector_w`, `-injector_l` and `-resistor_l`, so the mirror follows the injector it serves.
 
-The resistor lies along x in the PMOS strip, inside the NWell, so its third terminal is VDD. The cell is 12.96 um (27 sites) wide.
+The resistor lies along x in the PMOS strip, inside the NWell, so its third terminal is VDD. The cell is 12.0 um (25 sites) wide. `signoff`'s lvs does not compare resistor bodies, so tests/bias.test reads the drawn rppd body from the GDS, as the kit's LVS deck finds it, and compares its width and length with cells/inj_bias.cdl.
 
-The bench benches/inj_bias.sp reads the unit current as the current into a `pn_inv4` input held at ground, with the bias fed by a 1 ns supply ramp. On the extracted netlists (`signoff sim signoff/snmdl.toml inj_bias`):
+The bench benches/inj_bias.sp reads the unit current as the current into a `pn_inv4` input held at ground, with the bias fed by a 1 ns supply ramp. On the extracted netlists (`make sizing`, doc/sizing.md) it gives 58.1 uA at tt, 37.9 uA at ss, 49.7 uA at sf_hot and 87.6 uA at ff_cold (ff, 1.32 V, -40 C), inside the locked 20 to 100 uA window with about 12% to spare at the fast corner. The unit current depends only weakly on the resistor, because most of the supply drops across the diode: 3.25 um gave 61.3 uA at tt and 92.9 uA at ff_cold, 4.0 um gave 56.6 and 85.2 uA (one run of benches/inj_bias.sp on extracted variants with tcl/bench/spice.tcl, not kept as a script).
 
-| figure | tt | ss |
-|---|---|---|
-| unit_current_ua | 46.6 | 30.0 |
-| vbp_v | 0.284 | 0.208 |
-| vbn_v | 0.847 | 0.806 |
-| settle_ns (from the start of the ramp) | 0.99 | 1.00 |
+## The DC gate
 
-The locked window for the unit current is 20 to 100 uA at both corners. A schematic run of the same bias (1 um diode, 6 um rppd, 0.5 um injector into 0.1 V, `make review`, benches/review/sizing.sp) gave 45.6 uA at tt and 29.3 uA at ss, within 3% of the extracted figures.
+The `mdl_dc` bench (benches/mdl_dc.sp, written by tcl/bench/mdl_dc.tcl from a table with one row a cell) holds every MDL cell to the paper's design rule, V_L below the next stage's threshold, and to the rail gap. For each row it builds the cell with the inputs that turn its weakest pull-down path on, loads every output with one unit load stage as the characterisation fixture does, and feeds the row's own `inj_bias` and the loads from a supply of their own. The worst output gives V_L. A second copy of the load stage has its input swept and its output on a reference injector drawn as a plain 1.0/0.25 um device line, and V_M is where its transfer curve crosses V_out = V_in. Because the reference is not a library cell, V_M stays put when the library's injector changes, which is what lets F2 fail the gate (DR2). Until `pn_inv1` is drawn, one `pn_inv4` input is the unit load.
+
+| figure | meaning |
+|---|---|
+| CELL_margin_mv | V_M - V_L (V_H - V_M for P-type outputs), worst output |
+| CELL_rail_gap_pct | V_L in % of VDD (VDD - V_H for P-type outputs), worst output |
+| CELL_ion_ua | I_on, the DC current into the outputs in the ZERO state, summed over the outputs |
+
+The margin and the rail gap of `pn_inv4` are locked rows, judged by `signoff run` at tt and ss. The run fails, rather than printing a margin, when the load stage never pulls its output below half the supply or its transfer curve does not cross V_out = V_in.
+
+A hand calculation checks V_L and I_on at one point. tcl/bench/handcalc.tcl fits the square law to the extracted devices of `pn_inv4`: the injector in saturation (V_SG from 0.7 to 1.1 V) and one drain in triode (V_DS of 50 mV, V_GS from 0.8 to 1.2 V). With V_SG = VDD - VBP the injector current is (k_p/2)(V_SG - V_Tp)^2, and V_L solves k_n((VDD - V_Tn)V_L - V_L^2/2) = I. tests/handcalc.test holds both figures within 25% of mdl_dc at tt. `tclsh tcl/bench/handcalc.tcl build/handcalc/run_tt tt build/handcalc/extracted`, on netlists from `signoff extract`, gave:
+
+| corner | V_Tp, k_p | V_Tn, k_n | VBP | V_L hand / ngspice | I_on hand / ngspice |
+|---|---|---|---|---|---|
+| tt | 0.358 V, 304 uA/V^2 | 0.541 V, 1366 uA/V^2 | 0.225 V | 67.8 / 69.1 mV | 231.5 / 231.2 uA |
+| ss | 0.338 V, 225 uA/V^2 | 0.533 V, 1037 uA/V^2 | 0.164 V | 71.1 / 71.7 mV | 150.9 / 150.6 uA |
+
+The fits are taken near the operating point, so the agreement is close. VBP is the simulated one, so the comparison checks the driver and injector arithmetic of the bench, not the bias.
+
+## Sizing
+
+The library exists for speed, so every MDL cell takes the smallest ratio that meets the rail gap rule. The rise of a PN net is the injector's current into the next input, whose gate width grows with the ratio, so a wider driver slows the rise for a lower V_L. The fall hardly moves with the ratio, because the driver only wins against the next injector once its input is near the top of its swing. The injector current is the other knob, and the locked 20 to 100 uA window at every corner caps it at the fast corner.
+
+`make sizing` (tcl/bench/sizing.tcl) builds each variant of `pn_inv4` with an `inj_bias` for its injector, extracts both with `signoff extract` (signoff/study.toml), and runs mdl_dc at tt, ss and sf_hot, benches/inj_bias.sp at those corners and ff_cold, and the chain bench of doc/comparison.md at tt. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner, because slow NMOS drivers and the highest injector current give the highest V_L. doc/sizing.md holds the whole sweep, written by that command.
+
+The guard for mismatch comes from 30 mismatch samples of mdl_dc at sf_hot with fixed seeds (1 to 30). The kit's mismatch models raise the mean rail gap a little as well as spread it, so the guard is the factor by which the samples' mean plus three standard deviations lies above the nominal figure. Three standard deviations of local mismatch on top of the worst global corner is the usual choice for a ratioed level, and the rail gap bound itself sits about 0.65 V below V_M, so a stage past it still switches. The narrowest driver whose nominal rail gap at every sizing corner, times that factor, stays within 10% is 0.65 um. The figures of the chosen cell, from doc/sizing.md:
+
+| corner | V_L | rail gap | margin | I_on | unit current |
+|---|---|---|---|---|---|
+| tt | 69.1 mV | 5.75% | 710 mV | 231 uA | 58.1 uA |
+| ss | 71.7 mV | 6.64% | 666 mV | 151 uA | 37.9 uA |
+| sf_hot | 91.8 mV | 8.50% | 652 mV | 197 uA | 49.7 uA |
+
+Over the 30 samples at sf_hot the rail gap reached 9.70% at most (mean 8.72%, standard deviation 0.27%). In the chain bench with every drain loaded the stage takes 61.5 ps at tt, against 89.1 ps for the earlier sizing (0.5/0.13 um injector on a 6 um rppd, drivers of 1.0 um, R' = 2), and the next narrower driver (0.60 um, 9.43% at sf_hot) would gain 1.8 ps. At about the same worst rail gap the library injector and bias gave 61.5 ps (0.65 um driver, 8.50%) against 65.0 ps for the earlier injector and bias (0.55 um, 8.94%), and 73.1 ps for the library injector on an 8 um rppd (41.0 uA at tt, 0.50 um, 8.36%). Most of the gain is the higher injector current. The ff and fs corners and mismatch at ss are not part of the sizing yet, beyond the unit current at ff_cold (`plan:corners`).
 
 ## pn_nand2s (planned)
 
