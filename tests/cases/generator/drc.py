@@ -15,12 +15,10 @@ TOP = "generator"
 KIT_DRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc")
 
-# The decks and switches of signoff's drc check
+# The kit's main deck with every rule group on, and its maximal deck
 DECKS = [
-    ("front", "ihp-sg13g2.drc", {"run_mode": "deep", "no_beol": "true", "no_offgrid": "true",
-                                 "no_angle": "true", "no_pin": "true", "no_forbidden": "true"}),
-    ("back", "ihp-sg13g2.drc", {"run_mode": "flat", "no_feol": "true"}),
-    ("extra", os.path.join("rule_decks", "sg13g2_maximal.drc"), {"run_mode": "flat"}),
+    ("kit", "ihp-sg13g2.drc", {"run_mode": "deep"}),
+    ("maximal", os.path.join("rule_decks", "sg13g2_maximal.drc"), {"run_mode": "flat"}),
 ]
 
 
