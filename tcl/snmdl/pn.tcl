@@ -47,12 +47,6 @@ proc snmdl::pn::driver_w {params} {
     return [library_driver_w]
 }
 
-# R' = (W/L) of one drain over (W/L) of the injector
-proc snmdl::pn::ratio {params} {
-    return [expr {[driver_w $params] / [dict get $params driver_l] \
-        / ([dict get $params injector_w] / [dict get $params injector_l])}]
-}
-
 proc snmdl::pn::tag {value} {
     return [string map {. p} [format %g $value]]
 }
