@@ -7,7 +7,7 @@ set cases [file join $root tests cases chain]
 source [file join $root tcl bench chain.tcl]
 
 proc case {name} {
-    snmdl::chain::slurp [file join $::cases $name]
+    snmdl::spice::slurp [file join $::cases $name]
 }
 
 # the message of an error, or "no error"
@@ -413,7 +413,7 @@ test chain-8.4 {the hand figure for the pn_inv4 rise lands within a factor of 2}
     set static [snmdl::chain::simulate static $setup tt [file join $run tt pn_all static]]
     set stage [dict create low_v [dict get $static out_low_v] rise_ps [dict get $delay rise_ps] \
         out_at_input_v [dict get [snmdl::chain::figures delay \
-            [snmdl::chain::slurp [file join $run tt pn_all delay run.out]]] out_at_input_v]]
+            [snmdl::spice::slurp [file join $run tt pn_all delay run.out]]] out_at_input_v]]
     dict get [snmdl::chain::hand $setup tt [file join $run tt pn_all hand] $stage] agrees
 } -result 1
 

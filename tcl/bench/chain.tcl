@@ -42,48 +42,10 @@ if {[info commands snmdl::spice::run] eq ""} {
     source [file join $snmdl::chain::here spice.tcl]
 }
 
-proc snmdl::chain::slurp {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
-# The lines of subcircuit cell in a SPICE file, continuations joined
-proc snmdl::chain::subckt {path cell} {
-    if {![file isfile $path]} {
-        error "no netlist $path"
-    }
-    regsub -all {\n\+} [slurp $path] { } text
-    set bodies {}
-    set body ""
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-            set inside 1
-            set body [list $line]
-        } elseif {$inside && $first eq ".ends"} {
-            lappend bodies $body
-            set inside 0
-        } elseif {$inside} {
-            lappend body $line
-        }
-    }
-    if {$inside} {
-        error "$path: subcircuit $cell has no .ends"
-    }
-    if {[llength $bodies] != 1} {
-        error "$path defines subcircuit $cell [llength $bodies] times, expected once"
-    }
-    return [lindex $bodies 0]
-}
-
 # The ports of subcircuit cell, in their order
 proc snmdl::chain::ports {path cell} {
     set ports {}
-    foreach port [lrange [regexp -all -inline {\S+} [lindex [subckt $path $cell] 0]] 2 end] {
+    foreach port [lrange [regexp -all -inline {\S+} [lindex [snmdl::spice::subckt $path $cell] 0]] 2 end] {
         if {[string match *=* $port]} {
             error "$path: subcircuit $cell has a parameter ($port)"
         }
@@ -95,7 +57,7 @@ proc snmdl::chain::ports {path cell} {
 # Capacitance in F of the capacitors in cell that touch port
 proc snmdl::chain::wirecap {path cell port} {
     set sum 0.0
-    foreach line [lrange [subckt $path $cell] 1 end] {
+    foreach line [lrange [snmdl::spice::subckt $path $cell] 1 end] {
         set words [regexp -all -inline {\S+} $line]
         if {![string match -nocase c* [lindex $words 0]]} {
             continue
@@ -114,7 +76,7 @@ proc snmdl::chain::wirecap {path cell port} {
 # The devices of cell by model and size, as "COUNT MODEL w=W l=L" items
 proc snmdl::chain::devices {path cell} {
     set counts [dict create]
-    foreach line [lrange [subckt $path $cell] 1 end] {
+    foreach line [lrange [snmdl::spice::subckt $path $cell] 1 end] {
         set words [regexp -all -inline {\S+} $line]
         if {![string match -nocase {[xm]*} [lindex $words 0]]} {
             continue
@@ -577,7 +539,7 @@ proc snmdl::chain::size {path macro} {
     }
     set inside 0
     set sizes {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [snmdl::spice::slurp $path] \n] {
         set words [regexp -all -inline {[^\s;]+} $line]
         if {[lindex $words 0] eq "MACRO"} {
             set inside [expr {[lindex $words 1] eq $macro}]
@@ -826,19 +788,6 @@ proc snmdl::chain::document {info rows areas hand} {
     return "[join $text \n]\n"
 }
 
-# The short commit and the paths that git lists as changed, except skip
-proc snmdl::chain::tree {root skip} {
-    set commit [exec git -C $root rev-parse --short HEAD]
-    set changes {}
-    foreach line [split [exec git -C $root status --porcelain] \n] {
-        set path [string range $line 3 end]
-        if {$line ne "" && $path ne $skip} {
-            lappend changes $path
-        }
-    }
-    return [list $commit $changes]
-}
-
 # tclsh tcl/bench/chain.tcl NETLISTS RUN DOC ?-corners LIST? ?-cell NAME?
 # ?-kit NAME? ?-bias NAME?
 proc snmdl::chain::compare {netlists run doc args} {
@@ -887,7 +836,7 @@ proc snmdl::chain::compare {netlists run doc args} {
         }
     }
 
-    lassign [tree $root [string map [list $root/ ""] [file normalize $doc]]] commit changes
+    lassign [snmdl::spice::tree $root [string map [list $root/ ""] [file normalize $doc]]] commit changes
     set command [list tclsh tcl/bench/chain.tcl $netlists $run $doc {*}$args]
     set ngspice [lindex [regexp -inline {ngspice-\S+} [exec ngspice -v]] 0]
     set devices [dict create]

@@ -19,25 +19,10 @@ source [file join $snmdl::handcalc::here mdl_dc.tcl]
 # Device lines of one subcircuit of a netlist whose model is model and
 # which touch every net in nets. Returns a list of {terminals parameters}.
 proc snmdl::handcalc::devices {path cell model nets} {
-    if {![file readable $path]} {
-        error "cannot read netlist $path"
-    }
-    set fd [open $path]
-    set lines [split [read $fd] \n]
-    close $fd
-    set inside 0
     set found {}
-    foreach line $lines {
+    foreach line [lrange [snmdl::spice::subckt $path $cell] 1 end] {
         set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt]} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            continue
-        }
-        if {[string match -nocase .ends* [lindex $words 0]]} {
-            set inside 0
-            continue
-        }
-        if {!$inside || [lindex $words 5] ne $model} {
+        if {[lindex $words 5] ne $model} {
             continue
         }
         set terminals [lrange $words 1 4]

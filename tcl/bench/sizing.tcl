@@ -208,11 +208,13 @@ proc snmdl::sizing::row {family variant result} {
     return "| [join $cells { | }] |"
 }
 
-proc snmdl::sizing::commit {} {
+# The commit of record, and the changed paths other than the page itself
+proc snmdl::sizing::commit {page} {
     variable root
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain] ne ""} {
-        append commit " with uncommitted changes"
+    set skip [string map [list $root/ ""] [file normalize $page]]
+    lassign [snmdl::spice::tree $root $skip] commit changes
+    if {[llength $changes]} {
+        append commit ", with uncommitted changes in [join $changes {, }]"
     }
     return $commit
 }
@@ -267,7 +269,7 @@ proc snmdl::sizing::main {folder page} {
     }
 
     set text "# pn_inv4 sizing sweep\n\n"
-    append text "Written by tcl/bench/sizing.tcl (`make sizing`) at commit [commit]. "
+    append text "Written by tcl/bench/sizing.tcl (`make sizing`) at commit [commit $page]. "
     append text "Every variant is a pn_inv4 with four drains and an inj_bias built for its injector, "
     append text "extracted by `signoff extract signoff/study.toml`. V_L and the margin come from the "
     append text "mdl_dc bench, the unit current from benches/inj_bias.sp, and the stage delay from the "

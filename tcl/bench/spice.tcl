@@ -142,9 +142,57 @@ proc snmdl::spice::with_models {deck corner netlists {seed ""}} {
 
 # Run a deck file at a corner on the given netlists and read its figures
 proc snmdl::spice::bench {folder path corner netlists names {seed ""}} {
-    set fd [open $path]
-    set deck [read $fd]
-    close $fd
-    set out [run $folder [with_models $deck $corner $netlists $seed]]
+    set out [run $folder [with_models [slurp $path] $corner $netlists $seed]]
     return [figures $out $names]
+}
+
+proc snmdl::spice::slurp {path} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+# The lines of subcircuit cell in a SPICE file, continuations joined
+proc snmdl::spice::subckt {path cell} {
+    if {![file isfile $path]} {
+        error "no netlist $path"
+    }
+    regsub -all {\n\+} [slurp $path] { } text
+    set bodies {}
+    set body ""
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            set inside 1
+            set body [list $line]
+        } elseif {$inside && $first eq ".ends"} {
+            lappend bodies $body
+            set inside 0
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {$inside} {
+        error "$path: subcircuit $cell has no .ends"
+    }
+    if {[llength $bodies] != 1} {
+        error "$path defines subcircuit $cell [llength $bodies] times, expected once"
+    }
+    return [lindex $bodies 0]
+}
+
+# The short commit and the paths that git lists as changed, except skip
+proc snmdl::spice::tree {root skip} {
+    set commit [exec git -C $root rev-parse --short HEAD]
+    set changes {}
+    foreach line [split [exec git -C $root status --porcelain] \n] {
+        set path [string range $line 3 end]
+        if {$line ne "" && $path ne $skip} {
+            lappend changes $path
+        }
+    }
+    return [list $commit $changes]
 }
