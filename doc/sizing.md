@@ -1,6 +1,6 @@
 # pn_inv4 sizing sweep
 
-Written by tcl/bench/sizing.tcl (`make sizing`) at commit 2ef895d with uncommitted changes. Every variant is a pn_inv4 with four drains and an inj_bias built for its injector, extracted by `signoff extract signoff/study.toml`. V_L and the margin come from the mdl_dc bench, the unit current from benches/inj_bias.sp, and the stage delay from the chain bench with every drain loaded (tcl/bench/chain.tcl). sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner, ff_cold is ff at 1.32 V and -40 C.
+Written by tcl/bench/sizing.tcl (`make sizing`) at commit 03b170c. Every variant is a pn_inv4 with four drains and an inj_bias built for its injector, extracted by `signoff extract signoff/study.toml`. V_L and the margin come from the mdl_dc bench, the unit current from benches/inj_bias.sp, and the stage delay from the chain bench with every drain loaded (tcl/bench/chain.tcl). sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner, ff_cold is ff at 1.32 V and -40 C.
 
 | bias | driver (um) | injector (um) | rppd (um) | R' | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) | unit current tt / ss / ff_cold (uA) | stage delay tt rise / fall / mean (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
