@@ -6,7 +6,7 @@ MAGIC_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 MAGIC := magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
 SIGNOFF := signoff run signoff/snmdl.toml
 
-.PHONY: setup cells views decks drc lvs pex test ci review compare sizing clean
+.PHONY: setup cells views char recheck decks drc lvs pex test ci review compare sizing clean
 
 # Magic's -T looks in the working folder only, so link the kit's tech
 # file and the files it includes here (git ignores them).
@@ -17,9 +17,24 @@ setup:
 cells: setup
 	$(MAGIC) tcl/cells.tcl < /dev/null
 
-# copy rebuilt LEF over the committed views
-views: cells
+# copy rebuilt LEF, Liberty and Verilog delays over the committed views
+views: cells char
 	cp build/lef/pn_inv4.lef build/lef/inj_bias.lef lef/
+	cp build/lib/snmdl_tt.lib build/lib/snmdl_ss.lib lib/
+	cp build/char/verilog/*.v cells/
+
+# Liberty at tt and ss from the netlists that signoff extract writes, and
+# the Verilog delays taken from it (build/lib, build/char/verilog)
+CHAR_WORKERS ?= 2
+char: cells
+	signoff extract signoff/snmdl.toml pn_inv4 inj_bias
+	rm -rf build/char build/lib
+	tclsh tcl/char/main.tcl -workers $(CHAR_WORKERS)
+
+# fresh ngspice runs against the committed Liberty, where signoff's arcs
+# check simulates another circuit
+recheck:
+	tclsh tcl/char/recheck.tcl -workers $(CHAR_WORKERS)
 
 # benches/mdl_dc.sp is written from the row table in tcl/bench/mdl_dc.tcl
 decks:
@@ -37,8 +52,9 @@ pex:
 test: cells
 	tclsh tests/all.tcl
 
-ci: cells
+ci: cells char
 	tclsh tests/all.tcl
+	tclsh tcl/char/recheck.tcl -workers $(CHAR_WORKERS)
 	$(SIGNOFF)
 	@echo "---- signoff/pending"
 	@cat signoff/pending

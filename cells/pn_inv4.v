@@ -1,5 +1,5 @@
 // pn_inv4: PN MDL inverter with four drains; VBP is the injector bias
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module pn_inv4 (A, VBP, Y0, Y1, Y2, Y3);
     input A;
@@ -13,5 +13,12 @@ module pn_inv4 (A, VBP, Y0, Y1, Y2, Y3);
     not (Y1, A);
     not (Y2, A);
     not (Y3, A);
+    // delays from snmdl_tt.lib, written by make char
+    specify
+        (A => Y0) = (0.029, 0.061);
+        (A => Y1) = (0.026, 0.060);
+        (A => Y2) = (0.026, 0.060);
+        (A => Y3) = (0.026, 0.060);
+    endspecify
 endmodule
 `endcelldefine

@@ -58,6 +58,14 @@ proc snmdl::spice::header {name {seed ""}} {
 # models, run ngspice there in one thread, and return what it printed.
 # A non-zero exit or an error line from ngspice is an error.
 proc snmdl::spice::run {folder deck} {
+    set command [prepare $folder $deck]
+    set code [catch {exec {*}$command} out]
+    return [finish $folder $code $out]
+}
+
+# The folder gets the deck and its start-up file; the result is the
+# command that runs ngspice there, output and errors together
+proc snmdl::spice::prepare {folder deck} {
     file mkdir $folder
     set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
     foreach osdi [lsort [glob -nocomplain [pdk]/libs.tech/ngspice/osdi/*.osdi]] {
@@ -67,7 +75,12 @@ proc snmdl::spice::run {folder deck} {
     write [file join $folder deck.sp] $deck
     set command [list env SPICE_USERINIT_DIR=[file normalize $folder] PDK=ihp-sg13g2 \
         ngspice -b deck.sp]
-    set code [catch {exec sh -c {cd "$1" && shift && exec "$@" 2>&1} sh $folder {*}$command} out]
+    return [list sh -c {cd "$1" && shift && exec "$@" 2>&1} sh $folder {*}$command]
+}
+
+# Keep what a run printed in run.out and return it, or fail on a non-zero
+# exit (code) or an error line
+proc snmdl::spice::finish {folder code out} {
     write [file join $folder run.out] $out
     if {$code} {
         regsub {\nchild process exited abnormally$} $out {} out

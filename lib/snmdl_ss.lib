@@ -1,0 +1,392 @@
+/* Written by snmdl::char (tcl/char/liberty.tcl, make char) from the netlists of signoff extract */
+library (snmdl_ss) {
+  technology (cmos);
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_inout_pin_cap : 0;
+  nom_process : 1;
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  operating_conditions (snmdl_ss) {
+    process : 1;
+    temperature : 125;
+    voltage : 1.08;
+  }
+  default_operating_conditions : snmdl_ss;
+  lu_table_template (delay_pn_inv4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+  }
+  power_lut_template (energy_pn_inv4) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+  }
+  cell (inj_bias) {
+    area : 45.3600;
+    pin (VBP) {
+      direction : output;
+    }
+    pin (VBN) {
+      direction : output;
+    }
+  }
+  cell (pn_inv4) {
+    area : 21.7728;
+    cell_leakage_power : 2.0458e+07;
+    leakage_power () {
+      value : 4.0916e+07;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 14.7458;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00564521;
+      max_transition : 0.5;
+    }
+    pin (VBP) {
+      direction : input;
+      capacitance : 0.00216318;
+    }
+    pin (Y0) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0658606, 0.0933346, 0.130936, 0.182374, 0.252722", \
+            "0.0579721, 0.0851446, 0.122566, 0.173909, 0.244208", \
+            "0.0405482, 0.0690279, 0.10508, 0.155455, 0.225047", \
+            "0.00645328, 0.03223, 0.0675097, 0.117148, 0.185878", \
+            "-0.0789009, -0.0491357, -0.0117498, 0.0364278, 0.100623" \
+          );
+        }
+        rise_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.105795, 0.147704, 0.204777, 0.282575, 0.388798", \
+            "0.107978, 0.147423, 0.204559, 0.282423, 0.388708", \
+            "0.115357, 0.154598, 0.209695, 0.285671, 0.3897", \
+            "0.133439, 0.169832, 0.221594, 0.293617, 0.395952", \
+            "0.198635, 0.228867, 0.27181, 0.334746, 0.427523" \
+          );
+        }
+        cell_fall (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0400113, 0.0516061, 0.0673161, 0.0886792, 0.117799", \
+            "0.0496472, 0.0611924, 0.0768774, 0.098228, 0.127345", \
+            "0.0757497, 0.0866965, 0.101901, 0.12288, 0.151714", \
+            "0.139164, 0.152008, 0.167063, 0.18633, 0.213701", \
+            "0.273426, 0.293051, 0.316421, 0.34413, 0.376836" \
+          );
+        }
+        fall_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.044601, 0.0624184, 0.0866277, 0.119586, 0.164541", \
+            "0.0445907, 0.0624435, 0.0866721, 0.119626, 0.164573", \
+            "0.0480268, 0.0639122, 0.0868318, 0.119538, 0.164535", \
+            "0.0757544, 0.0863637, 0.103549, 0.129942, 0.169313", \
+            "0.152163, 0.166559, 0.182531, 0.200573, 0.227299" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "-8.84298e-05, -8.83942e-05, -8.84183e-05, -8.91328e-05, -8.86018e-05", \
+            "-0.000155222, -0.000155322, -0.000154833, -0.000154926, -0.000155475", \
+            "-0.000322163, -0.000322884, -0.000323394, -0.00032346, -0.000324009", \
+            "-0.000719004, -0.000721047, -0.000722718, -0.000723892, -0.000724711", \
+            "-0.0017105, -0.00171338, -0.0017161, -0.00171863, -0.00172133" \
+          );
+        }
+        fall_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "9.02702e-05, 9.06808e-05, 9.10013e-05, 9.12455e-05, 9.14297e-05", \
+            "0.000362916, 0.000362952, 0.00036302, 0.000363096, 0.000363169", \
+            "0.0010517, 0.00105015, 0.00104883, 0.00104776, 0.00104691", \
+            "0.00271428, 0.00271028, 0.00270648, 0.00270289, 0.00269961", \
+            "0.00685551, 0.00685071, 0.00684533, 0.0068398, 0.00683429" \
+          );
+        }
+      }
+    }
+    pin (Y1) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0597163, 0.0870118, 0.124506, 0.17589, 0.246212", \
+            "0.0521207, 0.0790567, 0.116321, 0.167566, 0.237804", \
+            "0.0355343, 0.0630275, 0.0991364, 0.149357, 0.218842", \
+            "0.00300115, 0.028475, 0.0631525, 0.111913, 0.179976", \
+            "-0.0824141, -0.052522, -0.0151242, 0.0329188, 0.0967742" \
+          );
+        }
+        rise_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.101978, 0.144031, 0.201231, 0.27914, 0.385449", \
+            "0.104222, 0.14449, 0.201002, 0.278975, 0.385352", \
+            "0.110031, 0.149349, 0.204747, 0.28129, 0.386157", \
+            "0.12939, 0.164829, 0.216202, 0.288261, 0.390721", \
+            "0.195913, 0.225948, 0.268478, 0.330722, 0.422595" \
+          );
+        }
+        cell_fall (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0380946, 0.0496443, 0.0653192, 0.0866564, 0.115758", \
+            "0.0478912, 0.0593685, 0.0749952, 0.096298, 0.125377", \
+            "0.074249, 0.0851013, 0.100224, 0.121126, 0.149894", \
+            "0.137443, 0.150434, 0.165617, 0.184822, 0.212107", \
+            "0.271134, 0.290973, 0.314534, 0.342411, 0.375262" \
+          );
+        }
+        fall_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.043108, 0.0609703, 0.0852296, 0.118208, 0.163184", \
+            "0.0431393, 0.0610183, 0.0852655, 0.11825, 0.163216", \
+            "0.0470139, 0.0627701, 0.0855552, 0.11816, 0.163175", \
+            "0.0752868, 0.0857354, 0.102764, 0.129017, 0.168243", \
+            "0.151102, 0.165767, 0.181944, 0.200127, 0.226698" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "-8.84298e-05, -8.83942e-05, -8.84183e-05, -8.91328e-05, -8.86018e-05", \
+            "-0.000155222, -0.000155322, -0.000154833, -0.000154926, -0.000155475", \
+            "-0.000322163, -0.000322884, -0.000323394, -0.00032346, -0.000324009", \
+            "-0.000719004, -0.000721047, -0.000722718, -0.000723892, -0.000724711", \
+            "-0.0017105, -0.00171338, -0.0017161, -0.00171863, -0.00172133" \
+          );
+        }
+        fall_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "9.02702e-05, 9.06808e-05, 9.10013e-05, 9.12455e-05, 9.14297e-05", \
+            "0.000362916, 0.000362952, 0.00036302, 0.000363096, 0.000363169", \
+            "0.0010517, 0.00105015, 0.00104883, 0.00104776, 0.00104691", \
+            "0.00271428, 0.00271028, 0.00270648, 0.00270289, 0.00269961", \
+            "0.00685551, 0.00685071, 0.00684533, 0.0068398, 0.00683429" \
+          );
+        }
+      }
+    }
+    pin (Y2) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0595733, 0.0869026, 0.124419, 0.175819, 0.246154", \
+            "0.0519893, 0.0789544, 0.116238, 0.167499, 0.237747", \
+            "0.0354367, 0.0629283, 0.0990602, 0.149294, 0.218788", \
+            "0.00294336, 0.0284232, 0.0631022, 0.111862, 0.179925", \
+            "-0.0824616, -0.0525616, -0.0151583, 0.0328878, 0.0967442" \
+          );
+        }
+        rise_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.101995, 0.144036, 0.201229, 0.279134, 0.385442", \
+            "0.104221, 0.144504, 0.200999, 0.278968, 0.385344", \
+            "0.109982, 0.149309, 0.204715, 0.281268, 0.386144", \
+            "0.129354, 0.164783, 0.216157, 0.288225, 0.39069", \
+            "0.195898, 0.225927, 0.268454, 0.330694, 0.422563" \
+          );
+        }
+        cell_fall (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0380661, 0.049621, 0.0652997, 0.0866398, 0.115743", \
+            "0.0478671, 0.0593484, 0.0749779, 0.0962827, 0.125364", \
+            "0.0742289, 0.0850846, 0.10021, 0.121113, 0.149882", \
+            "0.13742, 0.150417, 0.165604, 0.184811, 0.212096", \
+            "0.271106, 0.290952, 0.314517, 0.342398, 0.375252" \
+          );
+        }
+        fall_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0431034, 0.0609683, 0.0852282, 0.118206, 0.163181", \
+            "0.0431319, 0.0610144, 0.0852629, 0.118248, 0.163214", \
+            "0.0470083, 0.0627665, 0.0855528, 0.118157, 0.163172", \
+            "0.0752784, 0.0857311, 0.102761, 0.129014, 0.16824", \
+            "0.151088, 0.165759, 0.181939, 0.200124, 0.226695" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "-8.84298e-05, -8.83942e-05, -8.84183e-05, -8.91328e-05, -8.86018e-05", \
+            "-0.000155222, -0.000155322, -0.000154833, -0.000154926, -0.000155475", \
+            "-0.000322163, -0.000322884, -0.000323394, -0.00032346, -0.000324009", \
+            "-0.000719004, -0.000721047, -0.000722718, -0.000723892, -0.000724711", \
+            "-0.0017105, -0.00171338, -0.0017161, -0.00171863, -0.00172133" \
+          );
+        }
+        fall_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "9.02702e-05, 9.06808e-05, 9.10013e-05, 9.12455e-05, 9.14297e-05", \
+            "0.000362916, 0.000362952, 0.00036302, 0.000363096, 0.000363169", \
+            "0.0010517, 0.00105015, 0.00104883, 0.00104776, 0.00104691", \
+            "0.00271428, 0.00271028, 0.00270648, 0.00270289, 0.00269961", \
+            "0.00685551, 0.00685071, 0.00684533, 0.0068398, 0.00683429" \
+          );
+        }
+      }
+    }
+    pin (Y3) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0604099, 0.0877487, 0.12527, 0.176674, 0.247007", \
+            "0.0528147, 0.079791, 0.11709, 0.168352, 0.238601", \
+            "0.0362632, 0.0637885, 0.0998866, 0.150136, 0.219635", \
+            "0.00375123, 0.0292101, 0.0639021, 0.112686, 0.180743", \
+            "-0.0814702, -0.0516658, -0.0143305, 0.0336755, 0.0975217" \
+          );
+        }
+        rise_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.103359, 0.145385, 0.202564, 0.280457, 0.386756", \
+            "0.105525, 0.145799, 0.202334, 0.280293, 0.386658", \
+            "0.111218, 0.150596, 0.206016, 0.282571, 0.38744", \
+            "0.130452, 0.165958, 0.217349, 0.289476, 0.391971", \
+            "0.196867, 0.226906, 0.269477, 0.331793, 0.423733" \
+          );
+        }
+        cell_fall (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0384224, 0.0499774, 0.0656557, 0.0869937, 0.116097", \
+            "0.0482206, 0.0597024, 0.0753324, 0.0966374, 0.125717", \
+            "0.074558, 0.0854242, 0.100556, 0.121461, 0.150233", \
+            "0.137858, 0.150788, 0.165925, 0.185137, 0.212433", \
+            "0.27177, 0.29153, 0.315017, 0.342829, 0.375624" \
+          );
+        }
+        fall_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0436912, 0.061539, 0.0857797, 0.118762, 0.163734", \
+            "0.043692, 0.0615786, 0.0858279, 0.118803, 0.163764", \
+            "0.0474889, 0.0632781, 0.0860984, 0.118716, 0.163726", \
+            "0.0755879, 0.0860867, 0.103177, 0.129471, 0.168739", \
+            "0.15161, 0.166175, 0.18228, 0.200417, 0.227051" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "-8.84298e-05, -8.83942e-05, -8.84183e-05, -8.91328e-05, -8.86018e-05", \
+            "-0.000155222, -0.000155322, -0.000154833, -0.000154926, -0.000155475", \
+            "-0.000322163, -0.000322884, -0.000323394, -0.00032346, -0.000324009", \
+            "-0.000719004, -0.000721047, -0.000722718, -0.000723892, -0.000724711", \
+            "-0.0017105, -0.00171338, -0.0017161, -0.00171863, -0.00172133" \
+          );
+        }
+        fall_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "9.02702e-05, 9.06808e-05, 9.10013e-05, 9.12455e-05, 9.14297e-05", \
+            "0.000362916, 0.000362952, 0.00036302, 0.000363096, 0.000363169", \
+            "0.0010517, 0.00105015, 0.00104883, 0.00104776, 0.00104691", \
+            "0.00271428, 0.00271028, 0.00270648, 0.00270289, 0.00269961", \
+            "0.00685551, 0.00685071, 0.00684533, 0.0068398, 0.00683429" \
+          );
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,392 @@
+/* Written by snmdl::char (tcl/char/liberty.tcl, make char) from the netlists of signoff extract */
+library (snmdl_tt) {
+  technology (cmos);
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_inout_pin_cap : 0;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (snmdl_tt) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : snmdl_tt;
+  lu_table_template (delay_pn_inv4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+  }
+  power_lut_template (energy_pn_inv4) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+  }
+  cell (inj_bias) {
+    area : 45.3600;
+    pin (VBP) {
+      direction : output;
+    }
+    pin (VBN) {
+      direction : output;
+    }
+  }
+  cell (pn_inv4) {
+    area : 21.7728;
+    cell_leakage_power : 3.48591e+07;
+    leakage_power () {
+      value : 6.97181e+07;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 78.5249;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00581874;
+      max_transition : 0.5;
+    }
+    pin (VBP) {
+      direction : input;
+      capacitance : 0.0022466;
+    }
+    pin (Y0) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0482642, 0.0687739, 0.0965903, 0.134268, 0.185281", \
+            "0.0419688, 0.0619667, 0.0894373, 0.126896, 0.17777", \
+            "0.0287061, 0.0488803, 0.0761827, 0.112304, 0.162131", \
+            "0.00486282, 0.0239604, 0.0491641, 0.0838008, 0.132201", \
+            "-0.0607547, -0.0378488, -0.00945764, 0.0263391, 0.0725991" \
+          );
+        }
+        rise_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0786561, 0.109028, 0.150089, 0.205648, 0.280899", \
+            "0.0815838, 0.110384, 0.149861, 0.205481, 0.280789", \
+            "0.0879031, 0.11546, 0.154563, 0.208731, 0.282693", \
+            "0.10611, 0.130747, 0.166967, 0.217519, 0.288286", \
+            "0.165994, 0.187981, 0.218241, 0.260948, 0.323091" \
+          );
+        }
+        cell_fall (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0253165, 0.0319474, 0.0408647, 0.0529072, 0.0692055", \
+            "0.0349978, 0.0415152, 0.0503484, 0.0623317, 0.0785904", \
+            "0.0606524, 0.0671965, 0.0754356, 0.0869402, 0.102802", \
+            "0.111921, 0.12219, 0.134233, 0.148319, 0.164741", \
+            "0.218842, 0.234405, 0.252924, 0.274885, 0.300801" \
+          );
+        }
+        fall_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0256138, 0.0355974, 0.0491375, 0.0674188, 0.0921476", \
+            "0.0258868, 0.035595, 0.0491356, 0.0674164, 0.0921663", \
+            "0.0347463, 0.0419749, 0.0529617, 0.0691178, 0.0924311", \
+            "0.0660873, 0.0732582, 0.0813017, 0.0921518, 0.10963", \
+            "0.132965, 0.144859, 0.157979, 0.172657, 0.189338" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "-0.000165783, -0.000167718, -0.000165764, -0.000165847, -0.000167674", \
+            "-0.000280271, -0.000280496, -0.000280732, -0.000281415, -0.000281742", \
+            "-0.000562021, -0.000563416, -0.000563952, -0.000564635, -0.000565262", \
+            "-0.00123128, -0.00123402, -0.00123636, -0.00123824, -0.00123947", \
+            "-0.0029054, -0.00290844, -0.00291138, -0.00291476, -0.00291839" \
+          );
+        }
+        fall_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000193715, 0.000194305, 0.00019478, 0.00019515, 0.000195433", \
+            "0.00066241, 0.000661813, 0.000661384, 0.000661084, 0.000660873", \
+            "0.00184681, 0.00184309, 0.00183962, 0.00183656, 0.00183397", \
+            "0.00469608, 0.0046886, 0.00468107, 0.00467381, 0.00466694", \
+            "0.0117678, 0.0117619, 0.0117549, 0.0117466, 0.0117373" \
+          );
+        }
+      }
+    }
+    pin (Y1) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0438911, 0.0642464, 0.0919615, 0.129584, 0.180568", \
+            "0.0378902, 0.0577002, 0.0850287, 0.122389, 0.173197", \
+            "0.0256465, 0.0451245, 0.0720769, 0.108061, 0.157785", \
+            "0.00244999, 0.0214635, 0.0464176, 0.0806096, 0.1284", \
+            "-0.0633379, -0.0403005, -0.0118412, 0.0239458, 0.0700941" \
+          );
+        }
+        rise_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.075886, 0.106348, 0.147497, 0.203137, 0.278455", \
+            "0.0782898, 0.107643, 0.147506, 0.202961, 0.27834", \
+            "0.0841334, 0.111668, 0.15086, 0.205263, 0.279646", \
+            "0.103626, 0.127739, 0.163313, 0.213708, 0.284515", \
+            "0.16407, 0.185982, 0.216094, 0.25849, 0.320134" \
+          );
+        }
+        cell_fall (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0242127, 0.0308127, 0.0397058, 0.0517298, 0.0680156", \
+            "0.0340053, 0.040481, 0.0492762, 0.0612257, 0.0774557", \
+            "0.0596625, 0.0663001, 0.0745009, 0.0859545, 0.101772", \
+            "0.110637, 0.121013, 0.133155, 0.147327, 0.163826", \
+            "0.217108, 0.232832, 0.2515, 0.273592, 0.299623" \
+          );
+        }
+        fall_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0247713, 0.0348051, 0.048341, 0.0666295, 0.0913734", \
+            "0.0251766, 0.0348131, 0.048328, 0.0666472, 0.0913999", \
+            "0.0343835, 0.0415429, 0.052428, 0.0685004, 0.091745", \
+            "0.065623, 0.0729065, 0.0810617, 0.0918433, 0.109234", \
+            "0.132047, 0.144159, 0.157445, 0.172255, 0.189031" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "-0.000165783, -0.000167718, -0.000165764, -0.000165847, -0.000167674", \
+            "-0.000280271, -0.000280496, -0.000280732, -0.000281415, -0.000281742", \
+            "-0.000562021, -0.000563416, -0.000563952, -0.000564635, -0.000565262", \
+            "-0.00123128, -0.00123402, -0.00123636, -0.00123824, -0.00123947", \
+            "-0.0029054, -0.00290844, -0.00291138, -0.00291476, -0.00291839" \
+          );
+        }
+        fall_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000193715, 0.000194305, 0.00019478, 0.00019515, 0.000195433", \
+            "0.00066241, 0.000661813, 0.000661384, 0.000661084, 0.000660873", \
+            "0.00184681, 0.00184309, 0.00183962, 0.00183656, 0.00183397", \
+            "0.00469608, 0.0046886, 0.00468107, 0.00467381, 0.00466694", \
+            "0.0117678, 0.0117619, 0.0117549, 0.0117466, 0.0117373" \
+          );
+        }
+      }
+    }
+    pin (Y2) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0437995, 0.064174, 0.0919023, 0.129535, 0.180526", \
+            "0.0378108, 0.0576355, 0.0849745, 0.122343, 0.173157", \
+            "0.0255942, 0.0450712, 0.072027, 0.108018, 0.157748", \
+            "0.00241467, 0.0214326, 0.0463882, 0.0805799, 0.128369", \
+            "-0.0633677, -0.0403264, -0.0118638, 0.0239256, 0.0700751" \
+          );
+        }
+        rise_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0758974, 0.106351, 0.147495, 0.203133, 0.27845", \
+            "0.0782741, 0.107636, 0.147509, 0.202956, 0.278334", \
+            "0.0840959, 0.111636, 0.150835, 0.205243, 0.279631", \
+            "0.103605, 0.127712, 0.163284, 0.21368, 0.284491", \
+            "0.16406, 0.18597, 0.216079, 0.258473, 0.320115" \
+          );
+        }
+        cell_fall (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0241961, 0.030799, 0.0396942, 0.0517198, 0.0680069", \
+            "0.0339915, 0.0404694, 0.0492661, 0.0612167, 0.0774477", \
+            "0.059649, 0.0662898, 0.0744925, 0.0859469, 0.101764", \
+            "0.110621, 0.121001, 0.133146, 0.147319, 0.16382", \
+            "0.217088, 0.232816, 0.251488, 0.273583, 0.299616" \
+          );
+        }
+        fall_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0247658, 0.0348026, 0.0483398, 0.0666285, 0.0913719", \
+            "0.0251729, 0.0348113, 0.0483264, 0.0666454, 0.0913983", \
+            "0.0343805, 0.0415414, 0.0524269, 0.0684992, 0.0917435", \
+            "0.0656149, 0.0729024, 0.0810599, 0.0918421, 0.109233", \
+            "0.132036, 0.144152, 0.157441, 0.172252, 0.18903" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "-0.000165783, -0.000167718, -0.000165764, -0.000165847, -0.000167674", \
+            "-0.000280271, -0.000280496, -0.000280732, -0.000281415, -0.000281742", \
+            "-0.000562021, -0.000563416, -0.000563952, -0.000564635, -0.000565262", \
+            "-0.00123128, -0.00123402, -0.00123636, -0.00123824, -0.00123947", \
+            "-0.0029054, -0.00290844, -0.00291138, -0.00291476, -0.00291839" \
+          );
+        }
+        fall_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000193715, 0.000194305, 0.00019478, 0.00019515, 0.000195433", \
+            "0.00066241, 0.000661813, 0.000661384, 0.000661084, 0.000660873", \
+            "0.00184681, 0.00184309, 0.00183962, 0.00183656, 0.00183397", \
+            "0.00469608, 0.0046886, 0.00468107, 0.00467381, 0.00466694", \
+            "0.0117678, 0.0117619, 0.0117549, 0.0117466, 0.0117373" \
+          );
+        }
+      }
+    }
+    pin (Y3) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0444271, 0.0648052, 0.0925385, 0.13017, 0.181159", \
+            "0.0384174, 0.0582553, 0.0856032, 0.122976, 0.173788", \
+            "0.0261782, 0.0456881, 0.0726273, 0.108634, 0.15837", \
+            "0.0030334, 0.0220125, 0.0469637, 0.081168, 0.128972", \
+            "-0.0625979, -0.0396339, -0.0112316, 0.0245162, 0.0706425" \
+          );
+        }
+        rise_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0768885, 0.107324, 0.148465, 0.204093, 0.279403", \
+            "0.07922, 0.108584, 0.148447, 0.203919, 0.279288", \
+            "0.0849572, 0.112549, 0.151775, 0.206187, 0.280573", \
+            "0.104357, 0.12853, 0.164153, 0.214559, 0.285403", \
+            "0.164779, 0.186679, 0.216802, 0.259226, 0.320925" \
+          );
+        }
+        cell_fall (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0243988, 0.031001, 0.0398972, 0.0519226, 0.0682089", \
+            "0.03419, 0.0406697, 0.0494666, 0.0614178, 0.0776487", \
+            "0.0598736, 0.06648, 0.0746831, 0.0861425, 0.101963", \
+            "0.110965, 0.121301, 0.133405, 0.147541, 0.164011", \
+            "0.217613, 0.233275, 0.251891, 0.273933, 0.299918" \
+          );
+        }
+        fall_transition (delay_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0251088, 0.0351287, 0.0486507, 0.0669333, 0.0916882", \
+            "0.0254638, 0.0351101, 0.0486541, 0.0669628, 0.0917088", \
+            "0.034593, 0.0417704, 0.0526857, 0.068779, 0.0920381", \
+            "0.0658726, 0.0731125, 0.0812306, 0.0920489, 0.109462", \
+            "0.132464, 0.144493, 0.157716, 0.172484, 0.189222" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "-0.000165783, -0.000167718, -0.000165764, -0.000165847, -0.000167674", \
+            "-0.000280271, -0.000280496, -0.000280732, -0.000281415, -0.000281742", \
+            "-0.000562021, -0.000563416, -0.000563952, -0.000564635, -0.000565262", \
+            "-0.00123128, -0.00123402, -0.00123636, -0.00123824, -0.00123947", \
+            "-0.0029054, -0.00290844, -0.00291138, -0.00291476, -0.00291839" \
+          );
+        }
+        fall_power (energy_pn_inv4) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000193715, 0.000194305, 0.00019478, 0.00019515, 0.000195433", \
+            "0.00066241, 0.000661813, 0.000661384, 0.000661084, 0.000660873", \
+            "0.00184681, 0.00184309, 0.00183962, 0.00183656, 0.00183397", \
+            "0.00469608, 0.0046886, 0.00468107, 0.00467381, 0.00466694", \
+            "0.0117678, 0.0117619, 0.0117549, 0.0117466, 0.0117373" \
+          );
+        }
+      }
+    }
+  }
+}

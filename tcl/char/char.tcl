@@ -1,0 +1,365 @@
+# snmdl::char: Liberty figures of one cell at one corner, from ngspice on
+# the netlist that signoff extract writes
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench spice.tcl]
+source [file join [file dirname [file normalize [info script]]] pool.tcl]
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
+source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+source [file join [file dirname [file normalize [info script]]] reader.tcl]
+
+namespace eval snmdl::char {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # the kit's thresholds, as shares of the supply
+    variable delay_share 0.5
+    variable slew_low 0.2
+    variable slew_high 0.8
+
+    # input slews (20% to 80%) in s; loads run from the receiver's capacitance up to this
+    variable slews {10e-12 30e-12 80e-12 200e-12 500e-12}
+    variable heaviest 20e-15
+    variable grid_size 5
+
+    # Cells that are characterised. Bias pins hold their injectors off
+    # while an input's capacitance is measured. receiver names the cell
+    # and pin of the unit load on the outputs, whose capacitance the
+    # fixture's negative capacitor stands for.
+    variable cells [dict create \
+        pn_inv4 {
+            inputs {A}
+            outputs {Y0 Y1 Y2 Y3}
+            functions {Y0 !A Y1 !A Y2 !A Y3 !A}
+            bias {VBP vdd}
+            supplies {VDD vdd VSS 0}
+            receiver {pn_inv4 A}
+        }]
+
+    # Cells that Liberty only places: pins and area
+    variable placed [dict create \
+        inj_bias {outputs {VBP VBN}}]
+}
+
+# Usage: snmdl::char CELL -corner C ?-workers N? ?-extracted DIR? ?-out DIR?
+# ?-config TOML?. Writes OUT/CORNER/CELL.dict and returns its path.
+proc snmdl::char {cell args} {
+    set options [dict create -corner "" -workers 2 -extracted build/extracted \
+        -out build/char -config signoff/snmdl.toml]
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "unknown option $key, expected one of: [dict keys $options]"
+        }
+        dict set options $key $value
+    }
+    if {[dict get $options -corner] eq ""} {
+        error "snmdl::char $cell needs -corner"
+    }
+    dict with options {}
+    return [char::run [list $cell] [list ${-corner}] ${-workers} ${-extracted} ${-out} ${-config}]
+}
+
+# Characterise cells at corners in one pool of workers; returns the paths
+# of the result files, OUT/CORNER/CELL.dict
+proc snmdl::char::run {cells corners workers extracted out config} {
+    set plans [dict create]
+    foreach corner $corners {
+        snmdl::spice::corner $corner
+        foreach cell $cells {
+            dict set plans [list $cell $corner] [plan $cell $corner $extracted [fixture $config $cell]]
+        }
+    }
+
+    # capacitance of the inputs
+    set jobs {}
+    dict for {key plan} $plans {
+        lassign $key cell corner
+        lassign [inputs_deck $plan] deck names
+        dict set expected [list $key inputs] $names
+        lappend jobs [list [list $key inputs] [file join $out $corner $cell inputs] $deck]
+    }
+    set printed [pool $jobs $workers]
+    set results [dict create]
+    dict for {key plan} $plans {
+        set inputs [figures [dict get $printed [list $key inputs]] [dict get $expected [list $key inputs]]]
+        dict set results $key capacitance [read_inputs $plan $inputs]
+    }
+
+    # The load index starts at the receiver's capacitance, which the
+    # fixture already holds
+    dict for {key plan} $plans {
+        lassign $key cell corner
+        lassign [dict get $plan description receiver] receiver pin
+        if {[dict exists $results [list $receiver $corner]]} {
+            set farads [dict get $results [list $receiver $corner] capacitance $pin]
+        } else {
+            set farads [dict get [read_result [file join $out $corner $receiver.dict]] capacitance $pin]
+        }
+        dict set results $key receiver_capacitance $farads
+        dict set plan shift $farads
+        dict set plan loads [loads $farads]
+        dict set plans $key $plan
+    }
+
+    # leakage, and side states where an arc has a choice
+    set jobs {}
+    dict for {key plan} $plans {
+        lassign $key cell corner
+        lassign [states_deck $plan] deck names
+        dict set expected [list $key states] $names
+        lappend jobs [list [list $key states] [file join $out $corner $cell states] $deck]
+    }
+    set printed [pool $jobs $workers]
+    dict for {key plan} $plans {
+        set states [figures [dict get $printed [list $key states]] [dict get $expected [list $key states]]]
+        dict set results $key leakage [read_states $plan $states]
+        dict set results $key chosen [choose $plan $states]
+    }
+
+    # the grid, in the slowest side state of each arc
+    set jobs {}
+    dict for {key plan} $plans {
+        lassign $key cell corner
+        set decks [dict create]
+        dict for {arc state} [dict get $results $key chosen] {
+            set pin [lindex $arc 0]
+            dict set decks [list $pin $state] 1
+        }
+        set k 0
+        foreach group [dict keys $decks] {
+            lassign $group pin state
+            set switching [switching [dict get $plan description] $pin $state]
+            lassign [grid_deck $plan $pin $state $switching] deck names
+            dict set expected [list $key grid $group] [list $names $switching]
+            lappend jobs [list [list $key grid $group] [file join $out $corner $cell grid_$k] $deck]
+            incr k
+        }
+    }
+    set printed [pool $jobs $workers]
+    set paths {}
+    dict for {key plan} $plans {
+        lassign $key cell corner
+        set tables [dict create]
+        dict for {name text} $printed {
+            lassign $name of - group
+            if {$of ne $key} {
+                continue
+            }
+            lassign [dict get $expected $name] names switching
+            dict set tables $group [read_grid $plan [figures $text $names] $switching]
+        }
+        set result [assemble $plan [dict get $results $key] $tables]
+        set path [file join $out $corner $cell.dict]
+        snmdl::spice::write $path $result\n
+        lappend paths $path
+    }
+    return $paths
+}
+
+# Outputs that pin moves in a side state, with their senses
+proc snmdl::char::switching {description pin state} {
+    set found {}
+    foreach output [dict get $description outputs] {
+        foreach entry [side_states $description $pin $output] {
+            if {[lindex $entry 0] eq $state} {
+                lappend found $output [lindex $entry 1]
+            }
+        }
+    }
+    return $found
+}
+
+proc snmdl::char::read_result {path} {
+    if {![file readable $path]} {
+        error "no characterisation result $path"
+    }
+    set result [string trim [snmdl::spice::slurp $path]]
+    if {[catch {dict size $result}]} {
+        error "$path is not a result of snmdl::char"
+    }
+    foreach key {cell corner vdd temp slews loads capacitance leakage arcs} {
+        if {![dict exists $result $key]} {
+            error "$path has no $key"
+        }
+    }
+    return $result
+}
+
+# The result of one cell at one corner
+proc snmdl::char::assemble {plan measured tables} {
+    set corner [dict get $plan corner]
+    set description [dict get $plan description]
+    set arcs {}
+    foreach pin [dict get $description inputs] {
+        foreach output [dict get $description outputs] {
+            set entry [dict create related $pin pin $output]
+            foreach dir {rise fall} {
+                set arc [list $pin $output $dir]
+                if {![dict exists $measured chosen $arc]} {
+                    continue
+                }
+                set state [dict get $measured chosen $arc]
+                set group [list $pin $state]
+                lassign [dict get $tables $group [list $output $dir]] delay slew energy
+                set sense [lindex [dict get [switching $description $pin $state] $output] 0]
+                dict set entry sense $sense
+                dict set entry $dir [dict create state [when $state] delay $delay slew $slew energy $energy]
+            }
+            if {[dict exists $entry sense]} {
+                lappend arcs $entry
+            }
+        }
+    }
+    return [dict create cell [dict get $plan cell] corner $corner \
+        vdd [dict get $plan vdd] temp [dict get [snmdl::spice::corner $corner] temp] \
+        slews [dict get $plan slews] loads [dict get $plan loads] \
+        receiver_capacitance [dict get $measured receiver_capacitance] \
+        capacitance [dict get $measured capacitance] \
+        leakage [dict get $measured leakage] arcs $arcs]
+}
+
+proc snmdl::char::describe {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "snmdl::char has no description of cell '$cell'; it knows: [dict keys $cells]"
+    }
+    return [dict get $cells $cell]
+}
+
+# The fixture lines of a cell, read from the [[cell]] entry of the
+# sign-off configuration so that both simulate the same circuit
+proc snmdl::char::fixture {config cell} {
+    set text [snmdl::spice::slurp $config]
+    set found {}
+    foreach block [lrange [regexp -all -inline -indices {\[\[[a-z]+\]\]} $text] 0 end] {
+        lappend found [lindex $block 0]
+    }
+    lappend found [string length $text]
+    set fixtures {}
+    for {set i 0} {$i < [llength $found] - 1} {incr i} {
+        set part [string range $text [lindex $found $i] [expr {[lindex $found $i+1] - 1}]]
+        if {![string match {\[\[cell\]\]*} $part]} {
+            continue
+        }
+        if {![regexp -line {^name = "([^"]+)"} $part -> name] || $name ne $cell} {
+            continue
+        }
+        if {![regexp {\nfixture = """\n?(.*?)"""} $part -> lines]} {
+            error "$config: the \[\[cell\]\] entry of $cell has no fixture"
+        }
+        lappend fixtures [string trim $lines]
+    }
+    if {[llength $fixtures] != 1} {
+        error "$config: expected one \[\[cell\]\] entry with a fixture for $cell, found [llength $fixtures]"
+    }
+    return [lindex $fixtures 0]
+}
+
+# The fixture holds the receiver itself. A negative capacitor there would
+# leave an output with less than nothing under signoff's lighter loads, so
+# the shift by the receiver's capacitance is made here instead.
+proc snmdl::char::no_negative {fixture} {
+    foreach line [split $fixture \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase c* [lindex $words 0]] && [llength $words] >= 4
+                && [value [lindex $words 3]] < 0} {
+            error "the fixture holds a negative capacitor: [string trim $line]"
+        }
+    }
+}
+
+# A SPICE number with its scale letters, as a double
+proc snmdl::char::value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> number scale]} {
+        error "'$text' is not a SPICE number"
+    }
+    set scale [string tolower $scale]
+    return [expr {$number * ($scale eq "" ? 1.0 : [dict get $scales $scale])}]
+}
+
+# Load index from the receiver's capacitance up to the heaviest load,
+# geometric, on 1e-18 F
+proc snmdl::char::loads {lightest} {
+    variable heaviest
+    variable grid_size
+    if {$lightest <= 0} {
+        error "the lightest load must be above zero, not $lightest"
+    }
+    if {$lightest >= $heaviest / 2} {
+        error "the lightest load [format %.3g $lightest] F leaves no room below [format %.3g $heaviest] F"
+    }
+    set loads {}
+    for {set k 0} {$k < $grid_size} {incr k} {
+        set farads [expr {$lightest * pow($heaviest / $lightest, double($k) / ($grid_size - 1))}]
+        lappend loads [expr {$k == 0 ? $lightest : round($farads / 1e-18) * 1e-18}]
+    }
+    return $loads
+}
+
+# Boolean function in Liberty's notation, evaluated for a dict of pin values
+proc snmdl::char::evaluate {function values} {
+    set text $function
+    if {[regexp {[^A-Za-z0-9_!&|^*+() ]} $text]} {
+        error "function '$function' holds a character snmdl::char does not read"
+    }
+    set names [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text]]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "function '$function' names $name, which has no value"
+        }
+    }
+    set expression [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $text {$v(&)}]
+    set expression [string map {& && | || * && + ||} $expression]
+    set expression [string map {$v(&&) $v(&)} $expression]
+    dict for {name bit} $values {
+        set v($name) $bit
+    }
+    if {[catch {expr [subst -nocommands -nobackslashes $expression]} result]} {
+        error "function '$function' cannot be read: $result"
+    }
+    return [expr {$result ? 1 : 0}]
+}
+
+# Side states (dicts of the other inputs) in which pin moves output, each
+# with its sense
+proc snmdl::char::side_states {description pin output} {
+    set inputs [dict get $description inputs]
+    set others [lsearch -all -inline -exact -not $inputs $pin]
+    set function [dict get [dict get $description functions] $output]
+    set states {}
+    for {set bits 0} {$bits < (1 << [llength $others])} {incr bits} {
+        set state [dict create]
+        set k 0
+        foreach other $others {
+            dict set state $other [expr {($bits >> $k) & 1}]
+            incr k
+        }
+        set low [evaluate $function [dict merge $state [dict create $pin 0]]]
+        set high [evaluate $function [dict merge $state [dict create $pin 1]]]
+        if {$low != $high} {
+            lappend states [list $state [expr {$high ? "positive_unate" : "negative_unate"}]]
+        }
+    }
+    return $states
+}
+
+# The slowest of several side states: a list of {state delay}, at least one
+proc snmdl::char::slowest {measured} {
+    if {![llength $measured]} {
+        error "no side state was measured"
+    }
+    foreach entry $measured {
+        if {[llength $entry] != 2 || ![string is double -strict [lindex $entry 1]]} {
+            error "a side state's delay is not a number: '$entry'"
+        }
+    }
+    set best [lindex $measured 0]
+    foreach entry [lrange $measured 1 end] {
+        if {[lindex $entry 1] > [lindex $best 1]} {
+            set best $entry
+        }
+    }
+    return [lindex $best 0]
+}

@@ -1,0 +1,34 @@
+# make char: every characterised cell at tt and ss, then Liberty and the
+# Verilog delays taken from it
+source [file join [file dirname [file normalize [info script]]] char.tcl]
+
+set options [dict create -workers 2 -extracted build/extracted -out build/char \
+    -lib build/lib -verilog build/char/verilog -config signoff/snmdl.toml]
+if {[llength $argv] % 2} {
+    puts stderr "usage: tclsh tcl/char/main.tcl ?-workers N? ?-extracted DIR? ?-out DIR? ?-lib DIR? ?-verilog DIR?"
+    exit 2
+}
+foreach {key value} $argv {
+    if {![dict exists $options $key]} {
+        puts stderr "unknown option $key, expected one of: [dict keys $options]"
+        exit 2
+    }
+    dict set options $key $value
+}
+dict with options {}
+
+set corners {tt ss}
+set cells [dict keys $snmdl::char::cells]
+if {[catch {
+    set results [snmdl::char::run $cells $corners ${-workers} ${-extracted} ${-out} ${-config}]
+    foreach corner $corners {
+        set paths [lsearch -all -inline -glob $results */$corner/*]
+        puts [snmdl::char::liberty $corner $paths lef [file join ${-lib} snmdl_$corner.lib]]
+    }
+    foreach path [snmdl::char::specify [file join ${-lib} snmdl_tt.lib] cells ${-verilog}] {
+        puts $path
+    }
+} message]} {
+    puts stderr "char: $message"
+    exit 1
+}

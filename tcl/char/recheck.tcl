@@ -1,0 +1,194 @@
+# Fresh ngspice runs against the committed Liberty of the MDL cells, where
+# signoff's arcs check simulates another circuit (doc/design.md,
+# Characterisation)
+
+source [file join [file dirname [file normalize [info script]]] char.tcl]
+
+namespace eval snmdl::recheck {
+    # as signoff's arcs check: 5% or 2 ps, and a factor for energy
+    variable share 0.05
+    variable floor 2e-12
+    variable factor 1.35
+    variable energy_floor 0.05e-15
+}
+
+# A table figure against a fresh one: 5% or 2 ps, whichever is more
+proc snmdl::recheck::timing_ok {table fresh} {
+    variable share
+    variable floor
+    return [expr {abs($table - $fresh) <= max($share * abs($fresh), $floor)}]
+}
+
+# Capacitance and energy: within the factor either way, or within the
+# floor where both are near zero
+proc snmdl::recheck::factor_ok {table fresh floor} {
+    variable factor
+    if {abs($table - $fresh) <= $floor} {
+        return 1
+    }
+    if {$table * $fresh <= 0} {
+        return 0
+    }
+    set ratio [expr {$table / $fresh}]
+    return [expr {$ratio <= $factor && $ratio >= 1.0 / $factor}]
+}
+
+# The points of a table that are simulated again: the quickest slew at the
+# heaviest load, as signoff takes it, and one between grid points. The
+# table is in ns and pF, the points in s and F.
+proc snmdl::recheck::points {table} {
+    lassign $table slews loads
+    set slews [lmap value $slews {expr {$value * 1e-9}}]
+    set loads [lmap value $loads {expr {$value * 1e-12}}]
+    if {[llength $slews] < 3 || [llength $loads] < 4} {
+        error "a table needs at least 3 slews and 4 loads to be checked between points"
+    }
+    set between_slew [expr {sqrt([lindex $slews 1] * [lindex $slews 2])}]
+    set between_load [expr {([lindex $loads 2] + [lindex $loads 3]) / 2.0}]
+    return [list [list [lindex $slews 0] [lindex $loads end]] [list $between_slew $between_load]]
+}
+
+# Items {name ok text} for every characterised cell of one library
+proc snmdl::recheck::library {corner lib extracted config out workers} {
+    set library [snmdl::liberty::read $lib]
+    set arcs [snmdl::liberty::arcs $library]
+    set items {}
+    set jobs {}
+    set wanted [dict create]
+    foreach cell [dict keys $snmdl::char::cells] {
+        set plan [snmdl::char::plan $cell $corner $extracted [snmdl::char::fixture $config $cell]]
+        set description [dict get $plan description]
+        lassign [dict get $description receiver] receiver pin
+        set cell_group [snmdl::liberty::group [lindex $library 2] cell $receiver]
+        set pin_group [snmdl::liberty::group [lindex $cell_group 2] pin $pin]
+        dict set plan shift [expr {[snmdl::liberty::attribute [lindex $pin_group 2] capacitance] * 1e-12}]
+
+        # input capacitance, as the characteriser defines it
+        lassign [snmdl::char::inputs_deck [dict replace $plan shift 0.0]] deck names
+        lappend jobs [list [list $cell inputs] [file join $out $corner $cell inputs] $deck]
+        dict set wanted [list $cell inputs] [list $plan $names]
+
+        # each arc's two points, every output of that input in one run
+        set k 0
+        foreach input [dict get $description inputs] {
+            set mine {}
+            foreach arc $arcs {
+                if {[dict get $arc cell] eq $cell && [dict get $arc related] eq $input} {
+                    lappend mine $arc
+                }
+            }
+            if {![llength $mine]} {
+                error "$lib has no arc of $cell from $input"
+            }
+            set table [dict get [lindex $mine 0] cell_rise]
+            set state [lindex [snmdl::char::first_state $description $input] 0]
+            set switching [snmdl::char::switching $description $input $state]
+            foreach point [points $table] {
+                lassign $point slew load
+                set control [snmdl::char::hold $plan $state]
+                lassign [snmdl::char::transient $plan vi_$input $input 0 $slew $load r $switching] lines names
+                lappend control {*}$lines
+                set deck [snmdl::char::deck $plan "recheck of $input" [dict create off {} control $control]]
+                lappend jobs [list [list $cell point $k] [file join $out $corner $cell point_$k] $deck]
+                dict set wanted [list $cell point $k] [list $plan $names $input $slew $load $switching $mine]
+                incr k
+            }
+        }
+    }
+    set printed [snmdl::char::pool $jobs $workers ""]
+
+    dict for {key entry} $wanted {
+        lassign $key cell kind
+        set text [dict get $printed $key]
+        if {$kind eq "inputs"} {
+            lassign $entry plan names
+            set fresh [snmdl::char::read_inputs [dict replace $plan shift 0.0] [snmdl::char::figures $text $names]]
+            set cell_group [snmdl::liberty::group [lindex $library 2] cell $cell]
+            dict for {pin farads} $fresh {
+                set pin_group [snmdl::liberty::group [lindex $cell_group 2] pin $pin]
+                set stated [expr {[snmdl::liberty::attribute [lindex $pin_group 2] capacitance] * 1e-12}]
+                lappend items [list "$cell/$corner/capacitance/$pin" [factor_ok $stated $farads 0.0] \
+                    [format "Liberty %.4g fF, ngspice %.4g fF" [expr {$stated * 1e15}] [expr {$farads * 1e15}]]]
+            }
+            continue
+        }
+        lassign $entry plan names input slew load switching mine
+        set figures [snmdl::char::figures $text $names]
+        set count [expr {[llength $switching] / 2}]
+        foreach arc $mine {
+            set output [dict get $arc pin]
+            set where [format "slew %.4g ps, load %.4g fF" [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+            foreach dir {rise fall} {
+                set key [string tolower "${output}_${dir}_r"]
+                foreach {kind table_key fresh} [list delay cell_$dir [dict get $figures d_$key] \
+                        slew ${dir}_transition [dict get $figures t_$key]] {
+                    set stated [expr {[snmdl::liberty::lookup [dict get $arc $table_key] \
+                        [expr {$slew * 1e9}] [expr {$load * 1e12}]] * 1e-9}]
+                    lappend items [list "$cell/$corner/$kind/$input-$output/$dir" [timing_ok $stated $fresh] \
+                        [format "%s: Liberty %.4g ps, ngspice %.4g ps" $where [expr {$stated * 1e12}] [expr {$fresh * 1e12}]]]
+                }
+            }
+            set fresh 0.0
+            foreach edge {1 2} {
+                set fresh [expr {$fresh + [snmdl::char::energy $plan $figures $edge r $slew $load] / $count}]
+            }
+            set stated [energy_sum $library $cell $output $input $slew $load]
+            lappend items [list "$cell/$corner/energy/$output" [factor_ok $stated $fresh $snmdl::recheck::energy_floor] \
+                [format "%s: rise plus fall %.4g fJ in Liberty, ngspice %.4g fJ" $where [expr {$stated * 1e15}] [expr {$fresh * 1e15}]]]
+        }
+    }
+    return $items
+}
+
+# rise_power plus fall_power of an output pin from one input, in J
+proc snmdl::recheck::energy_sum {library cell output input slew load} {
+    set cell_group [snmdl::liberty::group [lindex $library 2] cell $cell]
+    set pin_group [snmdl::liberty::group [lindex $cell_group 2] pin $output]
+    set total 0.0
+    set found 0
+    foreach power [snmdl::liberty::groups [lindex $pin_group 2] internal_power] {
+        if {[snmdl::liberty::attribute [lindex $power 2] related_pin] ne $input} {
+            continue
+        }
+        foreach kind {rise_power fall_power} {
+            foreach table [snmdl::liberty::groups [lindex $power 2] $kind] {
+                set total [expr {$total + [snmdl::liberty::lookup [snmdl::liberty::table [lindex $table 2]] \
+                    [expr {$slew * 1e9}] [expr {$load * 1e12}]] * 1e-12}]
+                incr found
+            }
+        }
+    }
+    if {$found != 2} {
+        error "$cell $output has $found energy tables from $input, expected a rise and a fall"
+    }
+    return $total
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set options [dict create -workers 2 -extracted build/extracted -out build/recheck \
+        -lib lib -config signoff/snmdl.toml]
+    foreach {key value} $argv {
+        if {![dict exists $options $key]} {
+            puts stderr "unknown option $key, expected one of: [dict keys $options]"
+            exit 2
+        }
+        dict set options $key $value
+    }
+    dict with options {}
+    set failed 0
+    if {[catch {
+        foreach corner {tt ss} {
+            foreach item [snmdl::recheck::library $corner [file join ${-lib} snmdl_$corner.lib] \
+                    ${-extracted} ${-config} ${-out} ${-workers}] {
+                lassign $item name ok text
+                puts "[expr {$ok ? "pass" : "FAIL"}] $name: $text"
+                incr failed [expr {!$ok}]
+            }
+        }
+    } message]} {
+        puts stderr "recheck: $message"
+        exit 1
+    }
+    puts "recheck: $failed failed"
+    exit [expr {$failed > 0}]
+}

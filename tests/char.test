@@ -1,0 +1,268 @@
+# snmdl::char: fixture, grid, side states, deck readers and the job pool
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases char]
+source [file join $root tcl char char.tcl]
+source [file join $root tcl char recheck.tcl]
+set out [file join $root build test char]
+file delete -force $out
+file mkdir $out
+
+proc near {a b {rel 1e-9}} {
+    expr {abs($a - $b) <= $rel * abs($b)}
+}
+
+# SPICE numbers
+test char-1.1 "scale letters are read" -body {
+    list [snmdl::char::value 5.8f] [snmdl::char::value 1meg] [snmdl::char::value -0.9F]
+} -result {5.8e-15 1000000.0 -9e-16}
+
+test char-1.2 "a garbled number fails" -body {
+    snmdl::char::value 5.8ff
+} -returnCodes error -result "'5.8ff' is not a SPICE number"
+
+# fixtures from the sign-off configuration
+test char-2.1 "the fixture lines of a cell are read" -body {
+    llength [split [snmdl::char::fixture [file join $cases fixture.toml] pn_inv4] \n]
+} -result 3
+
+test char-2.2 "a cell entry without a fixture fails" -body {
+    snmdl::char::fixture [file join $cases fixture.toml] bare
+} -returnCodes error -match glob -result "*the \\\[\\\[cell\\\]\\\] entry of bare has no fixture"
+
+test char-2.3 "a negative capacitor in the fixture fails" -body {
+    snmdl::char::no_negative [snmdl::char::fixture [file join $cases fixture.toml] shifted]
+} -returnCodes error -result "the fixture holds a negative capacitor: cfx0 Y0 0 -1.5f"
+
+test char-2.4 "a cell with no description fails" -body {
+    snmdl::char::describe nokit_inv
+} -returnCodes error -match glob -result "snmdl::char has no description of cell 'nokit_inv'*"
+
+# load index
+test char-3.1 "the grid runs from the receiver to 20 fF" -body {
+    set loads [snmdl::char::loads 5.8e-15]
+    list [llength $loads] [near [lindex $loads 0] 5.8e-15] [near [lindex $loads end] 20e-15]
+} -result {5 1 1}
+
+test char-3.2 "the grid rises at every step" -body {
+    set loads [snmdl::char::loads 5.8e-15]
+    set rising 1
+    foreach a [lrange $loads 0 end-1] b [lrange $loads 1 end] {
+        if {$b <= $a} {set rising 0}
+    }
+    set rising
+} -result 1
+
+test char-3.3 "a receiver just under half the heaviest load is taken" -body {
+    llength [snmdl::char::loads 9.99e-15]
+} -result 5
+
+test char-3.4 "a receiver of half the heaviest load fails" -body {
+    snmdl::char::loads 10e-15
+} -returnCodes error -match glob -result "the lightest load 1e-14 F leaves no room*"
+
+test char-3.5 "a receiver of no capacitance fails" -body {
+    snmdl::char::loads 0.0
+} -returnCodes error -match glob -result "the lightest load must be above zero*"
+
+test char-3.6 "a load at the receiver's capacitance adds nothing" -body {
+    snmdl::char::capacitor {shift 5.8e-15} 5.8e-15
+} -result 0.0
+
+test char-3.7 "a load just below the receiver's capacitance fails" -body {
+    snmdl::char::capacitor {shift 5.8e-15} 5.79e-15
+} -returnCodes error -result "load 5.79 fF is below the receiver's 5.8 fF, which no net carries"
+
+test char-3.8 "a heavier load adds the difference" -body {
+    near [snmdl::char::capacitor {shift 5.8e-15} 20e-15] 14.2e-15
+} -result 1
+
+# functions and side states
+set aoi {inputs {A B C D} outputs {Y} functions {Y {!(A&B | C&D)}}}
+
+test char-4.1 "functions are evaluated" -body {
+    list [snmdl::char::evaluate !A {A 1}] [snmdl::char::evaluate {!(A&B | C&D)} {A 1 B 1 C 0 D 0}] \
+        [snmdl::char::evaluate {!(A&B | C&D)} {A 1 B 0 C 0 D 1}]
+} -result {0 0 1}
+
+test char-4.2 "a function naming an unknown pin fails" -body {
+    snmdl::char::evaluate {!(A&E)} {A 1}
+} -returnCodes error -result "function '!(A&E)' names E, which has no value"
+
+test char-4.3 "a function with a character outside Liberty's fails" -body {
+    snmdl::char::evaluate {A%B} {A 1 B 0}
+} -returnCodes error -result "function 'A%B' holds a character snmdl::char does not read"
+
+test char-4.4 "pn_inv4 A has one side state, negative" -body {
+    snmdl::char::side_states [snmdl::char::describe pn_inv4] A Y0
+} -result {{{} negative_unate}}
+
+test char-4.5 "an AOI22 input moves its output in three side states" -body {
+    lmap entry [snmdl::char::side_states $aoi A Y] {dict get [lindex $entry 0] B}
+} -result {1 1 1}
+
+# slowest side state
+test char-5.1 "the slower state is picked, slower last" -body {
+    snmdl::char::slowest {{{B 1 C 0} 20e-12} {{B 1 C 1} 25e-12}}
+} -result {B 1 C 1}
+
+test char-5.2 "the slower state is picked, slower first" -body {
+    snmdl::char::slowest {{{B 1 C 1} 25e-12} {{B 1 C 0} 20e-12}}
+} -result {B 1 C 1}
+
+test char-5.3 "a garbled delay fails, wherever it is" -body {
+    list [catch {snmdl::char::slowest {{s 1e-11} {t none}}}] [catch {snmdl::char::slowest {{t none} {s 1e-11}}}]
+} -result {1 1}
+
+test char-5.4 "no states fails" -body {
+    snmdl::char::slowest {}
+} -returnCodes error -result "no side state was measured"
+
+# figures that the decks echo
+test char-6.1 "echoed figures are read, meas lines passed over" -body {
+    snmdl::char::figures "d_y0_rise_r = 5.0e-11 targ= 1e-9\nsnmdl: d_y0_rise_r = 5.1E-11\n" d_y0_rise_r
+} -result {d_y0_rise_r 5.1e-11}
+
+test char-6.2 "a figure that a failed meas left empty fails" -body {
+    snmdl::char::figures "snmdl: d_y0_rise_r = \n" d_y0_rise_r
+} -returnCodes error -result "figure d_y0_rise_r has no value; its measurement failed"
+
+test char-6.4 "a garbled echoed line fails" -body {
+    snmdl::char::figures "snmdl: d_y0_rise_r 5e-11\n" d_y0_rise_r
+} -returnCodes error -result "garbled figure line 'snmdl: d_y0_rise_r 5e-11'"
+
+test char-6.3 "a missing figure fails" -body {
+    snmdl::char::figures "snmdl: d_y0_rise_r = 5e-11\n" {d_y0_rise_r t_y0_rise_r}
+} -returnCodes error -result "figure t_y0_rise_r was not printed"
+
+# plans and decks on the stand-in netlists
+set plan [snmdl::char::plan pn_inv4 tt $cases [snmdl::char::fixture [file join $cases fixture.toml] pn_inv4]]
+
+test char-7.1 "the plan takes the netlist's port order and the fixture's cells" -body {
+    list [dict get $plan ports] [lmap path [dict get $plan netlists] {file tail $path}]
+} -result {{A VBP Y0 Y1 Y2 Y3 VDD VSS} {pn_inv4.spice inj_bias.spice}}
+
+test char-7.2 "a netlist without the cell fails" -body {
+    snmdl::char::plan pn_inv4 tt [file join $cases nokit] {}
+} -returnCodes error -match glob -result "no netlist */nokit/pn_inv4.spice"
+
+test char-7.3 "bias ports held off are cut from the fixture" -body {
+    set lines [snmdl::char::circuit $plan VBP]
+    list [lindex $lines 0] [lsearch -inline $lines vb_*]
+} -result {{xdut A VBP_off Y0 Y1 Y2 Y3 VDD VSS pn_inv4} {vb_VBP VBP_off 0 pwl(0 {vdd} 1 {vdd})}}
+
+test char-7.4 "a transient measures each switching output and every supply" -body {
+    lassign [snmdl::char::transient [dict replace $plan shift 5.8e-15] vi_A A 0 10e-12 20e-15 r {Y0 negative_unate}] lines names
+    list [llength $names] [lsearch -inline $lines "alter cl_Y0*"] [lsearch -inline $names d_*]
+} -result {16 {alter cl_Y0 = 1.42e-14} d_y0_fall_r}
+
+# grid tables from figures
+proc grid_figures {plan skip {delay 30e-12}} {
+    set figures [dict create]
+    set k 0
+    foreach slew [dict get $plan slews] {
+        set j 0
+        foreach load [dict get $plan loads] {
+            foreach dir {rise fall} {
+                set key "y0_${dir}_g_${k}_$j"
+                if {"$k $j" ne $skip} {
+                    dict set figures d_$key $delay
+                    dict set figures t_$key 40e-12
+                }
+            }
+            foreach edge {1 2} {
+                foreach source {vs_vdd vs_vss} {
+                    dict set figures q_${source}_${edge}_g_${k}_$j -1e-15
+                    dict set figures i_${source}_${edge}_g_${k}_$j 0.0
+                }
+            }
+            incr j
+        }
+        incr k
+    }
+    return $figures
+}
+set small [dict replace $plan slews {10e-12 30e-12} loads {6e-15 20e-15} shift 6e-15]
+
+test char-8.1 "a grid is read into rows of slews" -body {
+    set tables [snmdl::char::read_grid $small [grid_figures $small ""] {Y0 negative_unate}]
+    lassign [dict get $tables {Y0 fall}] delay slew energy
+    list $delay [lindex $energy 0 0]
+} -result {{{30e-12 30e-12} {30e-12 30e-12}} 1.2e-15}
+
+test char-8.2 "a grid point missing fails" -body {
+    snmdl::char::read_grid $small [grid_figures $small "1 0"] {Y0 negative_unate}
+} -returnCodes error -result "grid point 1 0 of Y0 rise was not measured"
+
+test char-8.3 "an output that does not settle in its window fails" -body {
+    snmdl::char::read_grid $small [grid_figures $small "" 2e-9] {Y0 negative_unate}
+} -returnCodes error -match glob -result "Y0 rise at slew 10e-12, load 6e-15 does not settle*"
+
+# the job pool
+set good "* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"snmdl: v = \$&v(a)\"\nquit\n.endc\n.end\n"
+set bad "* bad\nv1 a 0 1\nx1 a 0 nokit_cell\n.control\nop\nquit\n.endc\n.end\n"
+
+test char-9.1 "the pool runs every job in its own folder" -body {
+    set printed [snmdl::char::pool [list [list one $out/one $good] [list two $out/two $good]] 2 ""]
+    list [lsort [dict keys $printed]] [snmdl::char::figures [dict get $printed two] v] [file exists $out/one/run.out]
+} -result {{one two} {v 1.0} 1}
+
+test char-9.2 "a failed job fails the pool after the rest have run" -body {
+    file delete -force $out/three
+    set code [catch {snmdl::char::pool [list [list bad $out/bad $bad] [list three $out/three $good]] 1 ""} message]
+    list $code [string match "1 of 2 ngspice jobs failed, first: bad: *" $message] [file exists $out/three/run.out]
+} -result {1 1 1}
+
+test char-9.3 "no workers fails" -body {
+    snmdl::char::pool {} 0 ""
+} -returnCodes error -result "workers must be a whole number from 1 to 64, not '0'"
+
+test char-9.4 "a job given twice fails" -body {
+    snmdl::char::pool [list [list one $out/one $good] [list one $out/two $good]] 2 ""
+} -returnCodes error -result "job one is given twice"
+
+# result files
+test char-10.1 "a result file without its arcs fails" -body {
+    set path $out/short.dict
+    snmdl::spice::write $path "cell pn_inv4 corner tt vdd 1.2 temp 25 slews {} loads {} capacitance {} leakage {}\n"
+    snmdl::char::read_result $path
+} -returnCodes error -match glob -result "*short.dict has no arcs"
+
+test char-10.2 "a garbled result file fails" -body {
+    set path $out/garbled.dict
+    snmdl::spice::write $path "cell pn_inv4 corner\n"
+    snmdl::char::read_result $path
+} -returnCodes error -match glob -result "*garbled.dict is not a result of snmdl::char"
+
+# the recheck's bounds
+test char-11.1 "a delay 4.9% off passes, 5.1% off fails" -body {
+    list [snmdl::recheck::timing_ok 104.9e-12 100e-12] [snmdl::recheck::timing_ok 105.1e-12 100e-12] \
+        [snmdl::recheck::timing_ok 94.9e-12 100e-12]
+} -result {1 0 0}
+
+test char-11.2 "a short delay may be off by 2 ps" -body {
+    list [snmdl::recheck::timing_ok 21.9e-12 20e-12] [snmdl::recheck::timing_ok 22.1e-12 20e-12]
+} -result {1 0}
+
+test char-11.3 "a factor of 1.35 either way passes, past it fails" -body {
+    list [snmdl::recheck::factor_ok 1.34 1.0 0] [snmdl::recheck::factor_ok 1.36 1.0 0] \
+        [snmdl::recheck::factor_ok 1.0 1.34 0] [snmdl::recheck::factor_ok 1.0 1.36 0]
+} -result {1 0 1 0}
+
+test char-11.4 "energies of opposite sign fail outside the floor" -body {
+    list [snmdl::recheck::factor_ok -0.2e-15 0.2e-15 0.05e-15] [snmdl::recheck::factor_ok -0.01e-15 0.02e-15 0.05e-15]
+} -result {0 1}
+
+test char-11.5 "the recheck takes the first grid point and one between points" -body {
+    lmap point [snmdl::recheck::points {{0.01 0.03 0.08} {0.006 0.008 0.01 0.014 0.02}}] {
+        lmap value $point {format %.4g $value}
+    }
+} -result {{1e-11 2e-14} {4.899e-11 1.2e-14}}
+
+test char-11.6 "a table too small to check between points fails" -body {
+    snmdl::recheck::points {{0.01 0.03} {0.006 0.02}}
+} -returnCodes error -match glob -result "a table needs at least 3 slews*"
+
+cleanupTests

@@ -1,0 +1,176 @@
+# Liberty writer, reader and lookup, and the specify delays taken from it
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases liberty]
+source [file join $root tcl char char.tcl]
+set out [file join $root build test liberty]
+file delete -force $out
+file mkdir $out
+
+proc near {a b {rel 1e-5}} {
+    expr {abs($a - $b) <= $rel * abs($b)}
+}
+
+# A result whose delay is 2 x slew + 1 ps/fF x load, so that every lookup
+# has a figure to meet
+proc result {corner vdd} {
+    set slews {10e-12 30e-12 80e-12 200e-12 500e-12}
+    set loads {6e-15 8e-15 11e-15 15e-15 20e-15}
+    set delay {}
+    set flat {}
+    foreach slew $slews {
+        set row {}
+        set same {}
+        foreach load $loads {
+            lappend row [expr {2 * $slew + 1e-12 * $load / 1e-15}]
+            lappend same 1e-16
+        }
+        lappend delay $row
+        lappend flat $same
+    }
+    set edge [dict create state {} delay $delay slew $delay energy $flat]
+    set arcs {}
+    foreach output {Y0 Y1 Y2 Y3} {
+        lappend arcs [dict create related A pin $output sense negative_unate rise $edge fall $edge]
+    }
+    return [dict create cell pn_inv4 corner $corner vdd $vdd temp 25 slews $slews loads $loads \
+        receiver_capacitance 6e-15 capacitance {A 6e-15 VBP 2e-15} \
+        leakage {{!A 7e-5} {A 1e-10}} arcs $arcs]
+}
+file mkdir $out/tt
+snmdl::spice::write $out/tt/pn_inv4.dict [result tt 1.2]\n
+set lib [snmdl::char::liberty tt [list $out/tt/pn_inv4.dict] [file join $cases lef] $out/snmdl_tt.lib]
+set library [snmdl::liberty::read $lib]
+
+# writer and reader
+test liberty-1.1 "the first line says what wrote the file" -body {
+    string match "/\* Written by snmdl::char *" [lindex [split [snmdl::spice::slurp $lib] \n] 0]
+} -result 1
+
+test liberty-1.2 "each output has an arc from A" -body {
+    lmap arc [snmdl::liberty::arcs $library] {list [dict get $arc cell] [dict get $arc pin] [dict get $arc related]}
+} -result {{pn_inv4 Y0 A} {pn_inv4 Y1 A} {pn_inv4 Y2 A} {pn_inv4 Y3 A}}
+
+test liberty-1.3 "a table reads back at a grid point, in ns and pF" -body {
+    set arc [lindex [snmdl::liberty::arcs $library] 0]
+    near [snmdl::liberty::lookup [dict get $arc cell_rise] 0.08 0.015] [expr {0.16 + 0.015}]
+} -result 1
+
+test liberty-1.4 "a lookup between points is bilinear" -body {
+    set arc [lindex [snmdl::liberty::arcs $library] 0]
+    near [snmdl::liberty::lookup [dict get $arc cell_fall] 0.05 0.0095] [expr {0.1 + 0.0095}]
+} -result 1
+
+test liberty-1.5 "capacitance, leakage and area are written in the kit's units" -body {
+    set cell [snmdl::liberty::group [lindex $library 2] cell pn_inv4]
+    set pin [snmdl::liberty::group [lindex $cell 2] pin A]
+    list [snmdl::liberty::attribute [lindex $pin 2] capacitance] \
+        [snmdl::liberty::attribute [lindex $cell 2] cell_leakage_power] \
+        [snmdl::liberty::attribute [lindex $cell 2] area]
+} -result {0.006 3.5e+07 21.7728}
+
+test liberty-1.6 "a placed cell has its pins and area" -body {
+    set cell [snmdl::liberty::group [lindex $library 2] cell inj_bias]
+    list [snmdl::liberty::attribute [lindex $cell 2] area] [lmap pin [snmdl::liberty::groups [lindex $cell 2] pin] {lindex $pin 1}]
+} -result {45.3600 {VBP VBN}}
+
+test liberty-1.7 "a result of another corner fails" -body {
+    snmdl::char::liberty ss [list $out/tt/pn_inv4.dict] [file join $cases lef] $out/wrong.lib
+} -returnCodes error -match glob -result "*pn_inv4.dict is of corner tt, not ss"
+
+test liberty-1.8 "a result at another supply fails" -body {
+    file mkdir $out/low
+    snmdl::spice::write $out/low/pn_inv4.dict [result tt 1.08]\n
+    snmdl::char::liberty tt [list $out/low/pn_inv4.dict] [file join $cases lef] $out/wrong.lib
+} -returnCodes error -match glob -result "*was run at 1.08 V, the corner is at 1.2 V"
+
+test liberty-1.9 "a missing LEF fails" -body {
+    snmdl::char::liberty tt [list $out/tt/pn_inv4.dict] [file join $cases nokit] $out/wrong.lib
+} -returnCodes error -match glob -result "no LEF */nokit/*.lef"
+
+test liberty-1.10 "a LEF without SIZE fails" -body {
+    snmdl::char::lef_area [file join $cases nosize.lef] pn_inv4
+} -returnCodes error -match glob -result "*nosize.lef gives no SIZE for pn_inv4"
+
+# lookup limits
+set arc [lindex [snmdl::liberty::arcs $library] 0]
+test liberty-2.1 "the largest slew of the grid is looked up" -body {
+    near [snmdl::liberty::lookup [dict get $arc cell_rise] 0.5 0.02] [expr {1.0 + 0.02}]
+} -result 1
+
+test liberty-2.2 "a slew just past the grid fails" -body {
+    snmdl::liberty::lookup [dict get $arc cell_rise] 0.501 0.02
+} -returnCodes error -result "Liberty: slew 0.501 lies outside the table's 0.01 to 0.5"
+
+test liberty-2.3 "a load just below the grid fails" -body {
+    snmdl::liberty::lookup [dict get $arc cell_rise] 0.08 0.00599
+} -returnCodes error -result "Liberty: load 0.00599 lies outside the table's 0.006 to 0.02"
+
+# garbled Liberty
+test liberty-3.1 "an unclosed group fails" -body {
+    snmdl::liberty::parse "library (x) \{ cell (y) \{ area : 1;"
+} -returnCodes error -result "Liberty: a group is not closed"
+
+test liberty-3.2 "an attribute without a value fails" -body {
+    snmdl::liberty::parse "library (x) \{ area : ; \}"
+} -returnCodes error -result "Liberty: area has no value"
+
+test liberty-3.3 "a stray closing brace fails" -body {
+    snmdl::liberty::parse "library (x) \{ \} \}"
+} -returnCodes error -result "Liberty: a '\}' closes nothing"
+
+test liberty-3.4 "a table with a short row fails" -body {
+    snmdl::liberty::table [lindex [snmdl::liberty::parse "t () \{ index_1 (\"1, 2\"); index_2 (\"1, 2\"); values (\"1, 2\", \"3\"); \}"] 2]
+} -returnCodes error -result "Liberty: a table row has 1 values for 2 loads"
+
+test liberty-3.5 "a value that is no number fails" -body {
+    snmdl::liberty::table [lindex [snmdl::liberty::parse "t () \{ index_1 (\"1, x\"); index_2 (\"1\"); values (\"1\", \"2\"); \}"] 2]
+} -returnCodes error -result "Liberty: 'x' is not a number"
+
+test liberty-3.6 "a table without values fails" -body {
+    snmdl::liberty::table [lindex [snmdl::liberty::parse "t () \{ index_1 (\"1\"); index_2 (\"1\"); \}"] 2]
+} -returnCodes error -result "Liberty: a table has no values"
+
+# specify delays
+file mkdir $out/cells $out/verilog
+foreach name {pn_inv4 inj_bias} {
+    file copy -force [file join $cases $name.v] $out/cells/$name.v
+}
+
+test liberty-4.1 "delays are taken at the middle slew and the lightest load" -body {
+    snmdl::char::specify $lib $out/cells $out/verilog
+    regexp -all -inline {\(A => Y[0-9]\) = \([^)]*\)} [snmdl::spice::slurp $out/verilog/pn_inv4.v]
+} -result {{(A => Y0) = (0.166, 0.166)} {(A => Y1) = (0.166, 0.166)} {(A => Y2) = (0.166, 0.166)} {(A => Y3) = (0.166, 0.166)}}
+
+test liberty-4.2 "writing again replaces the block" -body {
+    file copy -force $out/verilog/pn_inv4.v $out/cells/pn_inv4.v
+    snmdl::char::specify $lib $out/cells $out/again
+    list [regexp -all {specify} [snmdl::spice::slurp $out/again/pn_inv4.v]] \
+        [string equal [snmdl::spice::slurp $out/again/pn_inv4.v] [snmdl::spice::slurp $out/verilog/pn_inv4.v]]
+} -result {2 1}
+
+test liberty-4.3 "a model without arcs is written as it is" -body {
+    string equal [snmdl::spice::slurp $out/verilog/inj_bias.v] [snmdl::spice::slurp [file join $cases inj_bias.v]]
+} -result 1
+
+test liberty-4.4 "a timescale coarser than 1 ps fails" -body {
+    file mkdir $out/coarse
+    snmdl::spice::write $out/coarse/pn_inv4.v [string map {1ns/1ps 1ns/10ps} [snmdl::spice::slurp [file join $cases pn_inv4.v]]]
+    snmdl::char::specify $lib $out/coarse $out/verilog_coarse
+} -returnCodes error -match glob -result "*the timescale must be 1ns/1ps"
+
+# the committed files
+set kit [file join [snmdl::spice::pdk] libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+test liberty-5.1 "Yosys reads both libraries beside the kit's with no warning" -body {
+    set said [exec yosys -q -p "read_liberty -lib $kit; read_liberty -lib [file join $root lib snmdl_tt.lib]; read_liberty -lib [file join $root lib snmdl_ss.lib]" 2>@1]
+    regexp -all -nocase {warning|error} $said
+} -result 0
+
+test liberty-5.2 "the committed model's delays are those of the committed library" -body {
+    snmdl::char::specify [file join $root lib snmdl_tt.lib] [file join $root cells] $out/committed
+    string equal [snmdl::spice::slurp $out/committed/pn_inv4.v] [snmdl::spice::slurp [file join $root cells pn_inv4.v]]
+} -result 1
+
+cleanupTests
