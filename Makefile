@@ -49,7 +49,7 @@ lvs:
 pex:
 	$(SIGNOFF) --only pex
 
-test: cells
+test: cells char
 	tclsh tests/all.tcl
 
 ci: cells char

@@ -78,8 +78,8 @@ row names its row on signoff/pending.
      - medium
      - The fixture runs ``inj_bias`` and the loads from a source ``vfx`` at
        {vdd} on a node of its own (VDDF).
-     - the fixture of ``pn_inv4`` in signoff/snmdl.toml, used by ``logic``
-       now; the leakage items come with Liberty: ``snmdl:arcs``
+     - ``signoff`` arcs items pn_inv4/tt/leakage and pn_inv4/ss/leakage
+       (A low, A high and the mean), which pass in ``make ci``
    * - DR8
      - ``mdl_dc`` loaded only Y of ``pn_nand2s``; with both outputs loaded
        V_L of Y sat on the 10% bound at ss.
@@ -93,8 +93,10 @@ row names its row on signoff/pending.
      - medium
      - Slowest side state found at one grid point, 3 by 3 setup and hold,
        and ``make ci`` timed on 2 cores from the first issue on.
-     - the timed ``make ci`` run in doc/ci_budget.md; characterisation is
-       not built (``plan:char``)
+     - the timed ``make ci`` run in doc/ci_budget.md, which includes
+       ``make char``; the slowest side state is picked by
+       ``snmdl::char::slowest`` (tests/char.test, cases char-5.1 to 5.4).
+       Setup and hold wait for the latches (``plan:cell:cml_latch``)
    * - DR10
      - The requirements compare ``np_oai22`` with sg13g2_o22ai_1, which the
        kit on this machine (0.3.0) does not have.
@@ -130,11 +132,13 @@ row names its row on signoff/pending.
      - high
      - The load index of an MDL output counts the receiver, and the entry at
        index C is simulated as the fixture plus C minus the receiver's
-       capacitance. A negative fixture capacitor is used only if no check
-       runs the fixture with less load, because below that ngspice runs
-       hundreds of volts off the rails.
-     - not built: ``plan:char:load_index``; figures from
-       benches/review/case2.sp and case2_noload.sp
+       capacitance. ``signoff``'s logic check loads the fixture with 2 fF,
+       less than the receiver's 5.8 fF, and aborted with a -5.8 fF fixture
+       capacitor, so ``snmdl::char`` makes the shift and ``signoff``'s
+       delay and slew items stand on signoff/pending as 'tool:'.
+     - the OpenSTA against ngspice path comparison (tcl/bench/path.tcl,
+       tests/path.test) and ``make recheck`` in ``make ci``; doc/design.md,
+       Characterisation
    * - DR14
      - ``pn_nand2s`` outputs on a wired node: with another drain on YM
        turned on, A high and B low, Y sat at 103 mV instead of high. Each
@@ -165,7 +169,10 @@ row names its row on signoff/pending.
      - high
      - One capacitance for both edges, the gate and junction charge at a
        fast edge without the injector's current, used as C_rcv.
-     - not built: ``plan:char``, ``plan:char:load_index``
+     - ``snmdl::char``'s input deck with the injector held off; the hand
+       calculation in tests/handcalc.test; ``make recheck``. ``signoff``'s
+       capacitance item counts the injector and stands on
+       signoff/pending as 'tool:'
    * - DR17
      - The load index named ``pn_inv1`` A for every output. A PMOS-injected
        load on an NP output leaves Y at VDD, and STA would add the wrong

@@ -31,9 +31,9 @@ proc match {copy} {
 
 set patches [lsort [glob -directory $faults *.patch]]
 
-test faults-1.1 {there are the F1 and both F2 patches} -body {
+test faults-1.1 {there are the F1, both F2 and the stale Liberty patches} -body {
     lmap patch $patches {file tail $patch}
-} -result {f1_drain_open.patch f2_injector_x12.patch f2_injector_x4.patch}
+} -result {f1_drain_open.patch f2_injector_x12.patch f2_injector_x4.patch stale_liberty.patch}
 
 foreach patch $patches {
     set name [file rootname [file tail $patch]]
@@ -41,7 +41,7 @@ foreach patch $patches {
         set fd [open $patch]
         set first [gets $fd]
         close $fd
-        string match "Deliberate test bug (F*" $first
+        string match "Deliberate test bug*" $first
     } -result 1
 
     test faults-3.$name "$name applies to the project" -body {
@@ -61,5 +61,15 @@ foreach name {f2_injector_x4 f2_injector_x12} {
 test faults-5.1 {f1_drain_open fails the LVS match} -body {
     lindex [match [patched [file join $faults f1_drain_open.patch]]] 0
 } -match regexp -result {^[1-9]}
+
+# The recheck must see a table that no longer fits the netlist. It runs on
+# the netlists that make char extracted in the project's own build.
+test faults-6.1 {stale_liberty fails the recheck} -body {
+    set copy [patched [file join $faults stale_liberty.patch]]
+    set code [catch {exec tclsh [file join $root tcl char recheck.tcl] -lib [file join $copy lib] \
+        -extracted [file join $root build extracted] -out [file join $copy build recheck] \
+        -config [file join $copy signoff snmdl.toml]} out]
+    list $code [lsearch -all -inline [split $out \n] FAIL*]
+} -result {1 {{FAIL pn_inv4/tt/delay/A-Y0/fall: slew 10 ps, load 20 fF: Liberty 76.13 ps, ngspice 69.21 ps}}}
 
 cleanupTests

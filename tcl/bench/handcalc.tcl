@@ -1,4 +1,4 @@
-# Square-law hand figures of V_L and I_on for a PN stage, from fits of the extracted devices
+# Hand figures of a PN stage beside ngspice and the Liberty files, from the extracted devices
 
 namespace eval snmdl::handcalc {
     variable here [file dirname [file normalize [info script]]]
@@ -9,6 +9,13 @@ namespace eval snmdl::handcalc {
     variable n_vds 0.05
     # hand figure against ngspice, as a fraction either way
     variable tolerance 0.25
+    # hand figures against the Liberty files
+    variable capacitance_tolerance 0.30
+    variable leakage_tolerance 0.25
+
+    # PSP cards of the library's devices, in sg13g2_moslv_parm.lib
+    variable cards {sg13_lv_nmos sg13g2_lv_nmos_psp sg13_lv_pmos sg13g2_lv_pmos_psp}
+    variable epsilon0 8.8541878128e-12
 }
 
 if {[info commands snmdl::spice::run] eq ""} {
@@ -163,10 +170,15 @@ proc snmdl::handcalc::fits {folder corner netlist} {
     return [dict create p_vt [lindex $p 0] p_k [lindex $p 1] n_vt [lindex $n 0] n_k [lindex $n 1]]
 }
 
+# Current of the injector in saturation at V_SG = vdd - vbp
+proc snmdl::handcalc::injector_current {fits vdd vbp} {
+    return [expr {[dict get $fits p_k] / 2.0 * (($vdd - $vbp - [dict get $fits p_vt]) ** 2)}]
+}
+
 # V_L and the current of one drain: the load injector in saturation at
 # V_SG = vdd - vbp, the driver in triode with its gate at vdd
 proc snmdl::handcalc::low_level {fits vdd vbp} {
-    set current [expr {[dict get $fits p_k] / 2.0 * (($vdd - $vbp - [dict get $fits p_vt]) ** 2)}]
+    set current [injector_current $fits $vdd $vbp]
     set drive [expr {$vdd - [dict get $fits n_vt]}]
     set root [expr {$drive * $drive - 2.0 * $current / [dict get $fits n_k]}]
     if {$root < 0} {
@@ -176,8 +188,10 @@ proc snmdl::handcalc::low_level {fits vdd vbp} {
 }
 
 # Does a hand figure lie within the tolerance of the simulated one?
-proc snmdl::handcalc::agrees {hand simulated} {
-    variable tolerance
+proc snmdl::handcalc::agrees {hand simulated {tolerance ""}} {
+    if {$tolerance eq ""} {
+        set tolerance $snmdl::handcalc::tolerance
+    }
     if {$simulated == 0} {
         error "no simulated figure to compare with"
     }
@@ -185,30 +199,474 @@ proc snmdl::handcalc::agrees {hand simulated} {
     return [expr {$ratio >= 1.0 - $tolerance && $ratio <= 1.0 + $tolerance}]
 }
 
-# The hand figures of one corner beside mdl_dc's, on the netlists of
-# pn_inv4 and inj_bias in folder. VBP is read off benches/inj_bias.sp.
-proc snmdl::handcalc::compare {run corner folder} {
+# The hand figures of one corner on the netlists of pn_inv4 and inj_bias
+# in folder: the fits, VBP as benches/inj_bias.sp gives it, V_L and the
+# current of one drain
+proc snmdl::handcalc::hand {run corner folder} {
     variable here
     set netlists [list [file join $folder pn_inv4.spice] [file join $folder inj_bias.spice]]
     set bias [snmdl::spice::bench [file join $run bias] [file join $here .. .. benches inj_bias.sp] \
         $corner $netlists {vbp_v}]
-    set dc [dict get [snmdl::mdl_dc::run [file join $run mdl_dc] $corner $netlists] pn_inv4]
     set fits [fits $run $corner [lindex $netlists 0]]
     set vdd [dict get [snmdl::spice::corner $corner] vdd]
-    lassign [low_level $fits $vdd [dict get $bias vbp_v]] vl current
-    set drains [llength [devices [lindex $netlists 0] pn_inv4 sg13_lv_nmos {A VSS}]]
-    return [dict merge $fits [dict create vbp_v [dict get $bias vbp_v] \
-        hand_vl_mv [expr {$vl * 1000.0}] sim_vl_mv [dict get $dc vl_mv] \
-        hand_ion_ua [expr {$drains * $current * 1e6}] sim_ion_ua [dict get $dc ion_ua]]]
+    set vbp [dict get $bias vbp_v]
+    lassign [low_level $fits $vdd $vbp] vl current
+    return [dict merge $fits [dict create vbp_v $vbp vl $vl current $current]]
 }
 
-# tclsh tcl/bench/handcalc.tcl RUN CORNER FOLDER prints the comparison
+# The hand figures of one corner beside mdl_dc's. hand, if given, holds
+# the hand figures already worked out for the same run.
+proc snmdl::handcalc::compare {run corner folder {hand ""}} {
+    if {$hand eq ""} {
+        set hand [hand $run $corner $folder]
+    }
+    set netlists [list [file join $folder pn_inv4.spice] [file join $folder inj_bias.spice]]
+    set dc [dict get [snmdl::mdl_dc::run [file join $run mdl_dc] $corner $netlists] pn_inv4]
+    set drains [llength [devices [lindex $netlists 0] pn_inv4 sg13_lv_nmos {A VSS}]]
+    return [dict create {*}[dict filter $hand key p_* n_*] vbp_v [dict get $hand vbp_v] \
+        hand_vl_mv [expr {[dict get $hand vl] * 1000.0}] sim_vl_mv [dict get $dc vl_mv] \
+        hand_ion_ua [expr {$drains * [dict get $hand current] * 1e6}] sim_ion_ua [dict get $dc ion_ua]]
+}
+
+# A SPICE number with an optional scale suffix (0.221p, 1.98u)
+proc snmdl::handcalc::number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$} $text -> value scale]} {
+        error "not a number: '$text'"
+    }
+    scan $value %g value
+    if {$scale ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $scale]]}]
+    }
+    return $value
+}
+
+# Instance values of a device line, as the subcircuit's defaults fill them
+proc snmdl::handcalc::instance {parameters} {
+    set values [dict create pre_layout 1 ng 1 m 1]
+    foreach word $parameters {
+        if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $word -> name value]} {
+            error "garbled device parameter '$word'"
+        }
+        dict set values [string tolower $name] [number $value]
+    }
+    foreach name {w l} {
+        if {![dict exists $values $name]} {
+            error "device without $name: $parameters"
+        }
+    }
+    if {[dict get $values ng] != 1 || [dict get $values m] != 1} {
+        error "device with ng or m other than 1: $parameters"
+    }
+    return $values
+}
+
+# Value of a card expression such as '2.2404e-09*sg13g2_lv_nmos_toxo',
+# its names taken from values
+proc snmdl::handcalc::evaluate {text values} {
+    set body [string trim $text ']
+    set words {}
+    foreach token [regexp -all -inline {(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[A-Za-z_]\w*|\S} $body] {
+        if {[string is alpha [string index $token 0]] || [string index $token 0] eq "_"} {
+            set key [string tolower $token]
+            if {![dict exists $values $key]} {
+                error "unknown name $token in '$text'"
+            }
+            lappend words ([dict get $values $key])
+        } elseif {[string is digit [string index $token 0]] || [string index $token 0] eq "."} {
+            scan $token %g value
+            lappend words $value
+        } elseif {$token in {+ - * / ( )}} {
+            lappend words $token
+        } else {
+            error "cannot read '$text'"
+        }
+    }
+    if {![llength $words]} {
+        error "empty card value"
+    }
+    return [expr [join $words]]
+}
+
+# The PSP card of one of the library's devices at a corner: its parameters
+# as text and the corner's factors that they refer to
+proc snmdl::handcalc::card {corner device} {
+    variable cards
+    if {![dict exists $cards $device]} {
+        error "no card for device $device"
+    }
+    set model [dict get $cards $device]
+    set folder [snmdl::spice::pdk]/libs.tech/ngspice/models
+    set process [dict get [snmdl::spice::corner $corner] process]
+
+    # corner factors
+    set factors [dict create]
+    set inside 0
+    set sections 0
+    foreach line [split [snmdl::spice::slurp $folder/cornerMOSlv.lib] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".lib" && [lindex $words 1] eq "mos_$process"} {
+            set inside 1
+            incr sections
+        } elseif {$first eq ".endl"} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set factors [string tolower $name] [evaluate $value {}]
+        }
+    }
+    if {$sections != 1} {
+        error "cornerMOSlv.lib has $sections sections mos_$process, expected one"
+    }
+
+    # card lines, continuations joined
+    regsub -all {\n\+} [snmdl::spice::slurp $folder/sg13g2_moslv_parm.lib] { } text
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".model" && [lindex $words 1] eq $model} {
+            lappend found [join [lrange $words 3 end]]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "sg13g2_moslv_parm.lib has [llength $found] cards $model, expected one"
+    }
+    set parameters [dict create]
+    foreach {- name value} [regexp -all -inline {(\w+)\s*=\s*('[^']*'|\S+)} [lindex $found 0]] {
+        dict set parameters [string tolower $name] $value
+    }
+    return [dict create model $model parameters $parameters factors $factors]
+}
+
+# One parameter of a card for one instance
+proc snmdl::handcalc::parameter {card name instance} {
+    set parameters [dict get $card parameters]
+    if {![dict exists $parameters $name]} {
+        error "card [dict get $card model] has no $name"
+    }
+    return [evaluate [dict get $parameters $name] [dict merge [dict get $card factors] $instance]]
+}
+
+# PSP's gate geometry: WE = W - 2 WOT, and the capacitive width and
+# length WE + DWQ and L - 2 LAP + DLQ. Width and length variation are
+# left out, so a card with WVARO fails here and one with LVARO in channel.
+proc snmdl::handcalc::geometry {card instance} {
+    foreach name {wvaro wot dwq lap dlq} {
+        set $name [parameter $card $name $instance]
+    }
+    if {$wvaro != 0} {
+        error "card [dict get $card model] has a width variation (WVARO)"
+    }
+    set width [expr {[dict get $instance w] - 2.0 * $wot}]
+    return [dict create width $width cv_width [expr {$width + $dwq}] \
+        cv_length [expr {[dict get $instance l] - 2.0 * $lap + $dlq}]]
+}
+
+# Oxide capacitance of the channel, epsilon TOXO over the capacitive area
+proc snmdl::handcalc::channel {card instance} {
+    variable epsilon0
+    if {[parameter $card lvaro $instance] != 0} {
+        error "card [dict get $card model] has a length variation (LVARO)"
+    }
+    set size [geometry $card $instance]
+    return [expr {[parameter $card epsroxo $instance] * $epsilon0 / [parameter $card toxo $instance] \
+        * [dict get $size cv_width] * [dict get $size cv_length]}]
+}
+
+# Gate capacitance of one side outside the channel: the overlap LOV under
+# an oxide of TOXOVO, and the outer fringe. CFRW counts per micrometre of
+# W + DWQ; ngspice's operating point of one device (lp_cfr) shows that
+# scaling for both cards. A card with asymmetric sides fails.
+proc snmdl::handcalc::overlap {card instance} {
+    variable epsilon0
+    if {[parameter $card swjunasym $instance] != 0} {
+        error "card [dict get $card model] has asymmetric sides (SWJUNASYM)"
+    }
+    set size [geometry $card $instance]
+    set oxide [expr {[parameter $card epsroxo $instance] * $epsilon0 / [parameter $card toxovo $instance]}]
+    set dwq [parameter $card dwq $instance]
+    return [expr {$oxide * [dict get $size cv_width] * [parameter $card lov $instance] \
+        + [parameter $card cfrw $instance] * ([dict get $instance w] + $dwq) / 1e-6}]
+}
+
+# Mean of (1 + V/built_in)^-grading over a reverse bias of 0 to volts: the
+# charge of the swing over the swing
+proc snmdl::handcalc::depletion {volts built_in grading} {
+    return [expr {$built_in / ((1.0 - $grading) * $volts) \
+        * ((1.0 + $volts / $built_in) ** (1.0 - $grading) - 1.0)}]
+}
+
+# Mean junction capacitance of one side (d or s) of a device over a
+# reverse bias swing of 0 to volts. JUNCAP2 with SWJUNCAP 3 splits the
+# junction into the area, the STI edge P - WE and the gate edge WE.
+proc snmdl::handcalc::junction {card instance side volts} {
+    if {[parameter $card swjuncap $instance] != 3} {
+        error "card [dict get $card model] does not take SWJUNCAP 3"
+    }
+    foreach name [list a$side p$side] {
+        if {![dict exists $instance $name]} {
+            error "device without $name"
+        }
+    }
+    set width [dict get [geometry $card $instance] width]
+    set edge [expr {[dict get $instance p$side] - $width}]
+    if {$edge < 0} {
+        error "junction perimeter [dict get $instance p$side] is shorter than the gate width"
+    }
+    set total 0.0
+    foreach {part size} [list bot [dict get $instance a$side] sti $edge gat $width] {
+        set zero [expr {[parameter $card cjor$part $instance] * $size}]
+        set mean [depletion $volts [parameter $card vbir$part $instance] [parameter $card p$part $instance]]
+        set total [expr {$total + $zero * $mean}]
+    }
+    return $total
+}
+
+# Hand capacitance of an MDL input over a swing of 0 to vdd, in F by term.
+# The drivers' channels hold inversion charge over the part of the swing
+# above V_T. The drain overlaps and the wiring to the drivers' outputs see
+# the output swing too, vdd - V_L against the input's vdd (Miller). The
+# injector is off, its gate at a steady VBP and its n-well at vdd.
+proc snmdl::handcalc::input_capacitance {netlist cell pin corner fits vdd vl} {
+    set driver [card $corner sg13_lv_nmos]
+    set injector [card $corner sg13_lv_pmos]
+    set inverted [expr {($vdd - [dict get $fits n_vt]) / $vdd}]
+    set miller [expr {2.0 - $vl / $vdd}]
+    set terms [dict create channel 0.0 source_overlap 0.0 drain_overlap 0.0 \
+        junction 0.0 injector_overlap 0.0 wiring 0.0 output_wiring 0.0]
+
+    # drivers
+    set outputs {}
+    foreach device [devices $netlist $cell sg13_lv_nmos [list $pin]] {
+        lassign $device terminals parameters
+        lassign $terminals drain gate
+        if {$gate ne $pin} {
+            error "an NMOS with $pin on its drain or source in $cell"
+        }
+        set values [instance $parameters]
+        set side [overlap $driver $values]
+        dict set terms channel [expr {[dict get $terms channel] + $inverted * [channel $driver $values]}]
+        dict set terms source_overlap [expr {[dict get $terms source_overlap] + $side}]
+        dict set terms drain_overlap [expr {[dict get $terms drain_overlap] + $miller * $side}]
+        lappend outputs $drain
+    }
+
+    # injector fingers
+    foreach device [devices $netlist $cell sg13_lv_pmos [list $pin]] {
+        lassign $device terminals parameters
+        lassign $terminals drain gate
+        if {$gate eq $pin} {
+            error "a PMOS gate on $pin in $cell"
+        }
+        set values [instance $parameters]
+        set side [expr {$drain eq $pin ? "d" : "s"}]
+        dict set terms junction [expr {[dict get $terms junction] + [junction $injector $values $side $vdd]}]
+        dict set terms injector_overlap [expr {[dict get $terms injector_overlap] + [overlap $injector $values]}]
+    }
+
+    # wiring
+    foreach line [lrange [snmdl::spice::subckt $netlist $cell] 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase c* [lindex $words 0]] || $pin ni [lrange $words 1 2]} {
+            continue
+        }
+        if {[llength $words] != 4} {
+            error "garbled capacitor line '$line'"
+        }
+        set other [lindex [lsearch -inline -all -not -exact [lrange $words 1 2] $pin] 0]
+        set farads [number [lindex $words 3]]
+        if {$other in $outputs} {
+            dict set terms output_wiring [expr {[dict get $terms output_wiring] + $miller * $farads}]
+        } else {
+            dict set terms wiring [expr {[dict get $terms wiring] + $farads}]
+        }
+    }
+    return $terms
+}
+
+# Liberty text without comments and line continuations
+proc snmdl::handcalc::liberty_text {path} {
+    if {![file isfile $path]} {
+        error "no Liberty file $path"
+    }
+    regsub -all {/\*.*?\*/} [snmdl::spice::slurp $path] { } text
+    regsub -all {\\\n} $text { } text
+    return $text
+}
+
+# The top-level statements of Liberty text: a flat list of kind (group or
+# attribute), head (the text before the brace or semicolon) and body
+proc snmdl::handcalc::statements {text} {
+    set found {}
+    set depth 0
+    set quoted 0
+    set start 0
+    set length [string length $text]
+    for {set i 0} {$i < $length} {incr i} {
+        set char [string index $text $i]
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {$quoted} {
+            continue
+        } elseif {$char eq "\{"} {
+            if {$depth == 0} {
+                set open $i
+            }
+            incr depth
+        } elseif {$char eq "\}"} {
+            incr depth -1
+            if {$depth < 0} {
+                error "Liberty text closes a group that is not open"
+            }
+            if {$depth == 0} {
+                lappend found group [string trim [string range $text $start $open-1]] \
+                    [string range $text $open+1 $i-1]
+                set start [expr {$i + 1}]
+            }
+        } elseif {$char eq ";" && $depth == 0} {
+            lappend found attribute [string trim [string range $text $start $i-1]] ""
+            set start [expr {$i + 1}]
+        }
+    }
+    if {$depth || $quoted} {
+        error "Liberty text ends inside a group or string"
+    }
+    if {[string trim [string range $text $start end]] ne ""} {
+        error "Liberty text ends in an unfinished statement"
+    }
+    return $found
+}
+
+# Bodies of the groups kind (name) among statements; an empty name
+# takes any
+proc snmdl::handcalc::groups {statements kind {name ""}} {
+    set bodies {}
+    foreach {type head body} $statements {
+        if {$type eq "group" && [regexp {^(\w+)\s*\(\s*"?([^")]*?)"?\s*\)$} $head -> found title]
+                && $found eq $kind && ($name eq "" || $title eq $name)} {
+            lappend bodies $body
+        }
+    }
+    return $bodies
+}
+
+# The one group kind (name) among statements, as its statements
+proc snmdl::handcalc::group {statements kind {name ""}} {
+    set bodies [groups $statements $kind $name]
+    if {[llength $bodies] != 1} {
+        error "[llength $bodies] groups $kind ($name), expected one"
+    }
+    return [statements [lindex $bodies 0]]
+}
+
+# The value of the one simple attribute name among statements
+proc snmdl::handcalc::attribute {statements name} {
+    set values {}
+    foreach {type head -} $statements {
+        if {$type eq "attribute" && [regexp {^(\w+)\s*:\s*(.*)$} $head -> found value] && $found eq $name} {
+            lappend values [string trim [string trim $value] \"]
+        }
+    }
+    if {[llength $values] != 1} {
+        error "[llength $values] attributes $name, expected one"
+    }
+    return [lindex $values 0]
+}
+
+# A positive finite Liberty number
+proc snmdl::handcalc::positive {text what} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text] \
+            || [string match -nocase *inf* $text] || $text <= 0} {
+        error "$what is not a positive number: '$text'"
+    }
+    scan $text %g value
+    return $value
+}
+
+# The library group of a Liberty file, as its statements
+proc snmdl::handcalc::library {path} {
+    return [group [statements [liberty_text $path]] library]
+}
+
+# Capacitance of an input pin in a Liberty file, in F
+proc snmdl::handcalc::liberty_capacitance {path cell pin} {
+    set library [library $path]
+    set units {}
+    foreach {type head -} $library {
+        if {$type eq "attribute" && [regexp {^capacitive_load_unit\s*\((.*)\)$} $head -> unit]} {
+            lappend units $unit
+        }
+    }
+    if {[llength $units] != 1
+            || ![regexp -nocase {^\s*([0-9.]+)\s*,\s*"?(ff|pf)"?\s*$} [lindex $units 0] -> size scale]} {
+        error "$path: no single capacitive_load_unit in ff or pf"
+    }
+    set farads [expr {[positive $size capacitive_load_unit] * ([string tolower $scale] eq "pf" ? 1e-12 : 1e-15)}]
+    set text [attribute [group [group $library cell $cell] pin $pin] capacitance]
+    return [expr {[positive $text "capacitance of $cell $pin"] * $farads}]
+}
+
+# Leakage power of a cell in the input state when, in W
+proc snmdl::handcalc::liberty_leakage {path cell when} {
+    set library [library $path]
+    set unit [attribute $library leakage_power_unit]
+    if {![regexp {^(1|10|100)(f|p|n|u|m|)W$} $unit -> size scale]} {
+        error "$path: leakage_power_unit '$unit' is not one of 1, 10 or 100 fW to W"
+    }
+    set watts [expr {$size * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0} $scale]}]
+    set values {}
+    foreach body [groups [group $library cell $cell] leakage_power] {
+        set statements [statements $body]
+        set states {}
+        foreach {type head -} $statements {
+            if {$type eq "attribute" && [regexp {^when\s*:\s*"([^"]*)"$} $head -> state]} {
+                lappend states [string map {" " ""} $state]
+            }
+        }
+        if {[llength $states] > 1} {
+            error "$path: a leakage_power group of $cell with [llength $states] when attributes"
+        }
+        if {[llength $states] == 1 && [lindex $states 0] eq $when} {
+            lappend values [attribute $statements value]
+        }
+    }
+    if {[llength $values] != 1} {
+        error "$path: [llength $values] leakage_power groups of $cell when $when, expected one"
+    }
+    return [expr {[positive [lindex $values 0] "leakage of $cell when $when"] * $watts}]
+}
+
+# Hand input capacitance of pn_inv4 A and its leakage when !A beside the
+# Liberty file's, from the hand figures of one corner
+proc snmdl::handcalc::against_liberty {hand corner folder lib} {
+    set vdd [dict get [snmdl::spice::corner $corner] vdd]
+    set terms [input_capacitance [file join $folder pn_inv4.spice] pn_inv4 A $corner $hand \
+        $vdd [dict get $hand vl]]
+    set figures [dict create]
+    set total 0.0
+    dict for {name farads} $terms {
+        dict set figures ${name}_ff [expr {$farads * 1e15}]
+        set total [expr {$total + $farads}]
+    }
+    set current [injector_current $hand $vdd [dict get $hand vbp_v]]
+    return [dict merge $figures [dict create \
+        hand_cin_ff [expr {$total * 1e15}] lib_cin_ff [expr {[liberty_capacitance $lib pn_inv4 A] * 1e15}] \
+        hand_leak_uw [expr {$vdd * $current * 1e6}] lib_leak_uw [expr {[liberty_leakage $lib pn_inv4 !A] * 1e6}]]]
+}
+
+# tclsh tcl/bench/handcalc.tcl RUN CORNER FOLDER ?LIBERTY? prints the
+# comparisons, with lib/snmdl_CORNER.lib unless LIBERTY is given
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh tcl/bench/handcalc.tcl RUN CORNER FOLDER"
+    if {[llength $argv] ni {3 4}} {
+        puts stderr "usage: tclsh tcl/bench/handcalc.tcl RUN CORNER FOLDER ?LIBERTY?"
         exit 2
     }
-    set figures [snmdl::handcalc::compare {*}$argv]
+    lassign $argv run corner folder lib
+    if {$lib eq ""} {
+        set lib [file join $snmdl::handcalc::here .. .. lib snmdl_$corner.lib]
+    }
+    set hand [snmdl::handcalc::hand $run $corner $folder]
+    set figures [snmdl::handcalc::compare $run $corner $folder $hand]
     dict for {name value} $figures {
         puts [format "%-12s %.5g" $name $value]
     }
@@ -216,5 +674,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set verdict [expr {[snmdl::handcalc::agrees [dict get $figures hand_$figure] \
             [dict get $figures sim_$figure]] ? "within" : "outside"}]
         puts "$figure: hand over ngspice [format %.3f [expr {[dict get $figures hand_$figure] / [dict get $figures sim_$figure]}]], $verdict the tolerance"
+    }
+
+    # against the Liberty file
+    set figures [snmdl::handcalc::against_liberty $hand $corner $folder $lib]
+    dict for {name value} $figures {
+        puts [format "%-20s %.5g" $name $value]
+    }
+    foreach {figure tolerance} [list cin_ff $snmdl::handcalc::capacitance_tolerance \
+            leak_uw $snmdl::handcalc::leakage_tolerance] {
+        set ratio [expr {[dict get $figures hand_$figure] / [dict get $figures lib_$figure]}]
+        set verdict [expr {[snmdl::handcalc::agrees [dict get $figures hand_$figure] \
+            [dict get $figures lib_$figure] $tolerance] ? "within" : "outside"}]
+        puts "$figure: hand over Liberty [format %.3f $ratio], $verdict the tolerance of [format %.0f [expr {$tolerance * 100}]]%"
     }
 }

@@ -17,10 +17,11 @@ You need the tools on this machine's PATH (Magic, ngspice, KLayout's Python modu
 
 ```
 make cells    # links the kit's Magic tech files here, then builds every cell into build/
-make ci       # builds, runs the tests, runs signoff whole and prints signoff/pending
+make char     # Liberty at tt and ss and the Verilog delays, into build/lib and build/char
+make ci       # builds, characterises, runs the tests and the recheck, runs signoff whole and prints signoff/pending
 ```
 
-`make cells` writes build/mag, build/gds, build/cdl, build/lef and build/verilog. A single variant is drawn from Magic:
+`make cells` writes build/mag, build/gds, build/cdl, build/lef and build/verilog. `make views` copies the rebuilt LEF, Liberty and Verilog delays over the committed files in lef/, lib/ and cells/. A single variant is drawn from Magic:
 
 ```
 magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
@@ -47,9 +48,11 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 |---|---|
 | / | Makefile, snmdl.tcl (the Magic rcfile), template.tcl (row template and its check) |
 | tcl/snmdl/ | the generator: `snmdl::cell` and the cell families, with the CDL and Verilog templates |
+| tcl/char/ | the characteriser `snmdl::char`, its job pool, the Liberty writer and reader, and the recheck of the committed Liberty |
 | tcl/bench/ | plain tclsh benches and studies: the mdl_dc deck writer, the chain bench, the sizing sweep, the hand calculation, and the ngspice runner they share |
-| cells/ | hand-written CDL and Verilog of every library cell |
+| cells/ | hand-written CDL and Verilog of every library cell; the `specify` delays are written by `make char` |
 | lef/ | committed LEF, equal to what `make cells` builds (`make views` copies it) |
+| lib/ | committed Liberty at tt and ss (snmdl_tt.lib, snmdl_ss.lib), equal to what `make char` builds |
 | benches/ | ngspice decks for `signoff` (inj_bias.sp, and mdl_dc.sp written by `make decks`) and for the review cases |
 | signoff/ | sign-off configuration, the locked limits, the pending list, and study.toml (variants for `signoff extract` only) |
 | tests/ | tcltest files run by tests/all.tcl, own inputs in tests/cases/ |

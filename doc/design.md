@@ -120,33 +120,77 @@ So the plan's YM table (slowest state A low, 99.8 ps) is 73% short when Y carrie
 
 The figures in this section came from `ngspice -b case3.sp` and `ngspice -b case1.sp`, run in benches/review with ngspice-45 as its README shows.
 
-## Characterisation loads (planned)
+## Characterisation
 
-The net rule puts exactly one injected receiver on every connected MDL output net (snmdl architecture, Port kinds and the net rule), and the fixture already holds one unit load on each output (snmdl architecture, Characterisation). OpenSTA then adds that receiver's Liberty capacitance to the net a second time. With the plan's definition every MDL-to-MDL arc is therefore looked up as if the net carried an extra receiver.
+`make char` extracts `pn_inv4` and `inj_bias` with `signoff extract` and runs `snmdl::char` (tcl/char/) in plain tclsh on those netlists at tt and ss. It writes lib/snmdl_tt.lib and lib/snmdl_ss.lib and the `specify` delays of cells/pn_inv4.v (into build/lib and build/char/verilog; `make views` copies them over the committed files, and signoff's `rebuilt` compares the two). One call characterises one cell at one corner:
 
-The load index of an MDL output is defined as the whole load that STA adds up on the net: the wire, every CMOS listener pin, and C_rcv, the Liberty rise_capacitance of the one injected receiver (`pn_inv1` A). The table entry at index C is simulated with the fixture's unit load plus C - C_rcv. The grid starts at C_rcv, because no legal net carries less. The datasheet states this definition.
+```
+tclsh
+% source tcl/char/char.tcl
+% snmdl::char pn_inv4 -corner tt -workers 2
+```
 
-For `signoff` to re-simulate the same circuit (fixture plus the index), the fixture carries a capacitor of -C_rcv on every MDL output. This is safe only while every simulation adds at least C_rcv on the output. With no index load the net capacitance of the output turns negative somewhere between -1.0 fF and -1.48 fF, and ngspice then runs hundreds of volts off the rails or aborts. The first `signoff` run with this fixture should therefore be on `pn_inv4` alone. If any check (logic, leakage, capacitance) runs the fixture with a smaller load, the fixture stays without the capacitor, the characteriser applies the shift itself, and the MDL output arcs go on the pending list as 'tool:' with the characteriser's runs standing in. The fixture is the same at every corner, so it holds the smallest C_rcv of the corners. STA is then slightly pessimistic at the other corner. Only tt was run here.
+Each cell and corner runs as a few ngspice control decks in a pool of workers (two by default, set with `-workers` or `make char CHAR_WORKERS=N`), each with its own run folder and one ngspice thread. The first deck measures the input capacitances, the second the leakage of every input state and, where an arc has more than one side state, every side state at the middle of the grid. The slowest side state of each arc is then swept over the whole 5 by 5 grid in one deck. One transient per grid point moves the input up and then down and measures every output that switches (the four drains of `pn_inv4`) on both edges, with the kit's thresholds (50% for delay, 20% and 80% for slew). The window of each edge grows with the load and the input ramp, and the reader refuses a point where the output has not settled well inside it. The transient runs with gear integration, reltol 1e-4 and a 2 ps step limit.
 
-A fall is looked up at the receiver's fall_capacitance, which is larger than C_rcv, so a fall comes out a few picoseconds slow (see the table). We accept this because it is on the safe side for setup and small against the rise. We do not count only the wire and CMOS listeners in the index instead. OpenSTA always adds the receiver pin's Liberty capacitance, and that value has to stay the charge over swing, which `signoff` checks within a factor of 1.35 and which a CMOS driver of an MDL input really sees.
+| figure | how it is measured |
+|---|---|
+| delay, slew | the input is a straight ramp (slews of 10, 30, 80, 200 and 500 ps), the load index runs from C_rcv to 20 fF in four geometric steps |
+| input capacitance | charge that the input's source gives over a full edge at 10 ps, over the swing, mean of both edges, with the cell's own injector off (VBP at VDD) |
+| VBP capacitance | the same for a full edge on the cell's VBP pin, with A low |
+| leakage | DC power of the cell's supplies and input sources in each input state; cell_leakage_power is their mean |
+| internal power | energy of the cell's supplies in each edge beyond the standing current at its end, shared among the outputs that switch together |
 
-The runs below use one `pn_inv4` drain (1 um driver) into a `pn_inv1` input over 0.5 fF of wire, with a 20 ps (20% to 80%) ramp on the driver gate. The real net is the fixture's unit load plus the wire. The receiver's charge over swing is the source current integrated over the 33 ps ramp. `signoff` may measure it over another window (the architecture's probe gave 4.0 to 6.1 fF with a different injector), so the two values from the probe are run as well.
+### Loads
 
-| case2.sp | rise | fall |
+The net rule puts exactly one injected receiver on every connected MDL output, and the fixture already holds one unit load on each output (a `pn_inv4` input until `pn_inv1` is drawn). OpenSTA adds that receiver's Liberty capacitance to the net once more. The load index of an MDL output is therefore what OpenSTA adds up on the net: the wire, every CMOS listener pin, and C_rcv, the Liberty capacitance of the one injected receiver. The table entry at index C is simulated as the fixture plus C - C_rcv, and the grid starts at C_rcv, because no legal net carries less. Each corner uses its own C_rcv (5.82 fF at tt, 5.65 fF at ss). The plan's first definition (the fixture plus C, looked up at C) made a short MDL-to-MDL rise 38% slow in STA, 65.0 ps against 46.9 ps on the real net (benches/review/case2.sp, `make review`).
+
+The plan put this shift into the fixture as a capacitor of -C_rcv on each output, which is safe only while every simulation adds at least C_rcv. `signoff`'s logic check loads each output with 2 fF, and with -5.8 fF in the fixture its run at tt aborted (timestep too small at node y2). The shift is therefore made in `snmdl::char`, and the fixture in signoff/snmdl.toml holds no negative capacitor (`snmdl::char` refuses one). `signoff`'s arcs check simulates the fixture plus C, which counts the receiver twice, so its delay and slew items of `pn_inv4` fail and stand on signoff/pending with a 'tool:' reason. Looked up at C plus C_rcv instead, the tables agree with `signoff`'s own ngspice runs:
+
+| corner | item | slew, load in signoff | table at load + C_rcv | signoff's ngspice |
+|---|---|---|---|---|
+| tt | delay A to Y0, fall | 10 ps, 7.92 fF | 50.0 ps | 50.1 ps |
+| tt | slew A to Y2, fall | 200 ps, 10.79 fF | 98.1 ps | 98.2 ps |
+| tt | delay A to Y2, rise | 10 ps, 7.92 fF | 120.4 ps | 120.2 ps |
+| tt | delay A to Y3, rise | 200 ps, 5.82 fF | 54.4 ps | 54.3 ps |
+| ss | delay A to Y0, fall | 200 ps, 7.75 fF | 180.5 ps | 180.2 ps |
+| ss | slew A to Y0, rise | 10 ps, 7.75 fF | 259.2 ps | 259.8 ps |
+| ss | delay A to Y2, fall | 10 ps, 10.63 fF | 95.7 ps | 95.4 ps |
+
+All 18 items whose shifted point lies inside the grid agreed within 0.3% (one `signoff run --only arcs` at commit deb4e24, read by hand from its report against lib/snmdl_tt.lib and lib/snmdl_ss.lib). With the -5.8 fF fixture, 34 of the 41 items of `signoff`'s arcs check passed, but its logic run and one arcs run at tt aborted.
+
+`make recheck` (tcl/char/recheck.tcl, part of `make ci`) stands in for the failing items. It reads the committed Liberty, takes C_rcv from the receiver's pin in it, and simulates again at the quickest slew and the heaviest load and at one point between grid points (49 ps, 12.6 to 12.8 fF), for every arc at tt and ss. Delays and slews must lie within 5% or 2 ps, and the input capacitances and each output's rise plus fall energy within a factor of 1.35 (energies within 0.05 fJ pass as well). It shares the deck writer of `snmdl::char`, so it catches a wrong table, a wrong lookup or a stale file, not a wrong deck. At commit deb4e24 the points between grid points agreed within 0.5%.
+
+### Input capacitance
+
+The capacitance of an injected input is one value for both edges: its gate and junction charge over the swing at a fast edge, with the cell's own injector held off. Counted with the injector's current, the value falls with slew and turns negative (DR16). For `pn_inv4` A it is 5.82 fF at tt and 5.65 fF at ss, most of it the gate of the four 0.65 um drivers. `signoff` measures the charge over swing with the injector on and gets 0.92 to 1.12 fF at tt and 0.69 to 2.10 fF at ss, so its capacitance item fails and stands on signoff/pending as 'tool:'. The recheck and the hand calculation below stand in.
+
+### Power
+
+Leakage of an MDL cell is the static current of its own supplies, so `pn_inv4` with A low carries its injector: 69.7 uW at tt and 40.9 uW at ss, against 79 pW and 15 pW with A high. `signoff`'s leakage items pass at both corners.
+
+The internal energy of a `pn_inv4` output is what the cell's own supply gives in an edge beyond the standing current of the new state, shared among the four drains. It is small at a fast edge (0.03 fJ per output for a rise and a fall at 10 ps, tt) and grows with the input ramp, because the injector keeps running while A moves (2.2 fJ per output for both edges at 500 ps). The load of a PN output is charged by the receiver's injector from the receiver's supply, so no load energy is taken off. `signoff` takes the load's CV2 off all the same and expects -33.4 fJ at tt, so its energy items stand on signoff/pending as 'tool:'. The energy that a receiver's injector spends charging its net is in no cell's internal power (`plan:char:net_energy`).
+
+### Hand figures
+
+tcl/bench/handcalc.tcl adds up the capacitance of A by hand from the extracted devices and the kit's PSP cards (sg13g2_moslv_parm.lib, with the corner factors of cornerMOSlv.lib), and works out the leakage with A low from the square-law fit of the injector. tests/handcalc.test holds both within their bounds at tt (30% for the capacitance, 25% for the leakage). `tclsh tcl/bench/handcalc.tcl build/handcalc/run_tt tt build/handcalc/extracted` (and the same at ss) gave:
+
+| term of C(A) | tt | ss |
 |---|---|---|
-| receiver charge over swing | 1.48 fF | 3.44 fF |
-| real net | 46.9 ps | 17.9 ps |
-| plan: fixture plus lookup at the receiver's own capacitance | 65.0 ps (+38%) | 24.0 ps (+34%) |
-| plan: lookup at 4.0 fF | 95.3 ps (+103%) | 25.0 ps |
-| plan: lookup at 6.1 fF | 120.4 ps (+157%) | 28.7 ps |
-| fixture with -C_rcv, lookup at the receiver's capacitance | same circuit as the real net | 21.4 ps (+20%) |
+| driver channels, Cox W L over the part of the swing above V_T | 0.84 fF | 0.74 fF |
+| driver overlap and fringe, source side | 1.34 fF | 1.31 fF |
+| driver overlap and fringe, drain side, times 2 - V_L/VDD (Miller) | 2.61 fF | 2.54 fF |
+| injector drain junction, mean over the swing | 0.31 fF | 0.34 fF |
+| injector gate-drain overlap and fringe | 0.39 fF | 0.37 fF |
+| extracted wiring of A, the part to Y0 to Y3 with the Miller factor | 0.81 fF | 0.80 fF |
+| hand total | 6.29 fF | 6.11 fF |
+| Liberty | 5.82 fF | 5.65 fF |
 
-| case2_noload.sp, fixture capacitor with no index load | end of run | v(y) range |
-|---|---|---|
-| -1.0 fF | 1200 ps | 0.02 to 1.26 V |
-| -1.48 fF | 1200 ps | -808 to 494 V |
-| -4.0 fF | aborted at 25 ps | -916 to 479 V |
+The hand total lies 8% above Liberty at both corners. The overlaps are taken as independent of bias, while PSP depletes the drain overlap, and the channel term leaves out poly depletion and the charge below V_T. Note that the capacitive channel length of these cards is only 37 nm against 130 nm drawn, so the overlaps and the fringe, not the channel, carry most of the charge. The hand leakage with A low, VDD times (k_p/2)(VDD - VBP - V_Tp)^2, is 69.46 uW against 69.72 uW at tt and 40.75 uW against 40.92 uW at ss. It uses the same fit and bias as the DC gate, so it catches a unit, factor or state error, not an error of the fit.
 
-The plan's error makes STA slow on every MDL-to-MDL arc. Setup then looks worse than it is, hold looks better than it is, and the comparison with sg13g2_stdcell is biased against MDL. Once the block is routed, one MDL path is timed in OpenSTA and simulated in ngspice on the extracted netlist to confirm the definition.
+### Verilog delays
 
-The figures in this section came from `ngspice -b case2.sp` and `ngspice -b case2_noload.sp`, run in benches/review with ngspice-45. The second command exits with 1 because its last pass aborts.
+`make char` writes the `specify` block of cells/pn_inv4.v from lib/snmdl_tt.lib: the delay of each arc at the middle slew (80 ps) and the lightest load (a net with its receiver alone), in ns to 1 ps. The function above it is written by hand.
+
+### Time
+
+`make char` takes about 22 s of wall time and 43 s of CPU time for `pn_inv4` at both corners with two workers (one run, unpinned, at commit deb4e24). Nearly all of it is the two grid decks, one for each corner.
