@@ -187,6 +187,8 @@ tcl/bench/handcalc.tcl adds up the capacitance of A by hand from the extracted d
 
 The hand total lies 8% above Liberty at both corners. The overlaps are taken as independent of bias, while PSP depletes the drain overlap, and the channel term leaves out poly depletion and the charge below V_T. Note that the capacitive channel length of these cards is only 37 nm against 130 nm drawn, so the overlaps and the fringe, not the channel, carry most of the charge. The hand leakage with A low, VDD times (k_p/2)(VDD - VBP - V_Tp)^2, is 69.46 uW against 69.72 uW at tt and 40.75 uW against 40.92 uW at ss. It uses the same fit and bias as the DC gate, so it catches a unit, factor or state error, not an error of the fit.
 
+The capacitance of VBP (2.25 fF at tt) has no hand figure in the code. Worked out from the same terms, the injector's gate holds about 2.5 fF: its channel (1.0 um by a capacitive length of about 0.16 um, at the 15.8 fF/um2 that the driver figures above imply) in inversion over the 70% of the swing below VDD - V_Tp, 1.7 fF, and its two overlaps, 0.77 fF. That is 12% above the characterised value.
+
 ### Verilog delays
 
 `make char` writes the `specify` block of cells/pn_inv4.v from lib/snmdl_tt.lib: the delay of each arc at the middle slew (80 ps) and the lightest load (a net with its receiver alone), in ns to 1 ps. The function above it is written by hand.
