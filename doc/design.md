@@ -160,6 +160,25 @@ All 18 items whose shifted point lies inside the grid agreed within 0.3% (one `s
 
 `make recheck` (tcl/char/recheck.tcl, part of `make ci`) stands in for the failing items. It reads the committed Liberty, takes C_rcv from the receiver's pin in it, and simulates again at the quickest slew and the heaviest load and at one point between grid points (49 ps, 12.6 to 12.8 fF), for every arc at tt and ss. Delays and slews must lie within 5% or 2 ps, and the input capacitances and each output's rise plus fall energy within a factor of 1.35 (energies within 0.05 fJ pass as well). It shares the deck writer of `snmdl::char`, so it catches a wrong table, a wrong lookup or a stale file, not a wrong deck. At commit deb4e24 the points between grid points agreed within 0.5%.
 
+### One path in OpenSTA and ngspice
+
+tcl/bench/path.tcl builds three `pn_inv4` in a chain (X1 to X3, X3 into one more `pn_inv4` input), every other drain on a `pn_inv4` input of its own, and all VBP pins on one `inj_bias`. Every output net of X1 to X3 carries a wire of W, set with `set_load` in OpenSTA and as a capacitor in ngspice on the extracted netlists. The input is an 80 ps ramp. OpenSTA adds W and the 5.82 fF (tt) or 5.65 fF (ss) of pin A on each net, as the load index means. `tclsh tcl/bench/path.tcl build/path/extracted build/path/run` at commit 7f493f4 gave, from the input to X3 Y0:
+
+| corner | W | input edge | OpenSTA | ngspice | ratio |
+|---|---|---|---|---|---|
+| tt | 2 fF | rise | 205.4 ps | 219.8 ps | 0.935 |
+| tt | 2 fF | fall | 185.9 ps | 198.6 ps | 0.936 |
+| tt | 8 fF | rise | 335.7 ps | 351.2 ps | 0.956 |
+| tt | 8 fF | fall | 349.8 ps | 360.3 ps | 0.971 |
+| ss | 2 fF | rise | 283.7 ps | 311.0 ps | 0.912 |
+| ss | 2 fF | fall | 262.1 ps | 279.9 ps | 0.936 |
+| ss | 8 fF | rise | 469.6 ps | 507.4 ps | 0.926 |
+| ss | 8 fF | fall | 485.0 ps | 508.6 ps | 0.954 |
+
+The path agrees within 10% everywhere, and tests/path.test holds this at tt and ss for W = 2 fF. The single stages do not. X1, driven by the ramp, agrees within 8%. A stage whose input is a rising MDL node is 10 to 20% fast in OpenSTA (X2 at ss, W = 2 fF: 125.7 ps against 156.6 ps), and the stage after it is up to 37% slow (X3 with a falling input at ss, W = 2 fF: 68.7 ps against 50.2 ps). The injector pulls an MDL input up quickly below 50% and slowly above it (20% to 50% in 46 ps, 50% to 80% in 68 ps at tt), and Liberty takes the 20% to 80% time as a straight ramp. The errors cancel along a chain of alternating edges, which is why the path passes. tests/path.test holds each stage to 10% as well, and those two cases (path-6.4 and path-6.5) are listed misses. The fix, tables taken with an injector-shaped input edge, is on signoff/pending as `plan:char:mdl_waveform`.
+
+Two more things showed up in this run. An output with no receiver (the drains of X4) has a load below the first index, and OpenSTA extrapolates its rise to -18.7 ps although the node never rises (`report_dcalc -from x4/A -to x4/Y0` on the tt chain with W = 2 fF of the same run). The net rule forbids such a net once it is connected, and netrules.tcl (`plan:netrules`) is what will catch it. The rise delays also turn negative at slow input slews (-61 ps at 500 ps, tt), because the driver lets go of its drain well before its input crosses 50%.
+
 ### Input capacitance
 
 The capacitance of an injected input is one value for both edges: its gate and junction charge over the swing at a fast edge, with the cell's own injector held off. Counted with the injector's current, the value falls with slew and turns negative (DR16). For `pn_inv4` A it is 5.82 fF at tt and 5.65 fF at ss, most of it the gate of the four 0.65 um drivers. `signoff` measures the charge over swing with the injector on and gets 0.92 to 1.12 fF at tt and 0.69 to 2.10 fF at ss, so its capacitance item fails and stands on signoff/pending as 'tool:'. The recheck and the hand calculation below stand in.
