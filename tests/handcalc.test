@@ -165,7 +165,7 @@ test handcalc-11.1 {Liberty values are read in their file's units, from the name
 
 test handcalc-11.2 {a missing pin capacitance fails} -body {
     snmdl::handcalc::liberty_capacitance [file join $cases liberty_missing.lib] pn_inv4 A
-} -returnCodes error -match glob -result {0 attributes capacitance*}
+} -returnCodes error -match glob -result {Liberty: 0 values of capacitance, expected one}
 
 test handcalc-11.3 {a garbled pin capacitance fails} -body {
     snmdl::handcalc::liberty_capacitance [file join $cases liberty_garbled.lib] pn_inv4 A
@@ -188,7 +188,48 @@ test handcalc-12.1 {hand input capacitance and leakage of pn_inv4 lie within tol
     list [snmdl::handcalc::agrees [dict get $figures hand_cin_ff] [dict get $figures lib_cin_ff] \
             $snmdl::handcalc::capacitance_tolerance] \
         [snmdl::handcalc::agrees [dict get $figures hand_leak_uw] [dict get $figures lib_leak_uw] \
-            $snmdl::handcalc::leakage_tolerance]
+            $snmdl::handcalc::leakage_tolerance] \
+        [snmdl::handcalc::agrees [dict get $figures hand_fall_power_fj] [dict get $figures lib_fall_power_fj] \
+            $snmdl::handcalc::energy_tolerance] \
+        [snmdl::handcalc::agrees [dict get $figures hand_rise_power_fj] [dict get $figures lib_rise_power_fj] \
+            $snmdl::handcalc::energy_tolerance]
+} -result {1 1 1 1}
+
+# injector energy along a ramp of A
+set square {p_k 2e-4 p_vt 0.3}
+
+test handcalc-13.1 {a rising ramp: saturation for half the ramp, then triode} -body {
+    near [snmdl::handcalc::ramp_energy $square 1.2 0.3 1e-9 1] 36e-15 1e-4
+} -result 1
+
+test handcalc-13.2 {a falling ramp falls short of the final current while in triode} -body {
+    near [snmdl::handcalc::ramp_energy $square 1.2 0.3 1e-9 0] -7.2e-15 1e-4
+} -result 1
+
+test handcalc-13.3 {the two edges have opposite signs, so a swapped edge cannot pass} -body {
+    set up [snmdl::handcalc::ramp_energy $square 1.2 0.3 1e-9 1]
+    set down [snmdl::handcalc::ramp_energy $square 1.2 0.3 1e-9 0]
+    list [snmdl::handcalc::agrees $up $down $snmdl::handcalc::energy_tolerance] \
+        [snmdl::handcalc::agrees $down $up $snmdl::handcalc::energy_tolerance]
+} -result {0 0}
+
+test handcalc-13.4 {an injector that is off fails} -body {
+    snmdl::handcalc::ramp_energy $square 1.2 1.0 1e-9 1
+} -returnCodes error -match glob -result {no injector current to integrate*}
+
+test handcalc-13.5 {an energy 29.9% off passes, 30.1% off fails} -body {
+    list [snmdl::handcalc::agrees 1.299 1.0 $snmdl::handcalc::energy_tolerance] \
+        [snmdl::handcalc::agrees 1.301 1.0 $snmdl::handcalc::energy_tolerance]
+} -result {1 0}
+
+test handcalc-13.6 {energies are read only from a library in pF} -body {
+    snmdl::handcalc::liberty_energy [file join $cases liberty_good.lib] pn_inv4 Y0 fall_power 500e-12
+} -returnCodes error -match glob -result {*capacitive_load_unit must be 1 pF}
+
+test handcalc-13.7 {the committed library gives a positive fall and a negative rise energy at 500 ps} -body {
+    set lib [file join $root lib snmdl_tt.lib]
+    list [expr {[snmdl::handcalc::liberty_energy $lib pn_inv4 Y0 fall_power 500e-12] > 0}] \
+        [expr {[snmdl::handcalc::liberty_energy $lib pn_inv4 Y0 rise_power 500e-12] < 0}]
 } -result {1 1}
 
 cleanupTests

@@ -12,6 +12,9 @@ namespace eval snmdl::handcalc {
     # hand figures against the Liberty files
     variable capacitance_tolerance 0.30
     variable leakage_tolerance 0.25
+    variable energy_tolerance 0.30
+    # input slew (20% to 80%) of the energy comparison, in s
+    variable energy_slew 500e-12
 
     # PSP cards of the library's devices, in sg13g2_moslv_parm.lib
     variable cards {sg13_lv_nmos sg13g2_lv_nmos_psp sg13_lv_pmos sg13g2_lv_pmos_psp}
@@ -22,6 +25,9 @@ if {[info commands snmdl::spice::run] eq ""} {
     source [file join $snmdl::handcalc::here spice.tcl]
 }
 source [file join $snmdl::handcalc::here mdl_dc.tcl]
+if {[info commands snmdl::liberty::parse] eq ""} {
+    source [file join $snmdl::handcalc::here .. char reader.tcl]
+}
 
 # Device lines of one subcircuit of a netlist whose model is model and
 # which touch every net in nets. Returns a list of {terminals parameters}.
@@ -484,95 +490,6 @@ proc snmdl::handcalc::input_capacitance {netlist cell pin corner fits vdd vl} {
     return $terms
 }
 
-# Liberty text without comments and line continuations
-proc snmdl::handcalc::liberty_text {path} {
-    if {![file isfile $path]} {
-        error "no Liberty file $path"
-    }
-    regsub -all {/\*.*?\*/} [snmdl::spice::slurp $path] { } text
-    regsub -all {\\\n} $text { } text
-    return $text
-}
-
-# The top-level statements of Liberty text: a flat list of kind (group or
-# attribute), head (the text before the brace or semicolon) and body
-proc snmdl::handcalc::statements {text} {
-    set found {}
-    set depth 0
-    set quoted 0
-    set start 0
-    set length [string length $text]
-    for {set i 0} {$i < $length} {incr i} {
-        set char [string index $text $i]
-        if {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {$quoted} {
-            continue
-        } elseif {$char eq "\{"} {
-            if {$depth == 0} {
-                set open $i
-            }
-            incr depth
-        } elseif {$char eq "\}"} {
-            incr depth -1
-            if {$depth < 0} {
-                error "Liberty text closes a group that is not open"
-            }
-            if {$depth == 0} {
-                lappend found group [string trim [string range $text $start $open-1]] \
-                    [string range $text $open+1 $i-1]
-                set start [expr {$i + 1}]
-            }
-        } elseif {$char eq ";" && $depth == 0} {
-            lappend found attribute [string trim [string range $text $start $i-1]] ""
-            set start [expr {$i + 1}]
-        }
-    }
-    if {$depth || $quoted} {
-        error "Liberty text ends inside a group or string"
-    }
-    if {[string trim [string range $text $start end]] ne ""} {
-        error "Liberty text ends in an unfinished statement"
-    }
-    return $found
-}
-
-# Bodies of the groups kind (name) among statements; an empty name
-# takes any
-proc snmdl::handcalc::groups {statements kind {name ""}} {
-    set bodies {}
-    foreach {type head body} $statements {
-        if {$type eq "group" && [regexp {^(\w+)\s*\(\s*"?([^")]*?)"?\s*\)$} $head -> found title]
-                && $found eq $kind && ($name eq "" || $title eq $name)} {
-            lappend bodies $body
-        }
-    }
-    return $bodies
-}
-
-# The one group kind (name) among statements, as its statements
-proc snmdl::handcalc::group {statements kind {name ""}} {
-    set bodies [groups $statements $kind $name]
-    if {[llength $bodies] != 1} {
-        error "[llength $bodies] groups $kind ($name), expected one"
-    }
-    return [statements [lindex $bodies 0]]
-}
-
-# The value of the one simple attribute name among statements
-proc snmdl::handcalc::attribute {statements name} {
-    set values {}
-    foreach {type head -} $statements {
-        if {$type eq "attribute" && [regexp {^(\w+)\s*:\s*(.*)$} $head -> found value] && $found eq $name} {
-            lappend values [string trim [string trim $value] \"]
-        }
-    }
-    if {[llength $values] != 1} {
-        error "[llength $values] attributes $name, expected one"
-    }
-    return [lindex $values 0]
-}
-
 # A positive finite Liberty number
 proc snmdl::handcalc::positive {text what} {
     if {![string is double -strict $text] || [string match -nocase *nan* $text] \
@@ -583,57 +500,113 @@ proc snmdl::handcalc::positive {text what} {
     return $value
 }
 
-# The library group of a Liberty file, as its statements
+# The body of the library group of a Liberty file
 proc snmdl::handcalc::library {path} {
-    return [group [statements [liberty_text $path]] library]
+    return [lindex [snmdl::liberty::read $path] 2]
 }
 
 # Capacitance of an input pin in a Liberty file, in F
 proc snmdl::handcalc::liberty_capacitance {path cell pin} {
     set library [library $path]
     set units {}
-    foreach {type head -} $library {
-        if {$type eq "attribute" && [regexp {^capacitive_load_unit\s*\((.*)\)$} $head -> unit]} {
-            lappend units $unit
+    foreach entry $library {
+        if {[lindex $entry 0] eq "complex" && [lindex $entry 1] eq "capacitive_load_unit"} {
+            lappend units [lindex $entry 2]
         }
     }
-    if {[llength $units] != 1
-            || ![regexp -nocase {^\s*([0-9.]+)\s*,\s*"?(ff|pf)"?\s*$} [lindex $units 0] -> size scale]} {
+    if {[llength $units] != 1 || [llength [lindex $units 0]] != 2
+            || [string tolower [lindex $units 0 1]] ni {ff pf}} {
         error "$path: no single capacitive_load_unit in ff or pf"
     }
+    lassign [lindex $units 0] size scale
     set farads [expr {[positive $size capacitive_load_unit] * ([string tolower $scale] eq "pf" ? 1e-12 : 1e-15)}]
-    set text [attribute [group [group $library cell $cell] pin $pin] capacitance]
+    set cell_group [snmdl::liberty::group $library cell $cell]
+    set pin_group [snmdl::liberty::group [lindex $cell_group 2] pin $pin]
+    set text [snmdl::liberty::attribute [lindex $pin_group 2] capacitance]
     return [expr {[positive $text "capacitance of $cell $pin"] * $farads}]
 }
 
 # Leakage power of a cell in the input state when, in W
 proc snmdl::handcalc::liberty_leakage {path cell when} {
     set library [library $path]
-    set unit [attribute $library leakage_power_unit]
+    set unit [snmdl::liberty::attribute $library leakage_power_unit]
     if {![regexp {^(1|10|100)(f|p|n|u|m|)W$} $unit -> size scale]} {
         error "$path: leakage_power_unit '$unit' is not one of 1, 10 or 100 fW to W"
     }
     set watts [expr {$size * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0} $scale]}]
     set values {}
-    foreach body [groups [group $library cell $cell] leakage_power] {
-        set statements [statements $body]
+    set cell_group [snmdl::liberty::group $library cell $cell]
+    foreach group [snmdl::liberty::groups [lindex $cell_group 2] leakage_power] {
+        set body [lindex $group 2]
         set states {}
-        foreach {type head -} $statements {
-            if {$type eq "attribute" && [regexp {^when\s*:\s*"([^"]*)"$} $head -> state]} {
-                lappend states [string map {" " ""} $state]
+        foreach entry $body {
+            if {[lindex $entry 0] eq "attr" && [lindex $entry 1] eq "when"} {
+                lappend states [string map {" " ""} [lindex $entry 2]]
             }
         }
         if {[llength $states] > 1} {
             error "$path: a leakage_power group of $cell with [llength $states] when attributes"
         }
         if {[llength $states] == 1 && [lindex $states 0] eq $when} {
-            lappend values [attribute $statements value]
+            lappend values [snmdl::liberty::attribute $body value]
         }
     }
     if {[llength $values] != 1} {
         error "$path: [llength $values] leakage_power groups of $cell when $when, expected one"
     }
     return [expr {[positive [lindex $values 0] "leakage of $cell when $when"] * $watts}]
+}
+
+# Energy that the injector on A draws from VDD during a straight ramp of A
+# beyond its current once the ramp is over. The square law gives the
+# current in saturation and in triode, where V_SD = VDD - V_A falls below
+# the overdrive. The drivers' gate charge comes from A's own source and is
+# left out.
+proc snmdl::handcalc::ramp_energy {fits vdd vbp ramp rising {steps 2000}} {
+    set k [dict get $fits p_k]
+    set overdrive [expr {$vdd - $vbp - [dict get $fits p_vt]}]
+    if {$overdrive <= 0 || $ramp <= 0} {
+        error "no injector current to integrate (overdrive $overdrive V, ramp $ramp s)"
+    }
+    set final [expr {$rising ? 0.0 : $k / 2.0 * $overdrive ** 2}]
+    set step [expr {$ramp / $steps}]
+    set charge 0.0
+    for {set n 0} {$n < $steps} {incr n} {
+        set share [expr {($n + 0.5) / $steps}]
+        set source_drain [expr {$rising ? $vdd * (1.0 - $share) : $vdd * $share}]
+        if {$source_drain >= $overdrive} {
+            set current [expr {$k / 2.0 * $overdrive ** 2}]
+        } else {
+            set current [expr {$k * ($overdrive * $source_drain - $source_drain ** 2 / 2.0)}]
+        }
+        set charge [expr {$charge + ($current - $final) * $step}]
+    }
+    return [expr {$vdd * $charge}]
+}
+
+# rise_power or fall_power of an output at a slew and the table's lightest
+# load, in J, from a library in pF and V
+proc snmdl::handcalc::liberty_energy {path cell pin kind slew} {
+    set library [library $path]
+    foreach entry $library {
+        if {[lindex $entry 0] eq "complex" && [lindex $entry 1] eq "capacitive_load_unit"
+                && [string tolower [lindex $entry 2]] ne "1 pf"} {
+            error "$path: energies are read in pJ, so capacitive_load_unit must be 1 pF"
+        }
+    }
+    set cell_group [snmdl::liberty::group $library cell $cell]
+    set pin_group [snmdl::liberty::group [lindex $cell_group 2] pin $pin]
+    set tables {}
+    foreach power [snmdl::liberty::groups [lindex $pin_group 2] internal_power] {
+        foreach group [snmdl::liberty::groups [lindex $power 2] $kind] {
+            lappend tables [snmdl::liberty::table [lindex $group 2]]
+        }
+    }
+    if {[llength $tables] != 1} {
+        error "$path: [llength $tables] $kind tables of $cell $pin, expected one"
+    }
+    set table [lindex $tables 0]
+    return [expr {[snmdl::liberty::lookup $table [expr {$slew * 1e9}] [lindex $table 1 0]] * 1e-12}]
 }
 
 # Hand input capacitance of pn_inv4 A and its leakage when !A beside the
@@ -649,6 +622,19 @@ proc snmdl::handcalc::against_liberty {hand corner folder lib} {
         set total [expr {$total + $farads}]
     }
     set current [injector_current $hand $vdd [dict get $hand vbp_v]]
+
+    # energy of all four outputs at the slowest slew, where the injector's
+    # share is largest
+    variable energy_slew
+    set ramp [expr {$energy_slew / 0.6}]
+    foreach {kind rising} {fall_power 1 rise_power 0} {
+        set stated 0.0
+        foreach output {Y0 Y1 Y2 Y3} {
+            set stated [expr {$stated + [liberty_energy $lib pn_inv4 $output $kind $energy_slew]}]
+        }
+        dict set figures hand_${kind}_fj [expr {[ramp_energy $hand $vdd [dict get $hand vbp_v] $ramp $rising] * 1e15}]
+        dict set figures lib_${kind}_fj [expr {$stated * 1e15}]
+    }
     return [dict merge $figures [dict create \
         hand_cin_ff [expr {$total * 1e15}] lib_cin_ff [expr {[liberty_capacitance $lib pn_inv4 A] * 1e15}] \
         hand_leak_uw [expr {$vdd * $current * 1e6}] lib_leak_uw [expr {[liberty_leakage $lib pn_inv4 !A] * 1e6}]]]
@@ -682,7 +668,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts [format "%-20s %.5g" $name $value]
     }
     foreach {figure tolerance} [list cin_ff $snmdl::handcalc::capacitance_tolerance \
-            leak_uw $snmdl::handcalc::leakage_tolerance] {
+            leak_uw $snmdl::handcalc::leakage_tolerance \
+            fall_power_fj $snmdl::handcalc::energy_tolerance \
+            rise_power_fj $snmdl::handcalc::energy_tolerance] {
         set ratio [expr {[dict get $figures hand_$figure] / [dict get $figures lib_$figure]}]
         set verdict [expr {[snmdl::handcalc::agrees [dict get $figures hand_$figure] \
             [dict get $figures lib_$figure] $tolerance] ? "within" : "outside"}]

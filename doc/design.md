@@ -191,7 +191,7 @@ The internal energy of a `pn_inv4` output is what the cell's own supply gives in
 
 ### Hand figures
 
-tcl/bench/handcalc.tcl adds up the capacitance of A by hand from the extracted devices and the kit's PSP cards (sg13g2_moslv_parm.lib, with the corner factors of cornerMOSlv.lib), and works out the leakage with A low from the square-law fit of the injector. tests/handcalc.test holds both within their bounds at tt (30% for the capacitance, 25% for the leakage). `tclsh tcl/bench/handcalc.tcl build/handcalc/run_tt tt build/handcalc/extracted` (and the same at ss) gave:
+tcl/bench/handcalc.tcl adds up the capacitance of A by hand from the extracted devices and the kit's PSP cards (sg13g2_moslv_parm.lib, with the corner factors of cornerMOSlv.lib), works out the leakage with A low from the square-law fit of the injector, and integrates the same fit along a ramp of A for the internal energy. tests/handcalc.test holds all three within their bounds at tt (30% for the capacitance and the energy, 25% for the leakage). `tclsh tcl/bench/handcalc.tcl build/handcalc/run_tt tt build/handcalc/extracted` (and the same at ss) gave:
 
 | term of C(A) | tt | ss |
 |---|---|---|
@@ -205,6 +205,9 @@ tcl/bench/handcalc.tcl adds up the capacitance of A by hand from the extracted d
 | Liberty | 5.82 fF | 5.65 fF |
 
 The hand total lies 8% above Liberty at both corners. The overlaps are taken as independent of bias, while PSP depletes the drain overlap, and the channel term leaves out poly depletion and the charge below V_T. Note that the capacitive channel length of these cards is only 37 nm against 130 nm drawn, so the overlaps and the fringe, not the channel, carry most of the charge. The hand leakage with A low, VDD times (k_p/2)(VDD - VBP - V_Tp)^2, is 69.46 uW against 69.72 uW at tt and 40.75 uW against 40.92 uW at ss. It uses the same fit and bias as the DC gate, so it catches a unit, factor or state error, not an error of the fit.
+
+
+The internal energy is checked at the slowest slew (500 ps), where the injector's share is largest. By hand it is VDD times the injector's square-law current along the ramp of A, beyond its current once A has settled. With A rising the injector runs on in saturation until V_SD falls below its overdrive, and with A falling it lags its final current while still in triode, so the two edges have opposite signs. For the four outputs together the hand figures are 48.0 fJ against 47.1 fJ in Liberty for a fall of Y and -9.9 fJ against -11.6 fJ for a rise at tt, and 27.9 fJ against 27.4 fJ and -6.1 fJ against -6.8 fJ at ss (the same command). tests/handcalc.test holds both within 30% at tt.
 
 The capacitance of VBP (2.25 fF at tt) has no hand figure in the code. Worked out from the same terms, the injector's gate holds about 2.5 fF: its channel (1.0 um by a capacitive length of about 0.16 um, at the 15.8 fF/um2 that the driver figures above imply) in inversion over the 70% of the swing below VDD - V_Tp, 1.7 fF, and its two overlaps, 0.77 fF. That is 12% above the characterised value.
 
