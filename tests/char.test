@@ -265,4 +265,17 @@ test char-11.6 "a table too small to check between points fails" -body {
     snmdl::recheck::points {{0.01 0.03} {0.006 0.02}}
 } -returnCodes error -match glob -result "a table needs at least 3 slews*"
 
+# command-line options
+test char-12.1 "an option overrides its default" -body {
+    snmdl::char::options {-workers 2 -out build/char} {-workers 1}
+} -result {-workers 1 -out build/char}
+
+test char-12.2 "an unknown option fails" -body {
+    snmdl::char::options {-workers 2} {-corner tt}
+} -returnCodes error -result "unknown option -corner, expected one of: -workers"
+
+test char-12.3 "an option without a value fails" -body {
+    snmdl::char::options {-workers 2} {-workers}
+} -returnCodes error -result "option -workers has no value"
+
 cleanupTests

@@ -136,7 +136,7 @@ test liberty-3.6 "a table without values fails" -body {
 # specify delays
 file mkdir $out/cells $out/verilog
 foreach name {pn_inv4 inj_bias} {
-    file copy -force [file join $cases $name.v] $out/cells/$name.v
+    file copy -force [file join $root cells $name.v] $out/cells/$name.v
 }
 
 test liberty-4.1 "delays are taken at the middle slew and the lightest load" -body {
@@ -152,12 +152,12 @@ test liberty-4.2 "writing again replaces the block" -body {
 } -result {2 1}
 
 test liberty-4.3 "a model without arcs is written as it is" -body {
-    string equal [snmdl::spice::slurp $out/verilog/inj_bias.v] [snmdl::spice::slurp [file join $cases inj_bias.v]]
+    string equal [snmdl::spice::slurp $out/verilog/inj_bias.v] [snmdl::spice::slurp [file join $root cells inj_bias.v]]
 } -result 1
 
 test liberty-4.4 "a timescale coarser than 1 ps fails" -body {
     file mkdir $out/coarse
-    snmdl::spice::write $out/coarse/pn_inv4.v [string map {1ns/1ps 1ns/10ps} [snmdl::spice::slurp [file join $cases pn_inv4.v]]]
+    snmdl::spice::write $out/coarse/pn_inv4.v [string map {1ns/1ps 1ns/10ps} [snmdl::spice::slurp [file join $root cells pn_inv4.v]]]
     snmdl::char::specify $lib $out/coarse $out/verilog_coarse
 } -returnCodes error -match glob -result "*the timescale must be 1ns/1ps"
 

@@ -794,16 +794,8 @@ proc snmdl::chain::compare {netlists run doc args} {
     variable here
     variable loads
     set root [file dirname [file dirname $here]]
-    set options [dict create -corners {tt ss} -cell pn_inv4 -kit sg13g2_inv_1 -bias inj_bias]
-    if {[llength $args] % 2} {
-        error "compare: options come in pairs"
-    }
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "compare: unknown option '$option', expected one of: [dict keys $options]"
-        }
-        dict set options $option $value
-    }
+    set options [snmdl::spice::options \
+        [dict create -corners {tt ss} -cell pn_inv4 -kit sg13g2_inv_1 -bias inj_bias] $args]
     set corners [dict get $options -corners]
     set mdl [dict get $options -cell]
     set kit [dict get $options -kit]

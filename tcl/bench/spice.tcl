@@ -197,6 +197,21 @@ proc snmdl::spice::subckt {path cell} {
     return [lindex $bodies 0]
 }
 
+# Options of a command over their defaults; an unknown key or a key
+# without a value is an error
+proc snmdl::spice::options {defaults words} {
+    if {[llength $words] % 2} {
+        error "option [lindex $words end] has no value"
+    }
+    foreach {key value} $words {
+        if {![dict exists $defaults $key]} {
+            error "unknown option $key, expected one of: [dict keys $defaults]"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
 # The short commit and the paths that git lists as changed, except skip
 proc snmdl::spice::tree {root skip} {
     set commit [exec git -C $root rev-parse --short HEAD]

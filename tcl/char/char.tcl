@@ -42,22 +42,17 @@ namespace eval snmdl::char {
 # Usage: snmdl::char CELL -corner C ?-workers N? ?-extracted DIR? ?-out DIR?
 # ?-config TOML?. Writes OUT/CORNER/CELL.dict and returns its path.
 proc snmdl::char {cell args} {
-    set options [dict create -corner "" -workers 2 -extracted build/extracted \
-        -out build/char -config signoff/snmdl.toml]
-    if {[llength $args] % 2} {
-        error "option [lindex $args end] has no value"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "unknown option $key, expected one of: [dict keys $options]"
-        }
-        dict set options $key $value
-    }
+    set options [char::options [dict create -corner "" -workers 2 -extracted build/extracted \
+        -out build/char -config signoff/snmdl.toml] $args]
     if {[dict get $options -corner] eq ""} {
         error "snmdl::char $cell needs -corner"
     }
     dict with options {}
     return [char::run [list $cell] [list ${-corner}] ${-workers} ${-extracted} ${-out} ${-config}]
+}
+
+proc snmdl::char::options {defaults words} {
+    return [snmdl::spice::options $defaults $words]
 }
 
 # Characterise cells at corners in one pool of workers; returns the paths
@@ -72,18 +67,9 @@ proc snmdl::char::run {cells corners workers extracted out config} {
     }
 
     # capacitance of the inputs
-    set jobs {}
-    dict for {key plan} $plans {
-        lassign $key cell corner
-        lassign [inputs_deck $plan] deck names
-        dict set expected [list $key inputs] $names
-        lappend jobs [list [list $key inputs] [file join $out $corner $cell inputs] $deck]
-    }
-    set printed [pool $jobs $workers]
     set results [dict create]
-    dict for {key plan} $plans {
-        set inputs [figures [dict get $printed [list $key inputs]] [dict get $expected [list $key inputs]]]
-        dict set results $key capacitance [read_inputs $plan $inputs]
+    dict for {key figures} [round $plans inputs_deck inputs $out $workers] {
+        dict set results $key capacitance [read_inputs [dict get $plans $key] $figures]
     }
 
     # The load index starts at the receiver's capacitance, which the
@@ -103,18 +89,9 @@ proc snmdl::char::run {cells corners workers extracted out config} {
     }
 
     # leakage, and side states where an arc has a choice
-    set jobs {}
-    dict for {key plan} $plans {
-        lassign $key cell corner
-        lassign [states_deck $plan] deck names
-        dict set expected [list $key states] $names
-        lappend jobs [list [list $key states] [file join $out $corner $cell states] $deck]
-    }
-    set printed [pool $jobs $workers]
-    dict for {key plan} $plans {
-        set states [figures [dict get $printed [list $key states]] [dict get $expected [list $key states]]]
-        dict set results $key leakage [read_states $plan $states]
-        dict set results $key chosen [choose $plan $states]
+    dict for {key figures} [round $plans states_deck states $out $workers] {
+        dict set results $key leakage [read_states [dict get $plans $key] $figures]
+        dict set results $key chosen [choose [dict get $plans $key] $figures]
     }
 
     # the grid, in the slowest side state of each arc
@@ -155,6 +132,25 @@ proc snmdl::char::run {cells corners workers extracted out config} {
         lappend paths $path
     }
     return $paths
+}
+
+# One deck a plan, written by writer and run in the pool; returns the
+# figures of each plan's key
+proc snmdl::char::round {plans writer kind out workers} {
+    set jobs {}
+    set expected [dict create]
+    dict for {key plan} $plans {
+        lassign $key cell corner
+        lassign [$writer $plan] deck names
+        dict set expected $key $names
+        lappend jobs [list $key [file join $out $corner $cell $kind] $deck]
+    }
+    set printed [pool $jobs $workers]
+    set found [dict create]
+    dict for {key names} $expected {
+        dict set found $key [figures [dict get $printed $key] $names]
+    }
+    return $found
 }
 
 # Outputs that pin moves in a side state, with their senses
@@ -329,13 +325,7 @@ proc snmdl::char::side_states {description pin output} {
     set others [lsearch -all -inline -exact -not $inputs $pin]
     set function [dict get [dict get $description functions] $output]
     set states {}
-    for {set bits 0} {$bits < (1 << [llength $others])} {incr bits} {
-        set state [dict create]
-        set k 0
-        foreach other $others {
-            dict set state $other [expr {($bits >> $k) & 1}]
-            incr k
-        }
+    foreach state [levels $others] {
         set low [evaluate $function [dict merge $state [dict create $pin 0]]]
         set high [evaluate $function [dict merge $state [dict create $pin 1]]]
         if {$low != $high} {

@@ -216,12 +216,16 @@ proc snmdl::char::energy {plan figures edge tag slew load} {
 
 # Every input state, as dicts of pin and 0 or 1
 proc snmdl::char::input_states {description} {
-    set inputs [dict get $description inputs]
+    return [levels [dict get $description inputs]]
+}
+
+# Every combination of levels of pins, the first pin counting fastest
+proc snmdl::char::levels {pins} {
     set states {}
-    for {set bits 0} {$bits < (1 << [llength $inputs])} {incr bits} {
+    for {set bits 0} {$bits < (1 << [llength $pins])} {incr bits} {
         set state [dict create]
         set k 0
-        foreach pin $inputs {
+        foreach pin $pins {
             dict set state $pin [expr {($bits >> $k) & 1}]
             incr k
         }

@@ -52,18 +52,15 @@ proc snmdl::char::liberty {corner results lef_dir path} {
     lappend lines "  \}"
     lappend lines "  default_operating_conditions : $name;"
     dict for {cell result} $cells {
-        lappend lines "  lu_table_template (delay_$cell) \{"
-        lappend lines {    variable_1 : input_net_transition;}
-        lappend lines {    variable_2 : total_output_net_capacitance;}
-        lappend lines "    index_1 (\"[seconds [dict get $result slews]]\");"
-        lappend lines "    index_2 (\"[farads [dict get $result loads]]\");"
-        lappend lines "  \}"
-        lappend lines "  power_lut_template (energy_$cell) \{"
-        lappend lines {    variable_1 : input_transition_time;}
-        lappend lines {    variable_2 : total_output_net_capacitance;}
-        lappend lines "    index_1 (\"[seconds [dict get $result slews]]\");"
-        lappend lines "    index_2 (\"[farads [dict get $result loads]]\");"
-        lappend lines "  \}"
+        foreach {group name slew} [list lu_table_template delay_$cell input_net_transition \
+                power_lut_template energy_$cell input_transition_time] {
+            lappend lines "  $group ($name) \{"
+            lappend lines "    variable_1 : $slew;"
+            lappend lines {    variable_2 : total_output_net_capacitance;}
+            lappend lines "    index_1 (\"[seconds [dict get $result slews]]\");"
+            lappend lines "    index_2 (\"[farads [dict get $result loads]]\");"
+            lappend lines "  \}"
+        }
     }
     foreach cell [lsort [concat [dict keys $cells] [dict keys $placed]]] {
         set area [lef_area [file join $lef_dir $cell.lef] $cell]

@@ -2,18 +2,10 @@
 # Verilog delays taken from it
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 
-set options [dict create -workers 2 -extracted build/extracted -out build/char \
-    -lib build/lib -verilog build/char/verilog -config signoff/snmdl.toml]
-if {[llength $argv] % 2} {
-    puts stderr "usage: tclsh tcl/char/main.tcl ?-workers N? ?-extracted DIR? ?-out DIR? ?-lib DIR? ?-verilog DIR?"
+if {[catch {snmdl::char::options [dict create -workers 2 -extracted build/extracted -out build/char \
+        -lib build/lib -verilog build/char/verilog -config signoff/snmdl.toml] $argv} options]} {
+    puts stderr "char: $options"
     exit 2
-}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "unknown option $key, expected one of: [dict keys $options]"
-        exit 2
-    }
-    dict set options $key $value
 }
 dict with options {}
 

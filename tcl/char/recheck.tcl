@@ -165,14 +165,10 @@ proc snmdl::recheck::energy_sum {library cell output input slew load} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set options [dict create -workers 2 -extracted build/extracted -out build/recheck \
-        -lib lib -config signoff/snmdl.toml]
-    foreach {key value} $argv {
-        if {![dict exists $options $key]} {
-            puts stderr "unknown option $key, expected one of: [dict keys $options]"
-            exit 2
-        }
-        dict set options $key $value
+    if {[catch {snmdl::char::options [dict create -workers 2 -extracted build/extracted \
+            -out build/recheck -lib lib -config signoff/snmdl.toml] $argv} options]} {
+        puts stderr "recheck: $options"
+        exit 2
     }
     dict with options {}
     set failed 0
