@@ -156,7 +156,7 @@ The plan put this shift into the fixture as a capacitor of -C_rcv on each output
 | ss | slew A to Y0, rise | 10 ps, 7.75 fF | 259.2 ps | 259.8 ps |
 | ss | delay A to Y2, fall | 10 ps, 10.63 fF | 95.7 ps | 95.4 ps |
 
-All 18 items whose shifted point lies inside the grid agreed within 0.3% (one `signoff run --only arcs` at commit deb4e24, read by hand from its report against lib/snmdl_tt.lib and lib/snmdl_ss.lib). With the -5.8 fF fixture, 34 of the 41 items of `signoff`'s arcs check passed, but its logic run and one arcs run at tt aborted.
+All 18 items whose shifted point lies inside the grid agreed within 0.3% (one `signoff run --only arcs` at commit deb4e24; each item's point was looked up at its load plus C_rcv in lib/snmdl_tt.lib and lib/snmdl_ss.lib with `snmdl::liberty::lookup`, by a script that is not kept). With the -5.8 fF fixture, 34 of the 41 items of `signoff`'s arcs check passed, but its logic run and one arcs run at tt aborted.
 
 `make recheck` (tcl/char/recheck.tcl, part of `make ci`) stands in for the failing items. It reads the committed Liberty, takes C_rcv from the receiver's pin in it, and simulates again at the quickest slew and the heaviest load and at one point between grid points (49 ps, 12.6 to 12.8 fF), for every arc at tt and ss. Delays and slews must lie within 5% or 2 ps, and the input capacitances and each output's rise plus fall energy within a factor of 1.35 (energies within 0.05 fJ pass as well). It shares the deck writer of `snmdl::char`, so it catches a wrong table, a wrong lookup or a stale file, not a wrong deck. At commit deb4e24 the points between grid points agreed within 0.5%.
 
@@ -191,7 +191,7 @@ The internal energy of a `pn_inv4` output is what the cell's own supply gives in
 
 ### Hand figures
 
-tcl/bench/handcalc.tcl adds up the capacitance of A by hand from the extracted devices and the kit's PSP cards (sg13g2_moslv_parm.lib, with the corner factors of cornerMOSlv.lib), works out the leakage with A low from the square-law fit of the injector, and integrates the same fit along a ramp of A for the internal energy. tests/handcalc.test holds all three within their bounds at tt (30% for the capacitance and the energy, 25% for the leakage). `tclsh tcl/bench/handcalc.tcl build/handcalc/run_tt tt build/handcalc/extracted` (and the same at ss) gave:
+tcl/bench/handcalc.tcl works out a hand figure of the capacitance of A from the extracted devices and the kit's PSP cards (sg13g2_moslv_parm.lib, with the corner factors of cornerMOSlv.lib), works out the leakage with A low from the square-law fit of the injector, and integrates the same fit along a ramp of A for the internal energy. tests/handcalc.test holds all three within their bounds at tt (30% for the capacitance and the energy, 25% for the leakage). `tclsh tcl/bench/handcalc.tcl build/handcalc/run_tt tt build/handcalc/extracted` (and the same at ss), run on the code of commit 6436f81, gave:
 
 | term of C(A) | tt | ss |
 |---|---|---|
