@@ -159,24 +159,27 @@ test char-7.4 "a transient measures each switching output and every supply" -bod
 } -result {16 {alter cl_Y0 = 1.42e-14} d_y0_fall_r}
 
 # grid tables from figures
+# Delays differ by slew (10 ps a row), load (1 ps a column) and edge (the
+# rise 100 ps later), and the supply gives three times the charge on the
+# second edge, so a transposed table or a swapped edge shows
 proc grid_figures {plan skip {delay 30e-12}} {
     set figures [dict create]
     set k 0
     foreach slew [dict get $plan slews] {
         set j 0
         foreach load [dict get $plan loads] {
-            foreach dir {rise fall} {
+            foreach dir {rise fall} offset {100e-12 0.0} {
                 set key "y0_${dir}_g_${k}_$j"
                 if {"$k $j" ne $skip} {
-                    dict set figures d_$key $delay
-                    dict set figures t_$key 40e-12
+                    dict set figures d_$key [expr {$delay + $offset + $k * 10e-12 + $j * 1e-12}]
+                    dict set figures t_$key [expr {40e-12 + $offset}]
                 }
             }
-            foreach edge {1 2} {
-                foreach source {vs_vdd vs_vss} {
-                    dict set figures q_${source}_${edge}_g_${k}_$j -1e-15
-                    dict set figures i_${source}_${edge}_g_${k}_$j 0.0
-                }
+            foreach edge {1 2} charge {-1e-15 -3e-15} {
+                dict set figures q_vs_vdd_${edge}_g_${k}_$j $charge
+                dict set figures i_vs_vdd_${edge}_g_${k}_$j 0.0
+                dict set figures q_vs_vss_${edge}_g_${k}_$j 0.0
+                dict set figures i_vs_vss_${edge}_g_${k}_$j 0.0
             }
             incr j
         }
@@ -186,11 +189,19 @@ proc grid_figures {plan skip {delay 30e-12}} {
 }
 set small [dict replace $plan slews {10e-12 30e-12} loads {6e-15 20e-15} shift 6e-15]
 
-test char-8.1 "a grid is read into rows of slews" -body {
+test char-8.1 "a grid is read into rows of slews and columns of loads" -body {
     set tables [snmdl::char::read_grid $small [grid_figures $small ""] {Y0 negative_unate}]
-    lassign [dict get $tables {Y0 fall}] delay slew energy
-    list $delay [lindex $energy 0 0]
-} -result {{{30e-12 30e-12} {30e-12 30e-12}} 1.2e-15}
+    lassign [dict get $tables {Y0 fall}] delay
+    lmap row $delay {lmap value $row {format %.0f [expr {$value * 1e12}]}}
+} -result {{30 31} {40 41}}
+
+test char-8.4 "a negative output falls on the first edge and rises on the second" -body {
+    set tables [snmdl::char::read_grid $small [grid_figures $small ""] {Y0 negative_unate}]
+    lassign [dict get $tables {Y0 fall}] fall_delay - fall_energy
+    lassign [dict get $tables {Y0 rise}] rise_delay - rise_energy
+    list [format %.0f [expr {[lindex $rise_delay 0 0] * 1e12}]] \
+        [format %.2g [lindex $fall_energy 0 0]] [format %.2g [lindex $rise_energy 0 0]]
+} -result {130 1.2e-15 3.6e-15}
 
 test char-8.2 "a grid point missing fails" -body {
     snmdl::char::read_grid $small [grid_figures $small "1 0"] {Y0 negative_unate}
@@ -255,7 +266,7 @@ test char-11.4 "energies of opposite sign fail outside the floor" -body {
     list [snmdl::recheck::factor_ok -0.2e-15 0.2e-15 0.05e-15] [snmdl::recheck::factor_ok -0.01e-15 0.02e-15 0.05e-15]
 } -result {0 1}
 
-test char-11.5 "the recheck takes the first grid point and one between points" -body {
+test char-11.5 "the recheck takes the quickest slew at the heaviest load, and a point between" -body {
     lmap point [snmdl::recheck::points {{0.01 0.03 0.08} {0.006 0.008 0.01 0.014 0.02}}] {
         lmap value $point {format %.4g $value}
     }
@@ -265,17 +276,26 @@ test char-11.6 "a table too small to check between points fails" -body {
     snmdl::recheck::points {{0.01 0.03} {0.006 0.02}}
 } -returnCodes error -match glob -result "a table needs at least 3 slews*"
 
-# command-line options
-test char-12.1 "an option overrides its default" -body {
-    snmdl::char::options {-workers 2 -out build/char} {-workers 1}
-} -result {-workers 1 -out build/char}
+# input capacitance from the charge of the two edges
+proc swing {first second {start 0}} {
+    set figures [dict create q_vi_a_1_c $first i_vi_a_1_c 0.0 q_vi_a_2_c $second i_vi_a_2_c 0.0]
+    snmdl::char::swing_capacitance $figures vi_a c 10e-12 6e-15 1.2 $start
+}
 
-test char-12.2 "an unknown option fails" -body {
-    snmdl::char::options {-workers 2} {-corner tt}
-} -returnCodes error -result "unknown option -corner, expected one of: -workers"
+test char-13.1 "charge given on the rise and taken back on the fall is a capacitance" -body {
+    format %.4g [swing -1.2e-15 1.8e-15]
+} -result 1.25e-15
 
-test char-12.3 "an option without a value fails" -body {
-    snmdl::char::options {-workers 2} {-workers}
-} -returnCodes error -result "option -workers has no value"
+test char-13.2 "charge against both edges fails" -body {
+    swing 1.2e-15 -1.2e-15
+} -returnCodes error -result "vi_a took 1.2e-15 C on its rising edge, against the sense of a capacitance"
+
+test char-13.3 "charge of one sign on both edges fails" -body {
+    swing -1.2e-15 -1.2e-15
+} -returnCodes error -result "vi_a took -1.2e-15 C on its falling edge, against the sense of a capacitance"
+
+test char-13.4 "a source that starts high falls first" -body {
+    format %.4g [swing 1.2e-15 -1.2e-15 1]
+} -result 1e-15
 
 cleanupTests

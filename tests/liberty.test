@@ -13,27 +13,37 @@ proc near {a b {rel 1e-5}} {
     expr {abs($a - $b) <= $rel * abs($b)}
 }
 
-# A result whose delay is 2 x slew + 1 ps/fF x load, so that every lookup
-# has a figure to meet
+# A result whose rise delay is 2 x slew + 1 ps/fF x load. The fall is 5 ps
+# later, each slew is 3 ps longer than its delay, and the energies of the
+# two edges differ, so a swapped table shows.
 proc result {corner vdd} {
     set slews {10e-12 30e-12 80e-12 200e-12 500e-12}
     set loads {6e-15 8e-15 11e-15 15e-15 20e-15}
-    set delay {}
-    set flat {}
-    foreach slew $slews {
-        set row {}
-        set same {}
-        foreach load $loads {
-            lappend row [expr {2 * $slew + 1e-12 * $load / 1e-15}]
-            lappend same 1e-16
-        }
-        lappend delay $row
-        lappend flat $same
+    foreach name {rise_delay fall_delay rise_slew fall_slew rise_energy fall_energy} {
+        set $name {}
     }
-    set edge [dict create state {} delay $delay slew $delay energy $flat]
+    foreach slew $slews {
+        foreach name {rise_delay fall_delay rise_slew fall_slew rise_energy fall_energy} {
+            set row($name) {}
+        }
+        foreach load $loads {
+            set base [expr {2 * $slew + 1e-12 * $load / 1e-15}]
+            lappend row(rise_delay) $base
+            lappend row(fall_delay) [expr {$base + 5e-12}]
+            lappend row(rise_slew) [expr {$base + 3e-12}]
+            lappend row(fall_slew) [expr {$base + 8e-12}]
+            lappend row(rise_energy) -1e-16
+            lappend row(fall_energy) 4e-16
+        }
+        foreach name {rise_delay fall_delay rise_slew fall_slew rise_energy fall_energy} {
+            lappend $name $row($name)
+        }
+    }
     set arcs {}
     foreach output {Y0 Y1 Y2 Y3} {
-        lappend arcs [dict create related A pin $output sense negative_unate rise $edge fall $edge]
+        lappend arcs [dict create related A pin $output sense negative_unate \
+            rise [dict create state {} delay $rise_delay slew $rise_slew energy $rise_energy] \
+            fall [dict create state {} delay $fall_delay slew $fall_slew energy $fall_energy]]
     }
     return [dict create cell pn_inv4 corner $corner vdd $vdd temp 25 slews $slews loads $loads \
         receiver_capacitance 6e-15 capacitance {A 6e-15 VBP 2e-15} \
@@ -60,8 +70,25 @@ test liberty-1.3 "a table reads back at a grid point, in ns and pF" -body {
 
 test liberty-1.4 "a lookup between points is bilinear" -body {
     set arc [lindex [snmdl::liberty::arcs $library] 0]
-    near [snmdl::liberty::lookup [dict get $arc cell_fall] 0.05 0.0095] [expr {0.1 + 0.0095}]
+    near [snmdl::liberty::lookup [dict get $arc cell_fall] 0.05 0.0095] [expr {0.1 + 0.0095 + 0.005}]
 } -result 1
+
+test liberty-1.11 "each table holds its own figure: delay and slew, rise and fall" -body {
+    set arc [lindex [snmdl::liberty::arcs $library] 0]
+    lmap key {cell_rise cell_fall rise_transition fall_transition} {
+        format %.1f [expr {1000 * ([snmdl::liberty::lookup [dict get $arc $key] 0.01 0.006] - 0.026)}]
+    }
+} -result {0.0 5.0 3.0 8.0}
+
+test liberty-1.12 "energies are written in pJ, each to its edge" -body {
+    set cell [snmdl::liberty::group [lindex $library 2] cell pn_inv4]
+    set pin [snmdl::liberty::group [lindex $cell 2] pin Y0]
+    set power [lindex [snmdl::liberty::groups [lindex $pin 2] internal_power] 0]
+    lmap kind {rise_power fall_power} {
+        set table [snmdl::liberty::table [lindex [snmdl::liberty::groups [lindex $power 2] $kind] 0 2]]
+        format %.4g [snmdl::liberty::lookup $table 0.08 0.011]
+    }
+} -result {-0.0001 0.0004}
 
 test liberty-1.5 "capacitance, leakage and area are written in the kit's units" -body {
     set cell [snmdl::liberty::group [lindex $library 2] cell pn_inv4]
@@ -133,6 +160,18 @@ test liberty-3.6 "a table without values fails" -body {
     snmdl::liberty::table [lindex [snmdl::liberty::parse "t () \{ index_1 (\"1\"); index_2 (\"1\"); \}"] 2]
 } -returnCodes error -result "Liberty: a table has no values"
 
+test liberty-3.7 "a table that gives an index twice fails" -body {
+    snmdl::liberty::table [lindex [snmdl::liberty::parse "t () \{ index_1 (\"1\"); index_1 (\"2\"); index_2 (\"1\"); values (\"1\"); \}"] 2]
+} -returnCodes error -result "Liberty: a table gives index_1 twice"
+
+test liberty-3.8 "an infinite value fails" -body {
+    snmdl::liberty::numbers "1, inf"
+} -returnCodes error -result "Liberty: 'inf' is not a number"
+
+test liberty-3.9 "an index that does not rise fails in a lookup" -body {
+    snmdl::liberty::lookup {{0.01 0.01} {0.001 0.002} {{1 2} {3 4}}} 0.01 0.0015
+} -returnCodes error -result "Liberty: the slew index 0.01, 0.01 does not rise"
+
 # specify delays
 file mkdir $out/cells $out/verilog
 foreach name {pn_inv4 inj_bias} {
@@ -142,7 +181,7 @@ foreach name {pn_inv4 inj_bias} {
 test liberty-4.1 "delays are taken at the middle slew and the lightest load" -body {
     snmdl::char::specify $lib $out/cells $out/verilog
     regexp -all -inline {\(A => Y[0-9]\) = \([^)]*\)} [snmdl::spice::slurp $out/verilog/pn_inv4.v]
-} -result {{(A => Y0) = (0.166, 0.166)} {(A => Y1) = (0.166, 0.166)} {(A => Y2) = (0.166, 0.166)} {(A => Y3) = (0.166, 0.166)}}
+} -result {{(A => Y0) = (0.166, 0.171)} {(A => Y1) = (0.166, 0.171)} {(A => Y2) = (0.166, 0.171)} {(A => Y3) = (0.166, 0.171)}}
 
 test liberty-4.2 "writing again replaces the block" -body {
     file copy -force $out/verilog/pn_inv4.v $out/cells/pn_inv4.v
@@ -150,6 +189,14 @@ test liberty-4.2 "writing again replaces the block" -body {
     list [regexp -all {specify} [snmdl::spice::slurp $out/again/pn_inv4.v]] \
         [string equal [snmdl::spice::slurp $out/again/pn_inv4.v] [snmdl::spice::slurp $out/verilog/pn_inv4.v]]
 } -result {2 1}
+
+test liberty-4.5 "a model without a specify block gets one" -body {
+    file mkdir $out/plain
+    regsub {\n *// delays from [^\n]*\n *specify\n.*?\n *endspecify\n} [snmdl::spice::slurp [file join $root cells pn_inv4.v]] "\n" text
+    snmdl::spice::write $out/plain/pn_inv4.v $text
+    snmdl::char::specify $lib $out/plain $out/plain_verilog
+    list [regexp -all {specify} $text] [regexp -all {specify} [snmdl::spice::slurp $out/plain_verilog/pn_inv4.v]]
+} -result {0 2}
 
 test liberty-4.3 "a model without arcs is written as it is" -body {
     string equal [snmdl::spice::slurp $out/verilog/inj_bias.v] [snmdl::spice::slurp [file join $root cells inj_bias.v]]

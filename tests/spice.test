@@ -117,4 +117,17 @@ test spice-3.3 "an error line from a run that exits 0 fails" -body {
         "* bad let\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet y = nosuchvec * 2\n.endc\n.end\n"
 } -returnCodes error -match glob -result "ngspice reported 'Error: *' in *"
 
+# command-line options
+test char-12.1 "an option overrides its default" -body {
+    snmdl::spice::options {-workers 2 -out build/char} {-workers 1}
+} -result {-workers 1 -out build/char}
+
+test char-12.2 "an unknown option fails" -body {
+    snmdl::spice::options {-workers 2} {-corner tt}
+} -returnCodes error -result "unknown option -corner, expected one of: -workers"
+
+test char-12.3 "an option without a value fails" -body {
+    snmdl::spice::options {-workers 2} {-workers}
+} -returnCodes error -result "option -workers has no value"
+
 cleanupTests

@@ -42,17 +42,13 @@ namespace eval snmdl::char {
 # Usage: snmdl::char CELL -corner C ?-workers N? ?-extracted DIR? ?-out DIR?
 # ?-config TOML?. Writes OUT/CORNER/CELL.dict and returns its path.
 proc snmdl::char {cell args} {
-    set options [char::options [dict create -corner "" -workers 2 -extracted build/extracted \
+    set options [snmdl::spice::options [dict create -corner "" -workers 2 -extracted build/extracted \
         -out build/char -config signoff/snmdl.toml] $args]
     if {[dict get $options -corner] eq ""} {
         error "snmdl::char $cell needs -corner"
     }
     dict with options {}
     return [char::run [list $cell] [list ${-corner}] ${-workers} ${-extracted} ${-out} ${-config}]
-}
-
-proc snmdl::char::options {defaults words} {
-    return [snmdl::spice::options $defaults $words]
 }
 
 # Characterise cells at corners in one pool of workers; returns the paths
@@ -80,7 +76,11 @@ proc snmdl::char::run {cells corners workers extracted out config} {
         if {[dict exists $results [list $receiver $corner]]} {
             set farads [dict get $results [list $receiver $corner] capacitance $pin]
         } else {
-            set farads [dict get [read_result [file join $out $corner $receiver.dict]] capacitance $pin]
+            set other [read_result [file join $out $corner $receiver.dict]]
+            if {[dict get $other corner] ne $corner || abs([dict get $other vdd] - [dict get $plan vdd]) > 1e-9} {
+                error "$receiver's result in [file join $out $corner] is not of corner $corner"
+            }
+            set farads [dict get $other capacitance $pin]
         }
         dict set results $key receiver_capacitance $farads
         dict set plan shift $farads
@@ -228,7 +228,7 @@ proc snmdl::char::describe {cell} {
 proc snmdl::char::fixture {config cell} {
     set text [snmdl::spice::slurp $config]
     set found {}
-    foreach block [lrange [regexp -all -inline -indices {\[\[[a-z]+\]\]} $text] 0 end] {
+    foreach block [regexp -all -inline -indices {\[\[[a-z]+\]\]} $text] {
         lappend found [lindex $block 0]
     }
     lappend found [string length $text]
@@ -308,7 +308,6 @@ proc snmdl::char::evaluate {function values} {
     }
     set expression [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $text {$v(&)}]
     set expression [string map {& && | || * && + ||} $expression]
-    set expression [string map {$v(&&) $v(&)} $expression]
     dict for {name bit} $values {
         set v($name) $bit
     }

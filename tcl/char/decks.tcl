@@ -301,25 +301,29 @@ proc snmdl::char::read_inputs {plan figures} {
     set vdd [dict get $plan vdd]
     set found [dict create]
     foreach pin [dict get $description inputs] {
-        dict set found $pin [swing_capacitance $figures vi_$pin c_$pin $slew $load $vdd]
+        dict set found $pin [swing_capacitance $figures vi_$pin c_$pin $slew $load $vdd 0]
     }
-    foreach port [dict keys [dict get $description bias]] {
-        dict set found $port [swing_capacitance $figures vb_$port c_$port $slew $load $vdd]
+    dict for {port level} [dict get $description bias] {
+        dict set found $port [swing_capacitance $figures vb_$port c_$port $slew $load $vdd \
+            [expr {$level eq "vdd"}]]
     }
     return $found
 }
 
-# Mean of the charge over swing of the two edges. Both must take charge
-# in the sense of the edge, or the measurement is not a capacitance.
-proc snmdl::char::swing_capacitance {figures source tag slew load vdd} {
+# Mean of the charge over swing of the two edges of a source that starts
+# at level start. A source gives charge (negative current into it) on a
+# rising edge and takes it back on a falling one; any other sign is no
+# capacitance.
+proc snmdl::char::swing_capacitance {figures source tag slew load vdd start} {
     set values {}
     foreach edge {1 2} {
         set charge [charge $figures $source $edge $tag $slew $load]
+        set rising [expr {($edge == 1) != $start}]
+        if {($rising && $charge >= 0) || (!$rising && $charge <= 0)} {
+            error [format "%s took %.4g C on its %s edge, against the sense of a capacitance" \
+                $source $charge [expr {$rising ? "rising" : "falling"}]]
+        }
         lappend values [expr {abs($charge) / $vdd}]
-        lappend signs [expr {$charge < 0}]
-    }
-    if {[lindex $signs 0] == [lindex $signs 1]} {
-        error "$source took charge of one sign on both edges ([join $values {, }] F over the swing)"
     }
     return [expr {([lindex $values 0] + [lindex $values 1]) / 2.0}]
 }
@@ -472,14 +476,16 @@ proc snmdl::char::read_grid {plan figures switching} {
                     set t [dict get $figures t_$key]
                     set window [dict get [timing $slew $load] window]
                     set ramp [dict get [timing $slew $load] ramp]
-                    # a slow input may cross its middle after the output does
+                    # a delay may be negative: a slow input can cross its
+                    # middle after the output has
                     if {$t <= 0} {
                         error "$output $dir at slew $slew, load $load: slew $t s"
                     }
                     if {$ramp / 2 + $d + 4 * $t > $window} {
                         error "$output $dir at slew $slew, load $load does not settle in its window of $window s"
                     }
-                    # the input's first edge makes a rise of a negative output
+                    # the input rises on the first edge, so a negative
+                    # output falls there and rises on the second
                     set input_rises [expr {($dir eq "rise") == ($sense eq "positive_unate")}]
                     set edge [expr {$input_rises ? 1 : 2}]
                     set energy [expr {[energy $plan $figures $edge g_${k}_$j $slew $load] / $count}]

@@ -2,7 +2,7 @@
 # Verilog delays taken from it
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 
-if {[catch {snmdl::char::options [dict create -workers 2 -extracted build/extracted -out build/char \
+if {[catch {snmdl::spice::options [dict create -workers 2 -extracted build/extracted -out build/char \
         -lib build/lib -verilog build/char/verilog -config signoff/snmdl.toml] $argv} options]} {
     puts stderr "char: $options"
     exit 2
@@ -14,7 +14,12 @@ set cells [dict keys $snmdl::char::cells]
 if {[catch {
     set results [snmdl::char::run $cells $corners ${-workers} ${-extracted} ${-out} ${-config}]
     foreach corner $corners {
-        set paths [lsearch -all -inline -glob $results */$corner/*]
+        set paths {}
+        foreach path $results {
+            if {[file tail [file dirname $path]] eq $corner} {
+                lappend paths $path
+            }
+        }
         puts [snmdl::char::liberty $corner $paths lef [file join ${-lib} snmdl_$corner.lib]]
     }
     foreach path [snmdl::char::specify [file join ${-lib} snmdl_tt.lib] cells ${-verilog}] {

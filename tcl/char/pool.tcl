@@ -46,8 +46,7 @@ proc snmdl::char::start_next {} {
     }
     lassign [lindex $waiting 0] name folder deck
     dict set pool waiting [lrange $waiting 1 end]
-    set command [snmdl::spice::prepare $folder $deck]
-    if {[catch {open |$command r} fd]} {
+    if {[catch {open |[snmdl::spice::prepare $folder $deck] r} fd]} {
         dict lappend pool failures "$name: $fd"
         job_done
         return 1

@@ -151,6 +151,9 @@ proc snmdl::liberty::table {body} {
     set parts [dict create]
     foreach entry $body {
         if {[lindex $entry 0] eq "complex"} {
+            if {[dict exists $parts [lindex $entry 1]]} {
+                error "Liberty: a table gives [lindex $entry 1] twice"
+            }
             dict set parts [lindex $entry 1] [lmap item [lindex $entry 2] {numbers $item}]
         }
     }
@@ -177,7 +180,8 @@ proc snmdl::liberty::numbers {text} {
     set values {}
     foreach item [split $text ,] {
         set item [string trim $item]
-        if {![string is double -strict $item]} {
+        if {![string is double -strict $item] || [string match -nocase *nan* $item]
+                || [string match -nocase *inf* $item]} {
             error "Liberty: '$item' is not a number"
         }
         lappend values [expr {double($item)}]
@@ -198,6 +202,11 @@ proc snmdl::liberty::lookup {table slew load} {
 }
 
 proc snmdl::liberty::bracket {index value what} {
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        if {$high <= $low} {
+            error "Liberty: the $what index [join $index {, }] does not rise"
+        }
+    }
     set first [lindex $index 0]
     set last [lindex $index end]
     if {$value < $first * (1 - 1e-9) || $value > $last * (1 + 1e-9)} {

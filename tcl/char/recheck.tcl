@@ -115,8 +115,29 @@ proc snmdl::recheck::library {corner lib extracted config out workers} {
         lassign $entry plan names input slew load switching mine
         set figures [snmdl::char::figures $text $names]
         set count [expr {[llength $switching] / 2}]
-        foreach arc $mine {
-            set output [dict get $arc pin]
+
+        # every output that the input moves must have its arc
+        foreach {output sense} $switching {
+            set arc {}
+            foreach candidate $mine {
+                if {[dict get $candidate pin] eq $output} {
+                    set arc $candidate
+                }
+            }
+            if {$arc eq ""} {
+                lappend items [list "$cell/$corner/arc/$input-$output" 0 "the Liberty has no arc from $input to $output"]
+                continue
+            }
+            foreach table_key {cell_rise cell_fall rise_transition fall_transition} {
+                if {![dict exists $arc $table_key]} {
+                    lappend items [list "$cell/$corner/arc/$input-$output" 0 "the arc from $input to $output has no $table_key"]
+                    continue 2
+                }
+            }
+            if {[dict get $arc sense] ne $sense} {
+                lappend items [list "$cell/$corner/arc/$input-$output" 0 "the arc from $input to $output is [dict get $arc sense], the function makes it $sense"]
+                continue
+            }
             set where [format "slew %.4g ps, load %.4g fF" [expr {$slew * 1e12}] [expr {$load * 1e15}]]
             foreach dir {rise fall} {
                 set key [string tolower "${output}_${dir}_r"]
@@ -165,7 +186,7 @@ proc snmdl::recheck::energy_sum {library cell output input slew load} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {snmdl::char::options [dict create -workers 2 -extracted build/extracted \
+    if {[catch {snmdl::spice::options [dict create -workers 2 -extracted build/extracted \
             -out build/recheck -lib lib -config signoff/snmdl.toml] $argv} options]} {
         puts stderr "recheck: $options"
         exit 2

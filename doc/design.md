@@ -175,7 +175,7 @@ tcl/bench/path.tcl builds three `pn_inv4` in a chain (X1 to X3, X3 into one more
 | ss | 8 fF | rise | 469.6 ps | 507.4 ps | 0.926 |
 | ss | 8 fF | fall | 485.0 ps | 508.6 ps | 0.954 |
 
-The path agrees within 10% everywhere, and tests/path.test holds this at tt and ss for W = 2 fF. The single stages do not. X1, driven by the ramp, agrees within 8%. A stage whose input is a rising MDL node is 10 to 20% fast in OpenSTA (X2 at ss, W = 2 fF: 125.7 ps against 156.6 ps), and the stage after it is up to 37% slow (X3 with a falling input at ss, W = 2 fF: 68.7 ps against 50.2 ps). The injector pulls an MDL input up quickly below 50% and slowly above it (20% to 50% in 46 ps, 50% to 80% in 68 ps at tt), and Liberty takes the 20% to 80% time as a straight ramp. The errors cancel along a chain of alternating edges, which is why the path passes. tests/path.test holds each stage to 10% as well, and those two cases (path-6.4 and path-6.5) are listed misses. The fix, tables taken with an injector-shaped input edge, is on signoff/pending as `plan:char:mdl_waveform`.
+The path agrees within 10% everywhere, and tests/path.test holds this at tt for W = 2 fF (path-6.3). The single stages do not. X1, driven by the ramp, agrees within 8%. A stage whose input is a rising MDL node is 10 to 20% fast in OpenSTA (X2 at ss, W = 2 fF: 125.7 ps against 156.6 ps), and the stage after it is up to 37% slow (X3 with a falling input at ss, W = 2 fF: 68.7 ps against 50.2 ps). The injector pulls an MDL input up quickly below 50% and slowly above it (20% to 50% in 46 ps, 50% to 80% in 68 ps at tt), and Liberty takes the 20% to 80% time as a straight ramp. The errors cancel along a chain of alternating edges, which is why the path passes. tests/path.test holds each stage to 10% as well, and those two cases (path-6.4 and path-6.5) are listed misses. The fix, tables taken with an injector-shaped input edge, is on signoff/pending as `plan:char:mdl_waveform`.
 
 Two more things showed up in this run. An output with no receiver (the drains of X4) has a load below the first index, and OpenSTA extrapolates its rise to -18.7 ps although the node never rises (`report_dcalc -from x4/A -to x4/Y0` on the tt chain with W = 2 fF of the same run). The net rule forbids such a net once it is connected, and netrules.tcl (`plan:netrules`) is what will catch it. The rise delays also turn negative at slow input slews (-61 ps at 500 ps, tt), because the driver lets go of its drain well before its input crosses 50%.
 
