@@ -141,31 +141,31 @@ foreach {id value a b result} {1 86 90 76 1  2 86 76 90 1  3 95 90 76 0  4 95 76
 
 # netlist readers
 test chain-4.1 {ports in order, continuation joined} -body {
-    snmdl::chain::ports [file join $cases cell.spice] mdl_cell
+    snmdl::spice::ports [file join $cases cell.spice] mdl_cell
 } -result {A VBP Y0 Y1 VDD VSS}
 
 test chain-4.2 {a cell in capitals is found} -body {
-    snmdl::chain::ports [file join $cases cell.spice] kit_cell
+    snmdl::spice::ports [file join $cases cell.spice] kit_cell
 } -result {Y A VDD VSS}
 
 test chain-4.3 {a cell defined twice fails} -body {
-    fails {snmdl::chain::ports [file join $cases twice.spice] mdl_cell}
+    fails {snmdl::spice::ports [file join $cases twice.spice] mdl_cell}
 } -match glob -result {*defines subcircuit mdl_cell 2 times, expected once}
 
 test chain-4.4 {a cell without .ends fails} -body {
-    fails {snmdl::chain::ports [file join $cases noends.spice] mdl_cell}
+    fails {snmdl::spice::ports [file join $cases noends.spice] mdl_cell}
 } -match glob -result {*subcircuit mdl_cell has no .ends}
 
 test chain-4.5 {a cell the file lacks fails} -body {
-    fails {snmdl::chain::ports [file join $cases cell.spice] nokit_inv}
+    fails {snmdl::spice::ports [file join $cases cell.spice] nokit_inv}
 } -match glob -result {*defines subcircuit nokit_inv 0 times, expected once}
 
 test chain-4.6 {a missing netlist fails} -body {
-    fails {snmdl::chain::ports [file join $cases none.spice] mdl_cell}
+    fails {snmdl::spice::ports [file join $cases none.spice] mdl_cell}
 } -match glob -result {no netlist *none.spice}
 
 test chain-4.7 {a parameter on the subcircuit line fails} -body {
-    fails {snmdl::chain::ports [file join $cases param.spice] mdl_cell}
+    fails {snmdl::spice::ports [file join $cases param.spice] mdl_cell}
 } -match glob -result {*has a parameter (w=1u)}
 
 test chain-4.8 {capacitors on a port are summed, a continued one too} -body {

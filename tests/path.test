@@ -358,7 +358,7 @@ test path-5.2 {the tt Liberty taken for ss fails} -body {
 
 test path-5.3 {a Liberty without a nominal voltage fails} -body {
     fails {snmdl::path::lib_corner [file join $cases nonom.lib] tt}
-} -match glob -result {*nonom.lib: no single nom_voltage}
+} -match glob -result {Liberty: 0 values of nom_voltage, expected one}
 
 test path-5.4 {OpenSTA reads the kit's typical Liberty and both of ours without a warning} -body {
     snmdl::path::read_libs [file join $out libs] [list [snmdl::path::kit_lib] \

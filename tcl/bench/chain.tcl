@@ -42,18 +42,6 @@ if {[info commands snmdl::spice::run] eq ""} {
     source [file join $snmdl::chain::here spice.tcl]
 }
 
-# The ports of subcircuit cell, in their order
-proc snmdl::chain::ports {path cell} {
-    set ports {}
-    foreach port [lrange [regexp -all -inline {\S+} [lindex [snmdl::spice::subckt $path $cell] 0]] 2 end] {
-        if {[string match *=* $port]} {
-            error "$path: subcircuit $cell has a parameter ($port)"
-        }
-        lappend ports $port
-    }
-    return $ports
-}
-
 # Capacitance in F of the capacitors in cell that touch port
 proc snmdl::chain::wirecap {path cell port} {
     set sum 0.0
@@ -146,7 +134,7 @@ proc snmdl::chain::cells {setup} {
     set cell [dict get $setup cell]
     set folder [dict get $setup folder]
     set path [file normalize [file join $folder $cell.spice]]
-    set ports [ports $path $cell]
+    set ports [snmdl::spice::ports $path $cell]
     foreach port [expr {$kind eq "mdl" ? {A VBP VDD VSS} : {A Y VDD VSS}}] {
         if {$port ni $ports} {
             error "$cell has no port $port"
@@ -160,7 +148,7 @@ proc snmdl::chain::cells {setup} {
         }
         set bias [dict get $setup bias]
         set path [file normalize [file join $folder $bias.spice]]
-        set biasports [ports $path $bias]
+        set biasports [snmdl::spice::ports $path $bias]
         lappend lines ".include $path"
     }
     return [list $kind $lines $ports $biasports]
@@ -495,7 +483,7 @@ proc snmdl::chain::hand {setup corner folder stage} {
 
     set cell [dict get $setup cell]
     set path [file join [dict get $setup folder] $cell.spice]
-    set ports [ports $path $cell]
+    set ports [snmdl::spice::ports $path $cell]
     set extracted [expr {[wirecap $path $cell A] + [wirecap $path $cell [lindex [drains $ports] 0]]}]
 
     set hand_ps [expr {$charge / $current * 1e12}]

@@ -37,6 +37,9 @@ namespace eval snmdl::path {
 if {[info commands snmdl::spice::run] eq ""} {
     source [file join $snmdl::path::here spice.tcl]
 }
+if {[info commands snmdl::liberty::parse] eq ""} {
+    source [file join $snmdl::path::here .. char reader.tcl]
+}
 
 # Instances of the chain as {name input outputs}, outputs empty for a
 # receiver whose drains stay open
@@ -308,13 +311,7 @@ proc snmdl::path::point {lines pin} {
 
 # The figures of "path: NAME = VALUE" lines, exactly those named
 proc snmdl::path::prefixed {out names} {
-    set lines {}
-    foreach line [split $out \n] {
-        if {[regexp {^path: (.*)$} $line -> rest]} {
-            lappend lines $rest
-        }
-    }
-    return [snmdl::spice::figures [join $lines \n] $names]
+    return [snmdl::spice::echoed $out $names path]
 }
 
 # Input source, run length and measure window of the deck
@@ -431,8 +428,7 @@ proc snmdl::path::spice_stages {out delays} {
 }
 
 proc snmdl::path::check_ports {path cell expected} {
-    set line [lindex [snmdl::spice::subckt $path $cell] 0]
-    set found [lrange [regexp -all -inline {\S+} $line] 2 end]
+    set found [snmdl::spice::ports $path $cell]
     if {$found ne $expected} {
         error "$path: $cell has ports '$found', expected '$expected'"
     }
@@ -440,15 +436,15 @@ proc snmdl::path::check_ports {path cell expected} {
 
 # Check that a Liberty is for the corner's voltage and temperature
 proc snmdl::path::lib_corner {path corner} {
-    set text [snmdl::spice::slurp $path]
+    set library [lindex [snmdl::liberty::read $path] 2]
     set c [snmdl::spice::corner $corner]
     foreach {name key} {nom_voltage vdd nom_temperature temp} {
-        set found [regexp -all -inline -line "^\\s*$name\\s*:\\s*(\\S+?)\\s*;\\s*\$" $text]
-        if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
-            error "$path: no single $name"
+        set value [snmdl::liberty::attribute $library $name]
+        if {![string is double -strict $value]} {
+            error "$path: $name is not a number: '$value'"
         }
-        if {abs([lindex $found 1] - [dict get $c $key]) > 1e-9} {
-            error "$path: $name is [lindex $found 1], corner $corner has [dict get $c $key]"
+        if {abs($value - [dict get $c $key]) > 1e-9} {
+            error "$path: $name is $value, corner $corner has [dict get $c $key]"
         }
     }
 }

@@ -212,6 +212,39 @@ proc snmdl::spice::options {defaults words} {
     return $defaults
 }
 
+# The ports of subcircuit cell, in their order
+proc snmdl::spice::ports {path cell} {
+    set ports {}
+    foreach port [lrange [regexp -all -inline {\S+} [lindex [subckt $path $cell] 0]] 2 end] {
+        if {[string match *=* $port]} {
+            error "$path: subcircuit $cell has a parameter ($port)"
+        }
+        lappend ports $port
+    }
+    return $ports
+}
+
+# The figures that a run echoed as "PREFIX: name = number", exactly those
+# named. Every line with the prefix must hold a name and a number.
+proc snmdl::spice::echoed {out names prefix} {
+    set lines {}
+    foreach line [split $out \n] {
+        if {![string match "$prefix: *" $line]} {
+            continue
+        }
+        set rest [string range $line [string length "$prefix: "] end]
+        if {![regexp {^([A-Za-z_][A-Za-z_0-9]*) =(.*)$} $rest -> name value]} {
+            error "garbled figure line '$line'"
+        }
+        set value [string trim $value]
+        if {$value eq ""} {
+            error "figure $name has no value; its measurement failed"
+        }
+        lappend lines "$name = $value"
+    }
+    return [figures [join $lines \n] $names]
+}
+
 # The short commit and the paths that git lists as changed, except skip
 proc snmdl::spice::tree {root skip} {
     set commit [exec git -C $root rev-parse --short HEAD]

@@ -7,7 +7,7 @@ proc snmdl::char::plan {cell corner extracted fixture} {
     set description [describe $cell]
     set vdd [dict get [snmdl::spice::corner $corner] vdd]
     set netlist [file join $extracted $cell.spice]
-    set ports [ports $netlist $cell]
+    set ports [snmdl::spice::ports $netlist $cell]
     foreach pin [concat [dict get $description inputs] [dict get $description outputs] \
             [dict keys [dict get $description bias]] [dict keys [dict get $description supplies]]] {
         if {$pin ni $ports} {
@@ -25,12 +25,6 @@ proc snmdl::char::plan {cell corner extracted fixture} {
     return [dict create cell $cell corner $corner vdd $vdd ports $ports \
         netlists $netlists fixture $fixture description $description \
         shift 0.0 loads {} slews $snmdl::char::slews]
-}
-
-# Port order of a cell, from the .subckt line of its netlist
-proc snmdl::char::ports {netlist cell} {
-    set line [lindex [snmdl::spice::subckt $netlist $cell] 0]
-    return [lrange [regexp -all -inline {\S+} $line] 2 end]
 }
 
 # The subcircuits that fixture lines instantiate
@@ -173,24 +167,9 @@ proc snmdl::char::capacitor {plan load} {
     return [expr {max(0.0, $farads)}]
 }
 
-# The figures that echo lines printed, exactly those named. Every echoed
-# line must hold a name and a number.
+# The figures that the decks echo, exactly those named
 proc snmdl::char::figures {out names} {
-    set lines {}
-    foreach line [split $out \n] {
-        if {![string match "snmdl: *" $line]} {
-            continue
-        }
-        if {![regexp {^snmdl: ([A-Za-z_][A-Za-z_0-9]*) =(.*)$} $line -> name value]} {
-            error "garbled figure line '$line'"
-        }
-        set value [string trim $value]
-        if {$value eq ""} {
-            error "figure $name has no value; its measurement failed"
-        }
-        lappend lines "$name = $value"
-    }
-    return [snmdl::spice::figures [join $lines \n] $names]
+    return [snmdl::spice::echoed $out $names snmdl]
 }
 
 # Charge that a source gave in one edge of a transient, beyond its
