@@ -6,7 +6,7 @@ MAGIC_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 MAGIC := magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
 SIGNOFF := signoff run signoff/snmdl.toml
 
-.PHONY: setup cells views char recheck decks drc lvs pex test ci review compare sizing clean
+.PHONY: setup cells views char recheck path decks drc lvs pex test ci review compare sizing clean
 
 # Magic's -T looks in the working folder only, so link the kit's tech
 # file and the files it includes here (git ignores them).
@@ -80,6 +80,11 @@ review:
 compare: cells
 	signoff extract signoff/snmdl.toml pn_inv4 inj_bias sg13g2_inv_1 --to build/compare/extracted --out build/compare/signoff
 	tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md
+
+# three pn_inv4 in OpenSTA with the committed Liberty and in ngspice
+path: cells
+	signoff extract signoff/snmdl.toml pn_inv4 inj_bias --to build/path/extracted --out build/path/signoff
+	tclsh tcl/bench/path.tcl build/path/extracted build/path/run
 
 # the pn_inv4 sizing sweep on extracted variants, into doc/sizing.md
 sizing: setup

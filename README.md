@@ -29,11 +29,12 @@ magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
 % snmdl::cell pn_inv -drains 2 -driver_w 0.8 -injector_w 2.0
 ```
 
-Two studies run outside CI and write their pages in doc/:
+Three studies run outside CI:
 
 ```
 make compare  # pn_inv4 against sg13g2_inv_1 in the chain bench, doc/comparison.md
 make sizing   # the pn_inv4 sizing sweep on extracted variants, doc/sizing.md
+make path     # three pn_inv4 in OpenSTA against ngspice, the table of doc/design.md (Characterisation)
 ```
 
 Magic's `-T ihp-sg13g2` finds the technology file only in the working folder, so `make setup` (run by `make cells`) links the kit's files here. snmdl.tcl sources the kit's ihp-sg13g2.magicrc, which loads the technology from `PDK_ROOT` when `-T` did not.
@@ -49,7 +50,7 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 | / | Makefile, snmdl.tcl (the Magic rcfile), template.tcl (row template and its check) |
 | tcl/snmdl/ | the generator: `snmdl::cell` and the cell families, with the CDL and Verilog templates |
 | tcl/char/ | the characteriser `snmdl::char`, its job pool, the Liberty writer and reader, and the recheck of the committed Liberty |
-| tcl/bench/ | plain tclsh benches and studies: the mdl_dc deck writer, the chain bench, the sizing sweep, the hand calculation, and the ngspice runner they share |
+| tcl/bench/ | plain tclsh benches and studies: the mdl_dc deck writer, the chain bench, the sizing sweep, the hand calculation, the OpenSTA path comparison, and the ngspice runner they share |
 | cells/ | hand-written CDL and Verilog of every library cell; the `specify` delays are written by `make char` |
 | lef/ | committed LEF, equal to what `make cells` builds (`make views` copies it) |
 | lib/ | committed Liberty at tt and ss (snmdl_tt.lib, snmdl_ss.lib), equal to what `make char` builds |
