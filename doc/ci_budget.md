@@ -20,7 +20,7 @@ One more pinned run timed the steps one by one:
 
 Characterisation of `pn_inv4` is one grid deck per corner, which two workers run side by side, so its wall time is about one grid. Among the tests, the kit's DRC decks on the generator grid and the ngspice runs of the chain, mdl_dc, path and hand-calculation tests take most of the time.
 
-`.ci/run` itself (tool checks, then `make ci`) took 103 s once under `taskset -c 0,1` with an empty HOME, against the 60 minute limit.
+`.ci/run` itself (tool checks, then `make ci`) took 101 s once under `taskset -c 0,1` with an empty HOME on a clean clone at commit 40eb0dd, against the 60 minute limit.
 
 ## Room for the next cells
 
