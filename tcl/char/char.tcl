@@ -64,8 +64,8 @@ proc snmdl::char::run {cells corners workers extracted out config} {
 
     # capacitance of the inputs
     set results [dict create]
-    dict for {key figures} [round $plans inputs_deck inputs $out $workers] {
-        dict set results $key capacitance [read_inputs [dict get $plans $key] $figures]
+    dict for {key decks} [round $plans [list single inputs inputs_deck] $out $workers] {
+        dict set results $key capacitance [read_inputs [dict get $plans $key] [dict get $decks inputs]]
     }
 
     # The load index starts at the receiver's capacitance, which the
@@ -89,42 +89,24 @@ proc snmdl::char::run {cells corners workers extracted out config} {
     }
 
     # leakage, and side states where an arc has a choice
-    dict for {key figures} [round $plans states_deck states $out $workers] {
+    dict for {key decks} [round $plans [list single states states_deck] $out $workers] {
+        set figures [dict get $decks states]
         dict set results $key leakage [read_states [dict get $plans $key] $figures]
         dict set results $key chosen [choose [dict get $plans $key] $figures]
     }
 
     # the grid, in the slowest side state of each arc
-    set jobs {}
-    dict for {key plan} $plans {
-        lassign $key cell corner
-        set decks [dict create]
-        dict for {arc state} [dict get $results $key chosen] {
-            set pin [lindex $arc 0]
-            dict set decks [list $pin $state] 1
-        }
-        set k 0
-        foreach group [dict keys $decks] {
-            lassign $group pin state
-            set switching [switching [dict get $plan description] $pin $state]
-            lassign [grid_deck $plan $pin $state $switching] deck names
-            dict set expected [list $key grid $group] [list $names $switching]
-            lappend jobs [list [list $key grid $group] [file join $out $corner $cell grid_$k] $deck]
-            incr k
-        }
-    }
-    set printed [pool $jobs $workers]
     set paths {}
+    set grids [round $plans [list grid_decks $results] $out $workers]
     dict for {key plan} $plans {
         lassign $key cell corner
         set tables [dict create]
-        dict for {name text} $printed {
-            lassign $name of - group
-            if {$of ne $key} {
-                continue
-            }
-            lassign [dict get $expected $name] names switching
-            dict set tables $group [read_grid $plan [figures $text $names] $switching]
+        set k 0
+        foreach group [grid_groups $plan [dict get $results $key chosen]] {
+            lassign $group pin state switching
+            dict set tables [list $pin $state] \
+                [read_grid $plan [dict get $grids $key grid_$k] $switching]
+            incr k
         }
         set result [assemble $plan [dict get $results $key] $tables]
         set path [file join $out $corner $cell.dict]
@@ -134,23 +116,60 @@ proc snmdl::char::run {cells corners workers extracted out config} {
     return $paths
 }
 
-# One deck a plan, written by writer and run in the pool; returns the
-# figures of each plan's key
-proc snmdl::char::round {plans writer kind out workers} {
+# The decks of every plan in one pool. writer, a command prefix, gives a
+# plan's decks as a list of {tag deck names}; each deck runs in
+# OUT/CORNER/CELL/TAG. Returns the figures by plan key and tag.
+proc snmdl::char::round {plans writer out workers} {
     set jobs {}
     set expected [dict create]
     dict for {key plan} $plans {
         lassign $key cell corner
-        lassign [$writer $plan] deck names
-        dict set expected $key $names
-        lappend jobs [list $key [file join $out $corner $cell $kind] $deck]
+        foreach entry [{*}$writer $plan] {
+            lassign $entry tag deck names
+            dict set expected [list $key $tag] $names
+            lappend jobs [list [list $key $tag] [file join $out $corner $cell $tag] $deck]
+        }
     }
     set printed [pool $jobs $workers]
     set found [dict create]
-    dict for {key names} $expected {
-        dict set found $key [figures [dict get $printed $key] $names]
+    dict for {name names} $expected {
+        lassign $name key tag
+        dict set found $key $tag [figures [dict get $printed $name] $names]
     }
     return $found
+}
+
+# One deck of a writer that gives {deck names}, under tag
+proc snmdl::char::single {tag writer plan} {
+    return [list [list $tag {*}[$writer $plan]]]
+}
+
+# The pin, side state and switching outputs of each grid deck of a plan
+proc snmdl::char::grid_groups {plan chosen} {
+    set groups [dict create]
+    dict for {arc state} $chosen {
+        dict set groups [list [lindex $arc 0] $state] 1
+    }
+    set found {}
+    foreach group [dict keys $groups] {
+        lassign $group pin state
+        lappend found [list $pin $state [switching [dict get $plan description] $pin $state]]
+    }
+    return $found
+}
+
+# One grid deck for each pin and side state that some arc takes
+proc snmdl::char::grid_decks {results plan} {
+    set key [list [dict get $plan cell] [dict get $plan corner]]
+    set decks {}
+    set k 0
+    foreach group [grid_groups $plan [dict get $results $key chosen]] {
+        lassign $group pin state switching
+        lassign [grid_deck $plan $pin $state $switching] deck names
+        lappend decks [list grid_$k $deck $names]
+        incr k
+    }
+    return $decks
 }
 
 # Outputs that pin moves in a side state, with their senses
