@@ -5,6 +5,7 @@ export PDK_ROOT
 MAGIC_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 MAGIC := magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
 SIGNOFF := signoff run signoff/snmdl.toml
+CELLS := $(shell tclsh tcl/library.tcl names)
 
 .PHONY: setup cells views char recheck path decks drc lvs pex test ci review compare sizing clean
 
@@ -19,15 +20,14 @@ cells: setup
 
 # copy rebuilt LEF, Liberty and Verilog delays over the committed views
 views: cells char
-	cp build/lef/pn_inv4.lef build/lef/inj_bias.lef lef/
+	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/ && cp build/char/verilog/$$cell.v cells/ || exit 1; done
 	cp build/lib/snmdl_tt.lib build/lib/snmdl_ss.lib lib/
-	cp build/char/verilog/*.v cells/
 
 # Liberty at tt and ss from the netlists that signoff extract writes, and
 # the Verilog delays taken from it (build/lib, build/char/verilog)
 CHAR_WORKERS ?= 2
 char: cells
-	signoff extract signoff/snmdl.toml pn_inv4 inj_bias
+	signoff extract signoff/snmdl.toml $(CELLS)
 	rm -rf build/char build/lib
 	tclsh tcl/char/main.tcl -workers $(CHAR_WORKERS)
 

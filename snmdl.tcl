@@ -22,6 +22,6 @@ namespace eval snmdl {
     variable root [file dirname [file normalize [info script]]]
 }
 source [file join $snmdl::root template.tcl]
-foreach part {draw cell pn bias} {
-    source [file join $snmdl::root tcl snmdl $part.tcl]
-}
+source [file join $snmdl::root tcl library.tcl]
+source [file join $snmdl::root tcl snmdl cell.tcl]
+snmdl::library::load

@@ -25,6 +25,19 @@ xpn_inv4_y3_load pn_inv4_y3_load pn_inv4_vbp pn_inv4_y3_load_y0 pn_inv4_y3_load_
 xpn_inv4_vm vm_in pn_inv4_vbp pn_inv4_vm_out pn_inv4_vm_y1 pn_inv4_vm_y2 pn_inv4_vm_y3 vddf 0 pn_inv4
 xpn_inv4_vm_ref pn_inv4_vm_out pn_inv4_vbp vddf vddf sg13_lv_pmos w=1.0u l=0.25u
 
+* nn_buf, A high, every output on a pn_inv4 input
+xnn_buf_bias nn_buf_vbp nn_buf_vbn vddf 0 inj_bias
+vnn_buf_a nn_buf_a 0 {vdd}
+xnn_buf nn_buf_a nn_buf_vbn nn_buf_y0 nn_buf_y1 vdd 0 nn_buf
+vnn_buf_y0 nn_buf_y0_load nn_buf_y0 0
+xnn_buf_y0_load nn_buf_y0_load nn_buf_vbp nn_buf_y0_load_y0 nn_buf_y0_load_y1 nn_buf_y0_load_y2 nn_buf_y0_load_y3 vddf 0 pn_inv4
+vnn_buf_y1 nn_buf_y1_load nn_buf_y1 0
+xnn_buf_y1_load nn_buf_y1_load nn_buf_vbp nn_buf_y1_load_y0 nn_buf_y1_load_y1 nn_buf_y1_load_y2 nn_buf_y1_load_y3 vddf 0 pn_inv4
+
+* nn_buf load stage threshold, its output on the reference injector
+xnn_buf_vm vm_in nn_buf_vbp nn_buf_vm_out nn_buf_vm_y1 nn_buf_vm_y2 nn_buf_vm_y3 vddf 0 pn_inv4
+xnn_buf_vm_ref nn_buf_vm_out nn_buf_vbp vddf vddf sg13_lv_pmos w=1.0u l=0.25u
+
 .control
 set num_threads=1
 
@@ -55,6 +68,21 @@ echo "pn_inv4_rail_gap_pct = $&pn_inv4_rail_gap_pct"
 echo "pn_inv4_ion_ua = $&pn_inv4_ion_ua"
 set pn_inv4_vl_mv = "$&pn_inv4_vl_mv"
 
+* nn_buf levels
+let nn_buf_y0_mv = v(nn_buf_y0) * 1000
+let nn_buf_y1_mv = v(nn_buf_y1) * 1000
+echo "nn_buf output levels in mV: Y0 $&nn_buf_y0_mv Y1 $&nn_buf_y1_mv"
+let nn_buf_vl_mv = nn_buf_y0_mv
+if nn_buf_y1_mv > nn_buf_vl_mv
+  let nn_buf_vl_mv = nn_buf_y1_mv
+end
+let nn_buf_rail_gap_pct = nn_buf_vl_mv / supply / 10
+let nn_buf_ion_ua = (i(vnn_buf_y0) + i(vnn_buf_y1)) * 1e6
+echo "nn_buf_vl_mv = $&nn_buf_vl_mv"
+echo "nn_buf_rail_gap_pct = $&nn_buf_rail_gap_pct"
+echo "nn_buf_ion_ua = $&nn_buf_ion_ua"
+set nn_buf_vl_mv = "$&nn_buf_vl_mv"
+
 * load stage thresholds
 dc vsweep 0 $supply 1m
 let last = length(v(vm_in)) - 1
@@ -74,5 +102,21 @@ let pn_inv4_vm_mv = pn_inv4_vm_v * 1000
 let pn_inv4_margin_mv = pn_inv4_vm_mv - $pn_inv4_vl_mv
 echo "pn_inv4_vm_mv = $&pn_inv4_vm_mv"
 echo "pn_inv4_margin_mv = $&pn_inv4_margin_mv"
+
+* nn_buf load stage threshold
+if vecmin(v(nn_buf_vm_out)) ge $supply / 2
+  echo "error: the nn_buf load stage never pulls its output below half the supply"
+  quit 1
+end
+let nn_buf_vm_gap = v(nn_buf_vm_out) - v(vm_in)
+if nn_buf_vm_gap[0] le 0 | nn_buf_vm_gap[last] ge 0
+  echo "error: the transfer curve of the nn_buf load stage does not cross V_out = V_in"
+  quit 1
+end
+meas dc nn_buf_vm_v when v(nn_buf_vm_out)=v(vm_in) cross=1
+let nn_buf_vm_mv = nn_buf_vm_v * 1000
+let nn_buf_margin_mv = nn_buf_vm_mv - $nn_buf_vl_mv
+echo "nn_buf_vm_mv = $&nn_buf_vm_mv"
+echo "nn_buf_margin_mv = $&nn_buf_margin_mv"
 .endc
 .end

@@ -1,5 +1,5 @@
-// inj_bias: bias outputs as logic sees them, VBP low and VBN high
-`timescale 1ns/10ps
+// Written by snmdl::cell inj_bias (tcl/snmdl/cell.tcl)
+`timescale 1ns/1ps
 `celldefine
 module inj_bias (VBP, VBN);
     output VBP;

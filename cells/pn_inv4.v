@@ -1,4 +1,4 @@
-// pn_inv4: PN MDL inverter with four drains; VBP is the injector bias
+// Written by snmdl::cell pn_inv (tcl/snmdl/cell.tcl)
 `timescale 1ns/1ps
 `celldefine
 module pn_inv4 (A, VBP, Y0, Y1, Y2, Y3);
@@ -9,10 +9,10 @@ module pn_inv4 (A, VBP, Y0, Y1, Y2, Y3);
     output Y2;
     output Y3;
 
-    not (Y0, A);
-    not (Y1, A);
-    not (Y2, A);
-    not (Y3, A);
+    assign Y0 = ~A;
+    assign Y1 = ~A;
+    assign Y2 = ~A;
+    assign Y3 = ~A;
     // delays from snmdl_tt.lib, written by make char
     specify
         (A => Y0) = (0.029, 0.061);

@@ -43,6 +43,18 @@ library (snmdl_ss) {
     index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
     index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
   }
+  lu_table_template (delay_nn_buf) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+  }
+  power_lut_template (energy_nn_buf) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+  }
   cell (inj_bias) {
     area : 45.3600;
     pin (VBP) {
@@ -50,6 +62,185 @@ library (snmdl_ss) {
     }
     pin (VBN) {
       direction : output;
+    }
+  }
+  cell (nn_buf) {
+    area : 12.7008;
+    cell_leakage_power : 1.47999e+07;
+    leakage_power () {
+      value : 0;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 2.95998e+07;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00279794;
+      max_transition : 0.5;
+    }
+    pin (VBN) {
+      direction : input;
+      capacitance : 0.000788303;
+    }
+    pin (Y0) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0647322, 0.0922812, 0.129861, 0.181204, 0.251425", \
+            "0.0568087, 0.0841032, 0.12154, 0.172795, 0.24296", \
+            "0.0393119, 0.0675917, 0.103887, 0.154299, 0.223804", \
+            "0.00554088, 0.0312265, 0.0663108, 0.115672, 0.184305", \
+            "-0.0804341, -0.0505723, -0.0131369, 0.035035, 0.0991547" \
+          );
+        }
+        rise_transition (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.10485, 0.146307, 0.202854, 0.280125, 0.385884", \
+            "0.107142, 0.146383, 0.20285, 0.28013, 0.38589", \
+            "0.11313, 0.152336, 0.207299, 0.283136, 0.387093", \
+            "0.13077, 0.166649, 0.21831, 0.290368, 0.392601", \
+            "0.195981, 0.226114, 0.268824, 0.331383, 0.423733" \
+          );
+        }
+        cell_fall (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0392695, 0.0507943, 0.0664148, 0.0876601, 0.116641", \
+            "0.0489859, 0.0604442, 0.0760204, 0.0972411, 0.126206", \
+            "0.075144, 0.0860245, 0.101131, 0.121973, 0.150648", \
+            "0.138206, 0.151134, 0.166284, 0.185523, 0.212791", \
+            "0.271693, 0.291512, 0.315062, 0.342936, 0.375791" \
+          );
+        }
+        fall_transition (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0439169, 0.0615149, 0.0854673, 0.118172, 0.162921", \
+            "0.0438706, 0.0614834, 0.0854635, 0.118167, 0.162911", \
+            "0.0474304, 0.063033, 0.0856793, 0.118087, 0.162878", \
+            "0.0752078, 0.0857072, 0.102696, 0.128837, 0.167951", \
+            "0.150892, 0.165543, 0.181738, 0.199959, 0.226533" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "-8.11203e-05, -8.10372e-05, -8.09897e-05, -8.09606e-05, -8.09422e-05", \
+            "-8.08584e-05, -8.08299e-05, -8.07473e-05, -8.07408e-05, -8.07986e-05", \
+            "-8.07737e-05, -8.07592e-05, -8.07592e-05, -8.07327e-05, -8.07543e-05", \
+            "-8.07327e-05, -8.073e-05, -8.073e-05, -8.07392e-05, -8.07295e-05", \
+            "-8.073e-05, -8.07289e-05, -8.07289e-05, -8.07289e-05, -8.07289e-05" \
+          );
+        }
+        fall_power (energy_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "8.03173e-05, 8.04237e-05, 8.05054e-05, 8.05664e-05, 8.06111e-05", \
+            "8.05787e-05, 8.06154e-05, 8.06447e-05, 8.06668e-05, 8.06834e-05", \
+            "8.06646e-05, 8.06823e-05, 8.06949e-05, 8.07041e-05, 8.07104e-05", \
+            "8.07015e-05, 8.07036e-05, 8.07127e-05, 8.0717e-05, 8.07206e-05", \
+            "8.07224e-05, 8.07243e-05, 8.07256e-05, 8.07242e-05, 8.0725e-05" \
+          );
+        }
+      }
+    }
+    pin (Y1) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0623838, 0.0898774, 0.127425, 0.178751, 0.24896", \
+            "0.0545635, 0.0817883, 0.119175, 0.170395, 0.240535", \
+            "0.0374192, 0.0652945, 0.101627, 0.151989, 0.221455", \
+            "0.00425066, 0.0298186, 0.0646741, 0.113695, 0.182059", \
+            "-0.0817354, -0.0518305, -0.0143954, 0.0337211, 0.0977081" \
+          );
+        }
+        rise_transition (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.103577, 0.145073, 0.201644, 0.278932, 0.384698", \
+            "0.105809, 0.145511, 0.201638, 0.278935, 0.384708", \
+            "0.111157, 0.15042, 0.205499, 0.281554, 0.385831", \
+            "0.129299, 0.16482, 0.2163, 0.288385, 0.390666", \
+            "0.19499, 0.225048, 0.267608, 0.329902, 0.421904" \
+          );
+        }
+        cell_fall (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0385461, 0.0500547, 0.0656617, 0.086898, 0.115871", \
+            "0.048325, 0.059758, 0.0753136, 0.0965145, 0.125465", \
+            "0.0745788, 0.085425, 0.100501, 0.121315, 0.149962", \
+            "0.137553, 0.150544, 0.165733, 0.184956, 0.212191", \
+            "0.270835, 0.290734, 0.314356, 0.342291, 0.375198" \
+          );
+        }
+        fall_transition (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0433923, 0.0609914, 0.0849724, 0.117678, 0.162422", \
+            "0.0433593, 0.0609928, 0.0849554, 0.117668, 0.162424", \
+            "0.0470499, 0.0626459, 0.0852182, 0.117593, 0.162379", \
+            "0.0750307, 0.0854946, 0.102423, 0.128511, 0.16756", \
+            "0.15051, 0.165255, 0.181523, 0.199796, 0.226323" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "-8.11203e-05, -8.10372e-05, -8.09897e-05, -8.09606e-05, -8.09422e-05", \
+            "-8.08584e-05, -8.08299e-05, -8.07473e-05, -8.07408e-05, -8.07986e-05", \
+            "-8.07737e-05, -8.07592e-05, -8.07592e-05, -8.07327e-05, -8.07543e-05", \
+            "-8.07327e-05, -8.073e-05, -8.073e-05, -8.07392e-05, -8.07295e-05", \
+            "-8.073e-05, -8.07289e-05, -8.07289e-05, -8.07289e-05, -8.07289e-05" \
+          );
+        }
+        fall_power (energy_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "8.03173e-05, 8.04237e-05, 8.05054e-05, 8.05664e-05, 8.06111e-05", \
+            "8.05787e-05, 8.06154e-05, 8.06447e-05, 8.06668e-05, 8.06834e-05", \
+            "8.06646e-05, 8.06823e-05, 8.06949e-05, 8.07041e-05, 8.07104e-05", \
+            "8.07015e-05, 8.07036e-05, 8.07127e-05, 8.0717e-05, 8.07206e-05", \
+            "8.07224e-05, 8.07243e-05, 8.07256e-05, 8.07242e-05, 8.0725e-05" \
+          );
+        }
+      }
     }
   }
   cell (pn_inv4) {

@@ -43,6 +43,18 @@ library (snmdl_tt) {
     index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
     index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
   }
+  lu_table_template (delay_nn_buf) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+  }
+  power_lut_template (energy_nn_buf) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+  }
   cell (inj_bias) {
     area : 45.3600;
     pin (VBP) {
@@ -50,6 +62,185 @@ library (snmdl_tt) {
     }
     pin (VBN) {
       direction : output;
+    }
+  }
+  cell (nn_buf) {
+    area : 12.7008;
+    cell_leakage_power : 2.8101e+07;
+    leakage_power () {
+      value : 0;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 5.6202e+07;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00289097;
+      max_transition : 0.5;
+    }
+    pin (VBN) {
+      direction : input;
+      capacitance : 0.000810638;
+    }
+    pin (Y0) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0476806, 0.0682925, 0.0961173, 0.133737, 0.184651", \
+            "0.0413019, 0.0614629, 0.0889907, 0.126411, 0.177187", \
+            "0.0280883, 0.0480884, 0.075404, 0.111663, 0.161482", \
+            "0.00412447, 0.0232157, 0.0483546, 0.0828735, 0.131124", \
+            "-0.06217, -0.0391506, -0.0106803, 0.0251618, 0.0714296" \
+          );
+        }
+        rise_transition (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0781169, 0.108116, 0.148732, 0.203822, 0.278641", \
+            "0.0806972, 0.109491, 0.148713, 0.203816, 0.278641", \
+            "0.0860614, 0.113657, 0.152664, 0.206673, 0.28048", \
+            "0.104143, 0.128465, 0.16433, 0.214892, 0.285635", \
+            "0.163841, 0.185797, 0.215967, 0.258476, 0.320332" \
+          );
+        }
+        cell_fall (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0248993, 0.0314982, 0.0403806, 0.0523735, 0.0686057", \
+            "0.0346304, 0.041114, 0.0499003, 0.0618243, 0.0780058", \
+            "0.0602049, 0.0667877, 0.0750129, 0.0864746, 0.102267", \
+            "0.11106, 0.121415, 0.13354, 0.147699, 0.164191", \
+            "0.217264, 0.232997, 0.251683, 0.273796, 0.29985" \
+          );
+        }
+        fall_transition (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0253447, 0.0352379, 0.0486008, 0.0667174, 0.0912891", \
+            "0.025588, 0.0351672, 0.0485894, 0.066715, 0.0912852", \
+            "0.0344876, 0.0416172, 0.0524791, 0.0684715, 0.0916051", \
+            "0.0654317, 0.0727219, 0.0808904, 0.0917158, 0.109058", \
+            "0.131691, 0.143805, 0.15712, 0.171975, 0.1888" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "-0.000100999, -0.000101191, -0.000100866, -0.000100835, -0.000101044", \
+            "-0.000100833, -0.000100814, -0.000100798, -0.000100867, -0.000100858", \
+            "-0.00010079, -0.000100816, -0.000100778, -0.000100775, -0.000100802", \
+            "-0.000100777, -0.000100774, -0.000100772, -0.000100771, -0.00010077", \
+            "-0.000100772, -0.000100776, -0.000100775, -0.000100769, -0.000100769" \
+          );
+        }
+        fall_power (energy_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000100013, 0.000100191, 0.000100336, 0.000100448, 0.000100533", \
+            "0.000100499, 0.000100567, 0.000100616, 0.000100654, 0.000100683", \
+            "0.000100564, 0.000100686, 0.000100708, 0.000100724, 0.000100736", \
+            "0.000100759, 0.000100772, 0.00010075, 0.000100749, 0.000100755", \
+            "0.000100762, 0.000100764, 0.000100765, 0.000100767, 0.000100768" \
+          );
+        }
+      }
+    }
+    pin (Y1) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0460097, 0.0665698, 0.0943654, 0.131967, 0.182868", \
+            "0.0397293, 0.0598342, 0.0873209, 0.124708, 0.175458", \
+            "0.0269406, 0.04667, 0.0738385, 0.110057, 0.159839", \
+            "0.00323376, 0.0222816, 0.0473291, 0.0816735, 0.129687", \
+            "-0.0631243, -0.040059, -0.0115664, 0.0242691, 0.0704914" \
+          );
+        }
+        rise_transition (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0771881, 0.107218, 0.147851, 0.202956, 0.277781", \
+            "0.0795174, 0.108536, 0.147874, 0.202951, 0.277784", \
+            "0.0846553, 0.112271, 0.151316, 0.205415, 0.279382", \
+            "0.103252, 0.127378, 0.162989, 0.213473, 0.284237", \
+            "0.16315, 0.185069, 0.215185, 0.257578, 0.319244" \
+          );
+        }
+        cell_fall (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0244808, 0.0310693, 0.0399422, 0.0519283, 0.0681558", \
+            "0.0342555, 0.0407234, 0.0494968, 0.0614079, 0.0775789", \
+            "0.0598264, 0.066446, 0.0746597, 0.0861026, 0.101879", \
+            "0.110583, 0.120976, 0.133136, 0.147325, 0.163843", \
+            "0.216619, 0.232412, 0.251148, 0.27331, 0.299406" \
+          );
+        }
+        fall_transition (delay_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0250384, 0.0349464, 0.0483281, 0.0664441, 0.0910094", \
+            "0.0253587, 0.0349094, 0.0482884, 0.066429, 0.0910044", \
+            "0.0343406, 0.0414881, 0.0523051, 0.0682591, 0.0913621", \
+            "0.0652617, 0.072595, 0.0808048, 0.0916002, 0.108922", \
+            "0.131364, 0.143558, 0.156926, 0.171824, 0.188691" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "-0.000100999, -0.000101191, -0.000100866, -0.000100835, -0.000101044", \
+            "-0.000100833, -0.000100814, -0.000100798, -0.000100867, -0.000100858", \
+            "-0.00010079, -0.000100816, -0.000100778, -0.000100775, -0.000100802", \
+            "-0.000100777, -0.000100774, -0.000100772, -0.000100771, -0.00010077", \
+            "-0.000100772, -0.000100776, -0.000100775, -0.000100769, -0.000100769" \
+          );
+        }
+        fall_power (energy_nn_buf) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000100013, 0.000100191, 0.000100336, 0.000100448, 0.000100533", \
+            "0.000100499, 0.000100567, 0.000100616, 0.000100654, 0.000100683", \
+            "0.000100564, 0.000100686, 0.000100708, 0.000100724, 0.000100736", \
+            "0.000100759, 0.000100772, 0.00010075, 0.000100749, 0.000100755", \
+            "0.000100762, 0.000100764, 0.000100765, 0.000100767, 0.000100768" \
+          );
+        }
+      }
     }
   }
   cell (pn_inv4) {

@@ -62,7 +62,7 @@ foreach drains {1 2 3 4} {
         } -result {}
 
         test cell-5.$id "drains $drains ratio $ratio: Verilog has one inverter a drain" -body {
-            regexp -all -line {^\s+not \(Y\d+, A\);$} [slurp [file join $out verilog $name.v]]
+            regexp -all -line {^\s+assign Y\d+ = ~A;$} [slurp [file join $out verilog $name.v]]
         } -result $drains
     }
 }

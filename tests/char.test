@@ -14,6 +14,46 @@ proc near {a b {rel 1e-9}} {
     expr {abs($a - $b) <= $rel * abs($b)}
 }
 
+# descriptions from the library's views
+test char-0.1 "nn_buf: VBN held at ground to turn its injector off, pn_inv4 A as its receiver" -body {
+    dict get $snmdl::char::cells nn_buf
+} -result {inputs A outputs {Y0 Y1} functions {Y0 !A Y1 !A} bias {VBN 0} supplies {VDD vdd VSS 0} receiver {pn_inv4 A}}
+
+test char-0.2 "inj_bias is placed with its two outputs" -body {
+    set snmdl::char::placed
+} -result {inj_bias {outputs {VBP VBN}}}
+
+# A family of the test's own whose ports and functions each case sets
+namespace eval snmdl::fake {}
+proc snmdl::fake::cell_defaults {} {return {name fake}}
+proc snmdl::fake::cell_check {params} {}
+proc snmdl::fake::cell_name {params} {dict get $params name}
+proc snmdl::fake::cell_views {params} {return $::fake_views}
+
+proc fake_descriptions {ports functions} {
+    set ::fake_views [dict create ports $ports functions $functions weakest {}]
+    set families $snmdl::library::families
+    set cells $snmdl::library::cells
+    dict set snmdl::library::families fake {file fake prefix cell}
+    dict set snmdl::library::cells fake {family fake options {}}
+    set code [catch {snmdl::char::descriptions} said]
+    set snmdl::library::families $families
+    set snmdl::library::cells $cells
+    return -code $code $said
+}
+
+test char-0.3 "a bias port other than VBP or VBN has no off level" -body {
+    fake_descriptions {A pin VBX bias Y nout VDD power VSS ground} {Y !A}
+} -returnCodes error -result "fake: no off level for the bias port VBX"
+
+test char-0.4 "open drains of both kinds in one cell are refused" -body {
+    fake_descriptions {A pin VBP bias Y nout Z pout VDD power VSS ground} {Y !A Z !A}
+} -returnCodes error -result "fake: open drains of both kinds (nout pout)"
+
+test char-0.5 "a PMOS open drain lands on nn_buf A" -body {
+    dict get [lindex [fake_descriptions {A nin VBN bias Y pout VDD power VSS ground} {Y !A}] 0] fake receiver
+} -result {nn_buf A}
+
 # SPICE numbers
 test char-1.1 "scale letters are read" -body {
     list [snmdl::char::value 5.8f] [snmdl::char::value 1meg] [snmdl::char::value -0.9F]

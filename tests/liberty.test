@@ -208,6 +208,15 @@ test liberty-4.4 "a timescale coarser than 1 ps fails" -body {
     snmdl::char::specify $lib $out/coarse $out/verilog_coarse
 } -returnCodes error -match glob -result "*the timescale must be 1ns/1ps"
 
+test liberty-4.6 "a named model that is missing fails" -body {
+    snmdl::char::specify $lib $out/cells $out/named {pn_inv4 nokit_inv}
+} -returnCodes error -match glob -result "*nokit_inv.v*"
+
+test liberty-4.7 "a folder with no model fails" -body {
+    file mkdir $out/empty
+    snmdl::char::specify $lib $out/empty $out/from_empty
+} -returnCodes error -match glob -result "no Verilog models in *empty"
+
 # the committed files
 set kit [file join [snmdl::spice::pdk] libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
 test liberty-5.1 "Yosys reads both libraries beside the kit's with no warning" -body {

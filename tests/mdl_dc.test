@@ -78,6 +78,19 @@ test mdl_dc-1.2 "the deck starts with a title line that names its writer" -body 
     list [string match {\* mdl_dc: *} $first] [string match *tcl/bench/mdl_dc.tcl* $first]
 } -result {1 1}
 
+# library rows, from the cells' views
+test mdl_dc-1.3 "the library rows of pn_inv4 and nn_buf" -body {
+    snmdl::mdl_dc::rows {pn_inv4 nn_buf}
+} -result {pn_inv4 {ports {A VBP Y0 Y1 Y2 Y3 VDD VSS} inputs {A 1} bias VBP outputs {Y0 n Y1 n Y2 n Y3 n}} nn_buf {ports {A VBN Y0 Y1 VDD VSS} inputs {A 1} bias VBN outputs {Y0 n Y1 n}}}
+
+test mdl_dc-1.4 "a cell with no open drain has no row" -body {
+    snmdl::mdl_dc::rows {pn_inv4 inj_bias}
+} -returnCodes error -match glob -result "no mdl_dc row for 'inj_bias', expected one of: pn_inv4 nn_buf*"
+
+test mdl_dc-1.5 "the unit loads follow tcl/library.tcl" -body {
+    list [snmdl::mdl_dc::load n] [snmdl::mdl_dc::load p]
+} -result {{cell pn_inv4 ports {A VBP Y0 Y1 Y2 Y3 VDD VSS} input A bias VBP output Y0} {cell nn_buf ports {A VBN Y0 Y1 VDD VSS} input A bias VBN output Y0}}
+
 # writer
 foreach key {ports inputs bias outputs} {
     test mdl_dc-2.$key "a row without $key is refused" -body {
@@ -241,8 +254,8 @@ test mdl_dc-6.1 "extracted pn_inv4 at tt gives figures in a sane range" -body {
     exec signoff extract [file join $root signoff snmdl.toml] pn_inv4 inj_bias -j 1 \
         --to [file join $out extracted] --out [file join $out signoff] 2>@1
     set figures [dict get [snmdl::mdl_dc::run [file join $out extracted_tt] tt \
-        [list [file join $out extracted pn_inv4.spice] [file join $out extracted inj_bias.spice]]] \
-        pn_inv4]
+        [list [file join $out extracted pn_inv4.spice] [file join $out extracted inj_bias.spice]] "" \
+        [snmdl::mdl_dc::rows pn_inv4]] pn_inv4]
     dict with figures {
         list [expr {$vl_mv > 5 && $vl_mv < 240}] [expr {$vm_mv > 300 && $vm_mv < 1000}] \
             [near $margin_mv [expr {$vm_mv - $vl_mv}] 0.002] \

@@ -227,7 +227,8 @@ proc snmdl::handcalc::compare {run corner folder {hand ""}} {
         set hand [hand $run $corner $folder]
     }
     set netlists [list [file join $folder pn_inv4.spice] [file join $folder inj_bias.spice]]
-    set dc [dict get [snmdl::mdl_dc::run [file join $run mdl_dc] $corner $netlists] pn_inv4]
+    set dc [dict get [snmdl::mdl_dc::run [file join $run mdl_dc] $corner $netlists "" \
+        [snmdl::mdl_dc::rows pn_inv4]] pn_inv4]
     set drains [llength [devices [lindex $netlists 0] pn_inv4 sg13_lv_nmos {A VSS}]]
     return [dict create {*}[dict filter $hand key p_* n_*] vbp_v [dict get $hand vbp_v] \
         hand_vl_mv [expr {[dict get $hand vl] * 1000.0}] sim_vl_mv [dict get $dc vl_mv] \

@@ -12,28 +12,14 @@ namespace eval snmdl::mdl_dc {
     # DC sweep step of the V_M input
     variable step 1m
 
-    # Library rows, one per MDL cell. inputs turns the weakest pull-down
-    # path on (pull-up for P-type outputs) with levels 1 (vdd) and 0. Each
-    # bias port goes to the row's inj_bias net of the same name. Output
-    # kinds are n (NMOS open drain) and p (PMOS open drain).
-    variable rows {
-        pn_inv4 {
-            ports   {A VBP Y0 Y1 Y2 Y3 VDD VSS}
-            inputs  {A 1}
-            bias    VBP
-            outputs {Y0 n Y1 n Y2 n Y3 n}
-        }
-    }
-
-    # Unit load of each output kind: the input of the stage that the output
-    # lands on, as in the characterisation fixture. One drain of the same
-    # stage gives V_M. Both stages drive an NMOS open drain, so the
-    # reference injector is a PMOS on VBP for either kind. One pn_inv4 input
-    # stands in for pn_inv1 until that cell is drawn.
-    variable loads {
-        n {cell pn_inv4 ports {A VBP Y0 Y1 Y2 Y3 VDD VSS} input A bias VBP output Y0}
-        p {cell nn_buf  ports {A VBN Y0 Y1 VDD VSS}       input A bias VBN output Y0}
-    }
+    # A row a cell: inputs turns the weakest pull-down path on (pull-up
+    # for P-type outputs) with levels 1 (vdd) and 0, each bias port goes
+    # to the row's inj_bias net of the same name, and output kinds are n
+    # (NMOS open drain) and p (PMOS open drain). The library's rows and
+    # the unit load of each kind come from tcl/library.tcl; one drain of
+    # the load stage gives V_M. Both load stages drive an NMOS open drain,
+    # so the reference injector is a PMOS on VBP for either kind.
+    variable output_kinds {nout n pout p}
 
     variable row_keys {ports inputs bias outputs}
     variable load_keys {cell ports input bias output}
@@ -42,6 +28,10 @@ namespace eval snmdl::mdl_dc {
 
 if {[info commands snmdl::spice::run] eq ""} {
     source [file join $snmdl::mdl_dc::here spice.tcl]
+}
+if {[info commands snmdl::library::views] eq ""} {
+    source [file join [file dirname $snmdl::mdl_dc::here] library.tcl]
+    snmdl::library::load
 }
 
 # Row and load table checks
@@ -77,7 +67,7 @@ proc snmdl::mdl_dc::check_bias {what ports bias} {
 # The output kind of a row, after checking that every port has one role
 proc snmdl::mdl_dc::check_row {name row} {
     variable row_keys
-    variable loads
+    variable output_kinds
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
         error "row '$name': a row is named by its cell, in lower case"
     }
@@ -99,8 +89,8 @@ proc snmdl::mdl_dc::check_row {name row} {
     }
     set kinds {}
     dict for {port kind} $outputs {
-        if {![dict exists $loads $kind]} {
-            error "row $name: output $port has an unknown kind '$kind', expected one of: [dict keys $loads]"
+        if {$kind ni [dict values $output_kinds]} {
+            error "row $name: output $port has an unknown kind '$kind', expected one of: [dict values $output_kinds]"
         }
         if {$port ni $ports} {
             error "row $name: output $port is not a port of the cell"
@@ -138,10 +128,17 @@ proc snmdl::mdl_dc::check_row {name row} {
     return [lindex $kinds 0]
 }
 
+# The unit load of an output kind: the receiving input of the library
+# cell that the output lands on, and that cell's first open drain
 proc snmdl::mdl_dc::load {kind} {
-    variable loads
+    variable output_kinds
     variable load_keys
-    set load [dict get $loads $kind]
+    set library_kind [lindex [dict keys [dict filter $output_kinds value $kind]] 0]
+    lassign [dict get $snmdl::library::receivers $library_kind] cell input
+    set views [snmdl::library::views $cell]
+    set load [dict create cell $cell ports [dict keys [dict get $views ports]] input $input \
+        bias [snmdl::library::ports $views bias] \
+        output [lindex [snmdl::library::ports $views {nout pout}] 0]]
     keys "load $kind" $load $load_keys
     set ports [dict get $load ports]
     foreach port [list [dict get $load input] [dict get $load output] VDD VSS] {
@@ -304,8 +301,35 @@ proc snmdl::mdl_dc::threshold {name kind} {
     return [join $lines \n]
 }
 
+# The rows of the library cells with open drains
 proc snmdl::mdl_dc::library_rows {} {
-    variable rows
+    variable output_kinds
+    set rows [dict create]
+    foreach name [snmdl::library::names] {
+        set views [snmdl::library::views $name]
+        set outputs [dict create]
+        foreach port [snmdl::library::ports $views {nout pout}] {
+            dict set outputs $port [dict get $output_kinds [dict get $views ports $port]]
+        }
+        if {[dict size $outputs]} {
+            dict set rows $name [dict create ports [dict keys [dict get $views ports]] \
+                inputs [dict get $views weakest] bias [snmdl::library::ports $views bias] \
+                outputs $outputs]
+        }
+    }
+    return $rows
+}
+
+# The library rows of the named cells only
+proc snmdl::mdl_dc::rows {cells} {
+    set all [library_rows]
+    set rows [dict create]
+    foreach cell $cells {
+        if {![dict exists $all $cell]} {
+            error "no mdl_dc row for '$cell', expected one of: [dict keys $all]"
+        }
+        dict set rows $cell [dict get $all $cell]
+    }
     return $rows
 }
 

@@ -70,7 +70,8 @@ proc snmdl::sizing::measure {variant folder} {
         [file join $folder $name extracted inj_bias.spice]]
     set result [dict create]
     foreach corner $corners {
-        set dc [snmdl::mdl_dc::run [file join $folder $name mdl_dc_$corner] $corner $netlists]
+        set dc [snmdl::mdl_dc::run [file join $folder $name mdl_dc_$corner] $corner $netlists "" \
+            [snmdl::mdl_dc::rows pn_inv4]]
         dict set result $corner [dict get $dc pn_inv4]
     }
     foreach corner [concat $corners ff_cold] {
@@ -139,7 +140,8 @@ proc snmdl::sizing::mismatch {variant folder corner count} {
         [file join $folder $name extracted inj_bias.spice]]
     set gaps {}
     for {set seed 1} {$seed <= $count} {incr seed} {
-        set dc [snmdl::mdl_dc::run [file join $folder $name mismatch_$corner] $corner $netlists $seed]
+        set dc [snmdl::mdl_dc::run [file join $folder $name mismatch_$corner] $corner $netlists $seed \
+            [snmdl::mdl_dc::rows pn_inv4]]
         lappend gaps [dict get $dc pn_inv4 rail_gap_pct]
     }
     return $gaps

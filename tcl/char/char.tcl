@@ -19,24 +19,52 @@ namespace eval snmdl::char {
     variable slews {10e-12 30e-12 80e-12 200e-12 500e-12}
     variable heaviest 20e-15
     variable grid_size 5
+}
 
-    # Cells that are characterised. Bias pins hold their injectors off
-    # while an input's capacitance is measured. receiver names the cell
-    # and pin of the unit load on the outputs, whose capacitance the
-    # fixture's negative capacitor stands for.
-    variable cells [dict create \
-        pn_inv4 {
-            inputs {A}
-            outputs {Y0 Y1 Y2 Y3}
-            functions {Y0 !A Y1 !A Y2 !A Y3 !A}
-            bias {VBP vdd}
-            supplies {VDD vdd VSS 0}
-            receiver {pn_inv4 A}
-        }]
+source [file join $snmdl::char::root tcl library.tcl]
+snmdl::library::load
 
-    # Cells that Liberty only places: pins and area
-    variable placed [dict create \
-        inj_bias {outputs {VBP VBN}}]
+# Descriptions of the library cells from their views: the characterised
+# cells (those with open drains) and the cells that Liberty only places
+# (pins and area). Bias pins hold their injectors off while an input's
+# capacitance is measured. receiver names the cell and pin of the unit
+# load on the outputs, which the fixture holds.
+proc snmdl::char::descriptions {} {
+    set cells [dict create]
+    set placed [dict create]
+    foreach name [snmdl::library::names] {
+        set views [snmdl::library::views $name]
+        set outputs [snmdl::library::ports $views {nout pout}]
+        if {$outputs eq ""} {
+            dict set placed $name outputs [snmdl::library::ports $views bias_out]
+            continue
+        }
+        set bias [dict create]
+        foreach port [snmdl::library::ports $views bias] {
+            switch -- $port {
+                VBP {dict set bias VBP vdd}
+                VBN {dict set bias VBN 0}
+                default {error "$name: no off level for the bias port $port"}
+            }
+        }
+        set kinds [lsort -unique [lmap port $outputs {dict get $views ports $port}]]
+        if {[llength $kinds] != 1} {
+            error "$name: open drains of both kinds ($kinds)"
+        }
+        dict set cells $name [dict create \
+            inputs [snmdl::library::ports $views {pin nin}] \
+            outputs $outputs \
+            functions [dict get $views functions] \
+            bias $bias \
+            supplies [dict create {*}[concat {*}[lmap port [snmdl::library::ports $views power] {list $port vdd}] \
+                {*}[lmap port [snmdl::library::ports $views ground] {list $port 0}]]] \
+            receiver [dict get $snmdl::library::receivers $kinds]]
+    }
+    return [list $cells $placed]
+}
+
+namespace eval snmdl::char {
+    lassign [descriptions] cells placed
 }
 
 # Usage: snmdl::char CELL -corner C ?-workers N? ?-extracted DIR? ?-out DIR?

@@ -186,11 +186,12 @@ proc snmdl::char::placed_group {cell description area} {
     return $lines
 }
 
-# Verilog models with specify delays from a library: each cells/*.v is
-# written to out, its arcs' delays replaced by the library's at the middle
-# slew and the lightest load (a net with its receiver alone). Models of
-# cells without arcs are written as they are.
-proc snmdl::char::specify {lib cells_dir out} {
+# Verilog models with specify delays from a library: each model in
+# models_dir (build/verilog, from snmdl::cell) is written to out with its
+# arcs' delays at the middle slew and the lightest load (a net with its
+# receiver alone). Models of cells without arcs are written as they are.
+# cells, if given, names the models to write; each must be there.
+proc snmdl::char::specify {lib models_dir out {cells ""}} {
     set library [snmdl::liberty::read $lib]
     set arcs [dict create]
     foreach arc [snmdl::liberty::arcs $library] {
@@ -198,7 +199,15 @@ proc snmdl::char::specify {lib cells_dir out} {
     }
     file mkdir $out
     set paths {}
-    foreach path [lsort [glob -nocomplain -directory $cells_dir *.v]] {
+    if {$cells eq ""} {
+        set models [lsort [glob -nocomplain -directory $models_dir *.v]]
+    } else {
+        set models [lmap cell $cells {file join $models_dir $cell.v}]
+    }
+    if {$models eq ""} {
+        error "no Verilog models in $models_dir"
+    }
+    foreach path $models {
         set cell [file rootname [file tail $path]]
         set text [snmdl::spice::slurp $path]
         regsub {\n *// delays from [^\n]*\n *specify\n.*?\n *endspecify\n} $text "\n" text

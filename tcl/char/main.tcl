@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 
 if {[catch {snmdl::spice::options [dict create -workers 2 -extracted build/extracted -out build/char \
-        -lib build/lib -verilog build/char/verilog -config signoff/snmdl.toml] $argv} options]} {
+        -lib build/lib -models build/verilog -verilog build/char/verilog -config signoff/snmdl.toml] $argv} options]} {
     puts stderr "char: $options"
     exit 2
 }
@@ -22,7 +22,7 @@ if {[catch {
         }
         puts [snmdl::char::liberty $corner $paths lef [file join ${-lib} snmdl_$corner.lib]]
     }
-    foreach path [snmdl::char::specify [file join ${-lib} snmdl_tt.lib] cells ${-verilog}] {
+    foreach path [snmdl::char::specify [file join ${-lib} snmdl_tt.lib] ${-models} ${-verilog} [snmdl::library::names]] {
         puts $path
     }
 } message]} {

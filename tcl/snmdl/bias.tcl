@@ -151,7 +151,9 @@ proc snmdl::bias::inj_views {params} {
     # the NMOS capacitor fills the room under the resistor
     set cap_w [format %.2f [expr {[dict get $params resistor_l] + 1.70}]]
     set wp [dict get $params injector_w]
-    return [dict create outputs {} inputs {} function {} \
+    # bias levels as logic sees them: VBP near ground, VBN above VDD/2
+    return [dict create ports {VBP bias_out VBN bias_out VDD power VSS ground} \
+        functions {VBP 0 VBN 1} weakest {} \
         resistor_w [dict get $params resistor_w] resistor_l [dict get $params resistor_l] \
         diode_w [expr {2.0 * $wp}] mirror_w [expr {double($wp)}] \
         injector_l [expr {double([dict get $params injector_l])}] cap_w $cap_w]

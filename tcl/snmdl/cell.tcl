@@ -1,18 +1,12 @@
 # snmdl::cell FAMILY ?-option value ...?: draw one cell and write its views
 
-namespace eval snmdl {
-    variable families [dict create \
-        pn_inv {namespace pn prefix inv template pn_inv} \
-        inj_bias {namespace bias prefix inj template inj_bias}]
-}
-
 proc snmdl::cell {family args} {
-    variable families
     variable root
+    set families [snmdl::library::families]
     if {![dict exists $families $family]} {
         error "snmdl::cell: unknown family '$family', expected one of: [dict keys $families]"
     }
-    set ns ::snmdl::[dict get $families $family namespace]
+    set ns ::snmdl::[dict get $families $family file]
     set prefix [dict get $families $family prefix]
     set params [${ns}::${prefix}_defaults]
     set out build
@@ -55,11 +49,10 @@ proc snmdl::cell {family args} {
     # last, because save with a path renames the cell to that path
     save [file normalize [file join $out mag $name]]
 
-    # schematic and model from the hand-written templates
-    set views [${ns}::${prefix}_views $params]
-    set template [dict get $families $family template]
-    write_cdl $template $name $views [file join $out cdl $name.cdl]
-    write_verilog $template $name $views [file join $out verilog $name.v]
+    # schematic from the family's hand-written template, model from its functions
+    set views [snmdl::library::check_views $name [${ns}::${prefix}_views $params]]
+    write_cdl $family $name $views [file join $out cdl $name.cdl]
+    write_verilog $family $name $views [file join $out verilog $name.v]
     return $name
 }
 
@@ -156,32 +149,57 @@ proc snmdl::template_text {name suffix} {
     return $text
 }
 
+# Template fields: the name, every size of the views in um, and the open
+# drains (@OUTPUTS@, @DRAINS@, and the @EACH lines)
 proc snmdl::fields {name views} {
     set fields [list @NAME@ $name]
     dict for {key value} $views {
-        if {$key in {outputs inputs function}} {
+        if {$key in {ports functions weakest}} {
             continue
         }
         lappend fields @[string toupper $key]@ ${value}u
     }
-    lappend fields @OUTPUTS@ [join [dict get $views outputs]]
-    lappend fields @DRAINS@ [llength [dict get $views outputs]]
+    set outputs [snmdl::library::ports $views {nout pout}]
+    lappend fields @OUTPUTS@ [join $outputs]
+    lappend fields @DRAINS@ [llength $outputs]
     return $fields
 }
 
-proc snmdl::write_cdl {template name views path} {
-    set text [fill [template_text $template cdl] [fields $name $views] [dict get $views outputs]]
+proc snmdl::write_cdl {family name views path} {
+    set outputs [snmdl::library::ports $views {nout pout}]
+    set text [fill [template_text $family cdl] [fields $name $views] $outputs]
     set fd [open $path w]
     puts -nonewline $fd $text
     close $fd
 }
 
-proc snmdl::write_verilog {template name views path} {
-    set ports [concat [dict get $views inputs] [dict get $views outputs]]
-    set fields [concat [fields $name $views] [list @PORTS@ [join $ports {, }] \
-        @FUNCTION@ [dict get $views function]]]
-    set text [fill [template_text $template v] $fields [dict get $views outputs]]
+# The Verilog model: every port but the supplies, one assign an output.
+# Functions are in Liberty's syntax (!, &, |, 0 and 1).
+proc snmdl::write_verilog {family name views path} {
+    set ports [snmdl::library::ports $views {pin nin bias nout pout bias_out}]
+    set lines [list "// Written by snmdl::cell $family (tcl/snmdl/cell.tcl)" \
+        "`timescale 1ns/1ps" "`celldefine" "module $name ([join $ports {, }]);"]
+    foreach port $ports {
+        set kind [dict get $views ports $port]
+        lappend lines "    [expr {$kind in {nout pout bias_out} ? "output" : "input"}] $port;"
+    }
+    lappend lines ""
+    dict for {port function} [dict get $views functions] {
+        lappend lines "    assign $port = [verilog_expression $function];"
+    }
+    lappend lines endmodule `endcelldefine
     set fd [open $path w]
-    puts -nonewline $fd $text
+    puts $fd [join $lines \n]
     close $fd
+}
+
+proc snmdl::verilog_expression {function} {
+    switch -- $function {
+        0 {return 1'b0}
+        1 {return 1'b1}
+    }
+    if {![regexp {^[A-Za-z0-9_!&|() ]+$} $function]} {
+        error "function '$function' is not made of ports, !, &, | and parentheses"
+    }
+    return [string map {! ~ & " & " | " | "} [string map {" " ""} $function]]
 }

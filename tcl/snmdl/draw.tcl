@@ -1,7 +1,8 @@
 # Drawing helpers shared by the cell families (Magic, um coordinates)
 
 namespace eval snmdl::draw {
-    namespace export rect cut cut_centres
+    namespace export rect cut cut_centres cuts grid on_grid snap snap_up tag \
+        number fingers multidrain driver_gate_y
 }
 
 proc snmdl::draw::um {value} {
@@ -32,6 +33,116 @@ proc snmdl::draw::cut_centres {lo hi {pitch 0.34}} {
         lappend centres [expr {$first + $i * $pitch}]
     }
     return $centres
+}
+
+# Lengths on Magic's 5 nm grid, as integers
+proc snmdl::draw::grid {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc snmdl::draw::on_grid {value} {
+    return [expr {abs($value * 200.0 - round($value * 200.0)) < 1e-6}]
+}
+
+proc snmdl::draw::snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc snmdl::draw::snap_up {value} {
+    return [expr {ceil($value * 200.0 - 1e-6) / 200.0}]
+}
+
+# A length as it appears in a cell name: 0.65 gives 0p65
+proc snmdl::draw::tag {value} {
+    return [string map {. p} [format %g $value]]
+}
+
+# An option value that must be a number from lo to hi
+proc snmdl::draw::number {family params key lo hi} {
+    set value [dict get $params $key]
+    if {![string is double -strict $value] || $value < $lo || $value > $hi} {
+        error "$family: -$key must be a number from $lo to $hi, not '$value'"
+    }
+    return $value
+}
+
+# Finger count and width (in grid units) of a folded injector: the fewest
+# fingers of one width on the 5 nm grid, each from 0.3 um to most um
+proc snmdl::draw::fingers {family width most} {
+    set units [grid $width]
+    set limit [grid $most]
+    for {set count [expr {($units + $limit - 1) / $limit}]} {$count <= $units / 60} {incr count} {
+        if {$units % $count == 0} {
+            return [list $count [expr {$units / $count}]]
+        }
+    }
+    error "$family: an injector of $width um does not split into equal fingers of 0.3 to $most um on the 5 nm grid"
+}
+
+# Contact centres between lo and hi on the grid. Only the first centre
+# is snapped, because rounding each one alone can bring two cuts 5 nm too
+# close. The centred row leaves at least 2.5 nm at each end whenever the
+# first centre falls between grid points, so the snap stays inside.
+proc snmdl::draw::cuts {lo hi} {
+    set centres [cut_centres $lo $hi]
+    set first [snap [lindex $centres 0]]
+    set snapped {}
+    for {set k 0} {$k < [llength $centres]} {incr k} {
+        lappend snapped [expr {$first + $k * 0.34}]
+    }
+    return $snapped
+}
+
+# Lower edge of the multidrain driver's gate
+proc snmdl::draw::driver_gate_y {} {
+    return 0.75
+}
+
+# The multidrain NMOS driver in the lower half of the row. One straight
+# gate runs along x from gate_x1 to 0.18 past the last finger. Each drain
+# is its own active finger above the gate, split from its neighbours by
+# field oxide under the gate too, and all fingers merge below the gate
+# into one source strip on VSS, so Magic extracts one device per finger.
+# Fingers are width wide from x0 on. Returns the right edge of the last
+# finger and the Metal1 strap {x1 y1 x2 y2} of each drain.
+proc snmdl::draw::multidrain {x0 width length drains gate_x1} {
+    set gap 0.26
+    set fingers {}
+    for {set k 0} {$k < $drains} {incr k} {
+        set x1 [snap [expr {$x0 + $k * ($width + $gap)}]]
+        lappend fingers [list $x1 [snap [expr {$x1 + $width}]]]
+    }
+    set xs [lindex $fingers 0 0]
+    set xe [lindex $fingers end 1]
+
+    # source strip and its contacts to the VSS rail
+    rect ndiff $xs 0.37 $xe 0.67
+    foreach x [cuts [expr {$xs + 0.07}] [expr {$xe - 0.07}]] {
+        cut ndc $x 0.52
+    }
+    rect metal1 $xs 0 $xe 0.65
+
+    # gate, straight along x
+    set gy1 [driver_gate_y]
+    set gy2 [expr {$gy1 + $length}]
+    rect poly $gate_x1 $gy1 [expr {$xe + 0.18}] $gy2
+    set drain_y [expr {$gy2 + 0.19}]
+    set straps {}
+    foreach finger $fingers {
+        lassign $finger x1 x2
+        rect ndiff $x1 0.67 $x2 $gy1
+        rect nmos $x1 $gy1 $x2 $gy2
+        rect ndiff $x1 $gy2 $x2 [expr {$drain_y + 0.15}]
+        foreach x [cuts [expr {$x1 + 0.07}] [expr {$x2 - 0.07}]] {
+            cut ndc $x $drain_y
+        }
+        rect metal1 [expr {$x1 + 0.02}] [expr {$drain_y - 0.13}] [expr {$x2 - 0.02}] [expr {$drain_y + 0.13}]
+        set sx [snap [expr {($x1 + $x2) / 2.0 - 0.13}]]
+        set shape [list $sx [expr {$drain_y - 0.13}] [expr {$sx + 0.26}] 3.20]
+        rect metal1 {*}$shape
+        lappend straps $shape
+    }
+    return [list $xe $straps]
 }
 
 # Rails, ties, well and pSD of a row cell of the given width

@@ -15,23 +15,6 @@ proc snmdl::pn::library_driver_w {} {
     return 0.65
 }
 
-# Lengths on Magic's 5 nm grid, as integers
-proc snmdl::pn::grid {value} {
-    return [expr {round($value * 200.0)}]
-}
-
-proc snmdl::pn::on_grid {value} {
-    return [expr {abs($value * 200.0 - round($value * 200.0)) < 1e-6}]
-}
-
-proc snmdl::pn::snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc snmdl::pn::snap_up {value} {
-    return [expr {ceil($value * 200.0 - 1e-6) / 200.0}]
-}
-
 # Driver width of one drain in um
 proc snmdl::pn::driver_w {params} {
     set ratio [dict get $params ratio]
@@ -45,10 +28,6 @@ proc snmdl::pn::driver_w {params} {
         return $width
     }
     return [library_driver_w]
-}
-
-proc snmdl::pn::tag {value} {
-    return [string map {. p} [format %g $value]]
 }
 
 proc snmdl::pn::inv_name {params} {
@@ -74,14 +53,6 @@ proc snmdl::pn::inv_name {params} {
     return $name
 }
 
-proc snmdl::pn::number {params key lo hi} {
-    set value [dict get $params $key]
-    if {![string is double -strict $value] || $value < $lo || $value > $hi} {
-        error "pn_inv: -$key must be a number from $lo to $hi, not '$value'"
-    }
-    return $value
-}
-
 proc snmdl::pn::inv_check {params} {
     set drains [dict get $params drains]
     if {![string is integer -strict $drains] || $drains < 1 || $drains > 8} {
@@ -90,14 +61,14 @@ proc snmdl::pn::inv_check {params} {
     if {[dict get $params ratio] ne "" && [dict get $params driver_w] ne ""} {
         error "pn_inv: give -ratio or -driver_w, not both"
     }
-    number $params injector_w 0.3 16
-    number $params injector_l 0.13 1.0
-    number $params driver_l 0.13 0.3
+    number pn_inv $params injector_w 0.3 16
+    number pn_inv $params injector_l 0.13 1.0
+    number pn_inv $params driver_l 0.13 0.3
     if {[dict get $params ratio] ne ""} {
-        number $params ratio 0.3 8
+        number pn_inv $params ratio 0.3 8
     }
     if {[dict get $params driver_w] ne ""} {
-        number $params driver_w 0.3 4
+        number pn_inv $params driver_w 0.3 4
     }
     foreach key {injector_w injector_l driver_l driver_w} {
         set value [dict get $params $key]
@@ -113,31 +84,9 @@ proc snmdl::pn::inv_check {params} {
 }
 
 # Finger count and width of the injector. Fingers stand vertically in the
-# PMOS row, which holds at most 1.28 um of Activ under the gate ends, and
-# all fingers have one width on the 5 nm grid.
+# PMOS row, which holds at most 1.28 um of Activ under the gate ends.
 proc snmdl::pn::injector_fingers {width} {
-    set units [grid $width]
-    set most [grid 1.28]
-    for {set count [expr {($units + $most - 1) / $most}]} {$count <= $units / 60} {incr count} {
-        if {$units % $count == 0} {
-            return [list $count [expr {$units / $count}]]
-        }
-    }
-    error "pn_inv: an injector of $width um does not split into equal fingers of 0.3 to 1.28 um on the 5 nm grid"
-}
-
-# Contact centres between lo and hi on the grid. Only the first centre
-# is snapped, because rounding each one alone can bring two cuts 5 nm too
-# close. The centred row leaves at least 2.5 nm at each end whenever the
-# first centre falls between grid points, so the snap stays inside.
-proc snmdl::pn::cuts {lo hi} {
-    set centres [cut_centres $lo $hi]
-    set first [snap [lindex $centres 0]]
-    set snapped {}
-    for {set k 0} {$k < [llength $centres]} {incr k} {
-        lappend snapped [expr {$first + $k * 0.34}]
-    }
-    return $snapped
+    return [fingers pn_inv $width 1.28]
 }
 
 # Draw into the current (empty) edit cell. Returns the cell width.
@@ -145,11 +94,8 @@ proc snmdl::pn::cuts {lo hi} {
 # The injector sits at the left in the PMOS row as folded fingers with
 # vertical gates: source columns on VDD, drain columns on A, the gates
 # joined by a poly bar below the Activ that ends in the VBP contact at the
-# cell's left edge. The driver gate runs straight along x in the NMOS row.
-# Each drain is its own active finger above the gate, split from its
-# neighbours by field oxide under the gate too, and all fingers merge below
-# the gate into one source strip on VSS. Magic extracts one device per
-# finger.
+# cell's left edge. The multidrain driver (snmdl::draw::multidrain) fills
+# the NMOS row to the right.
 proc snmdl::pn::inv_draw {params} {
     set drains [dict get $params drains]
     set wn [driver_w $params]
@@ -215,47 +161,12 @@ proc snmdl::pn::inv_draw {params} {
     rect metal1 $a_x1 1.31 $a_x2 1.57
     rect poly [expr {$xa - 0.15}] 1.29 [expr {$xa + 0.15}] 1.59
     cut pc $xa 1.44
-    set gy1 0.75
-    set gy2 [expr {$gy1 + $ln}]
-    rect poly [expr {$xa - 0.15}] $gy1 [expr {$xa + 0.15}] 1.29
+    rect poly [expr {$xa - 0.15}] [driver_gate_y] [expr {$xa + 0.15}] 1.29
 
     # driver fingers start clear of the injector's Metal1 and the A bar
     set strip_edge [expr {max($x_last + 0.08, $a_x2) + 0.18}]
     set x0 [snap_up [expr {max($strip_edge + 0.13 - $wn / 2.0, $a_x2 + 0.18 - 0.02, $xa + 0.22)}]]
-    set gap 0.26
-    set driver_fingers {}
-    for {set k 0} {$k < $drains} {incr k} {
-        set x1 [snap [expr {$x0 + $k * ($wn + $gap)}]]
-        lappend driver_fingers [list $x1 [snap [expr {$x1 + $wn}]]]
-    }
-    set xs [lindex $driver_fingers 0 0]
-    set xe [lindex $driver_fingers end 1]
-
-    # source strip and its contacts to the VSS rail
-    rect ndiff $xs 0.37 $xe 0.67
-    foreach x [cuts [expr {$xs + 0.07}] [expr {$xe - 0.07}]] {
-        cut ndc $x 0.52
-    }
-    rect metal1 $xs 0 $xe 0.65
-
-    # gate, straight along x
-    rect poly [expr {$xa - 0.15}] $gy1 [expr {$xe + 0.18}] $gy2
-    set drain_y [expr {$gy2 + 0.19}]
-    set outputs {}
-    foreach finger $driver_fingers {
-        lassign $finger x1 x2
-        rect ndiff $x1 0.67 $x2 $gy1
-        rect nmos $x1 $gy1 $x2 $gy2
-        rect ndiff $x1 $gy2 $x2 [expr {$drain_y + 0.15}]
-        foreach x [cuts [expr {$x1 + 0.07}] [expr {$x2 - 0.07}]] {
-            cut ndc $x $drain_y
-        }
-        rect metal1 [expr {$x1 + 0.02}] [expr {$drain_y - 0.13}] [expr {$x2 - 0.02}] [expr {$drain_y + 0.13}]
-        set sx [snap [expr {($x1 + $x2) / 2.0 - 0.13}]]
-        set shape [list $sx [expr {$drain_y - 0.13}] [expr {$sx + 0.26}] 3.20]
-        rect metal1 {*}$shape
-        lappend outputs $shape
-    }
+    lassign [multidrain $x0 $wn $ln $drains [expr {$xa - 0.15}]] xe outputs
 
     set site [dict get [snmdl::template::values] site_width]
     set width [expr {ceil(($xe + 0.18 + 0.20) / $site - 1e-6) * $site}]
@@ -277,18 +188,22 @@ proc snmdl::pn::inv_draw {params} {
     return $width
 }
 
-# Values for the hand-written CDL and Verilog templates
+# Ports, functions and the weakest pull-down path, and the sizes of the
+# netlist template
 proc snmdl::pn::inv_views {params} {
-    set outputs {}
+    set ports {A pin VBP bias}
+    set functions {}
     for {set k 0} {$k < [dict get $params drains]} {incr k} {
-        lappend outputs Y$k
+        lappend ports Y$k nout
+        lappend functions Y$k !A
     }
+    lappend ports VDD power VSS ground
     return [dict create \
-        outputs $outputs \
+        ports $ports \
+        functions $functions \
+        weakest {A 1} \
         injector_w [dict get $params injector_w] \
         injector_l [dict get $params injector_l] \
         driver_w [driver_w $params] \
-        driver_l [dict get $params driver_l] \
-        inputs {A VBP} \
-        function {!A}]
+        driver_l [dict get $params driver_l]]
 }
