@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
 SIGNOFF := signoff run signoff/snmdl.toml
 CELLS := $(shell tclsh tcl/library.tcl names)
 
-.PHONY: setup cells views char recheck path decks drc lvs pex test ci review compare sizing clean
+.PHONY: setup cells views char recheck path decks drc lvs pex test ci review compare sizing sizing_cells clean
 
 # Magic's -T looks in the working folder only, so link the kit's tech
 # file and the files it includes here (git ignores them).
@@ -90,6 +90,13 @@ path: cells
 sizing: setup
 	rm -rf build/sizing
 	tclsh tcl/bench/sizing.tcl build/sizing doc/sizing.md
+
+# the nn_buf and pn_aoi22 sweeps, into doc/sizing_CELL.md
+SIZED := nn_buf
+sizing_cells: setup
+	rm -rf build/cell_sizing
+	for cell in $(SIZED); do \
+		tclsh tcl/bench/cell_sizing.tcl $$cell build/cell_sizing/$$cell doc/sizing_$$cell.md || exit 1; done
 
 clean:
 	rm -rf build

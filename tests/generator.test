@@ -122,6 +122,23 @@ foreach {name options} $grid {
     } -result {}
 }
 
+# every view of every variant, written and not empty
+foreach {name options} $grid {
+    test generator-4.$name "$options writes every view" -body {
+        if {![dict exists $built $name]} {
+            return "not built"
+        }
+        set cell [dict get $built $name]
+        set missing {}
+        foreach view [list mag/$cell.mag gds/$cell.gds cdl/$cell.cdl lef/$cell.lef verilog/$cell.v] {
+            if {![file exists [file join $out $view]] || [file size [file join $out $view]] == 0} {
+                lappend missing $view
+            }
+        }
+        set missing
+    } -result {}
+}
+
 test generator-1.unplaced {every marker lies on a variant} -body {
     if {$drc_error ne ""} {
         return "DRC did not run: $drc_error"

@@ -74,4 +74,31 @@ test sizing-6.1 {a variant folder outside the project is refused} -body {
     snmdl::sizing::extract [variant 0.6] /tmp/nokit_sizing
 } -returnCodes error -match glob -result {*must lie inside the project*}
 
+# the sweeps of the other cells
+source [file join $root tcl bench cell_sizing.tcl]
+
+test sizing-7.1 {a width's variant is named by the cell and the width} -body {
+    list [snmdl::cell_sizing::name nn_buf 0.65] [snmdl::cell_sizing::name pn_aoi22 1.3]
+} -result {nn_buf_w0p65 pn_aoi22_w1p3}
+
+test sizing-7.2 {a cell without a sweep is refused} -body {
+    snmdl::cell_sizing::sweep pn_inv4
+} -returnCodes error -result {no sizing sweep for 'pn_inv4', expected one of: nn_buf pn_aoi22}
+
+test sizing-7.3 {an NMOS open drain is built beside its receiver and inj_bias} -body {
+    snmdl::cell_sizing::support nn_buf
+} -result {inj_bias pn_inv4}
+
+test sizing-7.4 {a cell folder outside the project is refused} -body {
+    snmdl::cell_sizing::extract nn_buf 0.6 /tmp/nokit_sizing
+} -returnCodes error -match glob -result {*must lie inside the project*}
+
+test sizing-7.5 {a row gives the width, V_L at each corner, the worst gap and margin and I_on} -body {
+    set result [dict create]
+    foreach {corner vl gap margin} {tt 69.1 5.75 709.9 ss 71.7 6.64 666.2 sf_hot 91.8 8.50 651.8} {
+        dict set result $corner [dict create vl_mv $vl rail_gap_pct $gap margin_mv $margin ion_ua 115.6]
+    }
+    snmdl::cell_sizing::row 0.65 $result
+} -result {| 0.65 | 69.1 | 71.7 | 91.8 | 8.50 | 652 | 115.6 |}
+
 cleanupTests

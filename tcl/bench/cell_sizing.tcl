@@ -1,0 +1,198 @@
+# Sizing sweeps of the other MDL cells on extracted variants (make sizing_cells)
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sizing.tcl]
+
+namespace eval snmdl::cell_sizing {
+    variable root [file dirname [file dirname $::here]]
+
+    # The swept option of each cell and its widths in um. The injector and
+    # bias are the library's, so only the pull-down path moves.
+    variable sweeps {
+        nn_buf   {option driver_w widths {0.5 0.55 0.6 0.65 0.7 0.8}}
+        pn_aoi22 {option stack_w widths {1.1 1.2 1.3 1.35 1.4 1.5 1.6 1.8}}
+    }
+}
+
+proc snmdl::cell_sizing::sweep {cell} {
+    variable sweeps
+    if {![dict exists $sweeps $cell]} {
+        error "no sizing sweep for '$cell', expected one of: [dict keys $sweeps]"
+    }
+    return [dict get $sweeps $cell]
+}
+
+proc snmdl::cell_sizing::name {cell width} {
+    return ${cell}_w[string map {. p} [format %g $width]]
+}
+
+# The library cells that a variant's mdl_dc row needs beside it: the
+# receiver of its open drains and inj_bias
+proc snmdl::cell_sizing::support {cell} {
+    set views [snmdl::library::views $cell]
+    set kind [dict get $views ports [lindex [snmdl::library::ports $views {nout pout}] 0]]
+    set receiver [lindex [dict get $snmdl::library::receivers $kind] 0]
+    return [lsort -unique [list $receiver inj_bias]]
+}
+
+# One Magic run builds every width under folder/NAME, with the library's
+# cell names, and the library's support cells beside each
+proc snmdl::cell_sizing::build {cell folder} {
+    variable root
+    set sweep [sweep $cell]
+    file mkdir $folder
+    set script [file join $folder build.tcl]
+    set fd [open $script w]
+    set family [snmdl::library::family $cell]
+    foreach width [dict get $sweep widths] {
+        set out [file join $folder [name $cell $width]]
+        puts $fd [list snmdl::cell $family {*}[snmdl::library::entry $cell options] \
+            -[dict get $sweep option] $width -name $cell -out $out]
+        foreach other [support $cell] {
+            puts $fd [list snmdl::cell [snmdl::library::family $other] \
+                {*}[snmdl::library::entry $other options] -out $out]
+        }
+    }
+    puts $fd "exit 0"
+    close $fd
+    exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile snmdl.tcl "$2" < /dev/null} \
+        sh $root $script > [file join $folder build.log] 2>@1
+}
+
+# signoff extract of one width, which also runs the LVS match
+proc snmdl::cell_sizing::extract {cell width folder} {
+    variable root
+    set name [name $cell $width]
+    set out [file join $folder $name]
+    if {![string match $root/* [file normalize $folder]]} {
+        error "the variant folder $folder must lie inside the project, for signoff/study.toml"
+    }
+    set cells [concat $cell [support $cell]]
+    set relative [string range [file normalize $folder] [string length $root/] end]
+    exec sh -c {cd "$1" && shift && folder=$1 variant=$2 out=$3 && shift 3 && \
+        exec signoff extract signoff/study.toml -D folder="$folder" -D variant="$variant" \
+        "$@" --to "$out/extracted" --out "$out/signoff"} \
+        sh $root $relative $name $out {*}$cells > [file join $out extract.log] 2>@1
+    return [lmap other $cells {file join $out extracted $other.spice}]
+}
+
+# mdl_dc of one width at the sizing corners
+proc snmdl::cell_sizing::measure {cell netlists folder} {
+    set result [dict create]
+    foreach corner $snmdl::sizing::corners {
+        set dc [snmdl::mdl_dc::run [file join $folder mdl_dc_$corner] $corner $netlists "" \
+            [snmdl::mdl_dc::rows $cell]]
+        dict set result $corner [dict get $dc $cell]
+    }
+    return $result
+}
+
+proc snmdl::cell_sizing::mismatch {cell netlists folder corner count} {
+    set gaps {}
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        set dc [snmdl::mdl_dc::run [file join $folder mismatch_$corner] $corner $netlists $seed \
+            [snmdl::mdl_dc::rows $cell]]
+        lappend gaps [dict get $dc $cell rail_gap_pct]
+    }
+    return $gaps
+}
+
+proc snmdl::cell_sizing::row {width result} {
+    set cells [list [format %.2f $width]]
+    foreach corner $snmdl::sizing::corners {
+        lappend cells [format %.1f [dict get $result $corner vl_mv]]
+    }
+    lappend cells [format %.2f [snmdl::sizing::worst_gap $result]]
+    lappend cells [format %.0f [tcl::mathfunc::min {*}[lmap corner $snmdl::sizing::corners {
+        dict get $result $corner margin_mv}]]]
+    lappend cells [format %.1f [dict get $result tt ion_ua]]
+    return "| [join $cells { | }] |"
+}
+
+# The sweep of one cell: every width at the sizing corners, the guard from
+# the mismatch spread of the first pick at sf_hot, and the pick within it
+proc snmdl::cell_sizing::main {cell folder page} {
+    set sweep [sweep $cell]
+    set option [dict get $sweep option]
+    set samples $snmdl::sizing::samples
+    set sigmas $snmdl::sizing::guard_sigmas
+    set limit $snmdl::sizing::rail_gap_max
+    build $cell $folder
+
+    set results {}
+    set netlists [dict create]
+    set lines {}
+    set count [llength [dict get $sweep widths]]
+    set done 0
+    foreach width [dict get $sweep widths] {
+        set run [file join $folder [name $cell $width]]
+        dict set netlists $width [extract $cell $width $folder]
+        set result [measure $cell [dict get $netlists $width] $run]
+        lappend results [dict create driver_w $width] $result
+        lappend lines [row $width $result]
+        puts "sizing: $cell [incr done] of $count, $option $width"
+        flush stdout
+    }
+
+    set first [dict get [snmdl::sizing::pick $results $limit] driver_w]
+    set run [file join $folder [name $cell $first]]
+    lassign [snmdl::sizing::stats [mismatch $cell [dict get $netlists $first] $run sf_hot $samples]] mean sigma
+    set nominal [dict get $results [dict create driver_w $first] sf_hot rail_gap_pct]
+    set bound [snmdl::sizing::guarded_bound $limit $nominal $mean $sigma $sigmas]
+    set chosen [dict get [snmdl::sizing::pick $results $bound] driver_w]
+    set chosen_result [dict get $results [dict create driver_w $chosen]]
+    set run [file join $folder [name $cell $chosen]]
+    set spreads {}
+    foreach corner {tt sf_hot} {
+        set gaps [mismatch $cell [dict get $netlists $chosen] $run $corner $samples]
+        lassign [snmdl::sizing::stats $gaps] m s
+        lappend spreads [format "| %s | %d | %.2f | %.3f | %.2f | %.2f |" $corner $samples $m $s \
+            [tcl::mathfunc::max {*}$gaps] [expr {$m + $sigmas * $s}]]
+    }
+    set library [dict get [snmdl::library::parameters [snmdl::library::family $cell] \
+        [snmdl::library::entry $cell options]] $option]
+
+    set text "# $cell sizing sweep\n\n"
+    append text "Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit [snmdl::sizing::commit $page]. "
+    append text "Every variant is $cell with -$option set and the library's injector, built beside the library's "
+    append text "[join [support $cell] { and }] and extracted by `signoff extract signoff/study.toml`. "
+    append text "V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. "
+    append text "sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.\n\n"
+    append text "| $option (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) |\n"
+    append text "|---|---|---|---|---|---|---|\n"
+    append text [join $lines \n]\n\n
+    append text "## Mismatch\n\n"
+    append text [format "The first pick without a guard was %s %.2f um, with a nominal rail gap of %.2f%% at sf_hot. Over %d mismatch samples at sf_hot its rail gap had a mean of %.2f%% and a standard deviation of %.3f%%, so the mean plus %d standard deviations lies %.1f%% above the nominal figure. " \
+        $option $first $nominal $samples $mean $sigma $sigmas \
+        [expr {100.0 * (($mean + $sigmas * $sigma) / $nominal - 1.0)}]]
+    append text [format "The nominal rail gap must therefore stay within %.2f%% at every sizing corner. The rail gap of the chosen width over the same number of samples:\n\n" $bound]
+    append text "| corner | samples | mean (%) | standard deviation (%) | highest (%) | mean + $sigmas sigma (%) |\n"
+    append text "|---|---|---|---|---|---|\n"
+    append text [join $spreads \n]\n\n
+    append text "## Chosen\n\n"
+    append text [format "The narrowest width within the guarded bound is %s %.2f um; the library cell is drawn with %.2f um. Its figures:\n\n" \
+        $option $chosen $library]
+    append text "| corner | V_L (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) |\n"
+    append text "|---|---|---|---|---|---|\n"
+    foreach corner $snmdl::sizing::corners {
+        dict with chosen_result $corner {
+            append text [format "| %s | %.1f | %.2f | %.1f | %.1f | %.1f |\n" $corner \
+                $vl_mv $rail_gap_pct $vm_mv $margin_mv $ion_ua]
+        }
+    }
+    snmdl::spice::write $page $text
+    return $chosen
+}
+
+# tclsh tcl/bench/cell_sizing.tcl CELL FOLDER PAGE runs one cell's sweep
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh tcl/bench/cell_sizing.tcl CELL FOLDER PAGE"
+        exit 2
+    }
+    if {[catch {snmdl::cell_sizing::main {*}$argv} message]} {
+        puts stderr "sizing: $message"
+        exit 1
+    }
+    puts "sizing: chose $message"
+}
