@@ -76,9 +76,10 @@ review:
 		PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/review/sizing.sp > sizing.out || exit 1; \
 		grep -E '^(vl_mv|rail_gap|unit_current)' sizing.out; done
 
-# pn_inv4 against sg13g2_inv_1 in the chain bench, into doc/comparison.md
+# pn_inv4 and nn_buf against sg13g2_inv_1 and pn_aoi22 against
+# sg13g2_a22oi_1 in the chain bench, into doc/comparison.md
 compare: cells
-	signoff extract signoff/snmdl.toml pn_inv4 inj_bias sg13g2_inv_1 --to build/compare/extracted --out build/compare/signoff
+	signoff extract signoff/snmdl.toml pn_inv4 nn_buf pn_aoi22 inj_bias sg13g2_inv_1 sg13g2_a22oi_1 --to build/compare/extracted --out build/compare/signoff
 	tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md
 
 # three pn_inv4 in OpenSTA with the committed Liberty and in ngspice
@@ -92,7 +93,7 @@ sizing: setup
 	tclsh tcl/bench/sizing.tcl build/sizing doc/sizing.md
 
 # the nn_buf and pn_aoi22 sweeps, into doc/sizing_CELL.md
-SIZED := nn_buf
+SIZED := nn_buf pn_aoi22
 sizing_cells: setup
 	rm -rf build/cell_sizing
 	for cell in $(SIZED); do \

@@ -38,6 +38,20 @@ xnn_buf_y1_load nn_buf_y1_load nn_buf_vbp nn_buf_y1_load_y0 nn_buf_y1_load_y1 nn
 xnn_buf_vm vm_in nn_buf_vbp nn_buf_vm_out nn_buf_vm_y1 nn_buf_vm_y2 nn_buf_vm_y3 vddf 0 pn_inv4
 xnn_buf_vm_ref nn_buf_vm_out nn_buf_vbp vddf vddf sg13_lv_pmos w=1.0u l=0.25u
 
+* pn_aoi22, A high, B high, C low, D low, every output on a pn_inv4 input
+xpn_aoi22_bias pn_aoi22_vbp pn_aoi22_vbn vddf 0 inj_bias
+vpn_aoi22_a pn_aoi22_a 0 {vdd}
+vpn_aoi22_b pn_aoi22_b 0 {vdd}
+vpn_aoi22_c pn_aoi22_c 0 0
+vpn_aoi22_d pn_aoi22_d 0 0
+xpn_aoi22 pn_aoi22_a pn_aoi22_b pn_aoi22_c pn_aoi22_d pn_aoi22_vbp pn_aoi22_y vdd 0 pn_aoi22
+vpn_aoi22_y pn_aoi22_y_load pn_aoi22_y 0
+xpn_aoi22_y_load pn_aoi22_y_load pn_aoi22_vbp pn_aoi22_y_load_y0 pn_aoi22_y_load_y1 pn_aoi22_y_load_y2 pn_aoi22_y_load_y3 vddf 0 pn_inv4
+
+* pn_aoi22 load stage threshold, its output on the reference injector
+xpn_aoi22_vm vm_in pn_aoi22_vbp pn_aoi22_vm_out pn_aoi22_vm_y1 pn_aoi22_vm_y2 pn_aoi22_vm_y3 vddf 0 pn_inv4
+xpn_aoi22_vm_ref pn_aoi22_vm_out pn_aoi22_vbp vddf vddf sg13_lv_pmos w=1.0u l=0.25u
+
 .control
 set num_threads=1
 
@@ -83,6 +97,17 @@ echo "nn_buf_rail_gap_pct = $&nn_buf_rail_gap_pct"
 echo "nn_buf_ion_ua = $&nn_buf_ion_ua"
 set nn_buf_vl_mv = "$&nn_buf_vl_mv"
 
+* pn_aoi22 levels
+let pn_aoi22_y_mv = v(pn_aoi22_y) * 1000
+echo "pn_aoi22 output levels in mV: Y $&pn_aoi22_y_mv"
+let pn_aoi22_vl_mv = pn_aoi22_y_mv
+let pn_aoi22_rail_gap_pct = pn_aoi22_vl_mv / supply / 10
+let pn_aoi22_ion_ua = (i(vpn_aoi22_y)) * 1e6
+echo "pn_aoi22_vl_mv = $&pn_aoi22_vl_mv"
+echo "pn_aoi22_rail_gap_pct = $&pn_aoi22_rail_gap_pct"
+echo "pn_aoi22_ion_ua = $&pn_aoi22_ion_ua"
+set pn_aoi22_vl_mv = "$&pn_aoi22_vl_mv"
+
 * load stage thresholds
 dc vsweep 0 $supply 1m
 let last = length(v(vm_in)) - 1
@@ -118,5 +143,21 @@ let nn_buf_vm_mv = nn_buf_vm_v * 1000
 let nn_buf_margin_mv = nn_buf_vm_mv - $nn_buf_vl_mv
 echo "nn_buf_vm_mv = $&nn_buf_vm_mv"
 echo "nn_buf_margin_mv = $&nn_buf_margin_mv"
+
+* pn_aoi22 load stage threshold
+if vecmin(v(pn_aoi22_vm_out)) ge $supply / 2
+  echo "error: the pn_aoi22 load stage never pulls its output below half the supply"
+  quit 1
+end
+let pn_aoi22_vm_gap = v(pn_aoi22_vm_out) - v(vm_in)
+if pn_aoi22_vm_gap[0] le 0 | pn_aoi22_vm_gap[last] ge 0
+  echo "error: the transfer curve of the pn_aoi22 load stage does not cross V_out = V_in"
+  quit 1
+end
+meas dc pn_aoi22_vm_v when v(pn_aoi22_vm_out)=v(vm_in) cross=1
+let pn_aoi22_vm_mv = pn_aoi22_vm_v * 1000
+let pn_aoi22_margin_mv = pn_aoi22_vm_mv - $pn_aoi22_vl_mv
+echo "pn_aoi22_vm_mv = $&pn_aoi22_vm_mv"
+echo "pn_aoi22_margin_mv = $&pn_aoi22_margin_mv"
 .endc
 .end

@@ -86,7 +86,13 @@ row names its row on signoff/pending.
      - medium
      - ``mdl_dc`` loads every output as the fixture does, and every device
        is sized for all injector currents through it.
-     - not built: ``plan:cell:pn_nand2s``, ``snmdl:spec:pn_nand2s_rail_gap``
+     - the mdl_dc rows come from each cell's views and load every output
+       (tests/mdl_dc.test, mdl_dc-1.3); the stacks of ``pn_aoi22`` are sized
+       so that one stack on meets the rail gap with the guard at tt, ss and
+       sf_hot (``make sizing_cells``, doc/sizing_pn_aoi22.md), and
+       ``spec:pn_aoi22_rail_gap`` passes in CI; ``pn_nand2s``, whose bottom
+       device carries two injectors, is not built (``plan:cell:pn_nand2s``,
+       ``snmdl:spec:pn_nand2s_rail_gap``)
    * - DR9
      - Characterising every side state of every arc brought CI to about 63
        minutes on 2 cores.
@@ -181,10 +187,12 @@ row names its row on signoff/pending.
      - The unit load and C_rcv follow the output's kind: a PN input for
        NMOS drains, an ``nn_buf`` input for PMOS drains. ``nn_buf`` is
        drawn before ``np_oai22``.
-     - the load table of tcl/bench/mdl_dc.tcl by output kind, with P-type
-       stand-in rows in tests/mdl_dc.test; the fixtures and C_rcv are not
-       built (``plan:cell:nn_buf``, ``plan:cell:np_oai22``,
-       ``plan:char:load_index``)
+     - the receiver of each open-drain kind in tcl/library.tcl, read by
+       mdl_dc and ``snmdl::char`` (tests/mdl_dc.test, mdl_dc-1.5;
+       tests/char.test, char-0.1 and char-0.5 for a PMOS drain landing on
+       ``nn_buf`` A); ``nn_buf`` is drawn and characterised, with C_rcv of
+       its A pin in the Liberty (2.89 fF at tt); ``np_oai22`` is not built
+       (``plan:cell:np_oai22``)
    * - DR18
      - The flow's floorplan step runs ``eliminate_dead_logic``, which deletes
        an exit-load MDL cell whose outputs are open and leaves the exit net

@@ -55,6 +55,18 @@ library (snmdl_ss) {
     index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
     index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
   }
+  lu_table_template (delay_pn_aoi22) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+  }
+  power_lut_template (energy_pn_aoi22) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+  }
   cell (inj_bias) {
     area : 45.3600;
     pin (VBP) {
@@ -238,6 +250,399 @@ library (snmdl_ss) {
             "8.06646e-05, 8.06823e-05, 8.06949e-05, 8.07041e-05, 8.07104e-05", \
             "8.07015e-05, 8.07036e-05, 8.07127e-05, 8.0717e-05, 8.07206e-05", \
             "8.07224e-05, 8.07243e-05, 8.07256e-05, 8.07242e-05, 8.0725e-05" \
+          );
+        }
+      }
+    }
+  }
+  cell (pn_aoi22) {
+    area : 16.3296;
+    cell_leakage_power : 8.1832e+07;
+    leakage_power () {
+      value : 1.63664e+08;
+      when : "!A&!B&!C&!D";
+    }
+    leakage_power () {
+      value : 1.22748e+08;
+      when : "A&!B&!C&!D";
+    }
+    leakage_power () {
+      value : 1.22748e+08;
+      when : "!A&B&!C&!D";
+    }
+    leakage_power () {
+      value : 8.18321e+07;
+      when : "A&B&!C&!D";
+    }
+    leakage_power () {
+      value : 1.22748e+08;
+      when : "!A&!B&C&!D";
+    }
+    leakage_power () {
+      value : 8.1832e+07;
+      when : "A&!B&C&!D";
+    }
+    leakage_power () {
+      value : 8.1832e+07;
+      when : "!A&B&C&!D";
+    }
+    leakage_power () {
+      value : 4.0916e+07;
+      when : "A&B&C&!D";
+    }
+    leakage_power () {
+      value : 1.22748e+08;
+      when : "!A&!B&!C&D";
+    }
+    leakage_power () {
+      value : 8.1832e+07;
+      when : "A&!B&!C&D";
+    }
+    leakage_power () {
+      value : 8.18321e+07;
+      when : "!A&B&!C&D";
+    }
+    leakage_power () {
+      value : 4.0916e+07;
+      when : "A&B&!C&D";
+    }
+    leakage_power () {
+      value : 8.18321e+07;
+      when : "!A&!B&C&D";
+    }
+    leakage_power () {
+      value : 4.0916e+07;
+      when : "A&!B&C&D";
+    }
+    leakage_power () {
+      value : 4.0916e+07;
+      when : "!A&B&C&D";
+    }
+    leakage_power () {
+      value : 37.0757;
+      when : "A&B&C&D";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00385603;
+      max_transition : 0.5;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00357796;
+      max_transition : 0.5;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.00362704;
+      max_transition : 0.5;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00332997;
+      max_transition : 0.5;
+    }
+    pin (VBP) {
+      direction : input;
+      capacitance : 0.00757136;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B | C&D)";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.117562, 0.145187, 0.182713, 0.233807, 0.30348", \
+            "0.110022, 0.13774, 0.175403, 0.22665, 0.296487", \
+            "0.0956223, 0.122686, 0.159834, 0.210712, 0.280302", \
+            "0.0641131, 0.091353, 0.129233, 0.180559, 0.248121", \
+            "0.00490201, 0.032049, 0.0675724, 0.115017, 0.18013" \
+          );
+        }
+        rise_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.151207, 0.192825, 0.249671, 0.327344, 0.433556", \
+            "0.151081, 0.192719, 0.249592, 0.327291, 0.433526", \
+            "0.158958, 0.198762, 0.253293, 0.327916, 0.433317", \
+            "0.173493, 0.211161, 0.264048, 0.338574, 0.44226", \
+            "0.219723, 0.252755, 0.300307, 0.369135, 0.467708" \
+          );
+        }
+        cell_fall (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0505687, 0.0621768, 0.0779683, 0.099502, 0.128929", \
+            "0.0586999, 0.0702881, 0.0860794, 0.107629, 0.137073", \
+            "0.0814399, 0.0925625, 0.107947, 0.129165, 0.158354", \
+            "0.138045, 0.150752, 0.16623, 0.185827, 0.213561", \
+            "0.254392, 0.273299, 0.296441, 0.324559, 0.358525" \
+          );
+        }
+        fall_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0722702, 0.0893181, 0.112735, 0.144936, 0.189164", \
+            "0.0723096, 0.0893464, 0.112768, 0.144966, 0.189183", \
+            "0.0751215, 0.0905951, 0.112912, 0.144942, 0.189172", \
+            "0.102606, 0.113647, 0.130691, 0.156618, 0.195227", \
+            "0.189113, 0.200314, 0.214515, 0.232343, 0.258972" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.00041375, 0.000413421, 0.000414126, 0.000410137, 0.000413306", \
+            "0.000147689, 0.00014736, 0.000150217, 0.000150548, 0.000147237", \
+            "-0.000526645, -0.000526974, -0.000527375, -0.000527044, -0.000528195", \
+            "-0.00213382, -0.00213548, -0.00213567, -0.00213642, -0.00213649", \
+            "-0.00613154, -0.00613407, -0.00613534, -0.00613717, -0.00614156" \
+          );
+        }
+        fall_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "-6.08074e-05, -6.01248e-05, -5.95731e-05, -5.94074e-05, -5.83632e-05", \
+            "0.00102418, 0.00102465, 0.00102509, 0.00102526, 0.0010263", \
+            "0.00375615, 0.003755, 0.00375404, 0.00375312, 0.00375309", \
+            "0.0103477, 0.010344, 0.0103403, 0.0103367, 0.0103334", \
+            "0.0268304, 0.0268264, 0.0268209, 0.0268162, 0.0268097" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.129162, 0.156697, 0.194195, 0.245301, 0.315045", \
+            "0.122221, 0.149724, 0.187209, 0.238322, 0.308067", \
+            "0.109478, 0.136405, 0.173364, 0.224021, 0.293386", \
+            "0.083571, 0.110245, 0.147094, 0.197128, 0.264591", \
+            "0.0340092, 0.0602398, 0.0950289, 0.141936, 0.206445" \
+          );
+        }
+        rise_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.171171, 0.213191, 0.270481, 0.348624, 0.455322", \
+            "0.170911, 0.212961, 0.270296, 0.348492, 0.455239", \
+            "0.176109, 0.216936, 0.272759, 0.34905, 0.4548", \
+            "0.185734, 0.22521, 0.279819, 0.355625, 0.460472", \
+            "0.223515, 0.259108, 0.30902, 0.379543, 0.479086" \
+          );
+        }
+        cell_fall (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0531353, 0.0645687, 0.0802039, 0.10161, 0.130944", \
+            "0.0627042, 0.0741289, 0.0897643, 0.111173, 0.1405", \
+            "0.0845733, 0.0958166, 0.111286, 0.132548, 0.16175", \
+            "0.135766, 0.148462, 0.1644, 0.184861, 0.213235", \
+            "0.242174, 0.260345, 0.282759, 0.310357, 0.344401" \
+          );
+        }
+        fall_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0719002, 0.0889617, 0.112418, 0.144667, 0.188956", \
+            "0.0720137, 0.0890629, 0.112519, 0.144756, 0.189023", \
+            "0.0732856, 0.0896001, 0.112593, 0.144781, 0.189048", \
+            "0.0921985, 0.105183, 0.124379, 0.152459, 0.193015", \
+            "0.160521, 0.17267, 0.18889, 0.210526, 0.241078" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.000607368, 0.000606924, 0.000606595, 0.000606991, 0.000606626", \
+            "0.000339005, 0.00033871, 0.000341614, 0.000342009, 0.000338397", \
+            "-0.000339631, -0.000340134, -0.00034028, -0.000340204, -0.000341355", \
+            "-0.00195238, -0.00195378, -0.00195393, -0.00195498, -0.00195505", \
+            "-0.00595518, -0.00595803, -0.0059593, -0.00596113, -0.00596444" \
+          );
+        }
+        fall_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "-0.000180255, -0.000180329, -0.000180317, -0.000180367, -0.000180403", \
+            "0.000892206, 0.000892457, 0.000892576, 0.000892418, 0.000892382", \
+            "0.00360409, 0.00360358, 0.00360294, 0.003603, 0.00360189", \
+            "0.0101802, 0.0101769, 0.010174, 0.0101704, 0.0101682", \
+            "0.0266608, 0.0266569, 0.0266514, 0.0266456, 0.0266391" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.114395, 0.141954, 0.179425, 0.230482, 0.300127", \
+            "0.107054, 0.134681, 0.172264, 0.223445, 0.293229", \
+            "0.0928732, 0.119844, 0.156906, 0.207697, 0.277209", \
+            "0.0624714, 0.0893454, 0.126722, 0.177764, 0.245243", \
+            "0.0039654, 0.0310214, 0.0664076, 0.113639, 0.178422" \
+          );
+        }
+        rise_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.151147, 0.192777, 0.249638, 0.327324, 0.43355", \
+            "0.151021, 0.192669, 0.249555, 0.327267, 0.433517", \
+            "0.158078, 0.198157, 0.253081, 0.328248, 0.433296", \
+            "0.1717, 0.209618, 0.262584, 0.337213, 0.441078", \
+            "0.219356, 0.252199, 0.299454, 0.367851, 0.465986" \
+          );
+        }
+        cell_fall (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0497611, 0.0613306, 0.0770934, 0.0986037, 0.128008", \
+            "0.0579772, 0.0695274, 0.0852783, 0.106787, 0.136197", \
+            "0.080846, 0.09192, 0.107261, 0.128431, 0.157571", \
+            "0.137481, 0.150178, 0.165638, 0.185223, 0.212912", \
+            "0.253844, 0.27275, 0.295889, 0.324, 0.357954" \
+          );
+        }
+        fall_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0722822, 0.089315, 0.112748, 0.14495, 0.189176", \
+            "0.0723164, 0.0893465, 0.11278, 0.144972, 0.189196", \
+            "0.0752427, 0.0907083, 0.112994, 0.144946, 0.189181", \
+            "0.102791, 0.113822, 0.130867, 0.156772, 0.195339", \
+            "0.189261, 0.200456, 0.21466, 0.232512, 0.25916" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        rise_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.00040187, 0.000402621, 0.000402246, 0.000399337, 0.000402506", \
+            "0.000135809, 0.00013548, 0.000138337, 0.000138668, 0.000135357", \
+            "-0.000538525, -0.000538854, -0.000539255, -0.000537844, -0.000538995", \
+            "-0.00214462, -0.00214628, -0.00214755, -0.0021483, -0.00214837", \
+            "-0.00614342, -0.00614595, -0.00614722, -0.00614905, -0.00615236" \
+          );
+        }
+        fall_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "-4.92514e-05, -4.86768e-05, -4.81251e-05, -4.75274e-05, -4.75632e-05", \
+            "0.00103617, 0.00103664, 0.00103697, 0.00103714, 0.00103818", \
+            "0.00376846, 0.0037672, 0.00376613, 0.003765, 0.00376497", \
+            "0.0103597, 0.010356, 0.0103522, 0.0103486, 0.0103453", \
+            "0.0268423, 0.0268383, 0.0268328, 0.026827, 0.0268216" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.130867, 0.158453, 0.195986, 0.24711, 0.316861", \
+            "0.123886, 0.151453, 0.188982, 0.240119, 0.309875", \
+            "0.110957, 0.138002, 0.175048, 0.225757, 0.295148", \
+            "0.0844457, 0.111288, 0.148364, 0.198604, 0.266194", \
+            "0.0344978, 0.0607783, 0.0956414, 0.14266, 0.207332" \
+          );
+        }
+        rise_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.171865, 0.213789, 0.270961, 0.348976, 0.455551", \
+            "0.171744, 0.213683, 0.270877, 0.348918, 0.455517", \
+            "0.177151, 0.217904, 0.273589, 0.349668, 0.455304", \
+            "0.186524, 0.226126, 0.280778, 0.356567, 0.461345", \
+            "0.223682, 0.25936, 0.309403, 0.380101, 0.479872" \
+          );
+        }
+        cell_fall (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0532951, 0.0647491, 0.0804005, 0.101814, 0.13114", \
+            "0.0628468, 0.0742883, 0.0899337, 0.111347, 0.140669", \
+            "0.0846878, 0.0959463, 0.111425, 0.132692, 0.16189", \
+            "0.135866, 0.148565, 0.164508, 0.184982, 0.213363", \
+            "0.242297, 0.260463, 0.282873, 0.31047, 0.344514" \
+          );
+        }
+        fall_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.0722975, 0.0893308, 0.112761, 0.144955, 0.189184", \
+            "0.0723463, 0.0893864, 0.112808, 0.145002, 0.189216", \
+            "0.0735533, 0.0898662, 0.112835, 0.14499, 0.189213", \
+            "0.092413, 0.105403, 0.124593, 0.152653, 0.193181", \
+            "0.160679, 0.172832, 0.189056, 0.210697, 0.241263" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "0.000486408, 0.000485964, 0.000485635, 0.000481711, 0.000485666", \
+            "0.000220205, 0.00021991, 0.000223894, 0.000223209, 0.000219597", \
+            "-0.000454111, -0.000454614, -0.00045476, -0.000454684, -0.000455835", \
+            "-0.00206146, -0.00206286, -0.00206301, -0.00206514, -0.00206413", \
+            "-0.00606102, -0.00606387, -0.00606514, -0.00606697, -0.00607028" \
+          );
+        }
+        fall_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00564521, 0.007745, 0.010626, 0.014578, 0.02");
+          values ( \
+            "-0.000125715, -0.000125789, -0.000125885, -0.000126367, -0.000126403", \
+            "0.000957654, 0.000957797, 0.000957916, 0.000958298, 0.000958262", \
+            "0.00368465, 0.00368404, 0.0036834, 0.00368292, 0.00368289", \
+            "0.0102726, 0.0102693, 0.0102658, 0.0102633, 0.01026", \
+            "0.0267591, 0.0267551, 0.0267496, 0.0267439, 0.0267384" \
           );
         }
       }

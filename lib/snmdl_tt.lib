@@ -55,6 +55,18 @@ library (snmdl_tt) {
     index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
     index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
   }
+  lu_table_template (delay_pn_aoi22) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+  }
+  power_lut_template (energy_pn_aoi22) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+    index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+  }
   cell (inj_bias) {
     area : 45.3600;
     pin (VBP) {
@@ -238,6 +250,399 @@ library (snmdl_tt) {
             "0.000100564, 0.000100686, 0.000100708, 0.000100724, 0.000100736", \
             "0.000100759, 0.000100772, 0.00010075, 0.000100749, 0.000100755", \
             "0.000100762, 0.000100764, 0.000100765, 0.000100767, 0.000100768" \
+          );
+        }
+      }
+    }
+  }
+  cell (pn_aoi22) {
+    area : 16.3296;
+    cell_leakage_power : 1.39436e+08;
+    leakage_power () {
+      value : 2.78872e+08;
+      when : "!A&!B&!C&!D";
+    }
+    leakage_power () {
+      value : 2.09154e+08;
+      when : "A&!B&!C&!D";
+    }
+    leakage_power () {
+      value : 2.09154e+08;
+      when : "!A&B&!C&!D";
+    }
+    leakage_power () {
+      value : 1.39436e+08;
+      when : "A&B&!C&!D";
+    }
+    leakage_power () {
+      value : 2.09154e+08;
+      when : "!A&!B&C&!D";
+    }
+    leakage_power () {
+      value : 1.39436e+08;
+      when : "A&!B&C&!D";
+    }
+    leakage_power () {
+      value : 1.39436e+08;
+      when : "!A&B&C&!D";
+    }
+    leakage_power () {
+      value : 6.97182e+07;
+      when : "A&B&C&!D";
+    }
+    leakage_power () {
+      value : 2.09154e+08;
+      when : "!A&!B&!C&D";
+    }
+    leakage_power () {
+      value : 1.39436e+08;
+      when : "A&!B&!C&D";
+    }
+    leakage_power () {
+      value : 1.39436e+08;
+      when : "!A&B&!C&D";
+    }
+    leakage_power () {
+      value : 6.97182e+07;
+      when : "A&B&!C&D";
+    }
+    leakage_power () {
+      value : 1.39436e+08;
+      when : "!A&!B&C&D";
+    }
+    leakage_power () {
+      value : 6.97182e+07;
+      when : "A&!B&C&D";
+    }
+    leakage_power () {
+      value : 6.97182e+07;
+      when : "!A&B&C&D";
+    }
+    leakage_power () {
+      value : 178.025;
+      when : "A&B&C&D";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00392074;
+      max_transition : 0.5;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0036357;
+      max_transition : 0.5;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.00369024;
+      max_transition : 0.5;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00338778;
+      max_transition : 0.5;
+    }
+    pin (VBP) {
+      direction : input;
+      capacitance : 0.00790502;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B | C&D)";
+      max_capacitance : 0.02;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0881917, 0.108874, 0.13666, 0.174112, 0.224686", \
+            "0.0816148, 0.102229, 0.130047, 0.16759, 0.218289", \
+            "0.0717118, 0.0912611, 0.118234, 0.155075, 0.205225", \
+            "0.0511192, 0.0703201, 0.096794, 0.133405, 0.182915", \
+            "0.0125495, 0.0331422, 0.0596093, 0.0940718, 0.139936" \
+          );
+        }
+        rise_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.11254, 0.142634, 0.183452, 0.238818, 0.313956", \
+            "0.112404, 0.142515, 0.183351, 0.238749, 0.31391", \
+            "0.119537, 0.148384, 0.187839, 0.241516, 0.314455", \
+            "0.131131, 0.159555, 0.196995, 0.248964, 0.321539", \
+            "0.177958, 0.201106, 0.233466, 0.279896, 0.346652" \
+          );
+        }
+        cell_fall (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.031463, 0.0381341, 0.0471232, 0.0592968, 0.0758117", \
+            "0.0397846, 0.0463748, 0.0553142, 0.0674487, 0.0839311", \
+            "0.0625724, 0.0690075, 0.077447, 0.0891556, 0.105268", \
+            "0.107279, 0.117166, 0.129111, 0.143455, 0.160616", \
+            "0.196404, 0.211125, 0.229101, 0.250872, 0.277041" \
+          );
+        }
+        fall_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0417894, 0.0513612, 0.0644279, 0.0822788, 0.106626", \
+            "0.041783, 0.0513689, 0.064449, 0.0822997, 0.106647", \
+            "0.0501156, 0.0574118, 0.0682579, 0.0841515, 0.107084", \
+            "0.0841763, 0.090069, 0.0974501, 0.10857, 0.125952", \
+            "0.159723, 0.168446, 0.179231, 0.192543, 0.208986" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000389402, 0.000378167, 0.000389374, 0.000388564, 0.000378556", \
+            "-7.07585e-05, -7.11932e-05, -7.07861e-05, -7.39955e-05, -7.44036e-05", \
+            "-0.00120976, -0.00121139, -0.00120979, -0.0012106, -0.0012122", \
+            "-0.00391552, -0.00391715, -0.00391795, -0.00391876, -0.00392036", \
+            "-0.0106511, -0.0106528, -0.0106547, -0.010658, -0.0106644" \
+          );
+        }
+        fall_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000231351, 0.000232972, 0.000233227, 0.000234092, 0.000235184", \
+            "0.00208964, 0.0020903, 0.00208935, 0.00209022, 0.00209011", \
+            "0.0067704, 0.00676662, 0.00676327, 0.00676054, 0.00675803", \
+            "0.018044, 0.0180378, 0.0180308, 0.0180233, 0.018016", \
+            "0.0462039, 0.0461989, 0.0461932, 0.0461856, 0.0461759" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.09766, 0.118038, 0.145613, 0.182893, 0.23335", \
+            "0.0922172, 0.1125, 0.139978, 0.177199, 0.227618", \
+            "0.0838484, 0.103366, 0.130103, 0.166634, 0.216437", \
+            "0.0682617, 0.0872333, 0.113267, 0.149078, 0.197523", \
+            "0.039475, 0.0590217, 0.0845309, 0.118221, 0.163551" \
+          );
+        }
+        rise_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.128406, 0.158771, 0.199892, 0.255581, 0.331053", \
+            "0.128149, 0.158549, 0.199704, 0.25544, 0.330955", \
+            "0.132848, 0.162344, 0.202521, 0.257101, 0.331203", \
+            "0.141281, 0.170003, 0.208718, 0.262019, 0.335588", \
+            "0.178538, 0.20364, 0.238276, 0.286767, 0.355068" \
+          );
+        }
+        cell_fall (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0334184, 0.0399914, 0.0488925, 0.0609879, 0.0774347", \
+            "0.0420878, 0.0486313, 0.0575081, 0.0695831, 0.0860117", \
+            "0.0623645, 0.0689732, 0.0776168, 0.0894844, 0.105722", \
+            "0.102198, 0.111535, 0.123008, 0.137143, 0.154651", \
+            "0.181623, 0.195434, 0.212295, 0.232773, 0.257581" \
+          );
+        }
+        fall_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0415477, 0.0511223, 0.064197, 0.0820645, 0.106441", \
+            "0.0416193, 0.0511759, 0.0642546, 0.0821216, 0.106491", \
+            "0.0465429, 0.0548017, 0.0665804, 0.0832898, 0.106796", \
+            "0.0718828, 0.0787535, 0.0879389, 0.100889, 0.120347", \
+            "0.133191, 0.14135, 0.151969, 0.165803, 0.183913" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000659402, 0.000646967, 0.000659374, 0.000658564, 0.000646156", \
+            "0.000195642, 0.000195207, 0.000195614, 0.000191204, 0.000190796", \
+            "-0.000950558, -0.000952193, -0.000950586, -0.000951396, -0.000953004", \
+            "-0.00366472, -0.00366635, -0.00366715, -0.00366796, -0.00366836", \
+            "-0.0104063, -0.010408, -0.0104099, -0.010412, -0.0104184" \
+          );
+        }
+        fall_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "6.71913e-05, 6.73718e-05, 6.64269e-05, 6.60924e-05, 6.5984e-05", \
+            "0.0019028, 0.0019031, 0.00190215, 0.00190302, 0.00190291", \
+            "0.0065532, 0.00655062, 0.00654847, 0.00654694, 0.00654443", \
+            "0.0178124, 0.0178062, 0.0177992, 0.0177929, 0.0177856", \
+            "0.0459699, 0.0459649, 0.0459592, 0.0459516, 0.0459431" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0860099, 0.106625, 0.134352, 0.17176, 0.222301", \
+            "0.079628, 0.100165, 0.127908, 0.165383, 0.216023", \
+            "0.0699172, 0.0893809, 0.116289, 0.15306, 0.203139", \
+            "0.0502119, 0.0692383, 0.0954567, 0.131721, 0.181011", \
+            "0.0119745, 0.0325228, 0.0589241, 0.0932894, 0.139003" \
+          );
+        }
+        rise_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.112497, 0.142597, 0.183423, 0.238798, 0.313948", \
+            "0.112361, 0.142477, 0.18332, 0.238729, 0.313902", \
+            "0.118718, 0.147675, 0.187315, 0.241261, 0.314569", \
+            "0.13027, 0.158396, 0.195917, 0.247948, 0.320603", \
+            "0.177786, 0.200858, 0.233082, 0.279297, 0.345758" \
+          );
+        }
+        cell_fall (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0309861, 0.0376287, 0.0466075, 0.0587649, 0.0752594", \
+            "0.0393725, 0.0459269, 0.0548465, 0.0669578, 0.083421", \
+            "0.0621909, 0.0686375, 0.077055, 0.0887356, 0.104821", \
+            "0.106921, 0.116804, 0.128743, 0.143078, 0.160228", \
+            "0.196048, 0.210769, 0.228745, 0.250515, 0.276681" \
+          );
+        }
+        fall_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0417906, 0.0513593, 0.0644345, 0.0822867, 0.106636", \
+            "0.0418384, 0.051361, 0.0644496, 0.0823031, 0.106653", \
+            "0.0502436, 0.0575292, 0.0683481, 0.0842209, 0.107126", \
+            "0.0842604, 0.0901616, 0.09757, 0.108696, 0.126069", \
+            "0.15983, 0.168552, 0.17934, 0.192651, 0.209094" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        rise_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000375002, 0.000363767, 0.000373774, 0.000374164, 0.000364156", \
+            "-8.51585e-05, -8.55932e-05, -8.51861e-05, -8.83955e-05, -8.88036e-05", \
+            "-0.00122416, -0.00122579, -0.00122419, -0.001225, -0.0012266", \
+            "-0.00392992, -0.00393155, -0.00393235, -0.00393316, -0.00393476", \
+            "-0.0106655, -0.0106672, -0.0106691, -0.0106724, -0.0106788" \
+          );
+        }
+        fall_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000245991, 0.000247372, 0.000247627, 0.000248492, 0.000248384", \
+            "0.00210488, 0.0021047, 0.00210495, 0.00210462, 0.00210451", \
+            "0.0067848, 0.00678222, 0.00677887, 0.00677614, 0.00677363", \
+            "0.0180596, 0.0180522, 0.0180452, 0.0180377, 0.0180304", \
+            "0.0462183, 0.0462145, 0.0462076, 0.0462, 0.0461903" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0990581, 0.119489, 0.147103, 0.184406, 0.234874", \
+            "0.0935568, 0.113908, 0.141438, 0.178692, 0.229128", \
+            "0.0849409, 0.104587, 0.131426, 0.168028, 0.217872", \
+            "0.0688438, 0.0879172, 0.114092, 0.150092, 0.198711", \
+            "0.0398175, 0.0593924, 0.0849423, 0.118694, 0.164117" \
+          );
+        }
+        rise_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.129047, 0.159337, 0.200356, 0.255937, 0.331293", \
+            "0.128925, 0.159235, 0.20027, 0.255873, 0.331252", \
+            "0.133695, 0.163175, 0.203291, 0.257751, 0.331672", \
+            "0.141749, 0.170612, 0.209435, 0.262766, 0.336319", \
+            "0.178627, 0.203781, 0.238484, 0.287081, 0.355525" \
+          );
+        }
+        cell_fall (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0335028, 0.0400888, 0.0490033, 0.0611115, 0.0775681", \
+            "0.0421628, 0.0487169, 0.0576045, 0.0696899, 0.0861262", \
+            "0.0624274, 0.0690401, 0.0776958, 0.0895733, 0.105819", \
+            "0.10227, 0.111606, 0.12308, 0.137216, 0.154728", \
+            "0.18172, 0.195526, 0.212381, 0.232855, 0.25766" \
+          );
+        }
+        fall_transition (delay_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.0417939, 0.0513726, 0.064441, 0.082292, 0.10664", \
+            "0.0418302, 0.0513905, 0.064464, 0.082317, 0.106662", \
+            "0.0467026, 0.0549686, 0.0667493, 0.083453, 0.106944", \
+            "0.0720017, 0.0788727, 0.0880633, 0.101026, 0.120487", \
+            "0.133286, 0.141448, 0.152069, 0.165908, 0.184021" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000480602, 0.000469367, 0.000480574, 0.000479764, 0.000468556", \
+            "2.04415e-05, 2.12068e-05, 2.04139e-05, 1.72045e-05, 1.67964e-05", \
+            "-0.00111856, -0.00112019, -0.00111979, -0.0011194, -0.001121", \
+            "-0.00382672, -0.00382715, -0.00382795, -0.00382876, -0.00382916", \
+            "-0.0105635, -0.0105652, -0.0105671, -0.0105692, -0.0105744" \
+          );
+        }
+        fall_power (energy_pn_aoi22) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5");
+          index_2 ("0.00581874, 0.007923, 0.010788, 0.014689, 0.02");
+          values ( \
+            "0.000152391, 0.000152572, 0.000151627, 0.000151292, 0.000151184", \
+            "0.00200516, 0.0020051, 0.00200535, 0.00200502, 0.00200491", \
+            "0.006678, 0.00667542, 0.00667327, 0.00667054, 0.00666923", \
+            "0.0179528, 0.0179466, 0.0179396, 0.0179321, 0.0179248", \
+            "0.0461175, 0.0461125, 0.0461068, 0.0460992, 0.0460895" \
           );
         }
       }

@@ -8,6 +8,7 @@ namespace eval snmdl::library {
     # template is tcl/snmdl/templates/FAMILY.cdl.
     variable families {
         pn_inv   {file pn   prefix inv}
+        pn_aoi   {file pn   prefix aoi}
         nn_buf   {file nn   prefix buf}
         inj_bias {file bias prefix inj}
     }
@@ -17,6 +18,7 @@ namespace eval snmdl::library {
     variable cells {
         pn_inv4  {family pn_inv options {-drains 4} kit sg13g2_inv_1}
         nn_buf   {family nn_buf options {} kit sg13g2_inv_1}
+        pn_aoi22 {family pn_aoi options {} kit sg13g2_a22oi_1}
         inj_bias {family inj_bias options {}}
     }
 

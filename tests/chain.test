@@ -248,7 +248,7 @@ test chain-6.4 {an MDL chain has one bias instance} -body {
 
 test chain-6.5 {an unknown load fails} -body {
     fails {snmdl::chain::deck delay [dict replace $mdl load pn_fo2] tt}
-} -result {unknown load 'pn_fo2', expected one of: pn_fo1 pn_all kit_fo1 kit_fo4}
+} -result {unknown load 'pn_fo2', expected one of: pn_fo1 pn_all kit_fo1 kit_fo4 aoi_fo1 kit_aoi_fo1 nn_mixed kit_mixed}
 
 test chain-6.6 {an unknown deck kind fails} -body {
     fails {snmdl::chain::deck ac $mdl tt}
@@ -317,7 +317,33 @@ test chain-7.3 {no full swing at 1 GHz leaves no PDP} -body {
     set short [lreplace $rows 0 0 [dict replace [lindex $rows 0] swing_1ghz 0]]
     lassign [snmdl::chain::tables $short] delays powers
     lindex [split $powers \n] 2
-} -match glob -result {*no full swing (input 0.03 to 1.19 V, output 0.04 to 1.21 V) | no full swing (input 0.03 to 0.04 V, output 1.20 to 1.20 V) | no full swing |}
+} -match glob -result {*no full swing (input 0.03 to 1.19 V, output 0.04 to 1.21 V) | no full swing (input 0.03 to 0.04 V, output 1.20 to 1.20 V) | no full swing | no full swing | no full swing | no full swing |}
+
+# power at the activity rate from the 1 GHz energy a cycle
+proc activity_of {power static swing} {
+    snmdl::chain::activity [dict create power_1ghz_uw $power static_mean_a $static swing_1ghz $swing \
+        mean_ps 50.0] 1.2 1e9
+}
+
+test chain-7.7 {the activity power is the static power plus five cycles' energy} -body {
+    dict map {key value} [activity_of 40.0 10e-6 1] {format %.4f $value}
+} -result {cycle_fj 28.0000 activity_uw 152.0000 activity_pdp_fj 7.6000}
+
+test chain-7.8 {a 1 GHz run at the static power gives no cycle energy} -body {
+    dict get [activity_of 12.0 10e-6 1] cycle_fj
+} -result 0.0
+
+test chain-7.9 {a 1 GHz run just below the static power fails} -body {
+    fails {activity_of 11.999 10e-6 1}
+} -result {the 1 GHz run gives 11.999 uW, below the static 12 uW}
+
+test chain-7.10 {a run short of full swing gives no activity power} -body {
+    activity_of 40.0 10e-6 0
+} -result {}
+
+test chain-7.11 {a row that swung at 1 GHz but has no activity power is refused} -body {
+    fails {snmdl::chain::tables [lreplace $rows 0 0 [dict remove [lindex $rows 0] activity_uw]]}
+} -result {table: pn_inv4 pn_fo1 tt has no figure activity_uw}
 
 test chain-7.4 {a missing figure is refused} -body {
     fails {snmdl::chain::tables [lreplace $rows 1 1 [dict remove [lindex $rows 1] static_high_a]]}
@@ -378,17 +404,240 @@ test chain-7.16 {the mean is half the pair delay over both edges} -body {
     snmdl::chain::picoseconds {rise_s 80e-12 fall_s 90e-12 pair_rise_s 170e-12 pair_fall_s 190e-12}
 } -result {rise_ps 80.0 fall_ps 90.0 mean_ps 90.0}
 
+# held inputs in the static figures
+test chain-1.15 {the current of the inputs held low is read} -body {
+    dict get [snmdl::chain::figures static [case static_held.out]] held_a
+} -result 0.000116197
+
+test chain-1.16 {a static run without the held current fails} -body {
+    fails {snmdl::chain::figures static [case static_noheld.out]}
+} -result {figure held_a was not printed}
+
+test chain-1.17 {a held current with a unit stuck on fails} -body {
+    fails {snmdl::chain::figures static [case static_heldunit.out]}
+} -match glob -result {figure held_a is not a number*}
+
+# mixed and AOI chains, from the hand-written stand-ins
+set mixed [file join $root build test chain mixed]
+file mkdir $mixed
+foreach name {nn_buf sg13g2_inv_1 pn_inv4 sg13g2_a22oi_1 inj_bias a_less} {
+    file copy -force [file join $cases mixed.spice] [file join $mixed $name.spice]
+}
+file copy -force [file join $cases pn_aoi22.spice] [file join $mixed pn_aoi22.spice]
+
+proc mixed {load cell {kind static} args} {
+    snmdl::chain::deck $kind [dict create cell $cell bias inj_bias folder $::mixed load $load] tt {*}$args
+}
+
+# a setup added to the table for one test, removed again after it
+proc with_load {load spec script} {
+    dict set snmdl::chain::loads $load $spec
+    try {
+        uplevel 1 $script
+    } finally {
+        dict unset snmdl::chain::loads $load
+    }
+}
+
+test chain-9.1 {NN chain: inverters and nn_buf alternate, a receiver on every nn_buf output} -body {
+    set deck [mixed nn_mixed nn_buf]
+    list [lines $deck { sg13g2_inv_1$}] [lines $deck { nn_buf$}] [lines $deck {^xr[246] n[246] VBP .* pn_inv4$}] \
+        [lines $deck {^x[1357] }] [lines $deck {^cw_}]
+} -result {4 3 3 4 6}
+
+test chain-9.2 {NN chain: Y1 of every nn_buf is open and the bias gives VBP and VBN} -body {
+    set deck [mixed nn_mixed nn_buf]
+    list [lines $deck {^x[246] \S+ VBN n[246] open_[246]_y1 }] [lines $deck {^xbias VBP VBN VDDB 0 inj_bias$}]
+} -result {3 1}
+
+test chain-9.3 {NN chain: the middle nn_buf takes its input through vim, added to its supply} -body {
+    set deck [mixed nn_mixed nn_buf]
+    list [lines $deck {^vim n3 m_in 0$}] [lines $deck {^x4 m_in VBN n4 \S+ VDDM 0 nn_buf$}] \
+        [lines $deck {^let i_high = -i\(vddm\) \+ i\(vim\)$}] [lines $deck {^let i_low = -i\(vddm\) \+ i\(vim\)$}]
+} -result {1 1 1 1}
+
+test chain-9.4 {NN chain: the rate deck adds the mean input current} -body {
+    set deck [mixed nn_mixed nn_buf rate 1e9]
+    list [lines $deck {^meas tran i_input avg i\(vim\) }] [lines $deck {^let i_supply = -i_avg \+ i_input$}]
+} -result {1 1}
+
+test chain-9.5 {kit in place of nn_buf: the same nets, no vim} -body {
+    set deck [mixed kit_mixed sg13g2_inv_1 rate 1e9]
+    list [lines $deck { sg13g2_inv_1$}] [lines $deck {^xr[246] n[246] VBP .* pn_inv4$}] [lines $deck {vim}] \
+        [lines $deck {^x4 n4 n3 VDDM 0 sg13g2_inv_1$}] [lines $deck {^let i_supply = -i_avg$}]
+} -result {7 3 0 1 1}
+
+test chain-9.6 {pn_aoi22: B open, C and D held low, those of the middle stage on their own source} -body {
+    set deck [mixed aoi_fo1 pn_aoi22]
+    list [lines $deck {^x[1-7] n[0-6] open_[1-7]_b held held VBP \S+ VDD 0 pn_aoi22$}] \
+        [lines $deck {^x4 n3 open_4_b held_m held_m VBP n4 VDDM 0 pn_aoi22$}] \
+        [lines $deck {^vheld held 0 0$}] [lines $deck {^vheldm held_m 0 0$}] [lines $deck {^let i_held = i\(vheldm\)$}]
+} -result {6 1 1 1 1}
+
+test chain-9.7 {sg13g2_a22oi_1: A1 switches, A2 on VDD, B1 and B2 held low} -body {
+    set deck [mixed kit_aoi_fo1 sg13g2_a22oi_1]
+    list [lines $deck {^x[1-6] n[1-6] n[0-5] VDD held held VDD 0 sg13g2_a22oi_1$}] \
+        [lines $deck {^x4 n4 n3 VDD held_m held_m VDDM 0 sg13g2_a22oi_1$}] [lines $deck {^xbias}]
+} -result {5 1 0}
+
+test chain-9.8 {a chain without held inputs prints a held current of 0} -body {
+    lines [snmdl::chain::deck static $mdl tt] {^let i_held = 0$}
+} -result 1
+
+test chain-9.9 {a held input the cell lacks fails} -body {
+    with_load test_held {cell pn_aoi22 chain {{bias VBP held {E low}}}} {
+        fails {mixed test_held pn_aoi22}
+    }
+} -result {pn_aoi22 has no port E}
+
+test chain-9.10 {a garbled held level fails} -body {
+    with_load test_held {cell pn_aoi22 chain {{bias VBP held {C 0}}}} {
+        fails {mixed test_held pn_aoi22}
+    }
+} -result {pn_aoi22: input C is held '0', not high or low}
+
+test chain-9.11 {a switching input the cell lacks fails} -body {
+    with_load test_in {cell a_less chain {{}}} {
+        fails {mixed test_in a_less}
+    }
+} -result {a_less has no port A}
+
+test chain-9.12 {a receiver without input A fails} -body {
+    with_load test_rx {cell nn_buf chain {{cell sg13g2_inv_1} {receiver a_less}}} {
+        fails {mixed test_rx nn_buf}
+    }
+} -result {a_less has no port A}
+
+test chain-9.13 {an output port the cell lacks fails} -body {
+    with_load test_out {cell nn_buf chain {{cell sg13g2_inv_1} {out Y}}} {
+        fails {mixed test_out nn_buf}
+    }
+} -result {nn_buf has no port Y}
+
+# the measured cell must fall on stage 4: roles repeat from stage 1
+foreach {id chain result} {
+    1 {{cell sg13g2_inv_1} {}}                                   ok
+    2 {{} {cell sg13g2_inv_1}}                                   fails
+    3 {{} {cell sg13g2_inv_1} {cell sg13g2_inv_1}}               ok
+    4 {{cell sg13g2_inv_1} {} {cell sg13g2_inv_1}}               fails
+    5 {{cell sg13g2_inv_1} {cell sg13g2_inv_1} {cell sg13g2_inv_1} {}} ok
+    6 {{} {cell sg13g2_inv_1} {cell sg13g2_inv_1} {cell sg13g2_inv_1}} fails
+} {
+    test chain-9.[expr {$id + 13}] "roles $chain" -body {
+        with_load test_roles [list cell sg13g2_inv_1 chain $chain] {
+            fails {mixed test_roles sg13g2_inv_1}
+        }
+    } -result [expr {$result eq "ok" ? "no error" : "load test_roles: stage 4 is not sg13g2_inv_1"}]
+}
+
+test chain-9.20 {a load without stages fails} -body {
+    with_load test_none {cell sg13g2_inv_1 chain {}} {
+        fails {mixed test_none sg13g2_inv_1}
+    }
+} -result {load test_none has no stages}
+
+test chain-9.21 {the held levels of a setup} -body {
+    list [snmdl::chain::held_levels kit_aoi_fo1] [snmdl::chain::held_levels pn_all]
+} -result {{high low low} {}}
+
+test chain-9.22 {the mean of the stage's own edges} -body {
+    dict map {name value} [snmdl::chain::picoseconds {rise_s 60e-12 fall_s 70e-12 pair_rise_s 170e-12 pair_fall_s 190e-12} edges] {
+        format %.3f $value
+    }
+} -result {rise_ps 60.000 fall_ps 70.000 mean_ps 65.000}
+
+test chain-9.23 {an unknown mean fails} -body {
+    fails {snmdl::chain::picoseconds {rise_s 60e-12 fall_s 70e-12 pair_rise_s 170e-12 pair_fall_s 190e-12} stage}
+} -result {unknown mean 'stage', expected pair or edges}
+
+test chain-9.24 {the hand figure refuses a chain of a cell without drains} -body {
+    fails {snmdl::chain::deck hand [dict create cell pn_aoi22 bias inj_bias folder $mixed load aoi_fo1] tt 0.07 40e-12}
+} -result {the hand figure is for PN loads only}
+
+test chain-9.25 {compare refuses an unknown setup before any run} -body {
+    fails {snmdl::chain::compare $mixed [file join $mixed run] [file join $mixed doc.md] -setups {pn_fo1 pn_fo2}}
+} -result {unknown load 'pn_fo2', expected one of: pn_fo1 pn_all kit_fo1 kit_fo4 aoi_fo1 kit_aoi_fo1 nn_mixed kit_mixed}
+
+# the document with every setup
+set all {}
+foreach load [dict keys $snmdl::chain::loads] {
+    set cell [dict get $snmdl::chain::loads $load cell]
+    foreach corner {tt ss} {
+        lappend all [dict merge [dict create cell $cell load $load corner $corner] $row]
+    }
+}
+set every [dict replace $info corners {tt ss}]
+
+test chain-10.1 {every setup has a row in both tables and a ratio} -body {
+    set text [snmdl::chain::document $every $all $areas $hand]
+    list [regexp -all -line {^\| nn_buf \| between } $text] [regexp -all -line {^\| pn_aoi22 \| fan-out 1, A switching} $text] \
+        [regexp -all -line {^\| sg13g2_a22oi_1 \| fan-out 1, A1 switching} $text] \
+        [string match {*| `nn_buf` over sg13g2_inv_1 in its place | 1.00 | 1.00 |*} $text] \
+        [string match {*| `pn_aoi22` over sg13g2_a22oi_1, both at fan-out 1 | 1.00 | 1.00 |*} $text] \
+        [regexp -all -line {^### } $text]
+} -result {4 4 4 1 1 3}
+
+test chain-10.2 {the current of the held inputs is given for pn_aoi22 alone} -body {
+    set text [snmdl::chain::document $every [lmap r $all {dict replace $r held_a 1.16e-4}] $areas $hand]
+    list [regexp -all {the injectors of the inputs held low take 116 uA at tt and 116 uA at ss} $text] \
+        [string match {*This page holds `pn_inv4` against sg13g2_inv_1, `pn_aoi22` against sg13g2_a22oi_1 and `nn_buf` against sg13g2_inv_1.*} $text]
+} -result {1 1}
+
+test chain-10.3 {pn_aoi22 without its kit row is refused} -body {
+    fails {snmdl::chain::document $every [lsearch -all -inline -not -regexp $all {load kit_aoi_fo1}] $areas $hand}
+} -result {table: 0 results for kit_aoi_fo1 at tt, expected one}
+
+test chain-10.4 {the kit row without pn_aoi22 is refused} -body {
+    fails {snmdl::chain::document $every [lsearch -all -inline -not -regexp $all {load aoi_fo1}] $areas $hand}
+} -result {table: 0 results for aoi_fo1 at tt, expected one}
+
+test chain-10.5 {without pn_all there is no hand figure, and nothing is missed} -body {
+    set rows2 [lsearch -all -inline -not -regexp $all {load (pn_|kit_fo)}]
+    set text [snmdl::chain::document $every $rows2 $areas {}]
+    list [regexp -all -line {^## } $text] [string match "*## Misses\n\nNone.*" $text] \
+        [string match {*The `inj_bias` instance draws*} $text]
+} -result {6 1 1}
+
+# without pn_all the first MDL setup of the table gives the bias current
+foreach {id order} {1 {} 2 -decreasing} {
+    test chain-10.[expr {$id + 5}] "the bias current without pn_all, rows in [expr {$id == 1 ? "table" : "reverse"}] order" -body {
+        set rows2 {}
+        foreach r [lsearch -all -inline -not -regexp $all {load (pn_|kit_fo)}] {
+            switch -- [dict get $r load] {
+                aoi_fo1 {dict set r bias_a 3e-4}
+                nn_mixed {dict set r bias_a 4e-4}
+            }
+            lappend rows2 $r
+        }
+        if {$order ne ""} {
+            set rows2 [lreverse $rows2]
+        }
+        string match {*draws 300 uA at * and 300 uA at * from its own supply*} [snmdl::chain::document $every $rows2 $areas {}]
+    } -result 1
+}
+
+test chain-10.8 {the bias current is that of pn_all, whichever setup comes first} -body {
+    set rows2 [lmap r $all {expr {[dict get $r load] eq "pn_all" ? [dict replace $r bias_a 2e-4] : $r}}]
+    string match {*draws 200 uA at tt and 200 uA at ss from its own supply*} [snmdl::chain::document $every $rows2 $areas $hand]
+} -result 1
+
+test chain-10.9 {a PDP with a trailing zero keeps two decimals} -body {
+    lassign [snmdl::chain::tables [list [dict replace [lindex $rows 0] pdp_fj 1.9]]] delays powers
+    string match {*| 1.90 | 14.88 |*} [lindex [split $powers \n] 2]
+} -result 1
+
 # short run on the extracted netlists at tt
 set run [file join $root build test chain]
 set netlists [file join $run extracted]
 file delete -force $netlists [file join $run signoff] [file join $run tt]
 set extracted [catch {exec sh -c "cd '$root' && signoff extract -j 1 signoff/snmdl.toml \
-    pn_inv4 inj_bias sg13g2_inv_1 --to '$netlists' --out '[file join $run signoff]' 2>&1"} message]
+    pn_inv4 inj_bias sg13g2_inv_1 nn_buf --to '$netlists' --out '[file join $run signoff]' 2>&1"} message]
 
-test chain-8.1 {signoff extracts the three cells} -body {
+test chain-8.1 {signoff extracts the four cells} -body {
     list $extracted [file isfile [file join $netlists pn_inv4.spice]] \
-        [file isfile [file join $netlists inj_bias.spice]] [file isfile [file join $netlists sg13g2_inv_1.spice]]
-} -result {0 1 1 1}
+        [file isfile [file join $netlists inj_bias.spice]] [file isfile [file join $netlists sg13g2_inv_1.spice]] \
+        [file isfile [file join $netlists nn_buf.spice]]
+} -result {0 1 1 1 1}
 
 test chain-8.2 {pn_inv4 with every drain loaded: delays of a few tens of ps} -body {
     set delay [snmdl::chain::variant_delay [file join $run tt pn_all delay] tt $netlists]
@@ -416,5 +665,22 @@ test chain-8.4 {the hand figure for the pn_inv4 rise lands within a factor of 2}
             [snmdl::spice::slurp [file join $run tt pn_all delay run.out]]] out_at_input_v]]
     dict get [snmdl::chain::hand $setup tt [file join $run tt pn_all hand] $stage] agrees
 } -result 1
+
+test chain-8.5 {nn_buf between inverters: its injector current, read at its input, only while the input is high} -body {
+    set setup [dict create cell nn_buf bias inj_bias folder $netlists load nn_mixed]
+    set static [snmdl::chain::simulate static $setup tt [file join $run tt nn_mixed static]]
+    list [expr {[dict get $static static_high_a] > 20e-6 && [dict get $static static_high_a] < 100e-6}] \
+        [expr {abs([dict get $static static_low_a]) < 1e-6}] [dict get $static held_a]
+} -result {1 1 0.0}
+
+test chain-8.6 {the pn_aoi22 stand-in: the inputs held low draw two injector currents} -body {
+    file copy -force [file join $cases pn_aoi22.spice] [file join $netlists pn_aoi22.spice]
+    set setup [dict create cell pn_aoi22 bias inj_bias folder $netlists load aoi_fo1]
+    set static [snmdl::chain::simulate static $setup tt [file join $run tt aoi_fo1 static]]
+    set held [dict get $static held_a]
+    list [expr {$held > 40e-6 && $held < 200e-6}] \
+        [expr {abs([dict get $static static_high_a] - $held) < 1e-6}] \
+        [expr {[dict get $static static_low_a] > 1.3 * $held}]
+} -result {1 1 1}
 
 cleanupTests

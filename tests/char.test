@@ -316,6 +316,78 @@ test char-11.6 "a table too small to check between points fails" -body {
     snmdl::recheck::points {{0.01 0.03} {0.006 0.02}}
 } -returnCodes error -match glob -result "a table needs at least 3 slews*"
 
+# the recheck over side states: a delay against the slowest, a slew and
+# an energy against the span
+test char-11.7 "a delay must match the slowest side state, given in either order" -body {
+    list [snmdl::recheck::timing_within delay 120e-12 {100e-12 120e-12}] \
+        [snmdl::recheck::timing_within delay 100e-12 {100e-12 120e-12}] \
+        [snmdl::recheck::timing_within delay 125.9e-12 {100e-12 120e-12}] \
+        [snmdl::recheck::timing_within delay 126.1e-12 {100e-12 120e-12}] \
+        [snmdl::recheck::timing_within delay 114.1e-12 {100e-12 120e-12}]
+} -result {1 0 1 0 1}
+
+test char-11.8 "a slew may lie anywhere in the span, and 5% past either end" -body {
+    list [snmdl::recheck::timing_within slew 110e-12 {100e-12 120e-12}] \
+        [snmdl::recheck::timing_within slew 95.1e-12 {100e-12 120e-12}] \
+        [snmdl::recheck::timing_within slew 94.9e-12 {100e-12 120e-12}] \
+        [snmdl::recheck::timing_within slew 125.9e-12 {100e-12 120e-12}] \
+        [snmdl::recheck::timing_within slew 126.1e-12 {100e-12 120e-12}]
+} -result {1 1 0 1 0}
+
+test char-11.9 "an energy may lie in the span or within the factor of either end" -body {
+    list [snmdl::recheck::energy_within 1.5e-15 {1.0e-15 2.0e-15}] \
+        [snmdl::recheck::energy_within 2.69e-15 {1.0e-15 2.0e-15}] \
+        [snmdl::recheck::energy_within 2.71e-15 {1.0e-15 2.0e-15}] \
+        [snmdl::recheck::energy_within 0.75e-15 {1.0e-15 2.0e-15}] \
+        [snmdl::recheck::energy_within 0.73e-15 {1.0e-15 2.0e-15}]
+} -result {1 1 0 1 0}
+
+test char-11.10 "an AOI22 input is rechecked in its three side states, an inverter input in one" -body {
+    list [llength [snmdl::recheck::states [snmdl::char::describe pn_aoi22] A]] \
+        [snmdl::recheck::states [snmdl::char::describe pn_inv4] A]
+} -result {3 {{}}}
+
+# one output in two side states, listed in either order
+set fast [dict create output Y sense negative_unate state {B 1 C 0 D 0} delay_rise 50e-12 delay_fall 40e-12 \
+    slew_rise 90e-12 slew_fall 60e-12 energy 1.0e-15]
+set slow [dict create output Y sense negative_unate state {B 1 C 1 D 0} delay_rise 60e-12 delay_fall 41e-12 \
+    slew_rise 100e-12 slew_fall 62e-12 energy 1.1e-15]
+set table_arc [dict create cell x pin Y related A sense negative_unate \
+    cell_rise {{0.01 0.1} {0.001 0.01} {{0.060 0.060} {0.060 0.060}}} \
+    cell_fall {{0.01 0.1} {0.001 0.01} {{0.041 0.041} {0.041 0.041}}} \
+    rise_transition {{0.01 0.1} {0.001 0.01} {{0.095 0.095} {0.095 0.095}}} \
+    fall_transition {{0.01 0.1} {0.001 0.01} {{0.061 0.061} {0.061 0.061}}}]
+# The Liberty energy comes from a stand-in that gives 1.05 fJ while judge runs
+proc judged {arc entries} {
+    rename ::snmdl::recheck::energy_sum ::energy_sum_saved
+    proc ::snmdl::recheck::energy_sum {args} {return 1.05e-15}
+    set code [catch {snmdl::recheck::judge {} tt x A 10e-12 5e-15 [list $arc] $entries} items]
+    rename ::snmdl::recheck::energy_sum {}
+    rename ::energy_sum_saved ::snmdl::recheck::energy_sum
+    if {$code} {
+        return -code error $items
+    }
+    lmap item $items {lrange $item 0 1}
+}
+
+test char-11.11 "tables in the slowest side state pass, whichever state comes first" -body {
+    list [judged $table_arc [list $fast $slow]] [string equal [judged $table_arc [list $fast $slow]] \
+        [judged $table_arc [list $slow $fast]]]
+} -result {{{x/tt/delay/A-Y/rise 1} {x/tt/slew/A-Y/rise 1} {x/tt/delay/A-Y/fall 1} {x/tt/slew/A-Y/fall 1} {x/tt/energy/Y 1}} 1}
+
+test char-11.12 "a rise table taken in the quickest side state fails" -body {
+    set quick [dict replace $table_arc cell_rise {{0.01 0.1} {0.001 0.01} {{0.050 0.050} {0.050 0.050}}}]
+    lindex [judged $quick [list $slow $fast]] 0
+} -result {x/tt/delay/A-Y/rise 0}
+
+test char-11.13 "an arc of the wrong sense fails" -body {
+    judged [dict replace $table_arc sense positive_unate] [list $fast $slow]
+} -result {{x/tt/arc/A-Y 0}}
+
+test char-11.14 "an output with no arc fails" -body {
+    judged [dict replace $table_arc pin Z] [list $fast]
+} -result {{x/tt/arc/A-Y 0}}
+
 # input capacitance from the charge of the two edges
 proc swing {first second {start 0}} {
     set figures [dict create q_vi_a_1_c $first i_vi_a_1_c 0.0 q_vi_a_2_c $second i_vi_a_2_c 0.0]

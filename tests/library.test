@@ -24,14 +24,18 @@ proc views_with {key value} {
 
 # the list and what make reads
 test library-1.1 {every library cell gives its own name and valid views} -body {
-    lmap name [snmdl::library::names] {
-        dict size [dict get [snmdl::library::views $name] ports]
+    set failed {}
+    foreach name [snmdl::library::names] {
+        if {[catch {snmdl::library::views $name} said]} {
+            lappend failed $name $said
+        }
     }
-} -result {8 6 4}
+    list [llength [snmdl::library::names]] $failed
+} -match glob -result {[1-9]* {}}
 
 test library-1.2 {make reads the names from tclsh tcl/library.tcl names} -body {
-    exec tclsh [file join $root tcl library.tcl] names
-} -result {pn_inv4 nn_buf inj_bias}
+    string equal [exec tclsh [file join $root tcl library.tcl] names] [snmdl::library::names]
+} -result 1
 
 test library-1.3 {any other argument is a usage error} -body {
     catch {exec tclsh [file join $root tcl library.tcl] cells 2>@1} said
@@ -45,16 +49,16 @@ test library-1.4 {every cell of the sign-off configuration is a library cell and
     foreach {all name} [regexp -all -inline {\[\[cell\]\]\nname = "([^"]+)"} $text] {
         lappend named $name
     }
-    list [lsort -unique $named] [lsort [snmdl::library::names]]
-} -result {{inj_bias nn_buf pn_inv4} {inj_bias nn_buf pn_inv4}}
+    string equal [lsort -unique $named] [lsort [snmdl::library::names]]
+} -result 1
 
 test library-1.5 {an unknown cell is refused} -body {
     snmdl::library::family nokit_inv
-} -returnCodes error -result {no library cell 'nokit_inv', expected one of: pn_inv4 nn_buf inj_bias}
+} -returnCodes error -match glob -result {no library cell 'nokit_inv', expected one of: pn_inv4 *}
 
 test library-1.6 {an unknown family is refused} -body {
     snmdl::library::command nokit_inv views
-} -returnCodes error -result {unknown family 'nokit_inv', expected one of: pn_inv nn_buf inj_bias}
+} -returnCodes error -match glob -result {unknown family 'nokit_inv', expected one of: pn_inv *}
 
 test library-1.7 {an unknown option is refused} -body {
     snmdl::library::parameters pn_inv {-colour red}

@@ -19,20 +19,63 @@ namespace eval snmdl::chain {
     # toggle rates, the first one also for the power-delay product
     variable rates {1e9 5e9}
 
+    # A rate whose power is also given from the first rate's energy per
+    # cycle, since a chain may not pass pulses that short at all
+    variable activity 5e9
+
     # The hand figure for the rise must land within this factor.
     variable factor 2.0
 
-    # The loads of one stage. "all" gives every drain but the first its own
-    # side-load stage; a number puts that many side-load inputs on the one
-    # output net.
+    # The chains, one a setup. A chain repeats its roles from stage 1 on,
+    # and a role without a cell is the setup's own cell, which must fall on
+    # the middle stage. Role keys: in (the switching input, default A), out
+    # (output ports, default the drains Y0 ... or else Y; the first drives
+    # the next stage), side (side-load stages on the output: a count on the
+    # first output's net, or "all" for one on each other drain), held
+    # (inputs tied high to VDD or held low by a 0 V source), receiver (a
+    # cell whose input A lands on the output net, drains open) and bias
+    # (a bias port the cell must have). mean is "pair", half the delay of
+    # the middle stage and the next, or "edges", the middle stage alone.
+    # kit marks a kit cell, whose size comes from the kit's LEF.
     variable loads [dict create \
-        pn_fo1  {kind mdl side 0 text "fan-out 1 (Y0 to the next stage, Y1 to Y3 open)"} \
-        pn_all  {kind mdl side all text "every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads)"} \
-        kit_fo1 {kind kit side 0 text "fan-out 1"} \
-        kit_fo4 {kind kit side 3 text "fan-out 4 (next stage and 3 side loads)"}]
+        pn_fo1 {cell pn_inv4 chain {{bias VBP}}
+            text "fan-out 1 (Y0 to the next stage, Y1 to Y3 open)"
+            chain_text {`pn_inv4`, fan-out 1} stage_text {Y0 drives the next stage, Y1 to Y3 are open}} \
+        pn_all {cell pn_inv4 chain {{bias VBP side all}}
+            text "every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads)"
+            chain_text {`pn_inv4`, every drain loaded}
+            stage_text {Y0 drives the next stage, Y1 to Y3 each drive the input of a side-load `pn_inv4` whose drains are open}} \
+        kit_fo1 {cell sg13g2_inv_1 kit 1 chain {{}} text "fan-out 1"
+            chain_text {sg13g2_inv_1, fan-out 1} stage_text {Y drives the next stage}} \
+        kit_fo4 {cell sg13g2_inv_1 kit 1 chain {{side 3}} text "fan-out 4 (next stage and 3 side loads)"
+            chain_text {sg13g2_inv_1, fan-out 4} stage_text {Y drives the next stage and the inputs of three side-load sg13g2_inv_1}} \
+        aoi_fo1 {cell pn_aoi22 chain {{bias VBP held {C low D low}}}
+            text "fan-out 1, A switching (B open, C and D held low)"
+            chain_text {`pn_aoi22`, fan-out 1}
+            stage_text {Y drives A of the next stage. B has no driver and floats high on its own injector, C and D are held low by a 0 V source}} \
+        kit_aoi_fo1 {cell sg13g2_a22oi_1 kit 1 chain {{in A1 held {A2 high B1 low B2 low}}}
+            text "fan-out 1, A1 switching (A2 high, B1 and B2 held low)"
+            chain_text {sg13g2_a22oi_1, fan-out 1}
+            stage_text {Y drives A1 of the next stage. A2 is tied to VDD, B1 and B2 are held low by a 0 V source}} \
+        nn_mixed {cell nn_buf mean edges chain {{cell sg13g2_inv_1} {bias VBN receiver pn_inv4}}
+            text "between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open)"
+            chain_text {`nn_buf` between sg13g2_inv_1 stages}
+            stage_text {Stages 1, 3, 5 and the end stage are sg13g2_inv_1, each driving A of the next `nn_buf`. Each `nn_buf` drives with Y0 the input of a receiving `pn_inv4` (the net's injector, its drains open) and the next sg13g2_inv_1, and Y1 is open}} \
+        kit_mixed {cell sg13g2_inv_1 kit 1 mean edges chain {{cell sg13g2_inv_1} {receiver pn_inv4}}
+            text "in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage)"
+            chain_text {sg13g2_inv_1 in place of `nn_buf`}
+            stage_text {The same chain with sg13g2_inv_1 in every `nn_buf` position, its Y on the input of the same receiving `pn_inv4` and on the next stage}}]
+
+    # MDL setup, kit setup and the words of each ratio of mean delays
+    variable ratios {
+        pn_all kit_fo4 "`pn_inv4` with every drain loaded over sg13g2_inv_1 at fan-out 4"
+        pn_fo1 kit_fo1 "`pn_inv4` over sg13g2_inv_1, both at fan-out 1"
+        aoi_fo1 kit_aoi_fo1 "`pn_aoi22` over sg13g2_a22oi_1, both at fan-out 1"
+        nn_mixed kit_mixed "`nn_buf` over sg13g2_inv_1 in its place"
+    }
 
     variable names [dict create \
-        static {static_high_a static_low_a out_low_v out_high_v bias_a} \
+        static {static_high_a static_low_a out_low_v out_high_v bias_a held_a} \
         delay  {rise_s fall_s pair_fall_s pair_rise_s out_at_input_v} \
         rate   {supply_a in_min_v in_max_v out_min_v out_max_v} \
         hand   {injector_mean_a node_charge_c}]
@@ -122,65 +165,154 @@ proc snmdl::chain::instance {name cell ports nets} {
     return $line
 }
 
-# Include lines and port lists of the cells of a setup (cell, bias,
-# folder, load). Returns {kind lines ports biasports}.
+# A setup resolved: its roles with defaults filled in and checked, the
+# ports of every cell, the include lines, and the bias nets that its cells
+# take (VBP, VBN), with the bias cell's ports when there are any
 proc snmdl::chain::cells {setup} {
     variable loads
+    variable stages
+    variable middle
     set load [dict get $setup load]
     if {![dict exists $loads $load]} {
         error "unknown load '$load', expected one of: [dict keys $loads]"
     }
-    set kind [dict get $loads $load kind]
-    set cell [dict get $setup cell]
     set folder [dict get $setup folder]
-    set path [file normalize [file join $folder $cell.spice]]
-    set ports [snmdl::spice::ports $path $cell]
-    foreach port [expr {$kind eq "mdl" ? {A VBP VDD VSS} : {A Y VDD VSS}}] {
-        if {$port ni $ports} {
-            error "$cell has no port $port"
+    set ports [dict create]
+    set lines {}
+    set roles {}
+    foreach role [dict get $loads $load chain] {
+        set role [dict merge {in A side 0 held {} receiver {}} $role]
+        dict set role measured [expr {![dict exists $role cell]}]
+        if {[dict get $role measured]} {
+            dict set role cell [dict get $setup cell]
         }
-    }
-    set lines [list ".include $path"]
-    set biasports {}
-    if {$kind eq "mdl"} {
-        if {![llength [drains $ports]]} {
+        foreach cell [list [dict get $role cell] {*}[dict get $role receiver]] {
+            if {![dict exists $ports $cell]} {
+                set path [file normalize [file join $folder $cell.spice]]
+                dict set ports $cell [snmdl::spice::ports $path $cell]
+                lappend lines ".include $path"
+            }
+        }
+        set cell [dict get $role cell]
+        set own [dict get $ports $cell]
+        set need [list [dict get $role in] VDD VSS]
+        if {[dict exists $role bias]} {
+            lappend need [dict get $role bias]
+        }
+        foreach port [concat $need [dict keys [dict get $role held]]] {
+            if {$port ni $own} {
+                error "$cell has no port $port"
+            }
+        }
+        dict for {port level} [dict get $role held] {
+            if {$level ni {high low}} {
+                error "$cell: input $port is held '$level', not high or low"
+            }
+        }
+        set drains [drains $own]
+        if {[dict get $role side] eq "all" && ![llength $drains]} {
             error "$cell has no drain Y0 ..."
         }
+        if {![dict exists $role out]} {
+            dict set role out [expr {[llength $drains] ? $drains : "Y"}]
+        }
+        foreach port [dict get $role out] {
+            if {$port ni $own} {
+                error "$cell has no port $port"
+            }
+        }
+        set receiver [dict get $role receiver]
+        if {$receiver ne "" && "A" ni [dict get $ports $receiver]} {
+            error "$receiver has no port A"
+        }
+        lappend roles $role
+    }
+    if {![llength $roles]} {
+        error "load $load has no stages"
+    }
+    if {![dict get [lindex $roles [expr {($middle - 1) % [llength $roles]}]] measured]} {
+        error "load $load: stage $middle is not [dict get $setup cell]"
+    }
+
+    set biasnets {}
+    foreach net {VBP VBN} {
+        dict for {cell list} $ports {
+            if {$net in $list && $net ni $biasnets} {
+                lappend biasnets $net
+            }
+        }
+    }
+    set biasports {}
+    if {[llength $biasnets]} {
         set bias [dict get $setup bias]
         set path [file normalize [file join $folder $bias.spice]]
         set biasports [snmdl::spice::ports $path $bias]
         lappend lines ".include $path"
     }
-    return [list $kind $lines $ports $biasports]
+    return [dict create lines $lines roles $roles ports $ports biasnets $biasnets biasports $biasports]
 }
 
-# The chain of one load: the instances and wires from the input net n0
-# to the end stage, the middle stage on VDDM and the bias on VDDB
+# Nets that every instance of a cell shares: ground and its bias ports
+proc snmdl::chain::common {ports} {
+    set nets {VSS 0}
+    foreach net {VBP VBN} {
+        if {$net in $ports} {
+            dict set nets $net $net
+        }
+    }
+    return $nets
+}
+
+# The chain of one setup: the instances and wires from the input net n0
+# to the end stage, the middle stage on VDDM and the bias on VDDB. Inputs
+# held low sit on the net held, those of the middle stage on held_m. A
+# middle stage whose input injector is an NMOS (VBN) takes its input
+# through vim, because that injector's current enters by the input.
+# Returns the text and whether vim and vheldm are there.
 proc snmdl::chain::circuit {setup} {
     variable stages
     variable middle
     variable wire
-    variable loads
-    lassign [cells $setup] kind lines ports biasports
-    set cell [dict get $setup cell]
-    set side [dict get $loads [dict get $setup load] side]
-    if {$kind eq "mdl"} {
-        lappend lines [instance bias [dict get $setup bias] $biasports {VBP VBP VDD VDDB VSS 0}]
-        set outs [drains $ports]
-        set common {VBP VBP VSS 0}
-    } else {
-        set outs Y
-        set common {VSS 0}
+    set chain [cells $setup]
+    set lines [dict get $chain lines]
+    set roles [dict get $chain roles]
+    set biasnets [dict get $chain biasnets]
+    if {[llength $biasnets]} {
+        set nets {VDD VDDB VSS 0}
+        foreach net $biasnets {
+            dict set nets $net $net
+        }
+        lappend lines [instance bias [dict get $setup bias] [dict get $chain biasports] $nets]
     }
 
     set wires {}
+    set sources {}
+    set probes [dict create input 0 held 0 low 0]
     for {set k 1} {$k <= $stages + 1} {incr k} {
-        set nets [dict merge $common [list A n[expr {$k - 1}] \
+        set role [lindex $roles [expr {($k - 1) % [llength $roles]}]]
+        set cell [dict get $role cell]
+        set ports [dict get $chain ports $cell]
+        set common [common $ports]
+        set in n[expr {$k - 1}]
+        if {$k == $middle && "VBN" in $ports} {
+            lappend sources "vim $in m_in 0"
+            set in m_in
+            dict set probes input 1
+        }
+        set nets [dict merge $common [list [dict get $role in] $in \
             VDD [expr {$k == $middle ? "VDDM" : "VDD"}]]]
+        set held [held $role [expr {$k == $middle}]]
+        set nets [dict merge $nets $held]
+        foreach net [dict values $held] {
+            dict set probes [expr {$net eq "held_m" ? "held" : "low"}] 1
+        }
         set sides {}
+        set receiver {}
         if {$k <= $stages} {
+            set outs [dict get $role out]
             dict set nets [lindex $outs 0] n$k
             lappend wires n$k
+            set side [dict get $role side]
             if {$side eq "all"} {
                 foreach out [lrange $outs 1 end] {
                     set net s${k}_[string tolower $out]
@@ -193,18 +325,41 @@ proc snmdl::chain::circuit {setup} {
                     lappend sides n$k
                 }
             }
+            set receiver [dict get $role receiver]
         }
         lappend lines [instance $k $cell $ports $nets]
         set j 0
         foreach net $sides {
             incr j
-            lappend lines [instance ${k}_$j $cell $ports [dict merge $common [list A $net VDD VDD]]]
+            lappend lines [instance ${k}_$j $cell $ports \
+                [dict merge $common [list [dict get $role in] $net VDD VDD] [held $role 0]]]
+        }
+        if {$receiver ne ""} {
+            set other [dict get $chain ports $receiver]
+            lappend lines [instance r$k $receiver $other [dict merge [common $other] [list A n$k VDD VDD]]]
         }
     }
     foreach net $wires {
         lappend lines "cw_$net $net 0 $wire"
     }
-    return [join $lines \n]
+    if {[dict get $probes low]} {
+        lappend lines "vheld held 0 0"
+    }
+    if {[dict get $probes held]} {
+        lappend lines "vheldm held_m 0 0"
+    }
+    lappend lines {*}$sources
+    return [dict create text [join $lines \n] input [dict get $probes input] held [dict get $probes held]]
+}
+
+# The nets of the held inputs of a role: VDD for high, held or held_m
+# (middle stage) for low
+proc snmdl::chain::held {role middle} {
+    set nets [dict create]
+    dict for {port level} [dict get $role held] {
+        dict set nets $port [expr {$level eq "high" ? "VDD" : ($middle ? "held_m" : "held")}]
+    }
+    return $nets
 }
 
 proc snmdl::chain::vdd {corner} {
@@ -258,21 +413,28 @@ proc snmdl::chain::deck {kind setup corner args} {
             lappend lines "vin n0 0 pulse(0 $vdd 0 $edge $edge [expr {$period / 2 - $edge}] $period)"
         }
     }
+    set input 0
+    set held 0
     if {$kind eq "hand"} {
         lappend lines [hand_circuit $setup $corner {*}$args]
     } else {
-        lappend lines [circuit $setup]
+        set circuit [circuit $setup]
+        lappend lines [dict get $circuit text]
+        set input [dict get $circuit input]
+        set held [dict get $circuit held]
     }
+    set supply [expr {$input ? "-i(vddm) + i(vim)" : "-i(vddm)"}]
     lappend lines "" ".control"
     switch -- $kind {
         static {
             # each op is a plot of its own, so print before the next
             lappend lines "op" \
-                "let i_high = -i(vddm)" "let v_low = v($out)" "let i_bias = -i(vddb)" \
+                "let i_high = $supply" "let v_low = v($out)" "let i_bias = -i(vddb)" \
+                "let i_held = [expr {$held ? "i(vheldm)" : 0}]" \
                 {echo "static_high_a = $&i_high"} {echo "out_low_v = $&v_low"} \
-                {echo "bias_a = $&i_bias"} \
+                {echo "bias_a = $&i_bias"} {echo "held_a = $&i_held"} \
                 "alter vin dc = $vdd" "op" \
-                "let i_low = -i(vddm)" "let v_high = v($out)" \
+                "let i_low = $supply" "let v_high = v($out)" \
                 {echo "static_low_a = $&i_low"} {echo "out_high_v = $&v_high"}
         }
         delay {
@@ -290,12 +452,18 @@ proc snmdl::chain::deck {kind setup corner args} {
         rate {
             lassign [window $rate] from to
             lappend lines "tran $step $to" \
-                "meas tran i_avg avg i(vddm) from=$from to=$to" \
+                "meas tran i_avg avg i(vddm) from=$from to=$to"
+            set supply -i_avg
+            if {$input} {
+                lappend lines "meas tran i_input avg i(vim) from=$from to=$to"
+                set supply "-i_avg + i_input"
+            }
+            lappend lines \
                 "meas tran in_min min v($in) from=$from to=$to" \
                 "meas tran in_max max v($in) from=$from to=$to" \
                 "meas tran out_min min v($out) from=$from to=$to" \
                 "meas tran out_max max v($out) from=$from to=$to" \
-                "let i_supply = -i_avg" \
+                "let i_supply = $supply" \
                 {echo "supply_a = $&i_supply"} \
                 {echo "in_min_v = $&in_min"} {echo "in_max_v = $&in_max"} \
                 {echo "out_min_v = $&out_min"} {echo "out_max_v = $&out_max"}
@@ -323,10 +491,14 @@ proc snmdl::chain::deck {kind setup corner args} {
 # the injector current over the same swing.
 proc snmdl::chain::hand_circuit {setup corner low ramp} {
     variable wire
-    lassign [cells $setup] kind lines ports biasports
-    if {$kind ne "mdl"} {
-        error "the hand figure is for MDL loads only"
+    set chain [cells $setup]
+    set cell [dict get $setup cell]
+    set ports [dict get $chain ports $cell]
+    if {"VBP" ni $ports || ![llength [drains $ports]]} {
+        error "the hand figure is for PN loads only"
     }
+    set lines [dict get $chain lines]
+    set biasports [dict get $chain biasports]
     foreach value [list $low $ramp] {
         if {![string is double -strict $value]} {
             error "hand deck: '$value' is not a number"
@@ -335,7 +507,6 @@ proc snmdl::chain::hand_circuit {setup corner low ramp} {
     if {$ramp <= 0} {
         error "hand deck: the ramp must be longer than zero"
     }
-    set cell [dict get $setup cell]
     set vdd [vdd $corner]
     set outs [drains $ports]
     set common {VBP VBP VSS 0 VDD VDD}
@@ -413,13 +584,19 @@ proc snmdl::chain::stage {setup corner folder} {
     set static [simulate static $setup $corner [file join $folder static]]
     set delay [simulate delay $setup $corner [file join $folder delay]]
 
-    set result [dict merge [picoseconds $delay] [dict create \
+    variable loads
+    set mean pair
+    if {[dict exists $loads [dict get $setup load] mean]} {
+        set mean [dict get $loads [dict get $setup load] mean]
+    }
+    set result [dict merge [picoseconds $delay $mean] [dict create \
         out_at_input_v [dict get $delay out_at_input_v] \
         static_low_a [dict get $static static_low_a] \
         static_high_a [dict get $static static_high_a] \
         static_mean_a [expr {([dict get $static static_low_a] + [dict get $static static_high_a]) / 2}] \
         low_v [dict get $static out_low_v] \
-        bias_a [dict get $static bias_a]]]
+        bias_a [dict get $static bias_a] \
+        held_a [dict get $static held_a]]]
 
     foreach rate $rates {
         set g [ghz $rate]
@@ -434,7 +611,27 @@ proc snmdl::chain::stage {setup corner folder} {
     }
     set g [ghz [lindex $rates 0]]
     dict set result pdp_fj [expr {[dict get $result power_${g}ghz_uw] * [dict get $result mean_ps] / 1000}]
-    return $result
+    return [dict merge $result [activity $result $vdd [lindex $rates 0]]]
+}
+
+# Power and PDP at the activity rate, from the energy per cycle of the
+# run at rate beyond the mean static power: P = P_static + f E. Empty when
+# that run did not reach full swing; a negative energy is an error.
+proc snmdl::chain::activity {result vdd rate} {
+    variable activity
+    set g [ghz $rate]
+    if {![dict get $result swing_${g}ghz]} {
+        return {}
+    }
+    set static_uw [expr {[dict get $result static_mean_a] * $vdd * 1e6}]
+    set energy_fj [expr {([dict get $result power_${g}ghz_uw] - $static_uw) / $rate * 1e9}]
+    if {$energy_fj < 0} {
+        error [format "the %s GHz run gives %.6g uW, below the static %.6g uW" $g \
+            [dict get $result power_${g}ghz_uw] $static_uw]
+    }
+    set power [expr {$static_uw + $activity * $energy_fj * 1e-9}]
+    return [dict create cycle_fj $energy_fj activity_uw $power \
+        activity_pdp_fj [expr {$power * [dict get $result mean_ps] / 1000}]]
 }
 
 # Stage delay of one pn_inv4 variant with every drain loaded, for the
@@ -457,12 +654,24 @@ proc snmdl::chain::variant_delay {run corner folder args} {
     picoseconds [simulate delay $setup $corner $run]
 }
 
-# Rise, fall and mean (half the pair delay, both edges) in ps
-proc snmdl::chain::picoseconds {delay} {
+# Rise, fall and mean in ps. The mean is half the pair delay over both
+# edges ("pair") or the mean of the stage's own rise and fall ("edges").
+proc snmdl::chain::picoseconds {delay {mean pair}} {
+    switch -- $mean {
+        pair {
+            set value [expr {([dict get $delay pair_rise_s] + [dict get $delay pair_fall_s]) / 4}]
+        }
+        edges {
+            set value [expr {([dict get $delay rise_s] + [dict get $delay fall_s]) / 2}]
+        }
+        default {
+            error "unknown mean '$mean', expected pair or edges"
+        }
+    }
     dict create \
         rise_ps [expr {[dict get $delay rise_s] * 1e12}] \
         fall_ps [expr {[dict get $delay fall_s] * 1e12}] \
-        mean_ps [expr {([dict get $delay pair_rise_s] + [dict get $delay pair_fall_s]) / 4 * 1e12}]
+        mean_ps [expr {$value * 1e12}]
 }
 
 # Hand figure for the rise of an MDL stage: the node's charge from its low
@@ -599,6 +808,7 @@ proc snmdl::chain::power_cell {row g} {
 proc snmdl::chain::tables {rows} {
     variable loads
     variable rates
+    variable activity
     if {![llength $rows]} {
         error "table: no results"
     }
@@ -611,8 +821,9 @@ proc snmdl::chain::tables {rows} {
         append head " power at [ghz $rate] GHz (uW) |"
         append rule "---|"
     }
-    append head " PDP at $g GHz (fJ) |"
-    append rule "---|"
+    set a [ghz $activity]
+    append head " PDP at $g GHz (fJ) | energy a cycle (fJ) | power at $a GHz activity (uW) | PDP at $a GHz activity (fJ) |"
+    append rule "---|---|---|---|"
     set power [list $head $rule]
     foreach row $rows {
         foreach key {cell load corner} {
@@ -630,8 +841,18 @@ proc snmdl::chain::tables {rows} {
         foreach rate $rates {
             append line " [power_cell $row [ghz $rate]] |"
         }
-        set pdp [need $row pdp_fj]
-        append line " [expr {[need $row swing_${g}ghz] ? [format %.2f $pdp] : "no full swing"}] |"
+        # expr would turn a formatted 1.90 back into 1.9
+        set pdp "no full swing"
+        if {[need $row swing_${g}ghz]} {
+            set pdp [format %.2f [need $row pdp_fj]]
+        }
+        append line " $pdp |"
+        if {[need $row swing_${g}ghz]} {
+            append line [format " %.2f | %.1f | %.2f |" [need $row cycle_fj] [need $row activity_uw] \
+                [need $row activity_pdp_fj]]
+        } else {
+            append line " no full swing | no full swing | no full swing |"
+        }
         lappend power $line
     }
     return [list [join $delay \n] [join $power \n]]
@@ -651,9 +872,26 @@ proc snmdl::chain::mean {rows load corner} {
     return [lindex $found 0]
 }
 
+# The setups that rows hold, in the order of the table of setups
+proc snmdl::chain::present {rows} {
+    variable loads
+    set found {}
+    foreach row $rows {
+        lappend found [dict get $row load]
+    }
+    set list {}
+    foreach load [dict keys $loads] {
+        if {$load in $found} {
+            lappend list $load
+        }
+    }
+    return $list
+}
+
 # The whole of doc/comparison.md. info holds command, commit, changes,
-# netlists, ngspice, cell, kit, bias, corners and devices; areas maps each
-# cell to {width height lef}; hand is what snmdl::chain::hand returned.
+# netlists, ngspice, bias, corners and devices; areas maps each cell to
+# {width height lef}; hand is what snmdl::chain::hand returned, or empty
+# when the rows hold no pn_all.
 proc snmdl::chain::document {info rows areas hand} {
     variable stages
     variable middle
@@ -661,20 +899,46 @@ proc snmdl::chain::document {info rows areas hand} {
     variable edge
     variable rail
     variable rates
+    variable activity
     variable factor
-    foreach key {command commit changes netlists ngspice cell kit bias corners devices} {
+    variable loads
+    variable ratios
+    foreach key {command commit changes netlists ngspice bias corners devices} {
         if {![dict exists $info $key]} {
             error "document: no $key"
         }
         set $key [dict get $info $key]
     }
-    foreach key {capacitance_ff extracted_ff wire_ff devices_ff low_v start_v half_v
-            current_ua hand_ps late_ps rise_ps ratio agrees} {
-        if {![dict exists $hand $key]} {
-            error "document: the hand figure has no $key"
+    if {[llength $hand]} {
+        foreach key {capacitance_ff extracted_ff wire_ff devices_ff low_v start_v half_v
+                current_ua hand_ps late_ps rise_ps ratio agrees} {
+            if {![dict exists $hand $key]} {
+                error "document: the hand figure has no $key"
+            }
         }
     }
     lassign [tables $rows] delays powers
+    set present [present $rows]
+
+    # pairs compared: both setups present, or neither
+    set pairs {}
+    set against {}
+    foreach {mdl kit words} $ratios {
+        set count [expr {($mdl in $present) + ($kit in $present)}]
+        if {$count == 0} {
+            continue
+        }
+        if {$count == 1} {
+            set missing [expr {$mdl in $present ? $kit : $mdl}]
+            error "table: 0 results for $missing at [lindex $corners 0], expected one"
+        }
+        lappend pairs $mdl $kit $words
+        set item "`[dict get $loads $mdl cell]` against [dict get $loads $kit cell]"
+        if {$item ni $against} {
+            lappend against $item
+        }
+    }
+
     set wire_text [format %g [expr {$wire * 1e15}]]
     set edge_ps [format %g [expr {$edge * 1e12}]]
     set rail_pct [format %g [expr {$rail * 100}]]
@@ -688,20 +952,37 @@ proc snmdl::chain::document {info rows areas hand} {
 
     lappend text "<!-- Written by snmdl::chain::document (tcl/bench/chain.tcl); make compare writes it again -->" \
         "# Kit comparison" "" \
-        "Every MDL cell is measured against the kit cell it replaces, in one chain bench on the netlists that `signoff extract` writes. The comparison is a study and gates nothing. This page holds the first row, `$cell` against $kit." \
+        "Every MDL cell is measured against the kit cell it replaces, in one chain bench on the netlists that `signoff extract` writes. The comparison is a study and gates nothing. This page holds [sentence $against]." \
         "" "## Method" "" \
-        "Each chain has $stages identical, identically loaded stages and an end stage, driven by an ideal source with $edge_ps ps edges (0 to 100%). Stages 1 to [expr {$middle - 1}] shape the edge and stage $middle is measured. The rise and fall delays are those of stage $middle, from its input to its output at 50% of VDD. The mean is half the pair delay from the input of stage $middle to the output of stage [expr {$middle + 1}], averaged over the two edges, as the MDL paper measures it." \
-        "" "| chain | load of every stage |" "|---|---|" \
-        "| `$cell`, fan-out 1 | Y0 drives the next stage, Y1 to Y3 are open |" \
-        "| `$cell`, every drain loaded | Y0 drives the next stage, Y1 to Y3 each drive the input of a side-load `$cell` whose drains are open |" \
-        "| $kit, fan-out 1 | Y drives the next stage |" \
-        "| $kit, fan-out 4 | Y drives the next stage and the inputs of three side-load $kit |" \
-        "" \
-        "Every net from a driver to inputs carries $wire_text fF of wire to ground on top of the wiring extracted inside the cells. Open drains get none. One `$bias` instance biases every `$cell` of a chain, side loads included, from a supply of its own, as a block shares one bias in a row region. Its current is not charged to any stage." \
-        "" \
-        "Stage $middle has a supply of its own, and the static current and the power are read there. In MDL the injector on an input belongs to the cell, so the `$cell` supply carries the current of its own injector. That current charges the stage's input and, while the input is low, flows on through the previous stage's driver. The charge of the output net comes from the next stage's injector and is counted there. The $kit supply carries the charge of its output net, side-load inputs included, and the leakage. The static current is read at the DC operating point with the input of stage $middle high and low." \
-        "" \
-        "For the power the chain input toggles at a rate f, so that every stage makes one rise and one fall every 1/f. The power is VDD times the mean current of the stage $middle supply, averaged over whole periods [sentence $windows]. A run reaches full swing when the input and the output of stage $middle both come within $rail_pct% of VDD of each rail in that window. A run that does not is listed with its node ranges instead of a power figure. The power-delay product (PDP) is the $g GHz power times the mean delay."
+        "Each chain has $stages loaded stages and an end stage, driven by an ideal source with $edge_ps ps edges (0 to 100%). Stages 1 to [expr {$middle - 1}] shape the edge, so that stage $middle, which is measured, sees real edges on its input. The rise and fall delays are those of stage $middle, from its input to its output at 50% of VDD. In a chain of identical stages the mean is half the pair delay from the input of stage $middle to the output of stage [expr {$middle + 1}], averaged over the two edges, as the MDL paper measures it. In a mixed chain stage [expr {$middle + 1}] is another cell, so there the mean is the average of the rise and fall of stage $middle alone." \
+        "" "| chain | stages and loads |" "|---|---|"
+    foreach load $present {
+        lappend text "| [dict get $loads $load chain_text] | [dict get $loads $load stage_text] |"
+    }
+    lappend text "" \
+        "Every net from a driver to inputs carries $wire_text fF of wire to ground on top of the wiring extracted inside the cells. Open drains get none. One `$bias` instance biases every MDL cell of a chain, side loads and receivers included, from a supply of its own, as a block shares one bias in a row region. Its current is not charged to any stage."
+
+    if {"aoi_fo1" in $present} {
+        lappend text "" "### Side inputs" "" \
+            "In the AOI chains one input switches and the others are held so that it alone switches Y. In `pn_aoi22` A switches with B high and C and D low. B has no driver and floats high on its own injector. C and D must be held low by a driver, here a 0 V source (one CMOS output would serve as well), and their injectors then draw current from the stage's own supply into that source. That current is part of the stage's static current and power, and it is given on its own below the power table." \
+            "" \
+            "In sg13g2_a22oi_1 (ports Y A1 A2 B1 B2 VDD VSS, Y = !(A1&A2 | B1&B2)) A1 switches, A2 is tied to VDD, and B1 and B2 are held low by a 0 V source. We switch A1 because it gates the NMOS next to Y with the held-on A2 device below it, as A does in `pn_aoi22` with B. On the PMOS side A1 is in parallel with the off A2 device, in series with the B1 and B2 pair, which is on."
+    }
+    if {"nn_mixed" in $present} {
+        lappend text "" "### The NN chain" "" \
+            "Identical `nn_buf` stages cannot chain, because the open drains of `nn_buf` must land on exactly one PMOS-injected input (`pin`) and its own input A is NMOS-injected (`nin`). The chain therefore alternates sg13g2_inv_1 and `nn_buf`, with stage $middle an `nn_buf`. Every open-drain net (the outputs of stages 2, 4 and 6) carries exactly one injector, that of a receiving `pn_inv4` input whose drains are open, and the next sg13g2_inv_1 listens on the same net. Y1 of every `nn_buf` is open. The inputs of `nn_buf` carry their own NMOS injector and have one CMOS driver, which is legal." \
+            "" \
+            "The kit reference is the same chain with sg13g2_inv_1 in every `nn_buf` position. Stage $middle then has the same driver on its input and the same loads on its output in both chains: the input of the next sg13g2_inv_1, the receiving `pn_inv4` input with its injector, and the wire. There the injector helps the rise of the kit inverter and slows its fall, as it does for any CMOS output that drives an MDL input."
+    }
+
+    lappend text "" "### Supply current" "" \
+        "Stage $middle has a supply of its own, and the static current and the power are read there. In MDL the injector on an input belongs to the cell, so the supply of a PN cell (`pn_inv4`, `pn_aoi22`) carries the current of its own injectors. That current charges the stage's input and, while the input is low, flows on through the previous stage's driver. The charge of the output net comes from the next stage's injector and is counted there. The supply of a kit cell carries the charge of its output net, side-load inputs included, and the leakage. The static current is read at the DC operating point with the input of stage $middle high and low."
+    if {"nn_mixed" in $present} {
+        lappend text "" \
+            "`nn_buf` has no device on VDD. Its injector pulls its own input down, so the injector's current enters through the input, from the driver of stage [expr {$middle - 1}]. A 0 V source in series with the input of stage $middle reads it, and the bench adds it to the supply current of the stage for the static current and the power. Over whole periods the charge of the input cancels in that current, and the injector's current remains."
+    }
+    lappend text "" \
+        "For the power the chain input toggles at a rate f, so that every stage makes one rise and one fall every 1/f. The power is VDD times the mean current of the stage $middle supply, averaged over whole periods [sentence $windows]. A run reaches full swing when the input and the output of stage $middle both come within $rail_pct% of VDD of each rail in that window. A run that does not is listed with its node ranges instead of a power figure. The power-delay product (PDP) is the $g GHz power times the mean delay. Few chains pass [ghz $activity] GHz pulses to the measured stage, so the power at [ghz $activity] GHz activity is worked out from the $g GHz run as well: the energy a cycle is the $g GHz power less the mean static power, over the period, and the power at a rate f is the static power plus f times that energy."
 
     lappend text "" "## Stage delay" "" $delays "" \
         "The ratios of the mean delays are these:" ""
@@ -712,62 +993,88 @@ proc snmdl::chain::document {info rows areas hand} {
         append rule "---|"
     }
     lappend text $head $rule
-    foreach {mdl kitload words} [list pn_all kit_fo4 "`$cell` with every drain loaded over $kit at fan-out 4" \
-            pn_fo1 kit_fo1 "`$cell` over $kit, both at fan-out 1"] {
+    foreach {mdl kit words} $pairs {
         set line "| $words |"
         foreach corner $corners {
-            append line " [format %.2f [expr {[mean $rows $mdl $corner] / [mean $rows $kitload $corner]}]] |"
+            append line " [format %.2f [expr {[mean $rows $mdl $corner] / [mean $rows $kit $corner]}]] |"
         }
         lappend text $line
     }
 
     lappend text "" "## Static current and power" "" $powers ""
+    # the bias current is the same in every chain that has a bias
+    set biased {}
+    foreach load $present {
+        if {![dict exists $loads $load kit]} {
+            lappend biased $load
+        }
+    }
+    if {"pn_all" in $biased} {
+        set biased pn_all
+    }
     set biases {}
     foreach row $rows {
-        if {[dict get $row load] eq "pn_all"} {
+        if {[dict get $row load] eq [lindex $biased 0]} {
             lappend biases "[si [need $row bias_a] A] at [dict get $row corner]"
         }
     }
-    lappend text "The `$bias` instance draws [sentence $biases] from its own supply for the whole chain."
+    if {[llength $biases]} {
+        lappend text "The `$bias` instance draws [sentence $biases] from its own supply for a whole chain."
+    }
+    foreach load $present {
+        if {[dict exists $loads $load kit] || "low" ni [held_levels $load]} {
+            continue
+        }
+        set shares {}
+        foreach row $rows {
+            if {[dict get $row load] eq $load} {
+                lappend shares "[si [need $row held_a] A] at [dict get $row corner]"
+            }
+        }
+        lappend text "" "Of the static current of `[dict get $loads $load cell]` in either input state, the injectors of the inputs held low take [sentence $shares]."
+    }
 
     lappend text "" "## Area" "" "| cell | size (um) | area (um2) | from |" "|---|---|---|---|"
     dict for {name size} $areas {
         lassign $size width height lef
         lappend text "| $name | $width by $height | [format %.2f [expr {$width * $height}]] | $lef |"
     }
-    lappend text "" "The area of `$bias` is not included, because one instance serves a row region."
+    lappend text "" "The area of `$bias` is not included, because one instance serves a row region. Nor is that of the receiving `pn_inv4` of the NN chain, which stands in for the next MDL stage."
 
-    dict with hand {
-        lappend text "" "## Hand figure for the rise" "" \
-            "The rise of a PN node is the injector's current into the next input. The hand figure for the rise of stage $middle (`$cell`, every drain loaded, [lindex $corners 0]) is the charge Q that the node takes from its low level V_L to 50% of VDD over the mean injector current I on the same swing. Q comes from a separate run of the same node (the drain of stage $middle, the wire and the input of stage [expr {$middle + 1}], whose drains drive side loads), with the driver and the receiving injector both off and a source ramping the node from V_L to 50% over the measured rise delay. It therefore holds the gate and junction charge of the devices, the Miller charge of stage [expr {$middle + 1}] and the wire. The node capacitance is Q over that swing. The extracted wiring on the node is the sum of the capacitors on A and Y0 in the netlist of `$cell`. I is the mean current of an injector whose input is swept at DC from V_L to 50%." \
-            "" "| figure | value |" "|---|---|" \
-            "| node capacitance, from the measured charge | [format %.2f $capacitance_ff] fF |" \
-            "| of which extracted wiring on A and Y0 | [format %.2f $extracted_ff] fF |" \
-            "| of which wire of the bench | [format %.2f $wire_ff] fF |" \
-            "| of which devices (gate, junction, Miller) | [format %.2f $devices_ff] fF |" \
-            "| V_L, low level of the node | [format %.3f $low_v] V |" \
-            "| 50% of VDD | [format %.3f $half_v] V |" \
-            "| mean injector current from V_L to 50% | [format %.1f $current_ua] uA |" \
-            "| hand figure, C (50% - V_L) / I | [format %.1f $hand_ps] ps |" \
-            "| measured rise delay | [format %.1f $rise_ps] ps |" \
-            "| hand figure over measurement | [format %.2f $ratio] |" \
-            "| node level when the input crosses 50% | [format %.3f $start_v] V |" \
-            "| hand figure from that level, C (50% - that level) / I | [format %.1f $late_ps] ps |" \
-            ""
-        set verdict [expr {$agrees ? "agrees with the measurement within a factor of [format %g $factor]" \
-            : "misses the measurement by more than a factor of [format %g $factor]"}]
-        set between [between $rise_ps $hand_ps $late_ps]
-        lappend text "The hand figure $verdict. The measured delay starts when the input crosses 50%, and by then the node has already left V_L, because the driver of stage $middle lets go while its input is still falling. From that level the same charge and current give the second figure, which leaves out the injector current that the driver still sinks at first. The measured rise delay lies [expr {$between ? "between" : "outside"}] the two figures."
-        lappend text "" "## Misses" ""
-        if {$agrees} {
-            lappend text "None."
-        } else {
-            lappend text "- The hand figure for the rise is [format %.2f $ratio] times the measured rise delay, outside the factor of [format %g $factor]. The bench stands, and the cause is not known."
+    if {[llength $hand]} {
+        set cell [dict get $loads pn_all cell]
+        dict with hand {
+            lappend text "" "## Hand figure for the rise" "" \
+                "The rise of a PN node is the injector's current into the next input. The hand figure for the rise of stage $middle (`$cell`, every drain loaded, [lindex $corners 0]) is the charge Q that the node takes from its low level V_L to 50% of VDD over the mean injector current I on the same swing. Q comes from a separate run of the same node (the drain of stage $middle, the wire and the input of stage [expr {$middle + 1}], whose drains drive side loads), with the driver and the receiving injector both off and a source ramping the node from V_L to 50% over the measured rise delay. It therefore holds the gate and junction charge of the devices, the Miller charge of stage [expr {$middle + 1}] and the wire. The node capacitance is Q over that swing. The extracted wiring on the node is the sum of the capacitors on A and Y0 in the netlist of `$cell`. I is the mean current of an injector whose input is swept at DC from V_L to 50%." \
+                "" "| figure | value |" "|---|---|" \
+                "| node capacitance, from the measured charge | [format %.2f $capacitance_ff] fF |" \
+                "| of which extracted wiring on A and Y0 | [format %.2f $extracted_ff] fF |" \
+                "| of which wire of the bench | [format %.2f $wire_ff] fF |" \
+                "| of which devices (gate, junction, Miller) | [format %.2f $devices_ff] fF |" \
+                "| V_L, low level of the node | [format %.3f $low_v] V |" \
+                "| 50% of VDD | [format %.3f $half_v] V |" \
+                "| mean injector current from V_L to 50% | [format %.1f $current_ua] uA |" \
+                "| hand figure, C (50% - V_L) / I | [format %.1f $hand_ps] ps |" \
+                "| measured rise delay | [format %.1f $rise_ps] ps |" \
+                "| hand figure over measurement | [format %.2f $ratio] |" \
+                "| node level when the input crosses 50% | [format %.3f $start_v] V |" \
+                "| hand figure from that level, C (50% - that level) / I | [format %.1f $late_ps] ps |" \
+                ""
+            set verdict [expr {$agrees ? "agrees with the measurement within a factor of [format %g $factor]" \
+                : "misses the measurement by more than a factor of [format %g $factor]"}]
+            set between [between $rise_ps $hand_ps $late_ps]
+            lappend text "The hand figure $verdict. The measured delay starts when the input crosses 50%, and by then the node has already left V_L, because the driver of stage $middle lets go while its input is still falling. From that level the same charge and current give the second figure, which leaves out the injector current that the driver still sinks at first. The measured rise delay lies [expr {$between ? "between" : "outside"}] the two figures."
         }
+    }
+    lappend text "" "## Misses" ""
+    if {![llength $hand] || [dict get $hand agrees]} {
+        lappend text "None."
+    } else {
+        lappend text "- The hand figure for the rise is [format %.2f [dict get $hand ratio]] times the measured rise delay, outside the factor of [format %g $factor]. The bench stands, and the cause is not known."
     }
 
     lappend text "" "## Run" "" "| cell | devices in the extracted netlist |" "|---|---|"
-    dict for {name list} [dict get $info devices] {
+    dict for {name list} $devices {
         lappend text "| $name | [join $list {, }] |"
     }
     lappend text ""
@@ -776,35 +1083,66 @@ proc snmdl::chain::document {info rows areas hand} {
     return "[join $text \n]\n"
 }
 
-# tclsh tcl/bench/chain.tcl NETLISTS RUN DOC ?-corners LIST? ?-cell NAME?
-# ?-kit NAME? ?-bias NAME?
+# The levels at which a setup holds inputs, over all its roles
+proc snmdl::chain::held_levels {load} {
+    variable loads
+    set levels {}
+    foreach role [dict get $loads $load chain] {
+        if {[dict exists $role held]} {
+            lappend levels {*}[dict values [dict get $role held]]
+        }
+    }
+    return $levels
+}
+
+# tclsh tcl/bench/chain.tcl NETLISTS RUN DOC ?-corners LIST? ?-setups LIST?
+# ?-bias NAME?
 proc snmdl::chain::compare {netlists run doc args} {
     variable here
     variable loads
     set root [file dirname [file dirname $here]]
     set options [snmdl::spice::options \
-        [dict create -corners {tt ss} -cell pn_inv4 -kit sg13g2_inv_1 -bias inj_bias] $args]
+        [dict create -corners {tt ss} -setups [dict keys $loads] -bias inj_bias] $args]
     set corners [dict get $options -corners]
-    set mdl [dict get $options -cell]
-    set kit [dict get $options -kit]
+    set setups [dict get $options -setups]
     set bias [dict get $options -bias]
     foreach corner $corners {
         snmdl::spice::corner $corner
     }
+    foreach load $setups {
+        if {![dict exists $loads $load]} {
+            error "unknown load '$load', expected one of: [dict keys $loads]"
+        }
+    }
 
-    # areas first, so that a missing LEF stops the run before the simulations
+    # areas and ports first, so that a missing LEF or netlist stops the
+    # run before the simulations
     set kitlef [file join [snmdl::spice::pdk] libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
     set areas [dict create]
-    foreach {name lef} [list $mdl [file join $root lef $mdl.lef] $kit $kitlef] {
+    set names {}
+    foreach load $setups {
+        set cell [dict get $loads $load cell]
+        set lef [expr {[dict exists $loads $load kit] ? $kitlef : [file join $root lef $cell.lef]}]
         set shown [string map [list $root/ "" [file dirname [snmdl::spice::pdk]] {$PDK_ROOT}] $lef]
-        dict set areas $name [list {*}[size $lef $name] $shown]
+        if {![dict exists $areas $cell]} {
+            dict set areas $cell [list {*}[size $lef $cell] $shown]
+        }
+        set chain [cells [dict create cell $cell bias $bias folder $netlists load $load]]
+        foreach name [dict keys [dict get $chain ports]] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+        if {[llength [dict get $chain biasnets]] && $bias ni $names} {
+            lappend names $bias
+        }
     }
 
     set rows {}
     set hand {}
     foreach corner $corners {
-        dict for {load spec} $loads {
-            set cell [expr {[dict get $spec kind] eq "mdl" ? $mdl : $kit}]
+        foreach load $setups {
+            set cell [dict get $loads $load cell]
             set setup [dict create cell $cell bias $bias folder $netlists load $load]
             set folder [file join $run $corner $load]
             puts "chain: $cell $load $corner"
@@ -820,12 +1158,11 @@ proc snmdl::chain::compare {netlists run doc args} {
     set command [list tclsh tcl/bench/chain.tcl $netlists $run $doc {*}$args]
     set ngspice [lindex [regexp -inline {ngspice-\S+} [exec ngspice -v]] 0]
     set devices [dict create]
-    foreach name [list $mdl $bias $kit] {
+    foreach name $names {
         dict set devices $name [devices [file join $netlists $name.spice] $name]
     }
     set info [dict create command $command commit $commit changes $changes netlists $netlists devices $devices \
-        ngspice [expr {$ngspice eq "" ? "ngspice" : $ngspice}] cell $mdl kit $kit \
-        bias $bias corners $corners]
+        ngspice [expr {$ngspice eq "" ? "ngspice" : $ngspice}] bias $bias corners $corners]
     set text [document $info $rows $areas $hand]
     file mkdir [file dirname $doc]
     snmdl::spice::write $doc $text
@@ -835,7 +1172,7 @@ proc snmdl::chain::compare {netlists run doc args} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 3} {
-        puts stderr "usage: tclsh tcl/bench/chain.tcl NETLISTS RUN DOC ?-corners LIST? ?-cell NAME? ?-kit NAME? ?-bias NAME?"
+        puts stderr "usage: tclsh tcl/bench/chain.tcl NETLISTS RUN DOC ?-corners LIST? ?-setups LIST? ?-bias NAME?"
         exit 2
     }
     if {[catch {snmdl::chain::compare {*}$argv} message]} {

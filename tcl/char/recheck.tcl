@@ -68,7 +68,8 @@ proc snmdl::recheck::library {corner lib extracted config out workers} {
         lappend jobs [list [list $cell inputs] [file join $out $corner $cell inputs] $deck]
         dict set wanted [list $cell inputs] [list $plan $names]
 
-        # each arc's two points, every output of that input in one run
+        # each arc's two points in every side state in which its input
+        # moves an output, every output of that input in one run
         set k 0
         foreach input [dict get $description inputs] {
             set mine {}
@@ -81,22 +82,29 @@ proc snmdl::recheck::library {corner lib extracted config out workers} {
                 error "$lib has no arc of $cell from $input"
             }
             set table [dict get [lindex $mine 0] cell_rise]
-            set state [lindex [snmdl::char::first_state $description $input] 0]
-            set switching [snmdl::char::switching $description $input $state]
+            set j 0
             foreach point [points $table] {
                 lassign $point slew load
-                set control [snmdl::char::hold $plan $state]
-                lassign [snmdl::char::transient $plan vi_$input $input 0 $slew $load r $switching] lines names
-                lappend control {*}$lines
-                set deck [snmdl::char::deck $plan "recheck of $input" [dict create off {} control $control]]
-                lappend jobs [list [list $cell point $k] [file join $out $corner $cell point_$k] $deck]
-                dict set wanted [list $cell point $k] [list $plan $names $input $slew $load $switching $mine]
-                incr k
+                foreach state [states $description $input] {
+                    set switching [snmdl::char::switching $description $input $state]
+                    set control [snmdl::char::hold $plan $state]
+                    lassign [snmdl::char::transient $plan vi_$input $input 0 $slew $load r $switching] lines names
+                    lappend control {*}$lines
+                    set deck [snmdl::char::deck $plan "recheck of $input" [dict create off {} control $control]]
+                    lappend jobs [list [list $cell point $k] [file join $out $corner $cell point_$k] $deck]
+                    dict set wanted [list $cell point $k] \
+                        [list $plan $names [list $input $j] $slew $load $switching $mine $state]
+                    incr k
+                }
+                incr j
             }
         }
     }
     set printed [snmdl::char::pool $jobs $workers ""]
 
+    # fresh figures of each arc point, gathered over its side states
+    set gathered [dict create]
+    set places [dict create]
     dict for {key entry} $wanted {
         lassign $key cell kind
         set text [dict get $printed $key]
@@ -112,53 +120,137 @@ proc snmdl::recheck::library {corner lib extracted config out workers} {
             }
             continue
         }
-        lassign $entry plan names input slew load switching mine
+        lassign $entry plan names group slew load switching mine state
         set figures [snmdl::char::figures $text $names]
         set count [expr {[llength $switching] / 2}]
-
-        # every output that the input moves must have its arc
         foreach {output sense} $switching {
-            set arc {}
-            foreach candidate $mine {
-                if {[dict get $candidate pin] eq $output} {
-                    set arc $candidate
-                }
-            }
-            if {$arc eq ""} {
-                lappend items [list "$cell/$corner/arc/$input-$output" 0 "the Liberty has no arc from $input to $output"]
-                continue
-            }
-            foreach table_key {cell_rise cell_fall rise_transition fall_transition} {
-                if {![dict exists $arc $table_key]} {
-                    lappend items [list "$cell/$corner/arc/$input-$output" 0 "the arc from $input to $output has no $table_key"]
-                    continue 2
-                }
-            }
-            if {[dict get $arc sense] ne $sense} {
-                lappend items [list "$cell/$corner/arc/$input-$output" 0 "the arc from $input to $output is [dict get $arc sense], the function makes it $sense"]
-                continue
-            }
-            set where [format "slew %.4g ps, load %.4g fF" [expr {$slew * 1e12}] [expr {$load * 1e15}]]
-            foreach dir {rise fall} {
-                set key [string tolower "${output}_${dir}_r"]
-                foreach {kind table_key fresh} [list delay cell_$dir [dict get $figures d_$key] \
-                        slew ${dir}_transition [dict get $figures t_$key]] {
-                    set stated [expr {[snmdl::liberty::lookup [dict get $arc $table_key] \
-                        [expr {$slew * 1e9}] [expr {$load * 1e12}]] * 1e-9}]
-                    lappend items [list "$cell/$corner/$kind/$input-$output/$dir" [timing_ok $stated $fresh] \
-                        [format "%s: Liberty %.4g ps, ngspice %.4g ps" $where [expr {$stated * 1e12}] [expr {$fresh * 1e12}]]]
-                }
-            }
-            set fresh 0.0
+            set energy 0.0
             foreach edge {1 2} {
-                set fresh [expr {$fresh + [snmdl::char::energy $plan $figures $edge r $slew $load] / $count}]
+                set energy [expr {$energy + [snmdl::char::energy $plan $figures $edge r $slew $load] / $count}]
             }
-            set stated [energy_sum $library $cell $output $input $slew $load]
-            lappend items [list "$cell/$corner/energy/$output" [factor_ok $stated $fresh $snmdl::recheck::energy_floor] \
-                [format "%s: rise plus fall %.4g fJ in Liberty, ngspice %.4g fJ" $where [expr {$stated * 1e15}] [expr {$fresh * 1e15}]]]
+            set key [string tolower "${output}_rise_r"]
+            set fall [string tolower "${output}_fall_r"]
+            dict lappend gathered [list $cell {*}$group] [dict create output $output sense $sense \
+                state $state delay_rise [dict get $figures d_$key] delay_fall [dict get $figures d_$fall] \
+                slew_rise [dict get $figures t_$key] slew_fall [dict get $figures t_$fall] energy $energy]
         }
+        dict set places [list $cell {*}$group] [list $slew $load $mine]
+    }
+
+    dict for {group entries} $gathered {
+        lassign $group cell input
+        lassign [dict get $places $group] slew load mine
+        lappend items {*}[judge $library $corner $cell $input $slew $load $mine $entries]
     }
     return $items
+}
+
+# Every side state in which input moves one of the outputs, in the order
+# of the first output that it moves in each
+proc snmdl::recheck::states {description input} {
+    set found {}
+    foreach output [dict get $description outputs] {
+        foreach entry [snmdl::char::side_states $description $input $output] {
+            set state [lindex $entry 0]
+            if {$state ni $found} {
+                lappend found $state
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "input $input moves no output of the cell"
+    }
+    return $found
+}
+
+# Items of one arc point. entries hold an output's fresh figures in one
+# side state each. As signoff's arcs check judges them, a delay must match
+# the slowest side state, a slew must lie within the span of the side
+# states, and the energy within the factor of that span.
+proc snmdl::recheck::judge {library corner cell input slew load mine entries} {
+    set items {}
+    set where [format "slew %.4g ps, load %.4g fF" [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+    set outputs {}
+    foreach entry $entries {
+        dict lappend outputs [dict get $entry output] $entry
+    }
+    dict for {output states} $outputs {
+        set arc {}
+        foreach candidate $mine {
+            if {[dict get $candidate pin] eq $output} {
+                set arc $candidate
+            }
+        }
+        if {$arc eq ""} {
+            lappend items [list "$cell/$corner/arc/$input-$output" 0 "the Liberty has no arc from $input to $output"]
+            continue
+        }
+        foreach table_key {cell_rise cell_fall rise_transition fall_transition} {
+            if {![dict exists $arc $table_key]} {
+                lappend items [list "$cell/$corner/arc/$input-$output" 0 "the arc from $input to $output has no $table_key"]
+                continue 2
+            }
+        }
+        set senses [lsort -unique [lmap entry $states {dict get $entry sense}]]
+        if {[llength $senses] != 1 || [dict get $arc sense] ne $senses} {
+            lappend items [list "$cell/$corner/arc/$input-$output" 0 "the arc from $input to $output is [dict get $arc sense], the function makes it [join $senses { and }]"]
+            continue
+        }
+        set span [format "%d side state%s" [llength $states] [expr {[llength $states] > 1 ? "s" : ""}]]
+        foreach dir {rise fall} {
+            foreach {kind table_key} [list delay cell_$dir slew ${dir}_transition] {
+                set values [lsort -real [lmap entry $states {dict get $entry ${kind}_$dir}]]
+                set stated [expr {[snmdl::liberty::lookup [dict get $arc $table_key] \
+                    [expr {$slew * 1e9}] [expr {$load * 1e12}]] * 1e-9}]
+                lappend items [list "$cell/$corner/$kind/$input-$output/$dir" [timing_within $kind $stated $values] \
+                    [format "%s: Liberty %.4g ps, ngspice %s over %s" $where [expr {$stated * 1e12}] \
+                        [picoseconds $values] $span]]
+            }
+        }
+        set values [lsort -real [lmap entry $states {dict get $entry energy}]]
+        set stated [energy_sum $library $cell $output $input $slew $load]
+        lappend items [list "$cell/$corner/energy/$output" [energy_within $stated $values] \
+            [format "%s: rise plus fall %.4g fJ in Liberty, ngspice %s over %s" $where [expr {$stated * 1e15}] \
+                [span $values 1e15 fJ] $span]]
+    }
+    return $items
+}
+
+# A delay against the slowest side state, a slew against the span of them
+proc snmdl::recheck::timing_within {kind stated values} {
+    set low [lindex $values 0]
+    set high [lindex $values end]
+    if {$kind eq "delay"} {
+        return [timing_ok $stated $high]
+    }
+    if {$stated >= $low && $stated <= $high} {
+        return 1
+    }
+    return [expr {[timing_ok $stated $low] || [timing_ok $stated $high]}]
+}
+
+proc snmdl::recheck::energy_within {stated values} {
+    variable energy_floor
+    set low [lindex $values 0]
+    set high [lindex $values end]
+    if {$stated >= $low && $stated <= $high} {
+        return 1
+    }
+    return [expr {[factor_ok $stated $low $energy_floor] || [factor_ok $stated $high $energy_floor]}]
+}
+
+proc snmdl::recheck::picoseconds {values} {
+    span $values 1e12 ps
+}
+
+# Sorted values as "x unit" or "x to y unit", scaled
+proc snmdl::recheck::span {values scale unit} {
+    set low [format %.4g [expr {[lindex $values 0] * $scale}]]
+    set high [format %.4g [expr {[lindex $values end] * $scale}]]
+    if {$low eq $high} {
+        return "$low $unit"
+    }
+    return "$low to $high $unit"
 }
 
 # rise_power plus fall_power of an output pin from one input, in J

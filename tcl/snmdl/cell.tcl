@@ -117,9 +117,11 @@ proc snmdl::stamp {path line} {
     close $fd
 }
 
-# Fill a template: @NAME@-style fields, and lines that start with @EACH
-# repeated once for every output with @K@ and @Y@ set.
-proc snmdl::fill {text fields outputs} {
+# Fill a template: @NAME@-style fields, lines that start with @EACH
+# repeated once for every output with @K@ and @Y@ set, and lines that
+# start with @FOR NAME repeated once for every item of the list NAME in
+# repeats, each item a list of fields and values.
+proc snmdl::fill {text fields outputs {repeats {}}} {
     set result {}
     foreach line [split $text \n] {
         if {[string match "@EACH *" $line]} {
@@ -128,6 +130,13 @@ proc snmdl::fill {text fields outputs} {
             foreach output $outputs {
                 lappend result [string map [concat $fields [list @K@ $k @Y@ $output]] $body]
                 incr k
+            }
+        } elseif {[regexp {^@FOR (\w+) (.*)$} $line -> name body]} {
+            if {![dict exists $repeats $name]} {
+                error "template line '@FOR $name' has no list to repeat over"
+            }
+            foreach item [dict get $repeats $name] {
+                lappend result [string map [concat $fields $item] $body]
             }
         } else {
             lappend result [string map $fields $line]
@@ -154,7 +163,7 @@ proc snmdl::template_text {name suffix} {
 proc snmdl::fields {name views} {
     set fields [list @NAME@ $name]
     dict for {key value} $views {
-        if {$key in {ports functions weakest}} {
+        if {$key in {ports functions weakest repeats}} {
             continue
         }
         lappend fields @[string toupper $key]@ ${value}u
@@ -167,7 +176,8 @@ proc snmdl::fields {name views} {
 
 proc snmdl::write_cdl {family name views path} {
     set outputs [snmdl::library::ports $views {nout pout}]
-    set text [fill [template_text $family cdl] [fields $name $views] $outputs]
+    set repeats [expr {[dict exists $views repeats] ? [dict get $views repeats] : {}}]
+    set text [fill [template_text $family cdl] [fields $name $views] $outputs $repeats]
     set fd [open $path w]
     puts -nonewline $fd $text
     close $fd

@@ -2,14 +2,16 @@
 
 snmdl is a cell generator and library of CMOS multidrain logic (MDL) for IHP SG13G2, written in Magic Tcl. An MDL stage is a current injector on its input node and one driver whose drain is split into several outputs, so open drains tied on one input give a WIRE-AND for free. The library is meant for the ratioed, fast carry and select paths of an optical-link chip, next to the kit's own standard cells on the 1.2 V core supply. The plan holds MDL row cells and pitch-matched slices, CML cells with their bias and a termination, and a 4-bit lookahead carry generator built from the slices.
 
-This release has two cells. Every other part of the plan is listed in signoff/pending with its reason.
+This release has four cells, listed in tcl/library.tcl. Every other part of the plan is listed in signoff/pending with its reason.
 
 | cell | ports | function |
 |---|---|---|
 | `pn_inv4` | A, VBP, Y0 to Y3, VDD, VSS | Yk = !A, PN MDL inverter with four drains |
+| `nn_buf` | A, VBN, Y0, Y1, VDD, VSS | Yk = !A, NN stage from NP outputs to PN inputs |
+| `pn_aoi22` | A, B, C, D, VBP, Y, VDD, VSS | Y = !(A&B \| C&D), PN WIRE-AND of two NMOS stacks |
 | `inj_bias` | VBP, VBN, VDD, VSS | bias of the PMOS (VBP) and NMOS (VBN) injectors of one row region |
 
-Both are row cells on the kit's CoreSite (3.78 um rows, 0.48 um sites) with the kit's rails, wells and ties, so they abut sg13g2_stdcell in any order and flip. doc/design.md describes them.
+All are row cells on the kit's CoreSite (3.78 um rows, 0.48 um sites) with the kit's rails, wells and ties, so they abut sg13g2_stdcell in any order and flip. doc/design.md describes them.
 
 ## Getting started
 
@@ -17,24 +19,29 @@ You need the tools on this machine's PATH (Magic, ngspice, KLayout's Python modu
 
 ```
 make cells    # links the kit's Magic tech files here, then builds every cell into build/
-make char     # Liberty at tt and ss and the Verilog delays, into build/lib and build/char
+make char     # Liberty at tt and ss and the Verilog models with delays, into build/lib and build/char
 make ci       # builds, characterises, runs the tests and the recheck, runs signoff whole and prints signoff/pending
 ```
 
-`make cells` writes build/mag, build/gds, build/cdl, build/lef and build/verilog. `make views` copies the rebuilt LEF, Liberty and Verilog delays over the committed files in lef/, lib/ and cells/. A single variant is drawn from Magic:
+`make cells` writes build/mag, build/gds, build/cdl, build/lef and build/verilog for every cell of tcl/library.tcl. `make views` copies the rebuilt LEF, Liberty and Verilog models over the committed files in lef/, lib/ and cells/. A single variant is drawn from Magic:
 
 ```
 magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
 % snmdl::cell pn_inv -drains 4 -ratio 4
 % snmdl::cell pn_inv -drains 2 -driver_w 0.8 -injector_w 2.0
+% snmdl::cell pn_aoi -stack_w 1.4
+% snmdl::cell nn_buf -drains 3
 ```
 
-Three studies run outside CI:
+A new cell of an existing family is one line in tcl/library.tcl and its hand-written CDL in cells/; doc/design.md (The cell list) says what a new family takes.
+
+Four studies run outside CI:
 
 ```
-make compare  # pn_inv4 against sg13g2_inv_1 in the chain bench, doc/comparison.md
-make sizing   # the pn_inv4 sizing sweep on extracted variants, doc/sizing.md
-make path     # three pn_inv4 in OpenSTA against ngspice, the table of doc/design.md (Characterisation)
+make compare       # pn_inv4, nn_buf and pn_aoi22 against kit cells in the chain bench, doc/comparison.md
+make sizing        # the pn_inv4 sizing sweep on extracted variants, doc/sizing.md
+make sizing_cells  # the nn_buf and pn_aoi22 sweeps, doc/sizing_nn_buf.md and doc/sizing_pn_aoi22.md
+make path          # three pn_inv4 in OpenSTA against ngspice, the table of doc/design.md (Characterisation)
 ```
 
 Magic's `-T ihp-sg13g2` finds the technology file only in the working folder, so `make setup` (run by `make cells`) links the kit's files here. snmdl.tcl sources the kit's ihp-sg13g2.magicrc, which loads the technology from `PDK_ROOT` when `-T` did not.
@@ -48,10 +55,11 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 | folder | contents |
 |---|---|
 | / | Makefile, snmdl.tcl (the Magic rcfile), template.tcl (row template and its check) |
-| tcl/snmdl/ | the generator: `snmdl::cell` and the cell families, with the CDL and Verilog templates |
+| tcl/ | tcl/library.tcl, the list of library cells and families that make, the generator, the characteriser and the tests read |
+| tcl/snmdl/ | the generator: `snmdl::cell`, the cell families and their CDL templates |
 | tcl/char/ | the characteriser `snmdl::char`, its job pool, the Liberty writer and reader, and the recheck of the committed Liberty |
 | tcl/bench/ | plain tclsh benches and studies: the mdl_dc deck writer, the chain bench, the sizing sweep, the hand calculation, the OpenSTA path comparison, and the ngspice runner they share |
-| cells/ | hand-written CDL and Verilog of every library cell; the `specify` delays are written by `make char` |
+| cells/ | hand-written CDL of every library cell, and its Verilog model, written by `snmdl::cell` from the family's functions with the `specify` delays of `make char` |
 | lef/ | committed LEF, equal to what `make cells` builds (`make views` copies it) |
 | lib/ | committed Liberty at tt and ss (snmdl_tt.lib, snmdl_ss.lib), equal to what `make char` builds |
 | benches/ | ngspice decks for `signoff` (inj_bias.sp, and mdl_dc.sp written by `make decks`) and for the review cases |

@@ -1,22 +1,42 @@
 <!-- Written by snmdl::chain::document (tcl/bench/chain.tcl); make compare writes it again -->
 # Kit comparison
 
-Every MDL cell is measured against the kit cell it replaces, in one chain bench on the netlists that `signoff extract` writes. The comparison is a study and gates nothing. This page holds the first row, `pn_inv4` against sg13g2_inv_1.
+Every MDL cell is measured against the kit cell it replaces, in one chain bench on the netlists that `signoff extract` writes. The comparison is a study and gates nothing. This page holds `pn_inv4` against sg13g2_inv_1, `pn_aoi22` against sg13g2_a22oi_1 and `nn_buf` against sg13g2_inv_1.
 
 ## Method
 
-Each chain has 6 identical, identically loaded stages and an end stage, driven by an ideal source with 20 ps edges (0 to 100%). Stages 1 to 3 shape the edge and stage 4 is measured. The rise and fall delays are those of stage 4, from its input to its output at 50% of VDD. The mean is half the pair delay from the input of stage 4 to the output of stage 5, averaged over the two edges, as the MDL paper measures it.
+Each chain has 6 loaded stages and an end stage, driven by an ideal source with 20 ps edges (0 to 100%). Stages 1 to 3 shape the edge, so that stage 4, which is measured, sees real edges on its input. The rise and fall delays are those of stage 4, from its input to its output at 50% of VDD. In a chain of identical stages the mean is half the pair delay from the input of stage 4 to the output of stage 5, averaged over the two edges, as the MDL paper measures it. In a mixed chain stage 5 is another cell, so there the mean is the average of the rise and fall of stage 4 alone.
 
-| chain | load of every stage |
+| chain | stages and loads |
 |---|---|
 | `pn_inv4`, fan-out 1 | Y0 drives the next stage, Y1 to Y3 are open |
 | `pn_inv4`, every drain loaded | Y0 drives the next stage, Y1 to Y3 each drive the input of a side-load `pn_inv4` whose drains are open |
 | sg13g2_inv_1, fan-out 1 | Y drives the next stage |
 | sg13g2_inv_1, fan-out 4 | Y drives the next stage and the inputs of three side-load sg13g2_inv_1 |
+| `pn_aoi22`, fan-out 1 | Y drives A of the next stage. B has no driver and floats high on its own injector, C and D are held low by a 0 V source |
+| sg13g2_a22oi_1, fan-out 1 | Y drives A1 of the next stage. A2 is tied to VDD, B1 and B2 are held low by a 0 V source |
+| `nn_buf` between sg13g2_inv_1 stages | Stages 1, 3, 5 and the end stage are sg13g2_inv_1, each driving A of the next `nn_buf`. Each `nn_buf` drives with Y0 the input of a receiving `pn_inv4` (the net's injector, its drains open) and the next sg13g2_inv_1, and Y1 is open |
+| sg13g2_inv_1 in place of `nn_buf` | The same chain with sg13g2_inv_1 in every `nn_buf` position, its Y on the input of the same receiving `pn_inv4` and on the next stage |
 
-Every net from a driver to inputs carries 0.5 fF of wire to ground on top of the wiring extracted inside the cells. Open drains get none. One `inj_bias` instance biases every `pn_inv4` of a chain, side loads included, from a supply of its own, as a block shares one bias in a row region. Its current is not charged to any stage.
+Every net from a driver to inputs carries 0.5 fF of wire to ground on top of the wiring extracted inside the cells. Open drains get none. One `inj_bias` instance biases every MDL cell of a chain, side loads and receivers included, from a supply of its own, as a block shares one bias in a row region. Its current is not charged to any stage.
 
-Stage 4 has a supply of its own, and the static current and the power are read there. In MDL the injector on an input belongs to the cell, so the `pn_inv4` supply carries the current of its own injector. That current charges the stage's input and, while the input is low, flows on through the previous stage's driver. The charge of the output net comes from the next stage's injector and is counted there. The sg13g2_inv_1 supply carries the charge of its output net, side-load inputs included, and the leakage. The static current is read at the DC operating point with the input of stage 4 high and low.
+### Side inputs
+
+In the AOI chains one input switches and the others are held so that it alone switches Y. In `pn_aoi22` A switches with B high and C and D low. B has no driver and floats high on its own injector. C and D must be held low by a driver, here a 0 V source (one CMOS output would serve as well), and their injectors then draw current from the stage's own supply into that source. That current is part of the stage's static current and power, and it is given on its own below the power table.
+
+In sg13g2_a22oi_1 (ports Y A1 A2 B1 B2 VDD VSS, Y = !(A1&A2 | B1&B2)) A1 switches, A2 is tied to VDD, and B1 and B2 are held low by a 0 V source. We switch A1 because it gates the NMOS next to Y with the held-on A2 device below it, as A does in `pn_aoi22` with B. On the PMOS side A1 is in parallel with the off A2 device, in series with the B1 and B2 pair, which is on.
+
+### The NN chain
+
+Identical `nn_buf` stages cannot chain, because the open drains of `nn_buf` must land on exactly one PMOS-injected input (`pin`) and its own input A is NMOS-injected (`nin`). The chain therefore alternates sg13g2_inv_1 and `nn_buf`, with stage 4 an `nn_buf`. Every open-drain net (the outputs of stages 2, 4 and 6) carries exactly one injector, that of a receiving `pn_inv4` input whose drains are open, and the next sg13g2_inv_1 listens on the same net. Y1 of every `nn_buf` is open. The inputs of `nn_buf` carry their own NMOS injector and have one CMOS driver, which is legal.
+
+The kit reference is the same chain with sg13g2_inv_1 in every `nn_buf` position. Stage 4 then has the same driver on its input and the same loads on its output in both chains: the input of the next sg13g2_inv_1, the receiving `pn_inv4` input with its injector, and the wire. There the injector helps the rise of the kit inverter and slows its fall, as it does for any CMOS output that drives an MDL input.
+
+### Supply current
+
+Stage 4 has a supply of its own, and the static current and the power are read there. In MDL the injector on an input belongs to the cell, so the supply of a PN cell (`pn_inv4`, `pn_aoi22`) carries the current of its own injectors. That current charges the stage's input and, while the input is low, flows on through the previous stage's driver. The charge of the output net comes from the next stage's injector and is counted there. The supply of a kit cell carries the charge of its output net, side-load inputs included, and the leakage. The static current is read at the DC operating point with the input of stage 4 high and low.
+
+`nn_buf` has no device on VDD. Its injector pulls its own input down, so the injector's current enters through the input, from the driver of stage 3. A 0 V source in series with the input of stage 4 reads it, and the bench adds it to the supply current of the stage for the static current and the power. Over whole periods the charge of the input cancels in that current, and the injector's current remains.
 
 For the power the chain input toggles at a rate f, so that every stage makes one rise and one fall every 1/f. The power is VDD times the mean current of the stage 4 supply, averaged over whole periods from 2 to 4 ns at 1 GHz and from 2 to 4 ns at 5 GHz. A run reaches full swing when the input and the output of stage 4 both come within 10% of VDD of each rail in that window. A run that does not is listed with its node ranges instead of a power figure. The power-delay product (PDP) is the 1 GHz power times the mean delay.
 
@@ -28,10 +48,18 @@ For the power the chain input toggles at a rate f, so that every stage makes one
 | pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | tt | 38.9 | 83.7 | 61.5 |
 | sg13g2_inv_1 | fan-out 1 | tt | 26.0 | 26.4 | 26.2 |
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | tt | 66.2 | 70.9 | 68.6 |
+| pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | tt | 56.8 | 67.8 | 62.3 |
+| sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | tt | 74.3 | 75.7 | 74.1 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | tt | 64.7 | 62.5 | 63.6 |
+| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | tt | 26.7 | 46.2 | 36.4 |
 | pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | ss | 47.9 | 123.7 | 86.4 |
 | pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | ss | 41.3 | 133.5 | 87.5 |
 | sg13g2_inv_1 | fan-out 1 | ss | 41.6 | 42.7 | 42.1 |
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | ss | 104.9 | 111.6 | 108.2 |
+| pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | ss | 69.6 | 109.5 | 89.5 |
+| sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | ss | 120.3 | 122.7 | 120.3 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | ss | 75.8 | 110.1 | 92.9 |
+| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | ss | 40.0 | 76.9 | 58.5 |
 
 The ratios of the mean delays are these:
 
@@ -39,6 +67,8 @@ The ratios of the mean delays are these:
 |---|---|---|
 | `pn_inv4` with every drain loaded over sg13g2_inv_1 at fan-out 4 | 0.90 | 0.81 |
 | `pn_inv4` over sg13g2_inv_1, both at fan-out 1 | 2.33 | 2.05 |
+| `pn_aoi22` over sg13g2_a22oi_1, both at fan-out 1 | 0.84 | 0.74 |
+| `nn_buf` over sg13g2_inv_1 in its place | 1.75 | 1.59 |
 
 ## Static current and power
 
@@ -48,12 +78,22 @@ The ratios of the mean delays are these:
 | pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | tt | 57.8 uA | 152 pA | 28.9 uA | 45.4 | no full swing (input 0.07 to 0.15 V, output 1.20 to 1.20 V) | 2.79 |
 | sg13g2_inv_1 | fan-out 1 | tt | 51.6 pA | 45.0 pA | 48.3 pA | 8.6 | 42.4 | 0.22 |
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | tt | 113 pA | 45.0 pA | 78.9 pA | 22.0 | no full swing (input -0.02 to 0.11 V, output 1.20 to 1.20 V) | 1.51 |
+| pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | tt | 174 uA | 116 uA | 145 uA | 184.2 | no full swing (input 0.06 to 0.13 V, output 1.20 to 1.20 V) | 11.47 |
+| sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | tt | 85.7 pA | 75.4 pA | 80.6 pA | 15.5 | no full swing (input -0.03 to 0.52 V, output 1.18 to 1.23 V) | 1.15 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | tt | 9.23 pA | 45.8 uA | 22.9 uA | 29.9 | no full swing (input 0.02 to 1.04 V, output 0.40 to 0.97 V) | 1.90 |
+| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | tt | 92.3 pA | 42.6 pA | 67.4 pA | 10.6 | no full swing (input -0.03 to 1.19 V, output 0.32 to 1.23 V) | 0.38 |
 | pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | ss | 37.7 uA | 513 pA | 18.8 uA | 27.6 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 2.39 |
 | pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | ss | 37.7 uA | 511 pA | 18.8 uA | 28.9 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 2.53 |
 | sg13g2_inv_1 | fan-out 1 | ss | 126 pA | 436 pA | 281 pA | 6.9 | 30.1 | 0.29 |
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | ss | 138 pA | 436 pA | 287 pA | 17.3 | no full swing (input -0.01 to 0.00 V, output 1.08 to 1.08 V) | 1.87 |
+| pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | ss | 113 uA | 75.8 uA | 94.6 uA | 110.3 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 9.87 |
+| sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | ss | 165 pA | 1.15 nA | 659 pA | 12.4 | no full swing (input 1.00 to 1.10 V, output -0.00 to 0.00 V) | 1.49 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | ss | 77.8 pA | 26.8 uA | 13.4 uA | 15.3 | no full swing (input -0.01 to 0.07 V, output 1.08 to 1.08 V) | 1.42 |
+| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | ss | 102 pA | 415 pA | 259 pA | 7.9 | no full swing (input -0.03 to 0.28 V, output 1.07 to 1.09 V) | 0.46 |
 
-The `inj_bias` instance draws 153 uA at tt and 97.8 uA at ss from its own supply for the whole chain.
+The `inj_bias` instance draws 153 uA at tt and 97.8 uA at ss from its own supply for a whole chain.
+
+Of the static current of `pn_aoi22` in either input state, the injectors of the inputs held low take 116 uA at tt and 75.8 uA at ss.
 
 ## Area
 
@@ -61,8 +101,11 @@ The `inj_bias` instance draws 153 uA at tt and 97.8 uA at ss from its own supply
 |---|---|---|---|
 | pn_inv4 | 5.760 by 3.780 | 21.77 | lef/pn_inv4.lef |
 | sg13g2_inv_1 | 1.44 by 3.78 | 5.44 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef |
+| pn_aoi22 | 4.320 by 3.780 | 16.33 | lef/pn_aoi22.lef |
+| sg13g2_a22oi_1 | 2.88 by 3.78 | 10.89 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef |
+| nn_buf | 3.360 by 3.780 | 12.70 | lef/nn_buf.lef |
 
-The area of `inj_bias` is not included, because one instance serves a row region.
+The area of `inj_bias` is not included, because one instance serves a row region. Nor is that of the receiving `pn_inv4` of the NN chain, which stands in for the next MDL stage.
 
 ## Hand figure for the rise
 
@@ -96,5 +139,8 @@ None.
 | pn_inv4 | 4 sg13_lv_nmos w=0.65u l=0.13u, 1 sg13_lv_pmos w=1u l=0.25u |
 | inj_bias | 1 rppd w=0.5u l=3.75u, 1 sg13_lv_nmos w=0.3u l=0.13u, 1 sg13_lv_nmos w=5.45u l=0.32u, 1 sg13_lv_pmos w=2u l=0.55u, 1 sg13_lv_pmos w=2u l=0.25u, 1 sg13_lv_pmos w=1u l=0.25u |
 | sg13g2_inv_1 | 1 sg13_lv_nmos w=0.74u l=0.13u, 1 sg13_lv_pmos w=1.12u l=0.13u |
+| pn_aoi22 | 8 sg13_lv_nmos w=0.6u l=0.13u, 4 sg13_lv_pmos w=1u l=0.25u |
+| sg13g2_a22oi_1 | 4 sg13_lv_nmos w=0.74u l=0.13u, 4 sg13_lv_pmos w=1.12u l=0.13u |
+| nn_buf | 2 sg13_lv_nmos w=0.65u l=0.13u, 1 sg13_lv_nmos w=0.3u l=0.13u |
 
-These figures were written by `tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md` at commit 54c32df, and the working tree was clean. The netlists in build/compare/extracted come from `signoff extract` (`make compare` runs it before the bench). The simulator was ngspice-45, one thread a run.
+These figures were written by `tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md` at commit 19c66d1, and the working tree had uncommitted changes in Makefile, benches/mdl_dc.sp, cells/pn_inv4.cdl, doc/design.md, lib/snmdl_ss.lib, lib/snmdl_tt.lib, signoff/snmdl.toml, signoff/study.toml, tcl/bench/chain.tcl, tcl/library.tcl, tcl/snmdl/cell.tcl, tcl/snmdl/pn.tcl, tests/cases/chain/row.txt, tests/cases/chain/static.out, tests/cases/faults/f2_injector_x12.patch, tests/cases/faults/f2_injector_x4.patch, tests/cases/generator/grid.txt, tests/chain.test, tests/manifest, cells/pn_aoi22.cdl, cells/pn_aoi22.v, doc/sizing_nn_buf.md, doc/sizing_pn_aoi22.md, lef/pn_aoi22.lef, tcl/snmdl/templates/pn_aoi.cdl, tests/aoi.test, tests/cases/chain/mixed.spice, tests/cases/chain/pn_aoi22.spice, tests/cases/chain/static_held.out, tests/cases/chain/static_heldunit.out, tests/cases/chain/static_noheld.out. The netlists in build/compare/extracted come from `signoff extract` (`make compare` runs it before the bench). The simulator was ngspice-45, one thread a run.

@@ -14,9 +14,15 @@ Every row cell sits on the kit's CoreSite: 3.78 um high (nine 0.42 um Metal1 tra
 
 Magic draws no implant of its own for these strips, and this Magic (8.3.629) loses mask hints, so the generator adds the pSD strips and the EXTBlock over rppd to the GDS after Magic writes it (`snmdl::finish_gds`, which also sets every date in the file to a fixed one). The GDS is therefore the layout of record. The .mag in build/mag lacks those layers and is kept only for looking at the cell in Magic.
 
+## The cell list
+
+tcl/library.tcl lists the library cells, each with its family and options, and the families, each with the file under tcl/snmdl that draws it. `make cells` (tcl/cells.tcl), the Makefile's `char` and `views` targets (`tclsh tcl/library.tcl names`), `snmdl::char`, the mdl_dc rows and the tests all read it. What a cell is beyond its name comes from its family's `views` procedure: the ports in schematic order with their kinds (`pin`, `nin`, `nout`, `pout`, `bias`, `bias_out`, `power`, `ground`), the function of each output in Liberty's syntax, and the input levels that turn the weakest pull path on. The Verilog model is written from those functions, and the CDL from the family's hand-written template in tcl/snmdl/templates, whose `@EACH` lines repeat once a drain and `@FOR` lines once an item of a list that the views give (the folded stacks of `pn_aoi22`).
+
+A new cell of an existing family takes one line in tcl/library.tcl and a hand-written cells/CELL.cdl. A new family adds its procedures in tcl/snmdl and its CDL template, four files in all. signoff/snmdl.toml is written by hand beside them (the cell's `[[cell]]` entry and fixture), and `make views` and `make decks` write the committed LEF, Liberty, Verilog and benches/mdl_dc.sp.
+
 ## pn_inv4
 
-A PN MDL stage is a PMOS injector on the input and one NMOS driver whose drain is split. In `pn_inv4` the injector (1.0/0.25 um, gate on VBP) sits at the left in the PMOS row with a vertical gate, its source column on VDD and its drain column on A. A wider injector is folded into more fingers of at most 1.28 um each, with the gates joined by a poly bar under the Activ that ends in the VBP contact at the cell's left edge. The driver gate is one straight poly line along x in the NMOS row. Four active fingers cross it, split by field oxide under the gate too, and merge below it into one source strip on VSS. Magic therefore extracts four parallel devices with a shared gate and source, as the hand-written cells/pn_inv4.cdl lists them. Each drain has its own Metal1 strip from the drain contacts up to y = 3.2 um, which is also its pin.
+A PN MDL stage is a PMOS injector on the input and one NMOS driver whose drain is split. In `pn_inv4` the injector (1.0/0.25 um, gate on VBP) sits at the left in the PMOS row with a vertical gate, its source column on VDD and its drain column on A. A wider injector is folded into more fingers of at most 1.20 um each, with the gates joined by a poly bar under the Activ that ends in the VBP contact at the cell's left edge. The driver gate is one straight poly line along x in the NMOS row. Four active fingers cross it, split by field oxide under the gate too, and merge below it into one source strip on VSS. Magic therefore extracts four parallel devices with a shared gate and source, as the hand-written cells/pn_inv4.cdl lists them. Each drain has its own Metal1 strip from the drain contacts up to y = 3.2 um, which is also its pin.
 
 | port | kind | pin |
 |---|---|---|
@@ -35,6 +41,32 @@ The resistor lies along x in the PMOS strip, inside the NWell, so its third term
 
 The bench benches/inj_bias.sp reads the unit current as the current into a `pn_inv4` input held at ground, with the bias fed by a 1 ns supply ramp. On the extracted netlists (`make sizing`, doc/sizing.md) it gives 58.1 uA at tt, 37.9 uA at ss, 49.7 uA at sf_hot and 87.6 uA at ff_cold (ff, 1.32 V, -40 C), inside the locked 20 to 100 uA window with about 12% to spare at the fast corner. The unit current depends only weakly on the resistor, because most of the supply drops across the diode: 3.25 um gave 61.3 uA at tt and 92.9 uA at ff_cold, 4.0 um gave 56.6 and 85.2 uA (one run of benches/inj_bias.sp on extracted variants with tcl/bench/spice.tcl, not kept as a script).
 
+## nn_buf
+
+`nn_buf` is the NN stage, the way from an NP output to PN inputs. Everything sits in the NMOS half of the row. The injector on A is an NMOS of 0.3/0.13 um with its gate on VBN, the size of the NMOS diode in `inj_bias`, so it mirrors the unit current exactly (46.8 uA into A held high at tt, from the Liberty leakage). It stands at the left with a vertical gate, its source column on VSS and its drain column up to the A bar. The driver is the same multidrain driver as in `pn_inv4` (snmdl::draw::multidrain, shared by both families), here with two drains of 0.65/0.13 um. The NWell half holds only the template's well and tie.
+
+| port | kind | pin |
+|---|---|---|
+| A | `nin` input, NMOS injector inside | Metal1 bar above the injector, joined to its drain and to the driver gate |
+| VBN | injector bias input | Metal1 strip over the VBN poly contact, from the bar's level up to y = 3.2 um |
+| Y0, Y1 | `nout` open drains | vertical Metal1 strips, one a drain |
+| VDD, VSS | supply | the rails |
+
+The cell is 3.36 um (7 sites) wide. `snmdl::cell nn_buf` takes `-drains` (1 to 8), `-driver_w`, `-driver_l`, `-injector_w` and `-injector_l`; an injector is folded into fingers of at most 0.79 um, which keeps its gate bar and contacts under the NWell. Its unit load is a PN input, so the fixture and mdl_dc put a `pn_inv4` input on each drain.
+
+## pn_aoi22
+
+`pn_aoi22` is the PN WIRE-AND gate, Y = !(A&B | C&D): two NMOS stacks tied on Y, and a PMOS injector of 1.0/0.25 um on each input. A stacked device must be about twice as wide as one `pn_inv4` drain, and an NMOS device with a vertical gate can be at most 0.96 um wide in this row (its Activ lies between pSD.j's 0.30 um from the tie's pSD and NW.d's 0.31 um from the NWell). A stack of two horizontal gates with a contacted diffusion at each end does not fit the NMOS half either. Each stacked device is therefore folded into parallel fingers, and each finger of A is in series with a finger of B that shares its diffusion, so every finger pair has a middle node of its own. The NMOS row runs VSS B n A Y A n B VSS for the first stack and mirrored for the second, the A and C fingers meet around the Y columns under a poly pad, and the B and D fingers rise to a higher poly bar. The injectors stand in the order B A and C D under a VBP poly bar along the top of the PMOS row, and each input runs on Metal1 from its gate contact to its injector's drain.
+
+| port | kind | pin |
+|---|---|---|
+| A, B, C, D | `pin` inputs, injector inside | horizontal Metal1 strips from the gate contacts to the injector drains |
+| VBP | injector bias input | Metal1 strip over the VBP poly contact at the left edge |
+| Y | `nout` open drain | Metal1 strip that ties the Y columns |
+| VDD, VSS | supply | the rails |
+
+With the library's 1.2 um stacked devices (two fingers of 0.6 um each) the cell is 4.32 um (9 sites) wide, set by the injector row. The hand-written cells/pn_aoi22.cdl lists the four injectors and the eight NMOS fingers with their middle nodes as drawn, and the CDL template writes the same lines for any `-stack_w` (tests/aoi.test compares the two for the library cell). `-stack_w` from 0.3 to 4 um always draws: a width whose 5 nm units do not split evenly goes into fingers that differ by one grid step. The two stacks are alike, and mdl_dc gave the same rail gap to five digits with A and B on, with C and D on, and with three inputs high (at tt and sf_hot, on the 1.2 um variant). The weakest path of the row is therefore one stack on (A and B high, C and D low).
+
 ## The DC gate
 
 The `mdl_dc` bench (benches/mdl_dc.sp, written by tcl/bench/mdl_dc.tcl from a table with one row a cell) holds every MDL cell to the paper's design rule, V_L below the next stage's threshold, and to the rail gap. For each row it builds the cell with the inputs that turn its weakest pull-down path on, loads every output with one unit load stage as the characterisation fixture does, and feeds the row's own `inj_bias` and the loads from a supply of their own. The worst output gives V_L. A second copy of the load stage has its input swept and its output on a reference injector drawn as a plain 1.0/0.25 um device line, and V_M is where its transfer curve crosses V_out = V_in. Because the reference is not a library cell, V_M stays put when the library's injector changes, which is what lets F2 fail the gate (DR2). Until `pn_inv1` is drawn, one `pn_inv4` input is the unit load.
@@ -45,7 +77,7 @@ The `mdl_dc` bench (benches/mdl_dc.sp, written by tcl/bench/mdl_dc.tcl from a ta
 | CELL_rail_gap_pct | V_L in % of VDD (VDD - V_H for P-type outputs), worst output |
 | CELL_ion_ua | I_on, the DC current into the outputs in the ZERO state, summed over the outputs |
 
-The margin and the rail gap of `pn_inv4` are locked rows, judged by `signoff run` at tt and ss. The run fails, rather than printing a margin, when the load stage never pulls its output below half the supply or its transfer curve does not cross V_out = V_in.
+The margins and rail gaps of `pn_inv4`, `nn_buf` and `pn_aoi22` are locked rows, judged by `signoff run` at tt and ss. The rows come from tcl/library.tcl and each cell's views, and every output is loaded, as the fixture loads it (DR8). The run fails, rather than printing a margin, when the load stage never pulls its output below half the supply or its transfer curve does not cross V_out = V_in.
 
 A hand calculation checks V_L and I_on at one point. tcl/bench/handcalc.tcl fits the square law to the extracted devices of `pn_inv4`: the injector in saturation (V_SG from 0.7 to 1.1 V) and one drain in triode (V_DS of 50 mV, V_GS from 0.8 to 1.2 V). With V_SG = VDD - VBP the injector current is (k_p/2)(V_SG - V_Tp)^2, and V_L solves k_n((VDD - V_Tn)V_L - V_L^2/2) = I. tests/handcalc.test holds both figures within 25% of mdl_dc at tt. `tclsh tcl/bench/handcalc.tcl build/handcalc/run_tt tt build/handcalc/extracted`, on netlists from `signoff extract`, gave:
 
@@ -71,6 +103,17 @@ The guard for mismatch comes from 30 mismatch samples of mdl_dc at sf_hot with f
 | sf_hot | 91.8 mV | 8.50% | 652 mV | 197 uA | 49.7 uA |
 
 Over the 30 samples at sf_hot the rail gap reached 9.70% at most (mean 8.72%, standard deviation 0.27%). In the chain bench with every drain loaded the stage takes 61.5 ps at tt, against 89.1 ps for the earlier sizing (0.5/0.13 um injector on a 6 um rppd, drivers of 1.0 um, R' = 2), and the next narrower driver (0.60 um, 9.43% at sf_hot) would gain 1.8 ps. At about the same worst rail gap the library injector and bias gave 61.5 ps (0.65 um driver, 8.50%) against 65.0 ps for the earlier injector and bias (0.55 um, 8.94%), and 73.1 ps for the library injector on an 8 um rppd (41.0 uA at tt, 0.50 um, 8.36%). Most of the gain is the higher injector current. The ff and fs corners and mismatch at ss are not part of the sizing yet, beyond the unit current at ff_cold (`plan:corners`).
+
+### nn_buf and pn_aoi22
+
+`make sizing_cells` (tcl/bench/cell_sizing.tcl) sweeps the pull-down width of the other cells with the library's injector and bias: each variant is built with the library cell's name beside the library's `pn_inv4` (the unit load) and `inj_bias`, extracted with `signoff extract signoff/study.toml`, and run through its mdl_dc row at tt, ss and sf_hot. The guard is found for each cell as it was for `pn_inv4`, from 30 mismatch samples at sf_hot of the narrowest width that meets 10% without one, and the pick is the narrowest width within the guarded bound. doc/sizing_nn_buf.md and doc/sizing_pn_aoi22.md hold the sweeps.
+
+| cell | swept | chosen | guarded bound | rail gap tt / ss / sf_hot | margin tt / ss / sf_hot | I_on tt | mean + 3 sigma at sf_hot |
+|---|---|---|---|---|---|---|---|
+| `nn_buf` | driver, 0.50 to 0.80 um a drain | 0.65 um | 9.06% | 5.75 / 6.64 / 8.50% | 710 / 666 / 652 mV | 116 uA | 9.25% |
+| `pn_aoi22` | each stacked device, 1.1 to 1.8 um | 1.20 um | 9.19% | 6.24 / 7.20 / 9.18% | 704 / 660 / 644 mV | 57.8 uA | 9.98% |
+
+`nn_buf` lands on the same 0.65 um as `pn_inv4`, because its driver meets the same load injector with its input at VDD. In use its input comes from a PMOS open drain and reaches at most V_H, not VDD, which this rule does not see. The stacks of `pn_aoi22` each carry the one load injector on Y, so every stacked device is sized for that current (DR8), and a stack of two 1.2 um devices meets the rule where one 0.65 um device does for `pn_inv4`, just inside the guard (9.18% against 9.19% at sf_hot). The next narrower width, 1.1 um, gives 10.24% without mismatch.
 
 ## pn_nand2s (planned)
 
@@ -122,7 +165,7 @@ The figures in this section came from `ngspice -b case3.sp` and `ngspice -b case
 
 ## Characterisation
 
-`make char` extracts `pn_inv4` and `inj_bias` with `signoff extract` and runs `snmdl::char` (tcl/char/) in plain tclsh on those netlists at tt and ss. It writes lib/snmdl_tt.lib and lib/snmdl_ss.lib and the `specify` delays of cells/pn_inv4.v (into build/lib and build/char/verilog; `make views` copies them over the committed files, and signoff's `rebuilt` compares the two). One call characterises one cell at one corner:
+`make char` extracts every cell of tcl/library.tcl with `signoff extract` and runs `snmdl::char` (tcl/char/) in plain tclsh on those netlists at tt and ss. The cells with open drains (`pn_inv4`, `nn_buf`, `pn_aoi22`) are characterised, and `inj_bias` is only placed (pins and area). It writes lib/snmdl_tt.lib and lib/snmdl_ss.lib and the Verilog models with their `specify` delays (into build/lib and build/char/verilog; `make views` copies them over the committed files, and signoff's `rebuilt` compares the two). One call characterises one cell at one corner:
 
 ```
 tclsh
@@ -135,8 +178,8 @@ Each cell and corner runs as a few ngspice control decks in a pool of workers (t
 | figure | how it is measured |
 |---|---|
 | delay, slew | the input is a straight ramp (slews of 10, 30, 80, 200 and 500 ps), the load index runs from C_rcv to 20 fF in four geometric steps |
-| input capacitance | charge that the input's source gives over a full edge at 10 ps, over the swing, mean of both edges, with the cell's own injector off (VBP at VDD) |
-| VBP capacitance | the same for a full edge on the cell's VBP pin, with A low |
+| input capacitance | charge that the input's source gives over a full edge at 10 ps, over the swing, mean of both edges, with the cell's own injectors off (VBP at VDD, VBN at ground) |
+| VBP and VBN capacitance | the same for a full edge on the cell's bias pin |
 | leakage | DC power of the cell's supplies and input sources in each input state; cell_leakage_power is their mean |
 | internal power | energy of the cell's supplies in each edge beyond the standing current at its end, shared among the outputs that switch together |
 
@@ -158,7 +201,16 @@ The plan put this shift into the fixture as a capacitor of -C_rcv on each output
 
 All 18 items whose shifted point lies inside the grid agreed within 0.3% (one `signoff run --only arcs` at commit deb4e24; each item's point was looked up at its load plus C_rcv in lib/snmdl_tt.lib and lib/snmdl_ss.lib with `snmdl::liberty::lookup`, by a script that is not kept). With the -5.8 fF fixture, 34 of the 41 items of `signoff`'s arcs check passed, but its logic run and one arcs run at tt aborted.
 
-`make recheck` (tcl/char/recheck.tcl, part of `make ci`) stands in for the failing items. It reads the committed Liberty, takes C_rcv from the receiver's pin in it, and simulates again at the quickest slew and the heaviest load and at one point between grid points (49 ps, 12.6 to 12.8 fF), for every arc at tt and ss. Delays and slews must lie within 5% or 2 ps, and the input capacitances and each output's rise plus fall energy within a factor of 1.35 (energies within 0.05 fJ pass as well). It shares the deck writer of `snmdl::char`, so it catches a wrong table, a wrong lookup or a stale file, not a wrong deck. At commit deb4e24 the points between grid points agreed within 0.5%.
+The same lookup on the arcs items of `nn_buf` and `pn_aoi22` (one `signoff run` of every check but the faults, on the tree that became commit 4 of this cell list's work, before the recheck covered side states; the same throwaway script) gave these agreements for the items whose shifted point lies inside the grid:
+
+| cell | items | delay, table at load + C_rcv against signoff's ngspice | slew |
+|---|---|---|---|
+| `nn_buf` | 8 | within 0.51% | within 0.19% |
+| `pn_aoi22` | 20 | within 0.6%, in the slowest side state, which signoff also reports | 5.5 to 16% above the side state that signoff names |
+
+`signoff` judges a slew against the span of the side states it tries and names the quickest when a table lies below it, while the tables hold the side state with the slowest delay. The slews of `pn_aoi22` therefore lie above the named state once the receiver is counted once, which is the side of the span that the tables are meant to be on; the recheck below judges them against the whole span.
+
+`make recheck` (tcl/char/recheck.tcl, part of `make ci`) stands in for the failing items. It reads the committed Liberty, takes C_rcv from the receiver's pin in it, and simulates again at the quickest slew and the heaviest load and at one point between grid points (49 ps, 12.6 to 12.8 fF), for every arc at tt and ss and in every side state in which the arc's input moves an output. As `signoff` judges its own items, a delay must lie within 5% or 2 ps of the slowest side state, a slew within the span of the side states or 5% or 2 ps past either end, and the input capacitances and each output's rise plus fall energy within a factor of 1.35 (of either end of the span for the energy; energies within 0.05 fJ pass as well). The first recheck of `pn_aoi22` simulated only the first side state and failed 48 items, with tables up to 15% slower than that state, because the tables hold the slowest one. It shares the deck writer of `snmdl::char`, so it catches a wrong table, a wrong lookup or a stale file, not a wrong deck. At commit deb4e24 the points between grid points agreed within 0.5%.
 
 ### One path in OpenSTA and ngspice
 
@@ -183,9 +235,17 @@ Two more things showed up in this run. An output with no receiver (the drains of
 
 The capacitance of an injected input is one value for both edges: its gate and junction charge over the swing at a fast edge, with the cell's own injector held off. Counted with the injector's current, the value falls with slew and turns negative (DR16). For `pn_inv4` A it is 5.82 fF at tt and 5.65 fF at ss, most of it the gate of the four 0.65 um drivers. `signoff` measures the charge over swing with the injector on and gets 0.92 to 1.12 fF at tt and 0.69 to 2.10 fF at ss, so its capacitance item fails and stands on signoff/pending as 'tool:'. The recheck and the hand calculation below stand in.
 
+| pin | tt | ss | signoff's charge over swing at ss |
+|---|---|---|---|
+| `pn_inv4` A | 5.82 fF | 5.65 fF | 0.69 to 2.10 fF |
+| `nn_buf` A | 2.89 fF | 2.80 fF | 0.41 to 0.82 fF |
+| `pn_aoi22` A, B, C, D | 3.92, 3.64, 3.69, 3.39 fF | 3.86, 3.58, 3.63, 3.33 fF | 0.06 to 2.53 fF |
+
+At tt `signoff`'s span reaches up to the Liberty value within its factor for `nn_buf` and `pn_aoi22`, so only their ss items fail. The A input of `pn_aoi22` holds the most, because its fingers sit next to the Y columns and see the Miller charge of Y.
+
 ### Power
 
-Leakage of an MDL cell is the static current of its own supplies, so `pn_inv4` with A low carries its injector: 69.7 uW at tt and 40.9 uW at ss, against 79 pW and 15 pW with A high. `signoff`'s leakage items pass at both corners.
+Leakage of an MDL cell is the static current of its own supplies, so `pn_inv4` with A low carries its injector: 69.7 uW at tt and 40.9 uW at ss, against 79 pW and 15 pW with A high. `signoff`'s leakage items pass at both corners. `pn_aoi22` carries one injector's current for every input held low (69.7 uW each at tt), and `nn_buf` carries its NMOS injector's current with A high (56.2 uW at tt, drawn from the source that holds A), none with A low.
 
 The internal energy of a `pn_inv4` output is what the cell's own supply gives in an edge beyond the standing current of the new state, shared among the four drains. It is small at a fast edge (0.03 fJ per output for a rise and a fall at 10 ps, tt) and grows with the input ramp, because the injector keeps running while A moves (2.2 fJ per output for both edges at 500 ps). The load of a PN output is charged by the receiver's injector from the receiver's supply, so no load energy is taken off. `signoff` takes the load's CV2 off all the same and expects -33.4 fJ at tt, so its energy items stand on signoff/pending as 'tool:'. The energy that a receiver's injector spends charging its net is in no cell's internal power (`plan:char:net_energy`).
 
@@ -213,8 +273,8 @@ The capacitance of VBP (2.25 fF at tt) has no hand figure in the code. Worked ou
 
 ### Verilog delays
 
-`make char` writes the `specify` block of cells/pn_inv4.v from lib/snmdl_tt.lib: the delay of each arc at the middle slew (80 ps) and the lightest load (a net with its receiver alone), in ns to 1 ps. The function above it is written by hand.
+`make char` writes the `specify` block of each model in cells/ from lib/snmdl_tt.lib: the delay of each arc at the middle slew (80 ps) and the lightest load (a net with its receiver alone), in ns to 1 ps. The model above it is written by `snmdl::cell` from the functions of the family's views, which are written by hand.
 
 ### Time
 
-`make char` takes about 22 s of wall time and 43 s of CPU time for `pn_inv4` at both corners with two workers (one run, unpinned, at commit deb4e24). Nearly all of it is the two grid decks, one for each corner.
+`make char` takes about 22 s of wall time and 43 s of CPU time for `pn_inv4` at both corners with two workers (one run, unpinned, at commit deb4e24). Nearly all of it is the two grid decks, one for each corner. With `nn_buf` and `pn_aoi22` it took 130 s of wall time and 251 s of CPU time (one run pinned to two cores, on the tree before the commit that added `pn_aoi22`). `pn_aoi22` sweeps a grid for each of its four inputs in its slowest side state, so most of the time is its eight grid decks.

@@ -1,0 +1,31 @@
+# nn_buf sizing sweep
+
+Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 88b17a3, with uncommitted changes in Makefile, signoff/study.toml, tcl/bench/cell_sizing.tcl. Every variant is a nn_buf with -driver_w set and the library's injector, built beside the library's inj_bias and pn_inv4 and extracted by `signoff extract signoff/study.toml`. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
+
+| driver_w (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) |
+|---|---|---|---|---|---|---|
+| 0.50 | 94.5 | 100.7 | 130.2 | 12.06 | 613 | 115.4 |
+| 0.55 | 84.2 | 88.8 | 114.3 | 10.58 | 629 | 115.5 |
+| 0.60 | 75.9 | 79.4 | 101.8 | 9.43 | 642 | 115.5 |
+| 0.65 | 69.1 | 71.7 | 91.8 | 8.50 | 652 | 115.6 |
+| 0.70 | 63.3 | 65.3 | 83.5 | 7.73 | 660 | 115.6 |
+| 0.80 | 54.2 | 55.5 | 70.7 | 6.55 | 673 | 115.7 |
+
+## Mismatch
+
+The first pick without a guard was driver_w 0.60 um, with a nominal rail gap of 9.43% at sf_hot. Over 30 mismatch samples at sf_hot its rail gap had a mean of 9.54% and a standard deviation of 0.286%, so the mean plus 3 standard deviations lies 10.4% above the nominal figure. The nominal rail gap must therefore stay within 9.06% at every sizing corner. The rail gap of the chosen width over the same number of samples:
+
+| corner | samples | mean (%) | standard deviation (%) | highest (%) | mean + 3 sigma (%) |
+|---|---|---|---|---|---|
+| tt | 30 | 5.82 | 0.115 | 6.07 | 6.17 |
+| sf_hot | 30 | 8.62 | 0.209 | 9.05 | 9.25 |
+
+## Chosen
+
+The narrowest width within the guarded bound is driver_w 0.65 um; the library cell is drawn with 0.65 um. Its figures:
+
+| corner | V_L (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) |
+|---|---|---|---|---|---|
+| tt | 69.1 | 5.75 | 779.0 | 709.9 | 115.6 |
+| ss | 71.7 | 6.64 | 737.9 | 666.2 | 75.3 |
+| sf_hot | 91.8 | 8.50 | 743.5 | 651.8 | 98.7 |

@@ -1,0 +1,33 @@
+# pn_aoi22 sizing sweep
+
+Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 19c66d1, with uncommitted changes in Makefile, cells/pn_inv4.cdl, doc/design.md, signoff/snmdl.toml, signoff/study.toml, tcl/bench/chain.tcl, tcl/library.tcl, tcl/snmdl/cell.tcl, tcl/snmdl/pn.tcl, tests/cases/chain/static.out, tests/cases/faults/f2_injector_x12.patch, tests/cases/faults/f2_injector_x4.patch, tests/cases/generator/grid.txt, tests/chain.test, tests/manifest, cells/pn_aoi22.cdl, doc/sizing_nn_buf.md, tcl/snmdl/templates/pn_aoi.cdl, tests/aoi.test, tests/cases/chain/mixed.spice, tests/cases/chain/pn_aoi22.spice, tests/cases/chain/static_held.out, tests/cases/chain/static_heldunit.out, tests/cases/chain/static_noheld.out. Every variant is pn_aoi22 with -stack_w set and the library's injector, built beside the library's inj_bias and pn_inv4 and extracted by `signoff extract signoff/study.toml`. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
+
+| stack_w (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) |
+|---|---|---|---|---|---|---|
+| 1.10 | 82.9 | 86.6 | 110.5 | 10.24 | 633 | 57.7 |
+| 1.20 | 74.9 | 77.8 | 99.1 | 9.18 | 644 | 57.8 |
+| 1.30 | 68.3 | 70.5 | 89.8 | 8.31 | 654 | 57.8 |
+| 1.35 | 65.4 | 67.3 | 85.7 | 7.93 | 658 | 57.8 |
+| 1.40 | 62.7 | 64.4 | 82.0 | 7.59 | 662 | 57.8 |
+| 1.50 | 57.9 | 59.3 | 75.4 | 6.98 | 668 | 57.8 |
+| 1.60 | 55.7 | 57.7 | 73.0 | 6.75 | 671 | 57.9 |
+| 1.80 | 48.8 | 50.2 | 63.5 | 5.88 | 680 | 57.9 |
+
+## Mismatch
+
+The first pick without a guard was stack_w 1.20 um, with a nominal rail gap of 9.18% at sf_hot. Over 30 mismatch samples at sf_hot its rail gap had a mean of 9.12% and a standard deviation of 0.286%, so the mean plus 3 standard deviations lies 8.8% above the nominal figure. The nominal rail gap must therefore stay within 9.19% at every sizing corner. The rail gap of the chosen width over the same number of samples:
+
+| corner | samples | mean (%) | standard deviation (%) | highest (%) | mean + 3 sigma (%) |
+|---|---|---|---|---|---|
+| tt | 30 | 6.20 | 0.176 | 6.51 | 6.73 |
+| sf_hot | 30 | 9.12 | 0.286 | 9.66 | 9.98 |
+
+## Chosen
+
+The narrowest width within the guarded bound is stack_w 1.20 um; the library cell is drawn with 1.30 um. Its figures:
+
+| corner | V_L (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) |
+|---|---|---|---|---|---|
+| tt | 74.9 | 6.24 | 779.0 | 704.0 | 57.8 |
+| ss | 77.8 | 7.20 | 737.9 | 660.1 | 37.6 |
+| sf_hot | 99.1 | 9.18 | 743.5 | 644.4 | 49.3 |
