@@ -345,6 +345,10 @@ test chain-7.11 {a row that swung at 1 GHz but has no activity power is refused}
     fails {snmdl::chain::tables [lreplace $rows 0 0 [dict remove [lindex $rows 0] activity_uw]]}
 } -result {table: pn_inv4 pn_fo1 tt has no figure activity_uw}
 
+test chain-7.12 {a row whose 5 GHz run reached full swing is compared with its activity power} -body {
+    snmdl::chain::activity_checks [list [lindex $rows 0] [dict replace [lindex $rows 2] swing_5ghz 1]]
+} -result {{sg13g2_inv_1, fan-out 1, at tt: 55.5 uW in the run, 102.2 uW from the energy a cycle}}
+
 test chain-7.4 {a missing figure is refused} -body {
     fails {snmdl::chain::tables [lreplace $rows 1 1 [dict remove [lindex $rows 1] static_high_a]]}
 } -result {table: pn_inv4 pn_all tt has no figure static_high_a}

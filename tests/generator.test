@@ -139,6 +139,17 @@ foreach {name options} $grid {
     } -result {}
 }
 
+# the row template on every variant
+source [file join $root template.tcl]
+foreach {name options} $grid {
+    test generator-5.$name "$options meets the row template" -body {
+        if {![dict exists $built $name]} {
+            return "not built"
+        }
+        snmdl::template::check [file join $out gds [dict get $built $name].gds]
+    } -result {}
+}
+
 test generator-1.unplaced {every marker lies on a variant} -body {
     if {$drc_error ne ""} {
         return "DRC did not run: $drc_error"

@@ -60,13 +60,12 @@ test template-3.3 {a missing shapes file is an error} -body {
 # the GDS reader, on what make cells built
 set built [file join $root build gds]
 
-test template-4.1 {pn_inv4 as built meets the template} -body {
-    snmdl::template::check [file join $built pn_inv4.gds]
-} -result {}
-
-test template-4.2 {inj_bias as built meets the template} -body {
-    snmdl::template::check [file join $built inj_bias.gds]
-} -result {}
+source [file join $root tcl library.tcl]
+foreach name [snmdl::library::names] {
+    test template-4.$name "$name as built meets the template" -body {
+        snmdl::template::check [file join $built $name.gds]
+    } -result {}
+}
 
 test template-4.3 {a missing GDS file is an error} -body {
     snmdl::template::check [file join $built no_such_cell.gds]

@@ -804,6 +804,23 @@ proc snmdl::chain::power_cell {row g} {
     return "no full swing (input $in_min to $in_max V, output $out_min to $out_max V)"
 }
 
+# The rows whose run at the activity rate reached full swing, each as
+# "CELL LOAD at CORNER: X uW in the run, Y uW from the energy a cycle"
+proc snmdl::chain::activity_checks {rows} {
+    variable activity
+    variable loads
+    set g [ghz $activity]
+    set found {}
+    foreach row $rows {
+        if {[dict exists $row swing_${g}ghz] && [dict get $row swing_${g}ghz] && [dict exists $row activity_uw]} {
+            lappend found [format "%s, %s, at %s: %.1f uW in the run, %.1f uW from the energy a cycle" \
+                [dict get $row cell] [dict get $loads [dict get $row load] text] [dict get $row corner] \
+                [dict get $row power_${g}ghz_uw] [dict get $row activity_uw]]
+        }
+    }
+    return $found
+}
+
 # Markdown tables of the results, rows of cell, load, corner and figures
 proc snmdl::chain::tables {rows} {
     variable loads
@@ -1032,6 +1049,11 @@ proc snmdl::chain::document {info rows areas hand} {
             }
         }
         lappend text "" "Of the static current of `[dict get $loads $load cell]` in either input state, the injectors of the inputs held low take [sentence $shares]."
+    }
+
+    set checks [activity_checks $rows]
+    if {[llength $checks]} {
+        lappend text "" "Where a [ghz $activity] GHz run does reach full swing, its power and the power at [ghz $activity] GHz activity compare as follows: [sentence $checks]."
     }
 
     lappend text "" "## Area" "" "| cell | size (um) | area (um2) | from |" "|---|---|---|---|"

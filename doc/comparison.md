@@ -38,7 +38,7 @@ Stage 4 has a supply of its own, and the static current and the power are read t
 
 `nn_buf` has no device on VDD. Its injector pulls its own input down, so the injector's current enters through the input, from the driver of stage 3. A 0 V source in series with the input of stage 4 reads it, and the bench adds it to the supply current of the stage for the static current and the power. Over whole periods the charge of the input cancels in that current, and the injector's current remains.
 
-For the power the chain input toggles at a rate f, so that every stage makes one rise and one fall every 1/f. The power is VDD times the mean current of the stage 4 supply, averaged over whole periods from 2 to 4 ns at 1 GHz and from 2 to 4 ns at 5 GHz. A run reaches full swing when the input and the output of stage 4 both come within 10% of VDD of each rail in that window. A run that does not is listed with its node ranges instead of a power figure. The power-delay product (PDP) is the 1 GHz power times the mean delay.
+For the power the chain input toggles at a rate f, so that every stage makes one rise and one fall every 1/f. The power is VDD times the mean current of the stage 4 supply, averaged over whole periods from 2 to 4 ns at 1 GHz and from 2 to 4 ns at 5 GHz. A run reaches full swing when the input and the output of stage 4 both come within 10% of VDD of each rail in that window. A run that does not is listed with its node ranges instead of a power figure. The power-delay product (PDP) is the 1 GHz power times the mean delay. Few chains pass 5 GHz pulses to the measured stage, so the power at 5 GHz activity is worked out from the 1 GHz run as well: the energy a cycle is the 1 GHz power less the mean static power, over the period, and the power at a rate f is the static power plus f times that energy.
 
 ## Stage delay
 
@@ -72,24 +72,24 @@ The ratios of the mean delays are these:
 
 ## Static current and power
 
-| cell | load | corner | static, input low | static, input high | static, mean | power at 1 GHz (uW) | power at 5 GHz (uW) | PDP at 1 GHz (fJ) |
-|---|---|---|---|---|---|---|---|---|
-| pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | tt | 57.8 uA | 160 pA | 28.9 uA | 43.9 | no full swing (input 0.07 to 0.17 V, output 1.20 to 1.20 V) | 2.68 |
-| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | tt | 57.8 uA | 152 pA | 28.9 uA | 45.4 | no full swing (input 0.07 to 0.15 V, output 1.20 to 1.20 V) | 2.79 |
-| sg13g2_inv_1 | fan-out 1 | tt | 51.6 pA | 45.0 pA | 48.3 pA | 8.6 | 42.4 | 0.22 |
-| sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | tt | 113 pA | 45.0 pA | 78.9 pA | 22.0 | no full swing (input -0.02 to 0.11 V, output 1.20 to 1.20 V) | 1.51 |
-| pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | tt | 174 uA | 116 uA | 145 uA | 184.2 | no full swing (input 0.06 to 0.13 V, output 1.20 to 1.20 V) | 11.47 |
-| sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | tt | 85.7 pA | 75.4 pA | 80.6 pA | 15.5 | no full swing (input -0.03 to 0.52 V, output 1.18 to 1.23 V) | 1.15 |
-| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | tt | 9.23 pA | 45.8 uA | 22.9 uA | 29.9 | no full swing (input 0.02 to 1.04 V, output 0.40 to 0.97 V) | 1.90 |
-| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | tt | 92.3 pA | 42.6 pA | 67.4 pA | 10.6 | no full swing (input -0.03 to 1.19 V, output 0.32 to 1.23 V) | 0.38 |
-| pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | ss | 37.7 uA | 513 pA | 18.8 uA | 27.6 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 2.39 |
-| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | ss | 37.7 uA | 511 pA | 18.8 uA | 28.9 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 2.53 |
-| sg13g2_inv_1 | fan-out 1 | ss | 126 pA | 436 pA | 281 pA | 6.9 | 30.1 | 0.29 |
-| sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | ss | 138 pA | 436 pA | 287 pA | 17.3 | no full swing (input -0.01 to 0.00 V, output 1.08 to 1.08 V) | 1.87 |
-| pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | ss | 113 uA | 75.8 uA | 94.6 uA | 110.3 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 9.87 |
-| sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | ss | 165 pA | 1.15 nA | 659 pA | 12.4 | no full swing (input 1.00 to 1.10 V, output -0.00 to 0.00 V) | 1.49 |
-| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | ss | 77.8 pA | 26.8 uA | 13.4 uA | 15.3 | no full swing (input -0.01 to 0.07 V, output 1.08 to 1.08 V) | 1.42 |
-| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | ss | 102 pA | 415 pA | 259 pA | 7.9 | no full swing (input -0.03 to 0.28 V, output 1.07 to 1.09 V) | 0.46 |
+| cell | load | corner | static, input low | static, input high | static, mean | power at 1 GHz (uW) | power at 5 GHz (uW) | PDP at 1 GHz (fJ) | energy a cycle (fJ) | power at 5 GHz activity (uW) | PDP at 5 GHz activity (fJ) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | tt | 57.8 uA | 160 pA | 28.9 uA | 43.9 | no full swing (input 0.07 to 0.17 V, output 1.20 to 1.20 V) | 2.68 | 9.23 | 80.8 | 4.94 |
+| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | tt | 57.8 uA | 152 pA | 28.9 uA | 45.4 | no full swing (input 0.07 to 0.15 V, output 1.20 to 1.20 V) | 2.79 | 10.68 | 88.1 | 5.42 |
+| sg13g2_inv_1 | fan-out 1 | tt | 51.6 pA | 45.0 pA | 48.3 pA | 8.6 | 42.4 | 0.22 | 8.59 | 43.0 | 1.12 |
+| sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | tt | 113 pA | 45.0 pA | 78.9 pA | 22.0 | no full swing (input -0.02 to 0.11 V, output 1.20 to 1.20 V) | 1.51 | 21.96 | 109.8 | 7.53 |
+| pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | tt | 174 uA | 116 uA | 145 uA | 184.2 | no full swing (input 0.06 to 0.13 V, output 1.20 to 1.20 V) | 11.47 | 10.10 | 224.6 | 13.99 |
+| sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | tt | 85.7 pA | 75.4 pA | 80.6 pA | 15.5 | no full swing (input -0.03 to 0.52 V, output 1.18 to 1.23 V) | 1.15 | 15.54 | 77.7 | 5.76 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | tt | 9.23 pA | 45.8 uA | 22.9 uA | 29.9 | no full swing (input 0.02 to 1.04 V, output 0.40 to 0.97 V) | 1.90 | 2.43 | 39.6 | 2.52 |
+| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | tt | 92.3 pA | 42.6 pA | 67.4 pA | 10.6 | no full swing (input -0.03 to 1.19 V, output 0.32 to 1.23 V) | 0.38 | 10.55 | 52.8 | 1.92 |
+| pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | ss | 37.7 uA | 513 pA | 18.8 uA | 27.6 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 2.39 | 7.29 | 56.8 | 4.91 |
+| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | ss | 37.7 uA | 511 pA | 18.8 uA | 28.9 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 2.53 | 8.54 | 63.0 | 5.52 |
+| sg13g2_inv_1 | fan-out 1 | ss | 126 pA | 436 pA | 281 pA | 6.9 | 30.1 | 0.29 | 6.89 | 34.5 | 1.45 |
+| sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | ss | 138 pA | 436 pA | 287 pA | 17.3 | no full swing (input -0.01 to 0.00 V, output 1.08 to 1.08 V) | 1.87 | 17.29 | 86.4 | 9.36 |
+| pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | ss | 113 uA | 75.8 uA | 94.6 uA | 110.3 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 9.87 | 8.10 | 142.6 | 12.77 |
+| sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | ss | 165 pA | 1.15 nA | 659 pA | 12.4 | no full swing (input 1.00 to 1.10 V, output -0.00 to 0.00 V) | 1.49 | 12.43 | 62.1 | 7.47 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | ss | 77.8 pA | 26.8 uA | 13.4 uA | 15.3 | no full swing (input -0.01 to 0.07 V, output 1.08 to 1.08 V) | 1.42 | 0.84 | 18.6 | 1.73 |
+| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | ss | 102 pA | 415 pA | 259 pA | 7.9 | no full swing (input -0.03 to 0.28 V, output 1.07 to 1.09 V) | 0.46 | 7.92 | 39.6 | 2.31 |
 
 The `inj_bias` instance draws 153 uA at tt and 97.8 uA at ss from its own supply for a whole chain.
 
@@ -143,4 +143,4 @@ None.
 | sg13g2_a22oi_1 | 4 sg13_lv_nmos w=0.74u l=0.13u, 4 sg13_lv_pmos w=1.12u l=0.13u |
 | nn_buf | 2 sg13_lv_nmos w=0.65u l=0.13u, 1 sg13_lv_nmos w=0.3u l=0.13u |
 
-These figures were written by `tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md` at commit 19c66d1, and the working tree had uncommitted changes in Makefile, benches/mdl_dc.sp, cells/pn_inv4.cdl, doc/design.md, lib/snmdl_ss.lib, lib/snmdl_tt.lib, signoff/snmdl.toml, signoff/study.toml, tcl/bench/chain.tcl, tcl/library.tcl, tcl/snmdl/cell.tcl, tcl/snmdl/pn.tcl, tests/cases/chain/row.txt, tests/cases/chain/static.out, tests/cases/faults/f2_injector_x12.patch, tests/cases/faults/f2_injector_x4.patch, tests/cases/generator/grid.txt, tests/chain.test, tests/manifest, cells/pn_aoi22.cdl, cells/pn_aoi22.v, doc/sizing_nn_buf.md, doc/sizing_pn_aoi22.md, lef/pn_aoi22.lef, tcl/snmdl/templates/pn_aoi.cdl, tests/aoi.test, tests/cases/chain/mixed.spice, tests/cases/chain/pn_aoi22.spice, tests/cases/chain/static_held.out, tests/cases/chain/static_heldunit.out, tests/cases/chain/static_noheld.out. The netlists in build/compare/extracted come from `signoff extract` (`make compare` runs it before the bench). The simulator was ngspice-45, one thread a run.
+These figures were written by `tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md` at commit 8b035cd, and the working tree had uncommitted changes in doc/sizing_nn_buf.md, tests/generator.test, tests/manifest, tests/template.test. The netlists in build/compare/extracted come from `signoff extract` (`make compare` runs it before the bench). The simulator was ngspice-45, one thread a run.

@@ -201,12 +201,13 @@ The plan put this shift into the fixture as a capacitor of -C_rcv on each output
 
 All 18 items whose shifted point lies inside the grid agreed within 0.3% (one `signoff run --only arcs` at commit deb4e24; each item's point was looked up at its load plus C_rcv in lib/snmdl_tt.lib and lib/snmdl_ss.lib with `snmdl::liberty::lookup`, by a script that is not kept). With the -5.8 fF fixture, 34 of the 41 items of `signoff`'s arcs check passed, but its logic run and one arcs run at tt aborted.
 
-The same lookup on the arcs items of `nn_buf` and `pn_aoi22` (one `signoff run` of every check but the faults, on the tree that became commit 4 of this cell list's work, before the recheck covered side states; the same throwaway script) gave these agreements for the items whose shifted point lies inside the grid:
+The same lookup on the arcs items of the `signoff run` in .ci/run on a fresh clone of commit 8b035cd (the same kind of throwaway script) gave these agreements for the items whose shifted point lies inside the grid:
 
 | cell | items | delay, table at load + C_rcv against signoff's ngspice | slew |
 |---|---|---|---|
-| `nn_buf` | 8 | within 0.51% | within 0.19% |
-| `pn_aoi22` | 20 | within 0.6%, in the slowest side state, which signoff also reports | 5.5 to 16% above the side state that signoff names |
+| `pn_inv4` | 18 | within 0.34% | within 0.32% |
+| `nn_buf` | 6 | within 0.51% | within 0.19% |
+| `pn_aoi22` | 20 | within 0.58%, in the slowest side state, which signoff also reports | 5.5 to 16% above the side state that signoff names |
 
 `signoff` judges a slew against the span of the side states it tries and names the quickest when a table lies below it, while the tables hold the side state with the slowest delay. The slews of `pn_aoi22` therefore lie above the named state once the receiver is counted once, which is the side of the span that the tables are meant to be on; the recheck below judges them against the whole span.
 

@@ -1,6 +1,6 @@
 # nn_buf sizing sweep
 
-Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 88b17a3, with uncommitted changes in Makefile, signoff/study.toml, tcl/bench/cell_sizing.tcl. Every variant is a nn_buf with -driver_w set and the library's injector, built beside the library's inj_bias and pn_inv4 and extracted by `signoff extract signoff/study.toml`. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
+Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 8b035cd. Every variant is nn_buf with -driver_w set and the library's injector, built beside the library's inj_bias and pn_inv4 and extracted by `signoff extract signoff/study.toml`. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
 
 | driver_w (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) |
 |---|---|---|---|---|---|---|

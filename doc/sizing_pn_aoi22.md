@@ -1,6 +1,6 @@
 # pn_aoi22 sizing sweep
 
-Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 19c66d1, with uncommitted changes in Makefile, cells/pn_inv4.cdl, doc/design.md, signoff/snmdl.toml, signoff/study.toml, tcl/bench/chain.tcl, tcl/library.tcl, tcl/snmdl/cell.tcl, tcl/snmdl/pn.tcl, tests/cases/chain/static.out, tests/cases/faults/f2_injector_x12.patch, tests/cases/faults/f2_injector_x4.patch, tests/cases/generator/grid.txt, tests/chain.test, tests/manifest, cells/pn_aoi22.cdl, doc/sizing_nn_buf.md, tcl/snmdl/templates/pn_aoi.cdl, tests/aoi.test, tests/cases/chain/mixed.spice, tests/cases/chain/pn_aoi22.spice, tests/cases/chain/static_held.out, tests/cases/chain/static_heldunit.out, tests/cases/chain/static_noheld.out. Every variant is pn_aoi22 with -stack_w set and the library's injector, built beside the library's inj_bias and pn_inv4 and extracted by `signoff extract signoff/study.toml`. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
+Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 8b035cd, with uncommitted changes in doc/comparison.md, doc/sizing_nn_buf.md, tests/generator.test, tests/manifest, tests/template.test. Every variant is pn_aoi22 with -stack_w set and the library's injector, built beside the library's inj_bias and pn_inv4 and extracted by `signoff extract signoff/study.toml`. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
 
 | stack_w (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) |
 |---|---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The first pick without a guard was stack_w 1.20 um, with a nominal rail gap of 9
 
 ## Chosen
 
-The narrowest width within the guarded bound is stack_w 1.20 um; the library cell is drawn with 1.30 um. Its figures:
+The narrowest width within the guarded bound is stack_w 1.20 um; the library cell is drawn with 1.20 um. Its figures:
 
 | corner | V_L (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) |
 |---|---|---|---|---|---|
