@@ -152,6 +152,19 @@ proc snmdl::library::check_views {cell views} {
     return $views
 }
 
+# Ports, functions and weakest path of a multidrain inverter: input A of
+# the given kind, its bias port, drains Y0, Y1 ... and the supplies
+proc snmdl::library::inverter {kind bias drains} {
+    set ports [list A $kind $bias bias]
+    set functions {}
+    for {set k 0} {$k < $drains} {incr k} {
+        lappend ports Y$k nout
+        lappend functions Y$k !A
+    }
+    lappend ports VDD power VSS ground
+    return [list ports $ports functions $functions weakest {A 1}]
+}
+
 # The ports of the given kinds, in schematic order
 proc snmdl::library::ports {views kinds} {
     set result {}

@@ -3,9 +3,8 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root template.tcl]
-source [file join $root tcl snmdl draw.tcl]
-source [file join $root tcl snmdl nn.tcl]
+source [file join $root tcl library.tcl]
+snmdl::library::load
 
 # the defaults with some options set, as snmdl::cell passes them
 proc params {args} {

@@ -74,6 +74,10 @@ test sizing-6.1 {a variant folder outside the project is refused} -body {
     snmdl::sizing::extract [variant 0.6] /tmp/nokit_sizing
 } -returnCodes error -match glob -result {*must lie inside the project*}
 
+test sizing-4.3 {a row of the mismatch table, the highest sample wherever it lies} -body {
+    list [snmdl::sizing::spread sf_hot {8.0 9.0 8.5} 3] [snmdl::sizing::spread sf_hot {9.0 8.0 8.5} 3]
+} -result {{| sf_hot | 3 | 8.50 | 0.500 | 9.00 | 10.00 |} {| sf_hot | 3 | 8.50 | 0.500 | 9.00 | 10.00 |}}
+
 # the sweeps of the other cells
 source [file join $root tcl bench cell_sizing.tcl]
 

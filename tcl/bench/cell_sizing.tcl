@@ -145,9 +145,7 @@ proc snmdl::cell_sizing::main {cell folder page} {
     set spreads {}
     foreach corner {tt sf_hot} {
         set gaps [mismatch $cell [dict get $netlists $chosen] $run $corner $samples]
-        lassign [snmdl::sizing::stats $gaps] m s
-        lappend spreads [format "| %s | %d | %.2f | %.3f | %.2f | %.2f |" $corner $samples $m $s \
-            [tcl::mathfunc::max {*}$gaps] [expr {$m + $sigmas * $s}]]
+        lappend spreads [snmdl::sizing::spread $corner $gaps $sigmas]
     }
     set library [dict get [snmdl::library::parameters [snmdl::library::family $cell] \
         [snmdl::library::entry $cell options]] $option]

@@ -147,6 +147,14 @@ proc snmdl::sizing::mismatch {variant folder corner count} {
     return $gaps
 }
 
+# One row of the mismatch table: corner, samples, mean, standard
+# deviation, highest and mean plus sigmas standard deviations
+proc snmdl::sizing::spread {corner gaps sigmas} {
+    lassign [stats $gaps] mean sigma
+    format "| %s | %d | %.2f | %.3f | %.2f | %.2f |" $corner [llength $gaps] $mean $sigma \
+        [tcl::mathfunc::max {*}$gaps] [expr {$mean + $sigmas * $sigma}]
+}
+
 # The bound on the nominal rail gap that leaves room for mismatch: limit
 # over the factor by which mean + sigmas x sigma of the samples lies above
 # the nominal figure. A factor under 1 is taken as 1, so the guard never
@@ -265,9 +273,7 @@ proc snmdl::sizing::main {folder page} {
     set spreads {}
     foreach corner {tt sf_hot} {
         set gaps [mismatch $chosen $folder $corner $samples]
-        lassign [stats $gaps] m s
-        lappend spreads [format "| %s | %d | %.2f | %.3f | %.2f | %.2f |" $corner $samples $m $s \
-            [tcl::mathfunc::max {*}$gaps] [expr {$m + $guard_sigmas * $s}]]
+        lappend spreads [spread $corner $gaps $guard_sigmas]
     }
 
     set text "# pn_inv4 sizing sweep\n\n"

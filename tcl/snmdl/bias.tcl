@@ -138,12 +138,9 @@ proc snmdl::bias::inj_draw {params} {
     set width [expr {ceil(($cp_x2 + 0.31 + 0.15) / $site - 1e-6) * $site}]
     snmdl::draw::row_frame $width
 
-    set height [dict get [snmdl::template::values] row_height]
     snmdl::draw::pin VBP 1 [expr {$p + 0.02}] 2.12 [expr {$p + 0.28}] 2.78 output signal
     snmdl::draw::pin VBN 2 $mnd_x1 1.21 $mnd_x2 2.12 output signal
-    snmdl::draw::pin VDD 3 0 [expr {$height - 0.22}] $width [expr {$height + 0.22}] \
-        inout power abutment
-    snmdl::draw::pin VSS 4 0 -0.22 $width 0.22 inout ground abutment
+    snmdl::draw::rail_pins 3 $width
     return $width
 }
 

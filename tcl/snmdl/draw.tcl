@@ -2,7 +2,7 @@
 
 namespace eval snmdl::draw {
     namespace export rect cut cut_centres cuts grid on_grid snap snap_up tag \
-        number fingers multidrain driver_gate_y
+        number fingers multidrain driver_gate_y size_tags
 }
 
 proc snmdl::draw::um {value} {
@@ -55,6 +55,22 @@ proc snmdl::draw::snap_up {value} {
 # A length as it appears in a cell name: 0.65 gives 0p65
 proc snmdl::draw::tag {value} {
     return [string map {. p} [format %g $value]]
+}
+
+# The name tags of a driver length and an injector that differ from the
+# defaults: _lL and _iWxL
+proc snmdl::draw::size_tags {params defaults} {
+    set tags ""
+    if {[dict get $params driver_l] != [dict get $defaults driver_l]} {
+        append tags _l[tag [dict get $params driver_l]]
+    }
+    foreach key {injector_w injector_l} {
+        if {[dict get $params $key] != [dict get $defaults $key]} {
+            append tags _i[tag [dict get $params injector_w]]x[tag [dict get $params injector_l]]
+            break
+        }
+    }
+    return $tags
 }
 
 # An option value that must be a number from lo to hi
@@ -205,6 +221,27 @@ proc snmdl::draw::reset_boxes {} {
 proc snmdl::draw::boxes {} {
     variable boxes
     return $boxes
+}
+
+# Pins Y0, Y1 ... on the given drain straps from index on, and the rails
+# after them; returns the last index
+proc snmdl::draw::drain_and_rail_pins {index straps width} {
+    set k 0
+    foreach shape $straps {
+        pin Y$k $index {*}$shape output signal
+        incr index
+        incr k
+    }
+    return [rail_pins $index $width]
+}
+
+# The VDD and VSS rails as pins index and index + 1; returns the last
+proc snmdl::draw::rail_pins {index width} {
+    set height [dict get [snmdl::template::values] row_height]
+    set half [expr {[dict get [snmdl::template::values] rail_width] / 2.0}]
+    pin VDD $index 0 [expr {$height - $half}] $width [expr {$height + $half}] inout power abutment
+    pin VSS [incr index] 0 -$half $width $half inout ground abutment
+    return $index
 }
 
 # A port label on Metal1 over the given rectangle. Magic's port command

@@ -22,16 +22,7 @@ proc snmdl::nn::buf_name {params} {
     if {[dict get $params driver_w] != [dict get $defaults driver_w]} {
         append name _w[tag [dict get $params driver_w]]
     }
-    if {[dict get $params driver_l] != [dict get $defaults driver_l]} {
-        append name _l[tag [dict get $params driver_l]]
-    }
-    foreach key {injector_w injector_l} {
-        if {[dict get $params $key] != [dict get $defaults $key]} {
-            append name _i[tag [dict get $params injector_w]]x[tag [dict get $params injector_l]]
-            break
-        }
-    }
-    return $name
+    return $name[size_tags $params $defaults]
 }
 
 proc snmdl::nn::buf_check {params} {
@@ -151,32 +142,15 @@ proc snmdl::nn::buf_draw {params} {
     set index 1
     snmdl::draw::pin A $index {*}$a_shape input signal
     snmdl::draw::pin VBN [incr index] {*}$vbn input signal
-    set k 0
-    foreach shape $outputs {
-        snmdl::draw::pin Y$k [incr index] {*}$shape output signal
-        incr k
-    }
-    set height [dict get [snmdl::template::values] row_height]
-    snmdl::draw::pin VDD [incr index] 0 [expr {$height - 0.22}] $width [expr {$height + 0.22}] \
-        inout power abutment
-    snmdl::draw::pin VSS [incr index] 0 -0.22 $width 0.22 inout ground abutment
+    snmdl::draw::drain_and_rail_pins [incr index] $outputs $width
     return $width
 }
 
 # Ports, functions and the weakest pull-down path, and the sizes of the
 # netlist template
 proc snmdl::nn::buf_views {params} {
-    set ports {A nin VBN bias}
-    set functions {}
-    for {set k 0} {$k < [dict get $params drains]} {incr k} {
-        lappend ports Y$k nout
-        lappend functions Y$k !A
-    }
-    lappend ports VDD power VSS ground
     return [dict create \
-        ports $ports \
-        functions $functions \
-        weakest {A 1} \
+        {*}[snmdl::library::inverter nin VBN [dict get $params drains]] \
         injector_w [dict get $params injector_w] \
         injector_l [dict get $params injector_l] \
         driver_w [dict get $params driver_w] \

@@ -95,6 +95,8 @@ The `inj_bias` instance draws 153 uA at tt and 97.8 uA at ss from its own supply
 
 Of the static current of `pn_aoi22` in either input state, the injectors of the inputs held low take 116 uA at tt and 75.8 uA at ss.
 
+Where a 5 GHz run does reach full swing, its power and the power at 5 GHz activity compare as follows: sg13g2_inv_1, fan-out 1, at tt: 42.4 uW in the run, 43.0 uW from the energy a cycle and sg13g2_inv_1, fan-out 1, at ss: 30.1 uW in the run, 34.5 uW from the energy a cycle.
+
 ## Area
 
 | cell | size (um) | area (um2) | from |
@@ -143,4 +145,4 @@ None.
 | sg13g2_a22oi_1 | 4 sg13_lv_nmos w=0.74u l=0.13u, 4 sg13_lv_pmos w=1.12u l=0.13u |
 | nn_buf | 2 sg13_lv_nmos w=0.65u l=0.13u, 1 sg13_lv_nmos w=0.3u l=0.13u |
 
-These figures were written by `tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md` at commit 8b035cd, and the working tree had uncommitted changes in doc/sizing_nn_buf.md, tests/generator.test, tests/manifest, tests/template.test. The netlists in build/compare/extracted come from `signoff extract` (`make compare` runs it before the bench). The simulator was ngspice-45, one thread a run.
+These figures were written by `tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md` at commit 2e3d06f, and the working tree was clean. The netlists in build/compare/extracted come from `signoff extract` (`make compare` runs it before the bench). The simulator was ngspice-45, one thread a run.
