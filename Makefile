@@ -6,6 +6,9 @@ MAGIC_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 MAGIC := magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
 SIGNOFF := signoff run signoff/snmdl.toml
 CELLS := $(shell tclsh tcl/library.tcl names)
+ifeq ($(strip $(CELLS)),)
+$(error tclsh tcl/library.tcl names gave no cells)
+endif
 
 .PHONY: setup cells views char recheck path decks drc lvs pex test ci review compare sizing sizing_cells clean
 
@@ -92,11 +95,11 @@ sizing: setup
 	rm -rf build/sizing
 	tclsh tcl/bench/sizing.tcl build/sizing doc/sizing.md
 
-# the nn_buf and pn_aoi22 sweeps, into doc/sizing_CELL.md
-SIZED := nn_buf pn_aoi22
+# the sweeps of tcl/bench/cell_sizing.tcl (nn_buf, pn_aoi22), into doc/sizing_CELL.md
 sizing_cells: setup
 	rm -rf build/cell_sizing
-	for cell in $(SIZED); do \
+	sized=$$(tclsh tcl/bench/cell_sizing.tcl cells) && test -n "$$sized" && \
+	for cell in $$sized; do \
 		tclsh tcl/bench/cell_sizing.tcl $$cell build/cell_sizing/$$cell doc/sizing_$$cell.md || exit 1; done
 
 clean:

@@ -13,12 +13,11 @@ namespace eval snmdl::library {
         inj_bias {file bias prefix inj}
     }
 
-    # Cells in build order, each a family and its options. kit names the
-    # sg13g2_stdcell cell that the chain bench compares it with.
+    # Cells in build order, each a family and its options
     variable cells {
-        pn_inv4  {family pn_inv options {-drains 4} kit sg13g2_inv_1}
-        nn_buf   {family nn_buf options {} kit sg13g2_inv_1}
-        pn_aoi22 {family pn_aoi options {} kit sg13g2_a22oi_1}
+        pn_inv4  {family pn_inv options {-drains 4}}
+        nn_buf   {family nn_buf options {}}
+        pn_aoi22 {family pn_aoi options {}}
         inj_bias {family inj_bias options {}}
     }
 
@@ -174,6 +173,50 @@ proc snmdl::library::ports {views kinds} {
         }
     }
     return $result
+}
+
+# What a sign-off configuration leaves out of the library: a list of
+# problems, empty when every library cell is named ([library] cells or a
+# [[cell]] entry), no other cell is, and, where fixtures is 1, every cell
+# with open drains has a [[cell]] entry with a fixture
+proc snmdl::library::unconfigured {path {fixtures 1}} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    set named {}
+    if {[regexp {\ncells = \[([^\]]*)\]} $text -> listed]} {
+        foreach {all name} [regexp -all -inline {"([^"]+)"} $listed] {
+            lappend named $name
+        }
+    }
+    set fixtured {}
+    foreach block [lrange [split [string map {"\[\[cell\]\]" \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+        if {![regexp {^\s*name = "([^"]+)"} $block -> name]} {
+            error "$path: a \[\[cell\]\] entry has no name on its first line"
+        }
+        lappend named $name
+        if {[regexp {\nfixture = } $block]} {
+            lappend fixtured $name
+        }
+    }
+    set problems {}
+    foreach name [names] {
+        if {$name ni $named} {
+            lappend problems "$name is not named"
+        } elseif {$fixtures && [ports [views $name] {nout pout}] ne "" && $name ni $fixtured} {
+            lappend problems "$name has no \[\[cell\]\] entry with a fixture"
+        }
+    }
+    foreach name [lsort -unique $named] {
+        if {$name ni [names]} {
+            lappend problems "$name is not a library cell"
+        }
+    }
+    return $problems
 }
 
 # tclsh tcl/library.tcl names: the cell names, one line (for make)

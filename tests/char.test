@@ -326,6 +326,15 @@ test char-11.7 "a delay must match the slowest side state, given in either order
         [snmdl::recheck::timing_within delay 114.1e-12 {100e-12 120e-12}]
 } -result {1 0 1 0 1}
 
+test char-11.15 "the span is read whatever the order of the side states" -body {
+    list [snmdl::recheck::timing_within delay 120e-12 {120e-12 100e-12}] \
+        [snmdl::recheck::timing_within delay 100e-12 {120e-12 100e-12}] \
+        [snmdl::recheck::timing_within slew 94.9e-12 {120e-12 100e-12}] \
+        [snmdl::recheck::timing_within slew 126.1e-12 {120e-12 100e-12}] \
+        [snmdl::recheck::energy_within 2.71e-15 {2.0e-15 1.0e-15}] \
+        [snmdl::recheck::energy_within 0.75e-15 {2.0e-15 1.0e-15}]
+} -result {1 0 0 0 0 1}
+
 test char-11.8 "a slew may lie anywhere in the span, and 5% past either end" -body {
     list [snmdl::recheck::timing_within slew 110e-12 {100e-12 120e-12}] \
         [snmdl::recheck::timing_within slew 95.1e-12 {100e-12 120e-12}] \
@@ -373,12 +382,22 @@ proc judged {arc entries} {
 test char-11.11 "tables in the slowest side state pass, whichever state comes first" -body {
     list [judged $table_arc [list $fast $slow]] [string equal [judged $table_arc [list $fast $slow]] \
         [judged $table_arc [list $slow $fast]]]
-} -result {{{x/tt/delay/A-Y/rise 1} {x/tt/slew/A-Y/rise 1} {x/tt/delay/A-Y/fall 1} {x/tt/slew/A-Y/fall 1} {x/tt/energy/Y 1}} 1}
+} -result {{{x/tt/delay/A-Y/rise 1} {x/tt/slew/A-Y/rise 1} {x/tt/delay/A-Y/fall 1} {x/tt/slew/A-Y/fall 1} {x/tt/energy/A-Y 1}} 1}
 
 test char-11.12 "a rise table taken in the quickest side state fails" -body {
     set quick [dict replace $table_arc cell_rise {{0.01 0.1} {0.001 0.01} {{0.050 0.050} {0.050 0.050}}}]
     lindex [judged $quick [list $slow $fast]] 0
 } -result {x/tt/delay/A-Y/rise 0}
+
+test char-11.16 "a slew table inside the span but taken in the quickest side state fails" -body {
+    set quick [dict replace $table_arc rise_transition {{0.01 0.1} {0.001 0.01} {{0.091 0.091} {0.091 0.091}}}]
+    lindex [judged $quick [list $slow $fast]] 1
+} -result {x/tt/slew/A-Y/rise 0}
+
+test char-11.17 "the slowest side state is found in either order" -body {
+    list [dict get [snmdl::recheck::slowest_state [list $fast $slow] rise] state] \
+        [dict get [snmdl::recheck::slowest_state [list $slow $fast] rise] state]
+} -result {{B 1 C 1 D 0} {B 1 C 1 D 0}}
 
 test char-11.13 "an arc of the wrong sense fails" -body {
     judged [dict replace $table_arc sense positive_unate] [list $fast $slow]

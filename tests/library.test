@@ -42,15 +42,33 @@ test library-1.3 {any other argument is a usage error} -body {
     set said
 } -match glob -result {usage: tclsh tcl/library.tcl names*}
 
-test library-1.4 {every cell of the sign-off configuration is a library cell and the other way round} -body {
-    set text [slurp [file join $root signoff snmdl.toml]]
-    regexp {\ncells = \[([^\]]*)\]} $text -> listed
-    set named [regsub -all {"} [string map {, { }} $listed] {}]
-    foreach {all name} [regexp -all -inline {\[\[cell\]\]\nname = "([^"]+)"} $text] {
-        lappend named $name
-    }
-    string equal [lsort -unique $named] [lsort [snmdl::library::names]]
-} -result 1
+test library-1.4 {signoff/snmdl.toml names every library cell, with a fixture for each one with open drains} -body {
+    snmdl::library::unconfigured [file join $root signoff snmdl.toml]
+} -result {}
+
+test library-1.11 {signoff/study.toml names every library cell} -body {
+    snmdl::library::unconfigured [file join $root signoff study.toml] 0
+} -result {}
+
+# configurations that leave something out, each of tests/cases/library
+set cases [file join $root tests cases library]
+foreach {case said} {
+    dropped   {{nn_buf is not named}}
+    nofixture {{pn_aoi22 has no [[cell]] entry with a fixture}}
+    extra     {{pn_inv9 is not a library cell}}
+} {
+    test library-1.$case "a configuration with $case cells is reported" -body {
+        snmdl::library::unconfigured [file join $cases $case.toml]
+    } -result $said
+}
+
+test library-1.noname {a [[cell]] entry without a name fails} -body {
+    snmdl::library::unconfigured [file join $cases noname.toml]
+} -returnCodes error -match glob -result {*noname.toml: a \[\[cell\]\] entry has no name on its first line}
+
+test library-1.missing {a configuration that cannot be read fails} -body {
+    snmdl::library::unconfigured [file join $cases none.toml]
+} -returnCodes error -match glob -result {cannot read *none.toml}
 
 test library-1.5 {an unknown cell is refused} -body {
     snmdl::library::family nokit_inv

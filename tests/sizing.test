@@ -97,6 +97,21 @@ test sizing-7.4 {a cell folder outside the project is refused} -body {
     snmdl::cell_sizing::extract nn_buf 0.6 /tmp/nokit_sizing
 } -returnCodes error -match glob -result {*must lie inside the project*}
 
+test sizing-7.6 {a library cell drawn at another width than the sweep chose fails} -body {
+    list [catch {snmdl::cell_sizing::drawn stack_w 1.2 1.2}] [catch {snmdl::cell_sizing::drawn stack_w 1.2 1.3} said] $said
+} -result {0 1 {the sweep chose stack_w 1.2 um, but the library cell is drawn with 1.3 um}}
+
+test sizing-7.7 {the pick reads the width under the key it is given, in either order} -body {
+    set narrow [dict create width 1.2]
+    set wide [dict create width 1.3]
+    list [dict get [snmdl::sizing::pick [list $narrow [result 8 8 9] $wide [result 7 7 8]] 10 width] width] \
+        [dict get [snmdl::sizing::pick [list $wide [result 7 7 8] $narrow [result 8 8 9]] 10 width] width]
+} -result {1.2 1.2}
+
+test sizing-7.8 {make reads the cells that have a sweep} -body {
+    exec tclsh [file join $root tcl bench cell_sizing.tcl] cells
+} -result {nn_buf pn_aoi22}
+
 test sizing-7.5 {a row gives the width, V_L at each corner, the worst gap and margin and I_on} -body {
     set result [dict create]
     foreach {corner vl gap margin} {tt 69.1 5.75 709.9 ss 71.7 6.64 666.2 sf_hot 91.8 8.50 651.8} {

@@ -128,19 +128,19 @@ proc snmdl::cell_sizing::main {cell folder page} {
         set run [file join $folder [name $cell $width]]
         dict set netlists $width [extract $cell $width $folder]
         set result [measure $cell [dict get $netlists $width] $run]
-        lappend results [dict create driver_w $width] $result
+        lappend results [dict create width $width] $result
         lappend lines [row $width $result]
         puts "sizing: $cell [incr done] of $count, $option $width"
         flush stdout
     }
 
-    set first [dict get [snmdl::sizing::pick $results $limit] driver_w]
+    set first [dict get [snmdl::sizing::pick $results $limit width] width]
     set run [file join $folder [name $cell $first]]
     lassign [snmdl::sizing::stats [mismatch $cell [dict get $netlists $first] $run sf_hot $samples]] mean sigma
-    set nominal [dict get $results [dict create driver_w $first] sf_hot rail_gap_pct]
+    set nominal [dict get $results [dict create width $first] sf_hot rail_gap_pct]
     set bound [snmdl::sizing::guarded_bound $limit $nominal $mean $sigma $sigmas]
-    set chosen [dict get [snmdl::sizing::pick $results $bound] driver_w]
-    set chosen_result [dict get $results [dict create driver_w $chosen]]
+    set chosen [dict get [snmdl::sizing::pick $results $bound width] width]
+    set chosen_result [dict get $results [dict create width $chosen]]
     set run [file join $folder [name $cell $chosen]]
     set spreads {}
     foreach corner {tt sf_hot} {
@@ -168,7 +168,7 @@ proc snmdl::cell_sizing::main {cell folder page} {
     append text "|---|---|---|---|---|---|\n"
     append text [join $spreads \n]\n\n
     append text "## Chosen\n\n"
-    append text [format "The narrowest width within the guarded bound is %s %.2f um; the library cell is drawn with %.2f um. Its figures:\n\n" \
+    append text [format "The narrowest width within the guarded bound is %s %.2f um, and the library cell is drawn with %.2f um. Its figures:\n\n" \
         $option $chosen $library]
     append text "| corner | V_L (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) |\n"
     append text "|---|---|---|---|---|---|\n"
@@ -179,13 +179,27 @@ proc snmdl::cell_sizing::main {cell folder page} {
         }
     }
     snmdl::spice::write $page $text
+    drawn $option $chosen $library
     return $chosen
 }
 
-# tclsh tcl/bench/cell_sizing.tcl CELL FOLDER PAGE runs one cell's sweep
+# The page is written either way, but a library cell that is not drawn at
+# the chosen width fails the sweep
+proc snmdl::cell_sizing::drawn {option chosen library} {
+    if {abs($chosen - $library) > 1e-9} {
+        error "the sweep chose $option $chosen um, but the library cell is drawn with $library um"
+    }
+}
+
+# tclsh tcl/bench/cell_sizing.tcl CELL FOLDER PAGE runs one cell's sweep,
+# and tclsh tcl/bench/cell_sizing.tcl cells lists the cells that have one
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argv eq "cells"} {
+        puts [join [dict keys $snmdl::cell_sizing::sweeps]]
+        exit 0
+    }
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh tcl/bench/cell_sizing.tcl CELL FOLDER PAGE"
+        puts stderr "usage: tclsh tcl/bench/cell_sizing.tcl CELL FOLDER PAGE, or cells"
         exit 2
     }
     if {[catch {snmdl::cell_sizing::main {*}$argv} message]} {

@@ -1061,7 +1061,11 @@ proc snmdl::chain::document {info rows areas hand} {
         lassign $size width height lef
         lappend text "| $name | $width by $height | [format %.2f [expr {$width * $height}]] | $lef |"
     }
-    lappend text "" "The area of `$bias` is not included, because one instance serves a row region. Nor is that of the receiving `pn_inv4` of the NN chain, which stands in for the next MDL stage."
+    set area_text "The area of `$bias` is not included, because one instance serves a row region."
+    if {"nn_mixed" in $present} {
+        append area_text " Nor is that of the receiving `pn_inv4` of the NN chain, which stands in for the next MDL stage."
+    }
+    lappend text "" $area_text
 
     if {[llength $hand]} {
         set cell [dict get $loads pn_all cell]

@@ -100,16 +100,16 @@ proc snmdl::sizing::worst_gap {result} {
     return $worst
 }
 
-# The variant with the narrowest driver whose worst rail gap stays within
-# bound. results is a list of variant and result pairs of one injector and
-# bias; it is an error if none meets the bound.
-proc snmdl::sizing::pick {results bound} {
+# The variant with the narrowest driver (the width under key) whose worst
+# rail gap stays within bound. results is a list of variant and result
+# pairs of one injector and bias; it is an error if none meets the bound.
+proc snmdl::sizing::pick {results bound {key driver_w}} {
     set best ""
     foreach {variant result} $results {
         if {[worst_gap $result] > $bound} {
             continue
         }
-        if {$best eq "" || [dict get $variant driver_w] < [dict get $best driver_w]} {
+        if {$best eq "" || [dict get $variant $key] < [dict get $best $key]} {
             set best $variant
         }
     }

@@ -138,9 +138,10 @@ proc snmdl::recheck::library {corner lib extracted config out workers} {
     }
 
     dict for {group entries} $gathered {
-        lassign $group cell input
+        lassign $group cell input point
         lassign [dict get $places $group] slew load mine
-        lappend items {*}[judge $library $corner $cell $input $slew $load $mine $entries]
+        set suffix [expr {$point ? "/between" : ""}]
+        lappend items {*}[judge $library $corner $cell $input $slew $load $mine $entries $suffix]
     }
     return $items
 }
@@ -163,11 +164,11 @@ proc snmdl::recheck::states {description input} {
     return $found
 }
 
-# Items of one arc point. entries hold an output's fresh figures in one
+# Items of one arc point, their names ending in suffix. entries hold an output's fresh figures in one
 # side state each. As signoff's arcs check judges them, a delay must match
 # the slowest side state, a slew must lie within the span of the side
 # states, and the energy within the factor of that span.
-proc snmdl::recheck::judge {library corner cell input slew load mine entries} {
+proc snmdl::recheck::judge {library corner cell input slew load mine entries {suffix ""}} {
     set items {}
     set where [format "slew %.4g ps, load %.4g fF" [expr {$slew * 1e12}] [expr {$load * 1e15}]]
     set outputs {}
@@ -198,28 +199,49 @@ proc snmdl::recheck::judge {library corner cell input slew load mine entries} {
         }
         set span [format "%d side state%s" [llength $states] [expr {[llength $states] > 1 ? "s" : ""}]]
         foreach dir {rise fall} {
+            set slowest [slowest_state $states $dir]
             foreach {kind table_key} [list delay cell_$dir slew ${dir}_transition] {
                 set values [lsort -real [lmap entry $states {dict get $entry ${kind}_$dir}]]
                 set stated [expr {[snmdl::liberty::lookup [dict get $arc $table_key] \
                     [expr {$slew * 1e9}] [expr {$load * 1e12}]] * 1e-9}]
-                lappend items [list "$cell/$corner/$kind/$input-$output/$dir" [timing_within $kind $stated $values] \
-                    [format "%s: Liberty %.4g ps, ngspice %s over %s" $where [expr {$stated * 1e12}] \
-                        [picoseconds $values] $span]]
+                set ok [timing_within $kind $stated $values]
+                set text [format "%s: Liberty %.4g ps, ngspice %s over %s" $where [expr {$stated * 1e12}] \
+                    [picoseconds $values] $span]
+
+                # the table holds the slowest side state, so its slew must be that state's too
+                if {$kind eq "slew" && [llength $states] > 1} {
+                    set own [dict get $slowest slew_$dir]
+                    set ok [expr {$ok && [timing_ok $stated $own]}]
+                    append text [format ", %.4g ps in the slowest" [expr {$own * 1e12}]]
+                }
+                lappend items [list "$cell/$corner/$kind/$input-$output/$dir$suffix" $ok $text]
             }
         }
         set values [lsort -real [lmap entry $states {dict get $entry energy}]]
         set stated [energy_sum $library $cell $output $input $slew $load]
-        lappend items [list "$cell/$corner/energy/$output" [energy_within $stated $values] \
+        lappend items [list "$cell/$corner/energy/$input-$output$suffix" [energy_within $stated $values] \
             [format "%s: rise plus fall %.4g fJ in Liberty, ngspice %s over %s" $where [expr {$stated * 1e15}] \
                 [span $values 1e15 fJ] $span]]
     }
     return $items
 }
 
+# The entry of the side state with the slowest delay of an edge (of two
+# equal ones, the first)
+proc snmdl::recheck::slowest_state {entries dir} {
+    set found ""
+    foreach entry $entries {
+        if {$found eq "" || [dict get $entry delay_$dir] > [dict get $found delay_$dir]} {
+            set found $entry
+        }
+    }
+    return $found
+}
+
 # A delay against the slowest side state, a slew against the span of them
 proc snmdl::recheck::timing_within {kind stated values} {
-    set low [lindex $values 0]
-    set high [lindex $values end]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
     if {$kind eq "delay"} {
         return [timing_ok $stated $high]
     }
@@ -231,8 +253,8 @@ proc snmdl::recheck::timing_within {kind stated values} {
 
 proc snmdl::recheck::energy_within {stated values} {
     variable energy_floor
-    set low [lindex $values 0]
-    set high [lindex $values end]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
     if {$stated >= $low && $stated <= $high} {
         return 1
     }

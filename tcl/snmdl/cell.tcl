@@ -8,20 +8,13 @@ proc snmdl::cell {family args} {
     }
     set ns ::snmdl::[dict get $families $family file]
     set prefix [dict get $families $family prefix]
-    set params [${ns}::${prefix}_defaults]
     set out build
-    if {[llength $args] % 2} {
-        error "snmdl::cell $family: options come in pairs"
+    if {[llength $args] % 2 == 0 && [dict exists $args -out]} {
+        set out [dict get $args -out]
+        set args [dict remove $args -out]
     }
-    foreach {option value} $args {
-        set key [string range $option 1 end]
-        if {$option eq "-out"} {
-            set out $value
-        } elseif {[string index $option 0] ne "-" || ![dict exists $params $key]} {
-            error "snmdl::cell $family: unknown option '$option'"
-        } else {
-            dict set params $key $value
-        }
+    if {[catch {snmdl::library::parameters $family $args} params]} {
+        error "snmdl::cell $params"
     }
     ${ns}::${prefix}_check $params
     set name [${ns}::${prefix}_name $params]

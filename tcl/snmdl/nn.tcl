@@ -4,8 +4,9 @@ namespace eval snmdl::nn {
     namespace import ::snmdl::draw::*
 }
 
-# Channel sizes in um. The injector has the size of MND in inj_bias, so it
-# mirrors exactly the unit current.
+# Channel sizes in um. The injector has the size of the NMOS diode MND in
+# inj_bias, which mirrors the unit current; at V_DS = VDD it carries less
+# than the PMOS unit injector (46.8 against 58.1 uA at tt).
 proc snmdl::nn::buf_defaults {} {
     return {drains 2 driver_w 0.65 driver_l 0.13 injector_w 0.3 injector_l 0.13 name ""}
 }

@@ -205,10 +205,7 @@ proc snmdl::pn::aoi_name {params} {
 
 proc snmdl::pn::aoi_check {params} {
     foreach {key lo hi} {stack_w 0.3 4 driver_l 0.13 0.3 injector_w 0.3 4 injector_l 0.13 1.0} {
-        set value [dict get $params $key]
-        if {![string is double -strict $value] || $value < $lo || $value > $hi} {
-            error "pn_aoi: -$key must be a number from $lo to $hi, not '$value'"
-        }
+        set value [number pn_aoi $params $key $lo $hi]
         if {![on_grid $value]} {
             error "pn_aoi: -$key $value is off the 5 nm grid"
         }
@@ -220,14 +217,7 @@ proc snmdl::pn::aoi_check {params} {
 # wide: the VBP bar runs above the PMOS row, and the PMOS row must start
 # high enough to leave room for the NMOS gate bars below it.
 proc snmdl::pn::aoi_injector_fingers {width} {
-    set units [grid $width]
-    set most [grid 1.05]
-    for {set count [expr {($units + $most - 1) / $most}]} {$count <= $units / 60} {incr count} {
-        if {$units % $count == 0} {
-            return [list $count [expr {$units / $count}]]
-        }
-    }
-    error "pn_aoi: an injector of $width um does not split into equal fingers of 0.3 to 1.05 um on the 5 nm grid"
+    return [fingers pn_aoi $width 1.05]
 }
 
 # Widths (grid units) of the fingers of one stacked device: as few as
@@ -247,13 +237,12 @@ proc snmdl::pn::aoi_stack_fingers {width most} {
     return $widths
 }
 
-# Heights of the rows and bands, and the NMOS finger widths. Every value
-# follows from the PMOS row, which sits as high as the VBP bar allows:
-#   y_pmos   bottom of the PMOS Activ
-#   y_pad    bottom of the gate contacts of the NMOS inputs (level 1)
-#   y_bar    bottom of the bar that joins the fingers next to VSS (level 2)
-#   y_join   bottom of the Metal1 that ties the Y columns
-#   y_input  bottom of the Metal1 that joins each input to its injector
+# Heights of the rows and bands, and the NMOS finger widths. Every height
+# follows from the PMOS row, which ends at y_top, as high as the VBP bar
+# above it allows. Below it come the bar that joins the fingers next to VSS
+# (y_bar, level 2), the gate contacts of the NMOS inputs (y_pad, level 1)
+# and the Metal1 that ties the Y columns (y_join), with the input Metal1
+# (y_input) between the two levels.
 proc snmdl::pn::aoi_levels {params} {
     lassign [aoi_injector_fingers [dict get $params injector_w]] count units
     set y_top 3.30
@@ -564,20 +553,19 @@ proc snmdl::pn::aoi_draw {params} {
     rect metal1 {*}$y_shape
 
     # injectors: islands of columns with a finger between neighbours
-    set y_top_pmos 3.30
-    set centres [cuts [expr {$y_pmos + 0.07}] [expr {$y_top_pmos - 0.07}]]
+    set centres [cuts [expr {$y_pmos + 0.07}] [expr {$y_top - 0.07}]]
     set half [expr {[llength $columns] / 2}]
     set last_gate 0
     foreach island [list [lrange $columns 0 [expr {$half - 1}]] [lrange $columns $half end]] {
         set x_first [lindex $island 0 1]
         set x_last [lindex $island end 1]
-        rect pdiff [expr {$x_first - 0.15}] $y_pmos [expr {$x_last + 0.15}] $y_top_pmos
+        rect pdiff [expr {$x_first - 0.15}] $y_pmos [expr {$x_last + 0.15}] $y_top
         foreach column [lrange $island 0 end-1] {
             set gx1 [expr {[lindex $column 1] + 0.19}]
             set gx2 [expr {$gx1 + $lp}]
-            rect pmos $gx1 $y_pmos $gx2 $y_top_pmos
+            rect pmos $gx1 $y_pmos $gx2 $y_top
             rect poly $gx1 [expr {$y_pmos - 0.18}] $gx2 $y_pmos
-            rect poly $gx1 $y_top_pmos $gx2 3.56
+            rect poly $gx1 $y_top $gx2 3.56
             set last_gate $gx2
         }
         foreach column $island {

@@ -33,7 +33,7 @@ magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
 % snmdl::cell nn_buf -drains 3
 ```
 
-A new cell of an existing family is one line in tcl/library.tcl and its hand-written CDL in cells/; doc/design.md (The cell list) says what a new family takes.
+A new cell of an existing family is one line in tcl/library.tcl and its hand-written CDL in cells/, beside its entries in the sign-off configurations; doc/design.md (The cell list) says what a new family and the studies take.
 
 Four studies run outside CI:
 

@@ -18,7 +18,7 @@ Magic draws no implant of its own for these strips, and this Magic (8.3.629) los
 
 tcl/library.tcl lists the library cells, each with its family and options, and the families, each with the file under tcl/snmdl that draws it. `make cells` (tcl/cells.tcl), the Makefile's `char` and `views` targets (`tclsh tcl/library.tcl names`), `snmdl::char`, the mdl_dc rows and the tests all read it. What a cell is beyond its name comes from its family's `views` procedure: the ports in schematic order with their kinds (`pin`, `nin`, `nout`, `pout`, `bias`, `bias_out`, `power`, `ground`), the function of each output in Liberty's syntax, and the input levels that turn the weakest pull path on. The Verilog model is written from those functions, and the CDL from the family's hand-written template in tcl/snmdl/templates, whose `@EACH` lines repeat once a drain and `@FOR` lines once an item of a list that the views give (the folded stacks of `pn_aoi22`).
 
-A new cell of an existing family takes one line in tcl/library.tcl and a hand-written cells/CELL.cdl. A new family adds its procedures in tcl/snmdl and its CDL template, four files in all. signoff/snmdl.toml is written by hand beside them (the cell's `[[cell]]` entry and fixture), and `make views` and `make decks` write the committed LEF, Liberty, Verilog and benches/mdl_dc.sp.
+A new cell of an existing family takes one line in tcl/library.tcl and a hand-written cells/CELL.cdl. A new family adds its procedures in tcl/snmdl and its CDL template, four files in all. The sign-off configurations are written by hand beside them: the cell's name and its `[[cell]]` entry with the fixture in signoff/snmdl.toml, and its name in signoff/study.toml, which tests/library.test holds against tcl/library.tcl. `make views` and `make decks` write the committed LEF, Liberty, Verilog and benches/mdl_dc.sp. The studies take an entry of their own where they are wanted: a sizing sweep in tcl/bench/cell_sizing.tcl and a chain setup in tcl/bench/chain.tcl.
 
 ## pn_inv4
 
@@ -43,7 +43,7 @@ The bench benches/inj_bias.sp reads the unit current as the current into a `pn_i
 
 ## nn_buf
 
-`nn_buf` is the NN stage, the way from an NP output to PN inputs. Everything sits in the NMOS half of the row. The injector on A is an NMOS of 0.3/0.13 um with its gate on VBN, the size of the NMOS diode in `inj_bias`, so it mirrors the unit current exactly (46.8 uA into A held high at tt, from the Liberty leakage). It stands at the left with a vertical gate, its source column on VSS and its drain column up to the A bar. The driver is the same multidrain driver as in `pn_inv4` (snmdl::draw::multidrain, shared by both families), here with two drains of 0.65/0.13 um. The NWell half holds only the template's well and tie.
+`nn_buf` is the NN stage, the way from an NP output to PN inputs. Everything sits in the NMOS half of the row. The injector on A is an NMOS of 0.3/0.13 um with its gate on VBN, the size of the NMOS diode in `inj_bias` that mirrors the unit current. With A held at VDD it carries 46.8 uA at tt (from the Liberty leakage), less than the 58.1 uA of the PMOS unit injector, because the diode sits at a lower drain voltage. It stands at the left with a vertical gate, its source column on VSS and its drain column up to the A bar. The driver is the same multidrain driver as in `pn_inv4` (snmdl::draw::multidrain, shared by both families), here with two drains of 0.65/0.13 um. The NWell half holds only the template's well and tie.
 
 | port | kind | pin |
 |---|---|---|
@@ -52,7 +52,7 @@ The bench benches/inj_bias.sp reads the unit current as the current into a `pn_i
 | Y0, Y1 | `nout` open drains | vertical Metal1 strips, one a drain |
 | VDD, VSS | supply | the rails |
 
-The cell is 3.36 um (7 sites) wide. `snmdl::cell nn_buf` takes `-drains` (1 to 8), `-driver_w`, `-driver_l`, `-injector_w` and `-injector_l`; an injector is folded into fingers of at most 0.79 um, which keeps its gate bar and contacts under the NWell. Its unit load is a PN input, so the fixture and mdl_dc put a `pn_inv4` input on each drain.
+The cell is 3.36 um (7 sites) wide. `snmdl::cell nn_buf` takes `-drains` (1 to 8), `-driver_w`, `-driver_l`, `-injector_w` and `-injector_l`. An injector is folded into fingers of at most 0.79 um, which keeps its gate bar and contacts under the NWell. Its unit load is a PN input, so the fixture and mdl_dc put a `pn_inv4` input on each drain.
 
 ## pn_aoi22
 
@@ -65,7 +65,7 @@ The cell is 3.36 um (7 sites) wide. `snmdl::cell nn_buf` takes `-drains` (1 to 8
 | Y | `nout` open drain | Metal1 strip that ties the Y columns |
 | VDD, VSS | supply | the rails |
 
-With the library's 1.2 um stacked devices (two fingers of 0.6 um each) the cell is 4.32 um (9 sites) wide, set by the injector row. The hand-written cells/pn_aoi22.cdl lists the four injectors and the eight NMOS fingers with their middle nodes as drawn, and the CDL template writes the same lines for any `-stack_w` (tests/aoi.test compares the two for the library cell). `-stack_w` from 0.3 to 4 um always draws: a width whose 5 nm units do not split evenly goes into fingers that differ by one grid step. The two stacks are alike, and mdl_dc gave the same rail gap to five digits with A and B on, with C and D on, and with three inputs high (at tt and sf_hot, on the 1.2 um variant). The weakest path of the row is therefore one stack on (A and B high, C and D low).
+With the library's 1.2 um stacked devices (two fingers of 0.6 um each) the cell is 4.32 um (9 sites) wide, set by the injector row. The hand-written cells/pn_aoi22.cdl lists the four injectors and the eight NMOS fingers with their middle nodes as drawn, and the CDL template writes the same lines for any `-stack_w` (tests/aoi.test compares the two for the library cell). `-stack_w` from 0.3 to 4 um always draws: a width whose 5 nm units do not split evenly goes into fingers that differ by one grid step. The two stacks are alike, and mdl_dc gave the same rail gap to five digits with A and B on, with C and D on, and with three inputs high (at tt and sf_hot, on the 1.2 um variant that `make sizing_cells` extracted just before commit 8b035cd, run with snmdl::mdl_dc::run and the row's inputs changed, not kept as a script). The weakest path of the row is therefore one stack on (A and B high, C and D low).
 
 ## The DC gate
 
@@ -114,6 +114,12 @@ Over the 30 samples at sf_hot the rail gap reached 9.70% at most (mean 8.72%, st
 | `pn_aoi22` | each stacked device, 1.1 to 1.8 um | 1.20 um | 9.19% | 6.24 / 7.20 / 9.18% | 704 / 660 / 644 mV | 57.8 uA | 9.98% |
 
 `nn_buf` lands on the same 0.65 um as `pn_inv4`, because its driver meets the same load injector with its input at VDD. In use its input comes from a PMOS open drain and reaches at most V_H, not VDD, which this rule does not see. The stacks of `pn_aoi22` each carry the one load injector on Y, so every stacked device is sized for that current (DR8), and a stack of two 1.2 um devices meets the rule where one 0.65 um device does for `pn_inv4`, just inside the guard (9.18% against 9.19% at sf_hot). The next narrower width, 1.1 um, gives 10.24% without mismatch.
+
+## Against the kit
+
+doc/comparison.md, written by `make compare` at commit 2e3d06f, measures each MDL cell in the chain bench against the kit cell it replaces, a middle stage with real input edges at tt and ss. The mean stage delay of `pn_aoi22` is 0.84 of sg13g2_a22oi_1's at tt and 0.74 at ss, on 16.33 um2 against 10.89 um2. `nn_buf` between sg13g2_inv_1 stages takes 1.75 times (tt) and 1.59 times (ss) the mean delay of sg13g2_inv_1 in its place, because it pulls its output down against the receiver's injector while the kit inverter has the injector helping its rise. Its job is the interface from NP outputs to PN inputs, which needs an NMOS-injected input that no kit cell has. Both MDL cells carry static current: `pn_aoi22` one injector for every input held low, `nn_buf` its NMOS injector while A is high.
+
+Two of the bench's new figures have a second calculation beside them. The current that the held-low C and D inputs of `pn_aoi22` draw is 116 uA at tt and 75.8 uA at ss, two unit injector currents (2 x 58.1 uA and 2 x 37.9 uA from benches/inj_bias.sp in doc/sizing.md). The power at 5 GHz activity, worked out from the 1 GHz energy a cycle, lies 1.4% above the one 5 GHz run that swings at tt (sg13g2_inv_1 at fan-out 1, 43.0 against 42.4 uW) and 15% above it at ss (34.5 against 30.1 uW). Why the gap is wider at ss has not been looked into, so the activity figures should be read to about 15%.
 
 ## pn_nand2s (planned)
 
@@ -209,9 +215,9 @@ The same lookup on the arcs items of the `signoff run` in .ci/run on a fresh clo
 | `nn_buf` | 6 | within 0.51% | within 0.19% |
 | `pn_aoi22` | 20 | within 0.58%, in the slowest side state, which signoff also reports | 5.5 to 16% above the side state that signoff names |
 
-`signoff` judges a slew against the span of the side states it tries and names the quickest when a table lies below it, while the tables hold the side state with the slowest delay. The slews of `pn_aoi22` therefore lie above the named state once the receiver is counted once, which is the side of the span that the tables are meant to be on; the recheck below judges them against the whole span.
+`signoff` judges a slew against the span of the side states it tries and names the quickest when a table lies below it, while the tables hold the side state with the slowest delay. The slews of `pn_aoi22` therefore lie above the named state once the receiver is counted once, which is the side of the span that the tables are meant to be on. The recheck below judges them against the whole span.
 
-`make recheck` (tcl/char/recheck.tcl, part of `make ci`) stands in for the failing items. It reads the committed Liberty, takes C_rcv from the receiver's pin in it, and simulates again at the quickest slew and the heaviest load and at one point between grid points (49 ps, 12.6 to 12.8 fF), for every arc at tt and ss and in every side state in which the arc's input moves an output. As `signoff` judges its own items, a delay must lie within 5% or 2 ps of the slowest side state, a slew within the span of the side states or 5% or 2 ps past either end, and the input capacitances and each output's rise plus fall energy within a factor of 1.35 (of either end of the span for the energy; energies within 0.05 fJ pass as well). The first recheck of `pn_aoi22` simulated only the first side state and failed 48 items, with tables up to 15% slower than that state, because the tables hold the slowest one. It shares the deck writer of `snmdl::char`, so it catches a wrong table, a wrong lookup or a stale file, not a wrong deck. At commit deb4e24 the points between grid points agreed within 0.5%.
+`make recheck` (tcl/char/recheck.tcl, part of `make ci`) stands in for the failing items. It reads the committed Liberty, takes C_rcv from the receiver's pin in it, and simulates again at the quickest slew and the heaviest load and at one point between grid points (49 ps, 12.6 to 12.8 fF), for every arc at tt and ss and in every side state in which the arc's input moves an output. As `signoff` judges its own items, a delay must lie within 5% or 2 ps of the slowest side state and a slew within the span of the side states or 5% or 2 ps past either end. Because the tables hold the side state with the slowest delay, a slew must also lie within 5% or 2 ps of that state's own slew, which catches a slew table taken in another state that the span alone would pass. The input capacitances must lie within a factor of 1.35 of the fresh figure, and each output's rise plus fall energy within the span or a factor of 1.35 of either end (energies within 0.05 fJ pass as well). The first recheck of `pn_aoi22` (one `make recheck` just before commit 8b035cd, with that commit's Liberty) simulated only the first side state and failed 48 items, with tables up to 15% slower than that state, because the tables hold the slowest one. It shares the deck writer of `snmdl::char`, so it catches a wrong table, a wrong lookup or a stale file, not a wrong deck. At commit deb4e24 the points between grid points agreed within 0.5%.
 
 ### One path in OpenSTA and ngspice
 
@@ -278,4 +284,4 @@ The capacitance of VBP (2.25 fF at tt) has no hand figure in the code. Worked ou
 
 ### Time
 
-`make char` takes about 22 s of wall time and 43 s of CPU time for `pn_inv4` at both corners with two workers (one run, unpinned, at commit deb4e24). Nearly all of it is the two grid decks, one for each corner. With `nn_buf` and `pn_aoi22` it took 130 s of wall time and 251 s of CPU time (one run pinned to two cores, on the tree before the commit that added `pn_aoi22`). `pn_aoi22` sweeps a grid for each of its four inputs in its slowest side state, so most of the time is its eight grid decks.
+`make char` takes about 22 s of wall time and 43 s of CPU time for `pn_inv4` at both corners with two workers (one run, unpinned, at commit deb4e24). Nearly all of it is the two grid decks, one for each corner. With `nn_buf` and `pn_aoi22` it took 130 s of wall time and 251 s of CPU time (one run pinned to two cores just before commit 8b035cd, with that commit's cells and characteriser). `pn_aoi22` sweeps a grid for each of its four inputs in its slowest side state, so most of the time is its eight grid decks.
