@@ -99,8 +99,9 @@ row names its row on signoff/pending.
      - medium
      - Slowest side state found at one grid point, 3 by 3 setup and hold,
        and ``make ci`` timed on 2 cores from the first issue on.
-     - the timed ``make ci`` run in doc/ci_budget.md, which includes
-       ``make char``; the slowest side state is picked by
+     - the timed ``make ci`` run in doc/ci_budget.md (commit daf75ec, with
+       ``pn_aoi22``, the first cell with side states: 313 s on 2 cores),
+       which includes ``make char``; the slowest side state is picked by
        ``snmdl::char::slowest`` (tests/char.test, cases char-5.1 to 5.4).
        Setup and hold wait for the latches (``plan:cell:cml_latch``)
    * - DR10

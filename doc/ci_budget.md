@@ -1,27 +1,29 @@
 # CI budget
 
-`make ci` was timed on a clean clone of main at commit db7829a with `farm-bench -n 3 --warmup 1 --pin 0,1`, pinned to two cores (cpu 0 and 1) on an 8-core AMD EPYC machine. Each run started with `rm -rf build`, so every run built the cells, characterised them, ran the tests and the recheck, and ran `signoff run signoff/snmdl.toml` whole, faults included.
+`make ci` was timed on a clean clone of main at commit daf75ec with `farm-bench -n 2 --warmup 1 --pin 0,1 --timeout 3000`, pinned to two cores (cpu 0 and 1) on an 8-core AMD EPYC machine while other jobs ran on other cores. Each run started with `rm -rf build` and an empty HOME, so every run built the four cells, characterised `pn_inv4`, `nn_buf` and `pn_aoi22`, ran the tests and the recheck, and ran `signoff run signoff/snmdl.toml` whole, faults included.
 
 | figure | min | median | max |
 |---|---|---|---|
-| wall time | 99.9 s | 102.0 s | 102.7 s |
-| CPU time (user and system) | 157.9 s | 160.4 s | 162.3 s |
-| peak memory of one process | 421 MiB | 422 MiB | 424 MiB |
+| wall time | 306.1 s | 313.4 s | 320.6 s |
+| CPU time (user and system) | 564.7 s | 576.5 s | 588.4 s |
+| peak memory of one process | 419 MiB | 422 MiB | 425 MiB |
 
-One more pinned run timed the steps one by one:
+At commit db7829a, with `pn_inv4` and `inj_bias` alone, the median was 102.0 s of wall time and 160.4 s of CPU time (`farm-bench -n 3 --warmup 1 --pin 0,1`).
+
+One more pinned run on a clean clone at commit 1406f24 timed the steps one by one:
 
 | step | wall time |
 |---|---|
-| make cells (Magic, both cells) | 0.3 s |
-| make char (extraction, `pn_inv4` at tt and ss, Liberty, Verilog delays) | 29.7 s |
-| tests (tclsh tests/all.tcl, 542 tests) | 46.0 s |
-| make recheck | 4.8 s |
-| signoff run, whole | 35.0 s |
+| make cells (Magic, four cells) | 0.3 s |
+| make char (extraction, three cells at tt and ss, Liberty, Verilog models) | 127.8 s |
+| tests (tclsh tests/all.tcl, 895 tests) | 63.4 s |
+| make recheck | 29.0 s |
+| signoff run, whole | 105.0 s |
 
-Characterisation of `pn_inv4` is one grid deck per corner, which two workers run side by side, so its wall time is about one grid. Among the tests, the kit's DRC decks on the generator grid and the ngspice runs of the chain, mdl_dc, path and hand-calculation tests take most of the time.
+`.ci/run` itself (tool checks, then `make ci`) took 319 s under `taskset -c 0,1` with an empty HOME on a clean clone at commit 1406f24, against the 60 minute limit.
 
-`.ci/run` itself (tool checks, then `make ci`) took 101 s once under `taskset -c 0,1` with an empty HOME on a clean clone at commit 40eb0dd, against the 60 minute limit.
+Most of `make char` is `pn_aoi22`: its four inputs each get a grid deck in their slowest side state at both corners, eight decks against two for `pn_inv4` and two for `nn_buf`. The recheck simulates every side state at two points of every arc, which is why it grew from 5 s to 29 s. Of `signoff run`, the four faults take about 62 s and the arcs check about 31 s.
 
 ## Room for the next cells
 
-A cell with one input costs about 45 s of CPU in `make char` at both corners. A cell with four inputs and three side states each, such as `pn_aoi22`, needs up to two grid decks an input (the slowest state of a rise and of a fall may differ) and the probes, about eight times that, 6 minutes of CPU or 3 minutes of wall time on two cores. Ten more cells of that size would add about 30 minutes of wall time, plus `signoff`'s arcs runs of a few seconds a cell, which leaves room within the 60 minutes. If the budget runs short, the grid decks will be split into one deck a slew so that both workers share the grid of one arc, and the side states will be probed at one corner only.
+The estimate made for `pn_aoi22` before it was built (about 3 minutes of wall time in `make char` on two cores) was above the 1.6 minutes that `nn_buf` and `pn_aoi22` added together. Seven more cells of the size of `pn_aoi22`, about the rest of the row cells, would add about 10 minutes to `make char`, 2 minutes to the recheck and a few seconds a cell to `signoff`'s arcs check, so `make ci` would stay near 25 minutes. The CML cells, their second configuration and the routed block are not measured yet. If the budget runs short, the grid decks will be split into one deck a slew so that both workers share the grid of one arc, and the side states will be probed at one corner only.
