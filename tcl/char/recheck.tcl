@@ -164,10 +164,11 @@ proc snmdl::recheck::states {description input} {
     return $found
 }
 
-# Items of one arc point, their names ending in suffix. entries hold an output's fresh figures in one
-# side state each. As signoff's arcs check judges them, a delay must match
-# the slowest side state, a slew must lie within the span of the side
-# states, and the energy within the factor of that span.
+# Items of one arc point, their names ending in suffix. entries hold an
+# output's fresh figures, one side state each. As signoff's arcs check
+# judges them, a delay must match the slowest side state and a slew lie
+# within the span of the side states; the slew must also match the
+# slowest state's own, and the energy lie within the factor of the span.
 proc snmdl::recheck::judge {library corner cell input slew load mine entries {suffix ""}} {
     set items {}
     set where [format "slew %.4g ps, load %.4g fF" [expr {$slew * 1e12}] [expr {$load * 1e15}]]
