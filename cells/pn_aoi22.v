@@ -12,10 +12,10 @@ module pn_aoi22 (A, B, C, D, VBP, Y);
     assign Y = ~(A & B | C & D);
     // delays from snmdl_tt.lib, written by make char
     specify
-        (A => Y) = (0.072, 0.063);
-        (B => Y) = (0.084, 0.062);
-        (C => Y) = (0.070, 0.062);
-        (D => Y) = (0.085, 0.062);
+        (A => Y) = (0.054, 0.053);
+        (B => Y) = (0.067, 0.053);
+        (C => Y) = (0.052, 0.053);
+        (D => Y) = (0.068, 0.053);
     endspecify
 endmodule
 `endcelldefine

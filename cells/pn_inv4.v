@@ -15,10 +15,10 @@ module pn_inv4 (A, VBP, Y0, Y1, Y2, Y3);
     assign Y3 = ~A;
     // delays from snmdl_tt.lib, written by make char
     specify
-        (A => Y0) = (0.029, 0.061);
-        (A => Y1) = (0.026, 0.060);
-        (A => Y2) = (0.026, 0.060);
-        (A => Y3) = (0.026, 0.060);
+        (A => Y0) = (0.013, 0.051);
+        (A => Y1) = (0.010, 0.049);
+        (A => Y2) = (0.010, 0.049);
+        (A => Y3) = (0.011, 0.050);
     endspecify
 endmodule
 `endcelldefine

@@ -15,6 +15,7 @@ namespace eval snmdl::library {
 
     # Cells in build order, each a family and its options
     variable cells {
+        pn_inv1  {family pn_inv options {-drains 1}}
         pn_inv4  {family pn_inv options {-drains 4}}
         nn_buf   {family nn_buf options {}}
         pn_aoi22 {family pn_aoi options {}}
@@ -22,10 +23,9 @@ namespace eval snmdl::library {
     }
 
     # The unit load of each open-drain kind: the cell and input that the
-    # output lands on. One pn_inv4 input stands in for pn_inv1 until that
-    # cell is drawn.
+    # output lands on
     variable receivers {
-        nout {pn_inv4 A}
+        nout {pn_inv1 A}
         pout {nn_buf A}
     }
 
@@ -152,16 +152,40 @@ proc snmdl::library::check_views {cell views} {
 }
 
 # Ports, functions and weakest path of a multidrain inverter: input A of
-# the given kind, its bias port, drains Y0, Y1 ... and the supplies
+# the given kind, its bias port, drains Y0, Y1 ... (Y alone for one drain)
+# and the supplies
 proc snmdl::library::inverter {kind bias drains} {
     set ports [list A $kind $bias bias]
     set functions {}
-    for {set k 0} {$k < $drains} {incr k} {
-        lappend ports Y$k nout
-        lappend functions Y$k !A
+    foreach drain [drain_names $drains] {
+        lappend ports $drain nout
+        lappend functions $drain !A
     }
     lappend ports VDD power VSS ground
     return [list ports $ports functions $functions weakest {A 1}]
+}
+
+# Names of the open drains of a multidrain driver
+proc snmdl::library::drain_names {drains} {
+    if {$drains == 1} {
+        return Y
+    }
+    set names {}
+    for {set k 0} {$k < $drains} {incr k} {
+        lappend names Y$k
+    }
+    return $names
+}
+
+# Every input of the given kind in the library, as {cell port} pairs
+proc snmdl::library::inputs_of {kind} {
+    set found {}
+    foreach cell [names] {
+        foreach port [ports [views $cell] $kind] {
+            lappend found [list $cell $port]
+        }
+    }
+    return $found
 }
 
 # The ports of the given kinds, in schematic order

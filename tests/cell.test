@@ -44,7 +44,7 @@ foreach drains {1 2 3 4} {
         test cell-2.$id "drains $drains ratio $ratio: CDL lists one driver a drain" -body {
             set text [slurp [file join $out cdl $name.cdl]]
             set width [format %gu [expr {round($ratio * 1.0 / 0.25 * 0.13 * 200) / 200.0}]]
-            list [regexp -all -line "^MN\\d+ Y\\d+ A VSS VSS sg13_lv_nmos w=$width l=0.13u\$" $text] \
+            list [regexp -all -line "^MN\\d+ Y\\d* A VSS VSS sg13_lv_nmos w=$width l=0.13u\$" $text] \
                 [regexp -all -line {^MP0 A VBP VDD VDD sg13_lv_pmos w=1.0u l=0.25u$} $text]
         } -result [list $drains 1]
 
@@ -53,7 +53,7 @@ foreach drains {1 2 3 4} {
             regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $text -> width height
             set sites [expr {$width / 0.48}]
             list [expr {abs($sites - round($sites)) < 1e-6}] $height \
-                [regexp -all {PIN Y\d+} $text] [regexp -all {SITE CoreSite} $text] \
+                [regexp -all {PIN Y\d*\n} $text] [regexp -all {SITE CoreSite} $text] \
                 [regexp -all "MACRO $name\n" $text]
         } -result [list 1 3.780 $drains 1 1]
 
@@ -62,7 +62,7 @@ foreach drains {1 2 3 4} {
         } -result {}
 
         test cell-5.$id "drains $drains ratio $ratio: Verilog has one inverter a drain" -body {
-            regexp -all -line {^\s+assign Y\d+ = ~A;$} [slurp [file join $out verilog $name.v]]
+            regexp -all -line {^\s+assign Y\d* = ~A;$} [slurp [file join $out verilog $name.v]]
         } -result $drains
     }
 }

@@ -15,9 +15,9 @@ proc near {a b {rel 1e-9}} {
 }
 
 # descriptions from the library's views
-test char-0.1 "nn_buf: VBN held at ground to turn its injector off, pn_inv4 A as its receiver" -body {
+test char-0.1 "nn_buf: VBN held at ground to turn its injector off, pn_inv1 A as its receiver" -body {
     dict get $snmdl::char::cells nn_buf
-} -result {inputs A outputs {Y0 Y1} functions {Y0 !A Y1 !A} bias {VBN 0} supplies {VDD vdd VSS 0} receiver {pn_inv4 A}}
+} -result {inputs A outputs {Y0 Y1} functions {Y0 !A Y1 !A} bias {VBN 0} supplies {VDD vdd VSS 0} receiver {pn_inv1 A}}
 
 test char-0.2 "inj_bias is placed with its two outputs" -body {
     set snmdl::char::placed
@@ -428,5 +428,101 @@ test char-13.3 "charge of one sign on both edges fails" -body {
 test char-13.4 "a source that starts high falls first" -body {
     format %.4g [swing 1.2e-15 -1.2e-15 1]
 } -result 1e-15
+
+# the fixture receivers against the capacitance that the shift takes
+test char-14.1 "a receiver 1.9% off either way passes, 2.1% off fails" -body {
+    list [snmdl::recheck::receiver_ok 2.0380e-15 2e-15] [snmdl::recheck::receiver_ok 2.0420e-15 2e-15] \
+        [snmdl::recheck::receiver_ok 1.9620e-15 2e-15] [snmdl::recheck::receiver_ok 1.9580e-15 2e-15]
+} -result {1 0 1 0}
+
+test char-14.2 "a shift of no capacitance fails" -body {
+    snmdl::recheck::receiver_ok 2e-15 0.0
+} -returnCodes error -result "the receiver's capacitance must be above zero, not 0.0"
+
+set receiver_ports {A VBP Y VDD VSS}
+set loaded "vfx VDDF 0 {vdd}\nxfb VBP VBN_F VDDF 0 inj_bias\nxl0 Y0 VBP l0 VDDF 0 pn_inv1\nxm0 l0 VBP m0 VDDF 0 pn_inv1\nxl1 Y1 VBP l1 VDDF 0 pn_inv1"
+
+test char-14.3 "each output's receiver line, input and bias positions are found" -body {
+    snmdl::recheck::receivers $loaded {Y0 Y1} {pn_inv1 A} $receiver_ports
+} -result {Y0 {2 0 1} Y1 {4 0 1}}
+
+test char-14.4 "an output with no receiver fails" -body {
+    snmdl::recheck::receivers $loaded {Y0 Y2} {pn_inv1 A} $receiver_ports
+} -returnCodes error -result "output Y2 lands on 0 fixture instances, expected one receiver"
+
+test char-14.5 "an output on two instances fails" -body {
+    snmdl::recheck::receivers "$loaded\nxl2 Y1 VBP l2 VDDF 0 pn_inv1" {Y0 Y1} {pn_inv1 A} $receiver_ports
+} -returnCodes error -result "output Y1 lands on 2 fixture instances, expected one receiver"
+
+test char-14.6 "an output tied to a capacitor in the fixture fails" -body {
+    snmdl::recheck::receivers "$loaded\ncw Y1 0 1f" {Y0 Y1} {pn_inv1 A} $receiver_ports
+} -returnCodes error -result "the fixture ties Y1 to something other than an instance: cw Y1 0 1f"
+
+test char-14.7 "an output on another cell fails" -body {
+    snmdl::recheck::receivers "xl0 Y0 VBP a b c d VDDF 0 pn_inv4" Y0 {pn_inv1 A} $receiver_ports
+} -returnCodes error -result "output Y0 lands on 'xl0 Y0 VBP a b c d VDDF 0 pn_inv4', not on a pn_inv1"
+
+test char-14.8 "an output on the receiver's bias port fails" -body {
+    snmdl::recheck::receivers "xl0 l0 Y0 m0 VDDF 0 pn_inv1" Y0 {pn_inv1 A} $receiver_ports
+} -returnCodes error -result "output Y0 lands on pn_inv1 xl0 at a port other than A alone"
+
+test char-14.9 "a receiver line with a node too few fails" -body {
+    snmdl::recheck::receivers "xl0 Y0 VBP VDDF 0 pn_inv1" Y0 {pn_inv1 A} $receiver_ports
+} -returnCodes error -result "output Y0 lands on 'xl0 Y0 VBP VDDF 0 pn_inv1', not on a pn_inv1"
+
+# each kind's receiver against the injected inputs of its kind
+set lightest_lib [snmdl::liberty::read [file join $cases lightest.lib]]
+proc lightest {receivers inputs} {
+    lmap item [snmdl::recheck::lightest $::lightest_lib tt $receivers $inputs] {lrange $item 0 1}
+}
+
+test char-15.1 "a receiver no larger than every other input passes, in both orders" -body {
+    list [lightest {nout {rcv A}} {nout {{rcv A} {big A} {small A}}}] \
+        [lightest {nout {rcv A}} {nout {{small A} {big A} {rcv A}}}]
+} -result {{{rcv/tt/lightest/A 1}} {{rcv/tt/lightest/A 1}}}
+
+test char-15.2 "an input smaller than the receiver fails, wherever it stands" -body {
+    list [lightest {nout {small A}} {nout {{rcv A} {small A} {tiny A} {big A}}}] \
+        [lightest {nout {small A}} {nout {{big A} {tiny A} {small A} {rcv A}}}]
+} -result {{{small/tt/lightest/A 0}} {{small/tt/lightest/A 0}}}
+
+test char-15.3 "the smallest other input is named" -body {
+    lindex [snmdl::recheck::lightest $lightest_lib tt {nout {small A}} {nout {{big A} {tiny A} {rcv A}}}] 0 2
+} -result "small A receives nout drains with 2.39 fF, the smallest other such input is tiny A with 2.37 fF"
+
+test char-15.4 "a receiver that is the only input of its kind passes" -body {
+    lightest {pout {big A}} {pout {{big A}}}
+} -result {{big/tt/lightest/A 1}}
+
+test char-15.5 "an input without a capacitance fails" -body {
+    lightest {nout {rcv A}} {nout {{rcv A} {bare A}}}
+} -returnCodes error -result "Liberty: 0 values of capacitance, expected one"
+
+test char-15.6 "a garbled capacitance fails" -body {
+    lightest {nout {rcv A}} {nout {{rcv A} {garbled A}}}
+} -returnCodes error -result "the capacitance of garbled A is not a positive number: '2.4ff'"
+
+# The receivers of the pn_inv4 fixture on the netlists that make char
+# extracted, against pn_inv1 A in the committed Liberty: loaded drains
+# hold the receiver's capacitance, open drains leave its Miller charge out
+proc held {corner config} {
+    global root out
+    set plan [snmdl::char::plan pn_inv4 $corner [file join $root build extracted] \
+        [snmdl::char::fixture $config pn_inv4]]
+    lassign [snmdl::recheck::receiver_deck $plan] deck names
+    set text [snmdl::spice::run [file join $out receivers_${corner}_[file rootname [file tail $config]]] $deck]
+    set shift [snmdl::recheck::pin_capacitance [snmdl::liberty::read [file join $root lib snmdl_$corner.lib]] pn_inv1 A]
+    dict map {output farads} [snmdl::recheck::receiver_figures $plan [snmdl::char::figures $text $names]] {
+        snmdl::recheck::receiver_ok $farads $shift
+    }
+}
+
+test char-16.1 "the fixture's receivers hold the receiver's capacitance at tt and ss" -body {
+    list [held tt [file join $root signoff snmdl.toml]] [held ss [file join $root signoff snmdl.toml]]
+} -result {{Y0 1 Y1 1 Y2 1 Y3 1} {Y0 1 Y1 1 Y2 1 Y3 1}}
+
+test char-16.2 "receivers with open drains hold less and fail" -body {
+    held tt [file join $cases receivers.toml]
+} -result {Y0 0 Y1 0 Y2 0 Y3 0}
 
 cleanupTests

@@ -70,6 +70,6 @@ test faults-6.1 {stale_liberty fails the recheck} -body {
         -extracted [file join $root build extracted] -out [file join $copy build recheck] \
         -config [file join $copy signoff snmdl.toml]} out]
     list $code [lsearch -all -inline [split $out \n] FAIL*]
-} -result {1 {{FAIL pn_inv4/tt/delay/A-Y0/fall: slew 10 ps, load 20 fF: Liberty 76.13 ps, ngspice 69.21 ps over 1 side state}}}
+} -result {1 {{FAIL pn_inv4/tt/delay/A-Y0/fall: slew 10 ps, load 20 fF: Liberty 79.01 ps, ngspice 71.83 ps over 1 side state}}}
 
 cleanupTests

@@ -72,7 +72,7 @@ test library-1.missing {a configuration that cannot be read fails} -body {
 
 test library-1.5 {an unknown cell is refused} -body {
     snmdl::library::family nokit_inv
-} -returnCodes error -match glob -result {no library cell 'nokit_inv', expected one of: pn_inv4 *}
+} -returnCodes error -match glob -result {no library cell 'nokit_inv', expected one of: pn_inv1 pn_inv4 *}
 
 test library-1.6 {an unknown family is refused} -body {
     snmdl::library::command nokit_inv views
@@ -94,9 +94,9 @@ test library-1.9 {a cell whose options give another name is refused} -body {
     list $code $said
 } -result {1 {library cell pn_inv4: its family and options give the name pn_inv3}}
 
-test library-1.10 {the unit loads: a pn_inv4 input for NMOS drains, nn_buf for PMOS drains} -body {
+test library-1.10 {the unit loads: a pn_inv1 input for NMOS drains, nn_buf for PMOS drains} -body {
     lmap kind {nout pout} {dict get $snmdl::library::receivers $kind}
-} -result {{pn_inv4 A} {nn_buf A}}
+} -result {{pn_inv1 A} {nn_buf A}}
 
 # views checks
 test library-2.1 {a port of an unknown kind is refused} -body {

@@ -85,11 +85,11 @@ test mdl_dc-1.3 "the library rows of pn_inv4 and nn_buf" -body {
 
 test mdl_dc-1.4 "a cell with no open drain has no row" -body {
     snmdl::mdl_dc::rows {pn_inv4 inj_bias}
-} -returnCodes error -match glob -result "no mdl_dc row for 'inj_bias', expected one of: pn_inv4 nn_buf*"
+} -returnCodes error -match glob -result "no mdl_dc row for 'inj_bias', expected one of: pn_inv1 pn_inv4 nn_buf*"
 
 test mdl_dc-1.5 "the unit loads follow tcl/library.tcl" -body {
     list [snmdl::mdl_dc::load n] [snmdl::mdl_dc::load p]
-} -result {{cell pn_inv4 ports {A VBP Y0 Y1 Y2 Y3 VDD VSS} input A bias VBP output Y0} {cell nn_buf ports {A VBN Y0 Y1 VDD VSS} input A bias VBN output Y0}}
+} -result {{cell pn_inv1 ports {A VBP Y VDD VSS} input A bias VBP output Y} {cell nn_buf ports {A VBN Y0 Y1 VDD VSS} input A bias VBN output Y0}}
 
 # writer
 foreach key {ports inputs bias outputs} {
@@ -229,11 +229,11 @@ test mdl_dc-5.2 "a transfer curve that does not cross V_out = V_in fails the run
             [slurp [file join $out no_cross run.out]]]
 } -result {1 1 1}
 
-test mdl_dc-5.3 "a netlist without pn_inv4 fails" -body {
+test mdl_dc-5.3 "a netlist without pn_inv1 fails" -body {
     set code [catch {snmdl::mdl_dc::run [file join $out no_inverter] tt \
         [list [file join $cases no_inverter.sp]]} message]
     list $code [string match "ngspice failed in *" $message] \
-        [string match "*unknown subckt: xpn_inv4 *" [slurp [file join $out no_inverter run.out]]]
+        [string match "*unknown subckt: xpn_inv1 *" [slurp [file join $out no_inverter run.out]]]
 } -result {1 1 1}
 
 test mdl_dc-5.4 "a pn_inv4 with three drains fails" -body {
@@ -251,10 +251,10 @@ test mdl_dc-5.5 "a netlist file that does not exist fails" -body {
 # Extracted library cells at tt. The netlists come from the GDS that
 # make cells wrote.
 test mdl_dc-6.1 "extracted pn_inv4 at tt gives figures in a sane range" -body {
-    exec signoff extract [file join $root signoff snmdl.toml] pn_inv4 inj_bias -j 1 \
+    exec signoff extract [file join $root signoff snmdl.toml] pn_inv4 inj_bias pn_inv1 -j 1 \
         --to [file join $out extracted] --out [file join $out signoff] 2>@1
     set figures [dict get [snmdl::mdl_dc::run [file join $out extracted_tt] tt \
-        [list [file join $out extracted pn_inv4.spice] [file join $out extracted inj_bias.spice]] "" \
+        [lmap cell {pn_inv4 inj_bias pn_inv1} {file join $out extracted $cell.spice}] "" \
         [snmdl::mdl_dc::rows pn_inv4]] pn_inv4]
     dict with figures {
         list [expr {$vl_mv > 5 && $vl_mv < 240}] [expr {$vm_mv > 300 && $vm_mv < 1000}] \

@@ -91,7 +91,7 @@ test sizing-7.2 {a cell without a sweep is refused} -body {
 
 test sizing-7.3 {an NMOS open drain is built beside its receiver and inj_bias} -body {
     snmdl::cell_sizing::support nn_buf
-} -result {inj_bias pn_inv4}
+} -result {inj_bias pn_inv1}
 
 test sizing-7.4 {a cell folder outside the project is refused} -body {
     snmdl::cell_sizing::extract nn_buf 0.6 /tmp/nokit_sizing

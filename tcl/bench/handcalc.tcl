@@ -226,7 +226,12 @@ proc snmdl::handcalc::compare {run corner folder {hand ""}} {
     if {$hand eq ""} {
         set hand [hand $run $corner $folder]
     }
+    # mdl_dc loads the drains with the library's unit receiver
     set netlists [list [file join $folder pn_inv4.spice] [file join $folder inj_bias.spice]]
+    set receiver [lindex [dict get $snmdl::library::receivers nout] 0]
+    if {$receiver ne "pn_inv4"} {
+        lappend netlists [file join $folder $receiver.spice]
+    }
     set dc [dict get [snmdl::mdl_dc::run [file join $run mdl_dc] $corner $netlists "" \
         [snmdl::mdl_dc::rows pn_inv4]] pn_inv4]
     set drains [llength [devices [lindex $netlists 0] pn_inv4 sg13_lv_nmos {A VSS}]]

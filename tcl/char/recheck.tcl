@@ -10,6 +10,9 @@ namespace eval snmdl::recheck {
     variable floor 2e-12
     variable factor 1.35
     variable energy_floor 0.05e-15
+
+    # a fixture receiver against the capacitance that the load shift takes
+    variable receiver_share 0.02
 }
 
 # A table figure against a fresh one: 5% or 2 ps, whichever is more
@@ -52,21 +55,23 @@ proc snmdl::recheck::points {table} {
 proc snmdl::recheck::library {corner lib extracted config out workers} {
     set library [snmdl::liberty::read $lib]
     set arcs [snmdl::liberty::arcs $library]
-    set items {}
+    set items [lightest $library $corner $snmdl::library::receivers [injected]]
     set jobs {}
     set wanted [dict create]
     foreach cell [dict keys $snmdl::char::cells] {
         set plan [snmdl::char::plan $cell $corner $extracted [snmdl::char::fixture $config $cell]]
         set description [dict get $plan description]
-        lassign [dict get $description receiver] receiver pin
-        set cell_group [snmdl::liberty::group [lindex $library 2] cell $receiver]
-        set pin_group [snmdl::liberty::group [lindex $cell_group 2] pin $pin]
-        dict set plan shift [expr {[snmdl::liberty::attribute [lindex $pin_group 2] capacitance] * 1e-12}]
+        dict set plan shift [pin_capacitance $library {*}[dict get $description receiver]]
 
         # input capacitance, as the characteriser defines it
         lassign [snmdl::char::inputs_deck [dict replace $plan shift 0.0]] deck names
         lappend jobs [list [list $cell inputs] [file join $out $corner $cell inputs] $deck]
         dict set wanted [list $cell inputs] [list $plan $names]
+
+        # the receivers as the fixture holds them
+        lassign [receiver_deck $plan] deck names
+        lappend jobs [list [list $cell receivers] [file join $out $corner $cell receivers] $deck]
+        dict set wanted [list $cell receivers] [list $plan $names]
 
         # each arc's two points in every side state in which its input
         # moves an output, every output of that input in one run
@@ -108,13 +113,21 @@ proc snmdl::recheck::library {corner lib extracted config out workers} {
     dict for {key entry} $wanted {
         lassign $key cell kind
         set text [dict get $printed $key]
+        if {$kind eq "receivers"} {
+            lassign $entry plan names
+            set shift [dict get $plan shift]
+            dict for {output farads} [receiver_figures $plan [snmdl::char::figures $text $names]] {
+                lappend items [list "$cell/$corner/receiver/$output" [receiver_ok $farads $shift] \
+                    [format "the fixture's receiver holds %.4g fF, the shift takes %.4g fF" \
+                        [expr {$farads * 1e15}] [expr {$shift * 1e15}]]]
+            }
+            continue
+        }
         if {$kind eq "inputs"} {
             lassign $entry plan names
             set fresh [snmdl::char::read_inputs [dict replace $plan shift 0.0] [snmdl::char::figures $text $names]]
-            set cell_group [snmdl::liberty::group [lindex $library 2] cell $cell]
             dict for {pin farads} $fresh {
-                set pin_group [snmdl::liberty::group [lindex $cell_group 2] pin $pin]
-                set stated [expr {[snmdl::liberty::attribute [lindex $pin_group 2] capacitance] * 1e-12}]
+                set stated [pin_capacitance $library $cell $pin]
                 lappend items [list "$cell/$corner/capacitance/$pin" [factor_ok $stated $farads 0.0] \
                     [format "Liberty %.4g fF, ngspice %.4g fF" [expr {$stated * 1e15}] [expr {$farads * 1e15}]]]
             }
@@ -298,6 +311,173 @@ proc snmdl::recheck::energy_sum {library cell output input slew load} {
         error "$cell $output has $found energy tables from $input, expected a rise and a fall"
     }
     return $total
+}
+
+# The fixture receivers
+
+# The receiver instance on each output of a fixture: a dict of output and
+# {line index, input position, bias position}. Every output must land on
+# exactly one fixture instance, an instance of the receiver cell, at the
+# receiver's input. ports are the receiver's ports in netlist order.
+proc snmdl::recheck::receivers {fixture outputs receiver ports} {
+    lassign $receiver cell pin
+    set lines [split $fixture \n]
+    set input [lsearch -exact $ports $pin]
+    set bias [lsearch -exact $ports [lindex [dict keys [dict get [snmdl::char::describe $cell] bias]] 0]]
+    if {$input < 0 || $bias < 0} {
+        error "$cell has no port $pin and bias port in '$ports'"
+    }
+    set found [dict create]
+    foreach output $outputs {
+        set hits {}
+        set index 0
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            if {[lsearch -exact [lrange $words 1 end] $output] >= 0} {
+                if {![string match -nocase x* [lindex $words 0]]} {
+                    error "the fixture ties $output to something other than an instance: [string trim $line]"
+                }
+                lappend hits $index $words
+            }
+            incr index
+        }
+        if {[llength $hits] != 2} {
+            error "output $output lands on [expr {[llength $hits] / 2}] fixture instances, expected one receiver"
+        }
+        lassign $hits index words
+        set nodes [lrange $words 1 end-1]
+        if {[lindex $words end] ne $cell || [llength $nodes] != [llength $ports]} {
+            error "output $output lands on '[join $words]', not on a $cell"
+        }
+        if {[lindex $nodes $input] ne $output || [llength [lsearch -all -exact $nodes $output]] != 1} {
+            error "output $output lands on $cell [lindex $words 0] at a port other than $pin alone"
+        }
+        dict set found $output [list $index $input $bias]
+    }
+    return $found
+}
+
+# A deck that measures the capacitance of every output's receiver as the
+# fixture holds it: the cell is taken out, a source drives each output in
+# turn at the quickest slew, and the receiver's own injector is held off,
+# as the characteriser measures an input. The rest of the fixture, the
+# receiver's own load included, stays as it is.
+proc snmdl::recheck::receiver_deck {plan} {
+    set description [dict get $plan description]
+    lassign [dict get $description receiver] cell pin
+    set path [file join [file dirname [lindex [dict get $plan netlists] 0]] $cell.spice]
+    set ports [snmdl::spice::ports $path $cell]
+    set outputs [dict get $description outputs]
+    set found [receivers [dict get $plan fixture] $outputs [dict get $description receiver] $ports]
+    set off [lindex [dict values [dict get [snmdl::char::describe $cell] bias]] 0]
+    set vdd [dict get $plan vdd]
+
+    set lines [split [dict get $plan fixture] \n]
+    dict for {output entry} $found {
+        lassign $entry index input bias
+        set words [regexp -all -inline {\S+} [lindex $lines $index]]
+        lset words [expr {$bias + 1}] rcv_off
+        lset lines $index [join $words]
+    }
+    set text "* snmdl recheck [dict get $plan cell] [dict get $plan corner] fixture receivers\n"
+    append text [snmdl::spice::header [dict get $plan corner]]
+    foreach path [dict get $plan netlists] {
+        if {![file readable $path]} {
+            error "no netlist $path"
+        }
+        append text ".include [file normalize $path]\n"
+    }
+    append text [join $lines \n]\n
+    append text "vrcv_off rcv_off 0 [snmdl::char::level $off]\n"
+    foreach output $outputs {
+        append text "vo_$output $output 0 pwl(0 0 1 0)\n"
+    }
+
+    set bare [dict create vdd $vdd shift 0.0 description [dict create outputs {} supplies {}]]
+    set slew [lindex [dict get $plan slews] 0]
+    set control {}
+    set names {}
+    foreach output $outputs {
+        lassign [snmdl::char::transient $bare vo_$output $output 0 $slew 0.0 c_$output {}] more named
+        lappend control {*}$more
+        lappend names {*}$named
+    }
+    append text ".option method=gear reltol=1e-4\n.control\n[join $control \n]\nquit\n.endc\n.end\n"
+    return [list $text $names]
+}
+
+# The capacitance of each output's receiver in F, from the deck's figures
+proc snmdl::recheck::receiver_figures {plan figures} {
+    set slew [lindex [dict get $plan slews] 0]
+    set found [dict create]
+    foreach output [dict get $plan description outputs] {
+        dict set found $output [snmdl::char::swing_capacitance $figures vo_$output c_$output $slew 0.0 \
+            [dict get $plan vdd] 0]
+    }
+    return $found
+}
+
+# A receiver as the fixture holds it must present the capacitance that
+# the load shift takes off, within the share either way
+proc snmdl::recheck::receiver_ok {held shift} {
+    variable receiver_share
+    if {$shift <= 0} {
+        error "the receiver's capacitance must be above zero, not $shift"
+    }
+    return [expr {abs($held - $shift) <= $receiver_share * $shift}]
+}
+
+# Items that hold each kind's receiver to no more capacitance than any
+# injected input of that kind, since a net that lands on a smaller input
+# would lie below the load grid. receivers maps a drain kind to its
+# receiving {cell pin}, inputs maps it to every {cell pin} it may land on.
+proc snmdl::recheck::lightest {library corner receivers inputs} {
+    set items {}
+    dict for {kind receiver} $receivers {
+        lassign $receiver cell pin
+        set received [pin_capacitance $library $cell $pin]
+        set smallest ""
+        foreach entry [dict get $inputs $kind] {
+            if {$entry eq $receiver} {
+                continue
+            }
+            lassign $entry other input
+            set farads [pin_capacitance $library $other $input]
+            if {$smallest eq "" || $farads < [lindex $smallest 1]} {
+                set smallest [list "$other $input" $farads]
+            }
+        }
+        set name "$cell/$corner/lightest/$pin"
+        set text [format "%s %s receives %s drains with %.4g fF" $cell $pin $kind [expr {$received * 1e15}]]
+        if {$smallest eq ""} {
+            lappend items [list $name 1 "$text, and no other input takes them"]
+            continue
+        }
+        lassign $smallest other farads
+        lappend items [list $name [expr {$received <= $farads}] \
+            [format "%s, the smallest other such input is %s with %.4g fF" $text $other [expr {$farads * 1e15}]]]
+    }
+    return $items
+}
+
+# The injected inputs of the library that each drain kind lands on
+proc snmdl::recheck::injected {} {
+    set inputs [dict create]
+    foreach {drain input} {nout pin pout nin} {
+        dict set inputs $drain [snmdl::library::inputs_of $input]
+    }
+    return $inputs
+}
+
+# The Liberty capacitance of a pin in F
+proc snmdl::recheck::pin_capacitance {library cell pin} {
+    set cell_group [snmdl::liberty::group [lindex $library 2] cell $cell]
+    set pin_group [snmdl::liberty::group [lindex $cell_group 2] pin $pin]
+    set value [snmdl::liberty::attribute [lindex $pin_group 2] capacitance]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "the capacitance of $cell $pin is not a positive number: '$value'"
+    }
+    return [expr {$value * 1e-12}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

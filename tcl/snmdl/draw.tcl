@@ -223,14 +223,12 @@ proc snmdl::draw::boxes {} {
     return $boxes
 }
 
-# Pins Y0, Y1 ... on the given drain straps from index on, and the rails
+# Pins Y0, Y1 ... (Y for one strap) on the drain straps from index on, and the rails
 # after them; returns the last index
 proc snmdl::draw::drain_and_rail_pins {index straps width} {
-    set k 0
-    foreach shape $straps {
-        pin Y$k $index {*}$shape output signal
+    foreach shape $straps name [snmdl::library::drain_names [llength $straps]] {
+        pin $name $index {*}$shape output signal
         incr index
-        incr k
     }
     return [rail_pins $index $width]
 }

@@ -1,17 +1,26 @@
 # tests/library.test: nn_buf is left out of the list and has no entry
 [library]
-cells = ["pn_inv4", "pn_aoi22"]
+cells = ["pn_inv1", "pn_inv4", "pn_aoi22"]
+
+[[cell]]
+name = "pn_inv1"
+fixture = """
+xl0 Y VBP l0 VDDF 0 pn_inv1
+xm0 l0 VBP m0 VDDF 0 pn_inv1
+"""
 
 [[cell]]
 name = "pn_inv4"
 fixture = """
-xl0 Y0 VBP l0_0 l0_1 l0_2 l0_3 VDDF 0 pn_inv4
+xl0 Y0 VBP l0 VDDF 0 pn_inv1
+xm0 l0 VBP m0 VDDF 0 pn_inv1
 """
 
 [[cell]]
 name = "pn_aoi22"
 fixture = """
-xl0 Y VBP l0_0 l0_1 l0_2 l0_3 VDDF 0 pn_inv4
+xl0 Y VBP l0 VDDF 0 pn_inv1
+xm0 l0 VBP m0 VDDF 0 pn_inv1
 """
 
 [[cell]]

@@ -1,17 +1,26 @@
 # tests/library.test: pn_aoi22 is listed and has an entry, but no fixture
 [library]
-cells = ["pn_inv4", "nn_buf", "pn_aoi22"]
+cells = ["pn_inv1", "pn_inv4", "nn_buf", "pn_aoi22"]
+
+[[cell]]
+name = "pn_inv1"
+fixture = """
+xl0 Y VBP l0 VDDF 0 pn_inv1
+xm0 l0 VBP m0 VDDF 0 pn_inv1
+"""
 
 [[cell]]
 name = "pn_inv4"
 fixture = """
-xl0 Y0 VBP l0_0 l0_1 l0_2 l0_3 VDDF 0 pn_inv4
+xl0 Y0 VBP l0 VDDF 0 pn_inv1
+xm0 l0 VBP m0 VDDF 0 pn_inv1
 """
 
 [[cell]]
 name = "nn_buf"
 fixture = """
-xl0 Y0 VBP_F l0_0 l0_1 l0_2 l0_3 VDDF 0 pn_inv4
+xl0 Y0 VBP_F l0 VDDF 0 pn_inv1
+xm0 l0 VBP_F m0 VDDF 0 pn_inv1
 """
 
 [[cell]]

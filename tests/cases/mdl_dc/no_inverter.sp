@@ -1,4 +1,4 @@
-* Stand-in cells for tests/mdl_dc.test: the bias alone, no pn_inv4
+* Stand-in cells for tests/mdl_dc.test: the bias alone, no inverter
 .subckt inj_bias VBP VBN VDD VSS
 vbp VDD VBP 0.9
 vbn VBN VSS 0.85

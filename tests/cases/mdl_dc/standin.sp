@@ -8,14 +8,11 @@ vbn VBN VSS 0.85
 .ends inj_bias
 
 * N-type unit load and V_M stage: drains close onto {n_floor} above {n_threshold}
-.subckt pn_inv4 A VBP Y0 Y1 Y2 Y3 VDD VSS
+.subckt pn_inv1 A VBP Y VDD VSS
 rinj VDD A 10k
 vfloor floor VSS {n_floor}
-s0 Y0 floor A VSS nload
-s1 Y1 floor A VSS nload
-s2 Y2 floor A VSS nload
-s3 Y3 floor A VSS nload
-.ends pn_inv4
+s0 Y floor A VSS nload
+.ends pn_inv1
 .model nload sw vt={n_threshold} vh=0 ron=1 roff=1g
 
 * P-type unit load and V_M stage: injector to VSS, drains close onto

@@ -1,4 +1,9 @@
 * Stand-in cells for tests/mdl_dc.test: a pn_inv4 with three drains
+.subckt pn_inv1 A VBP Y VDD VSS
+iinj VDD A 50u
+rl0 Y VSS 1k
+.ends pn_inv1
+
 .subckt pn_inv4 A VBP Y0 Y1 Y2 VDD VSS
 iinj VDD A 50u
 rl0 Y0 VSS 1k
