@@ -8,7 +8,10 @@ filed later from a reading of the plan and the specification, each run
 here as one schematic simulation at tt (``make review``). DR15 came up
 while the first cells were built and changed how implants are drawn.
 DR16 to DR19 restate the review of the next steps in the same document
-(its section Review of the next steps).
+(its section Review of the next steps), and DR27, DR30 and DR32 the
+faults of its section Third turn that the unit receiver mends. DR20 to
+DR26 (the CML family) and DR28, DR29, DR31 and DR33 belong to parts not
+taken up yet and have no row here.
 Each row gives the failing case, how bad it is, what was done, and the
 test or run that covers it. Where the covering part is not built yet, the
 row names its row on signoff/pending.
@@ -218,3 +221,38 @@ row names its row on signoff/pending.
      - tests/faults.test, cases faults-4.* (each F2 copy passes the LVS
        match of ``signoff extract``); tests/generator.test (4 and 12 um
        injectors in the kit's DRC decks); the F2 ``[[fault]]`` entries
+   * - DR27
+     - C_rcv (5.82 fF at tt) was measured with the receiver's drains
+       loaded, but the fixture's ``pn_inv4`` receivers had open drains and
+       presented 4.39 fF, so every table point simulated about 1.4 fF less
+       than its index and the tables were 7 to 15% fast.
+     - high
+     - ``pn_inv1`` is the unit receiver, and each fixture receiver's drain
+       lands on one more ``pn_inv1`` input, the state in which C_rcv is
+       measured. Every table was characterised again.
+     - ``make recheck`` holds each fixture receiver of every cell to C_rcv
+       within 2% at tt and ss (items ``receiver``); tests/char.test,
+       char-14.* (the limit and the fixture reader) and char-16.1 and
+       char-16.2 (the ``pn_inv4`` fixture passes, receivers with open
+       drains fail at 1.89 fF); @PATH_TESTS@
+   * - DR30
+     - The grid started at the capacitance of ``pn_inv4`` A, but
+       ``pn_aoi22``'s inputs hold 3.39 to 3.92 fF, so a net into them lay
+       below the grid and OpenSTA extrapolated: ``nn_buf`` Y0 into
+       ``pn_aoi22`` A came out 31% fast at tt.
+     - high
+     - C_rcv is ``pn_inv1`` A (2.38 fF at tt), the smallest injected input
+       of its kind.
+     - ``make recheck`` items ``lightest`` (C_rcv of each kind against
+       every other injected input of that kind in the committed Liberty);
+       tests/char.test, char-15.*; @PATH_AOI@
+   * - DR32
+     - An exit receiver, whose drains are open, presents less than C_rcv,
+       so STA is slow on nets that leave for CMOS (8 to 13% on the tables
+       of the time).
+     - medium
+     - None to the tables: the loaded state stays, being the slowest a
+       legal net allows. doc/design.md (Characterisation, Loads) gives the
+       open-drain value of ``pn_inv1`` A (1.89 against 2.38 fF at tt) and
+       the path bench ends with an exit stage.
+     - tests/char.test, char-16.2; @PATH_EXIT@

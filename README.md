@@ -2,10 +2,11 @@
 
 snmdl is a cell generator and library of CMOS multidrain logic (MDL) for IHP SG13G2, written in Magic Tcl. An MDL stage is a current injector on its input node and one driver whose drain is split into several outputs, so open drains tied on one input give a WIRE-AND for free. The library is meant for the ratioed, fast carry and select paths of an optical-link chip, next to the kit's own standard cells on the 1.2 V core supply. The plan holds MDL row cells and pitch-matched slices, CML cells with their bias and a termination, and a 4-bit lookahead carry generator built from the slices.
 
-This release has four cells, listed in tcl/library.tcl. Every other part of the plan is listed in signoff/pending with its reason.
+This release has five cells, listed in tcl/library.tcl. Every other part of the plan is listed in signoff/pending with its reason.
 
 | cell | ports | function |
 |---|---|---|
+| `pn_inv1` | A, VBP, Y, VDD, VSS | Y = !A, PN MDL inverter with one drain, the unit receiver of NMOS open drains |
 | `pn_inv4` | A, VBP, Y0 to Y3, VDD, VSS | Yk = !A, PN MDL inverter with four drains |
 | `nn_buf` | A, VBN, Y0, Y1, VDD, VSS | Yk = !A, NN stage from NP outputs to PN inputs |
 | `pn_aoi22` | A, B, C, D, VBP, Y, VDD, VSS | Y = !(A&B \| C&D), PN WIRE-AND of two NMOS stacks |

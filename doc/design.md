@@ -33,6 +33,10 @@ A PN MDL stage is a PMOS injector on the input and one NMOS driver whose drain i
 
 The cell is 5.76 um (12 sites) by 3.78 um. Each driver drain is 0.65/0.13 um, so R' = (W/L of one drain)/(W/L of the injector) is 1.25. `snmdl::cell pn_inv` draws any variant with 1 to 8 drains. The driver width is set with `-driver_w` or, as R', with `-ratio` (the width is then R' times the injector's W/L times the driver length, rounded to the 5 nm grid), and the injector with `-injector_w` and `-injector_l`. An injector width must split into equal fingers on the grid. tests/generator.test builds a grid of these options, from the smallest accepted driver and injector to a 12 um injector and 8 drains, and runs the kit's KLayout DRC decks on all of them.
 
+## pn_inv1
+
+`pn_inv1` is `pn_inv` with one drain, and its drain is named Y. It is drawn like `pn_inv4` with a single driver finger, 2.88 um (6 sites) wide, and it is the unit receiver of every NMOS open drain: the load stage of mdl_dc, the receiver in every characterisation fixture and the C_rcv of the load index. Its A pin holds 2.38 fF at tt, less than any other input of its kind, so every legal net lies on the load grid (Characterisation, Loads). A `pn_inv1` with its drain left open is the exit load of a net that leaves for CMOS.
+
 ## inj_bias
 
 `inj_bias` sets VBP and VBN for one row region of MDL cells. An rppd resistor (0.5 by 3.75 um) pulls a reference current through a diode-connected PMOS of 2.0/0.25 um, twice a unit injector at the injector's length, so a unit injector carries about half the reference. A 1.0/0.25 um PMOS on VBP, one unit injector, mirrors the unit current into a diode-connected NMOS (0.3/0.13 um) for VBN. VBP carries a PMOS capacitor to VDD (2.0/0.55 um) and VBN an NMOS capacitor to VSS (5.45/0.32 um under the resistor), so both start at their off level (VBP at VDD, VBN at ground) and keep injectors off until the reference settles. The generator takes `-injector_w`, `-injector_l` and `-resistor_l`, so the mirror follows the injector it serves.
@@ -52,7 +56,7 @@ The bench benches/inj_bias.sp reads the unit current as the current into a `pn_i
 | Y0, Y1 | `nout` open drains | vertical Metal1 strips, one a drain |
 | VDD, VSS | supply | the rails |
 
-The cell is 3.36 um (7 sites) wide. `snmdl::cell nn_buf` takes `-drains` (1 to 8), `-driver_w`, `-driver_l`, `-injector_w` and `-injector_l`. An injector is folded into fingers of at most 0.79 um, which keeps its gate bar and contacts under the NWell. Its unit load is a PN input, so the fixture and mdl_dc put a `pn_inv4` input on each drain.
+The cell is 3.36 um (7 sites) wide. `snmdl::cell nn_buf` takes `-drains` (1 to 8), `-driver_w`, `-driver_l`, `-injector_w` and `-injector_l`. An injector is folded into fingers of at most 0.79 um, which keeps its gate bar and contacts under the NWell. Its unit load is a PN input, so the fixture and mdl_dc put a `pn_inv1` input on each drain.
 
 ## pn_aoi22
 
@@ -69,7 +73,7 @@ With the library's 1.2 um stacked devices (two fingers of 0.6 um each) the cell 
 
 ## The DC gate
 
-The `mdl_dc` bench (benches/mdl_dc.sp, written by tcl/bench/mdl_dc.tcl from a table with one row a cell) holds every MDL cell to the paper's design rule, V_L below the next stage's threshold, and to the rail gap. For each row it builds the cell with the inputs that turn its weakest pull-down path on, loads every output with one unit load stage as the characterisation fixture does, and feeds the row's own `inj_bias` and the loads from a supply of their own. The worst output gives V_L. A second copy of the load stage has its input swept and its output on a reference injector drawn as a plain 1.0/0.25 um device line, and V_M is where its transfer curve crosses V_out = V_in. Because the reference is not a library cell, V_M stays put when the library's injector changes, which is what lets F2 fail the gate (DR2). Until `pn_inv1` is drawn, one `pn_inv4` input is the unit load.
+The `mdl_dc` bench (benches/mdl_dc.sp, written by tcl/bench/mdl_dc.tcl from a table with one row a cell) holds every MDL cell to the paper's design rule, V_L below the next stage's threshold, and to the rail gap. For each row it builds the cell with the inputs that turn its weakest pull-down path on, loads every output with one unit load stage as the characterisation fixture does, and feeds the row's own `inj_bias` and the loads from a supply of their own. The worst output gives V_L. A second copy of the load stage has its input swept and its output on a reference injector drawn as a plain 1.0/0.25 um device line, and V_M is where its transfer curve crosses V_out = V_in. Because the reference is not a library cell, V_M stays put when the library's injector changes, which is what lets F2 fail the gate (DR2). The unit load and the V_M stage are `pn_inv1`.
 
 | figure | meaning |
 |---|---|
@@ -171,7 +175,7 @@ The figures in this section came from `ngspice -b case3.sp` and `ngspice -b case
 
 ## Characterisation
 
-`make char` extracts every cell of tcl/library.tcl with `signoff extract` and runs `snmdl::char` (tcl/char/) in plain tclsh on those netlists at tt and ss. The cells with open drains (`pn_inv4`, `nn_buf`, `pn_aoi22`) are characterised, and `inj_bias` is only placed (pins and area). It writes lib/snmdl_tt.lib and lib/snmdl_ss.lib and the Verilog models with their `specify` delays (into build/lib and build/char/verilog; `make views` copies them over the committed files, and signoff's `rebuilt` compares the two). One call characterises one cell at one corner:
+`make char` extracts every cell of tcl/library.tcl with `signoff extract` and runs `snmdl::char` (tcl/char/) in plain tclsh on those netlists at tt and ss. The cells with open drains (`pn_inv1`, `pn_inv4`, `nn_buf`, `pn_aoi22`) are characterised, and `inj_bias` is only placed (pins and area). It writes lib/snmdl_tt.lib and lib/snmdl_ss.lib and the Verilog models with their `specify` delays (into build/lib and build/char/verilog; `make views` copies them over the committed files, and signoff's `rebuilt` compares the two). One call characterises one cell at one corner:
 
 ```
 tclsh
@@ -191,33 +195,30 @@ Each cell and corner runs as a few ngspice control decks in a pool of workers (t
 
 ### Loads
 
-The net rule puts exactly one injected receiver on every connected MDL output, and the fixture already holds one unit load on each output (a `pn_inv4` input until `pn_inv1` is drawn). OpenSTA adds that receiver's Liberty capacitance to the net once more. The load index of an MDL output is therefore what OpenSTA adds up on the net: the wire, every CMOS listener pin, and C_rcv, the Liberty capacitance of the one injected receiver. The table entry at index C is simulated as the fixture plus C - C_rcv, and the grid starts at C_rcv, because no legal net carries less. Each corner uses its own C_rcv (5.82 fF at tt, 5.65 fF at ss). The plan's first definition (the fixture plus C, looked up at C) made a short MDL-to-MDL rise 38% slow in STA, 65.0 ps against 46.9 ps on the real net (benches/review/case2.sp, `make review`).
+The net rule puts exactly one injected receiver on every connected MDL output, and OpenSTA adds that receiver's Liberty capacitance to the net. The load index of an MDL output is therefore what OpenSTA adds up on the net: the wire, every CMOS listener pin, and the receiver's pin capacitance. The unit receiver of an NMOS open drain is `pn_inv1` A, and C_rcv is its Liberty capacitance (2.38 fF at tt, 2.37 fF at ss). The fixture holds one `pn_inv1` input on every output, so a table entry at index C is simulated as the fixture plus C - C_rcv, and the grid starts at C_rcv.
 
-The plan put this shift into the fixture as a capacitor of -C_rcv on each output, which is safe only while every simulation adds at least C_rcv. `signoff`'s logic check loads each output with 2 fF, and with -5.8 fF in the fixture its run at tt aborted (timestep too small at node y2). The shift is therefore made in `snmdl::char`, and the fixture in signoff/snmdl.toml holds no negative capacitor (`snmdl::char` refuses one). `signoff`'s arcs check simulates the fixture plus C, which counts the receiver twice, so its delay and slew items of `pn_inv4` fail and stand on signoff/pending with a 'tool:' reason. Looked up at C plus C_rcv instead, the tables agree with `signoff`'s own ngspice runs:
+The fixture's receiver must be in the state that C_rcv describes. Its own drain lands on one more `pn_inv1` input, as in a block, so the drain swings and its Miller charge counts. The first fixture held `pn_inv4` receivers with open drains. They presented 4.39 fF against the 5.82 fF that the shift took off, so every table was 7 to 15% fast (DR27). `make recheck` now simulates each fixture receiver on its own (the cell taken out, a source driving the output at 10 ps, the receiver's own injector off) and holds its charge over the swing to C_rcv within 2%. At tt and ss every receiver of every cell gives C_rcv to four digits. tests/char.test checks the same on the `pn_inv4` fixture (char-16.1) and shows that receivers with open drains fail it (char-16.2, 1.89 fF).
 
-| corner | item | slew, load in signoff | table at load + C_rcv | signoff's ngspice |
-|---|---|---|---|---|
-| tt | delay A to Y0, fall | 10 ps, 7.92 fF | 50.0 ps | 50.1 ps |
-| tt | slew A to Y2, fall | 200 ps, 10.79 fF | 98.1 ps | 98.2 ps |
-| tt | delay A to Y2, rise | 10 ps, 7.92 fF | 120.4 ps | 120.2 ps |
-| tt | delay A to Y3, rise | 200 ps, 5.82 fF | 54.4 ps | 54.3 ps |
-| ss | delay A to Y0, fall | 200 ps, 7.75 fF | 180.5 ps | 180.2 ps |
-| ss | slew A to Y0, rise | 10 ps, 7.75 fF | 259.2 ps | 259.8 ps |
-| ss | delay A to Y2, fall | 10 ps, 10.63 fF | 95.7 ps | 95.4 ps |
+C_rcv must also be the smallest injected input of its kind. A net that lands on a smaller input lies below the grid, and OpenSTA extrapolates along a line that reaches zero load at a negative delay. With `pn_inv4` A as the receiver, `nn_buf` Y0 into a `pn_aoi22` input came out 31% fast at tt (DR30). `pn_inv1` A holds 2.38 fF against 3.39 fF for `pn_aoi22` D, the smallest other input of its kind, and `make recheck` checks this for each kind and corner (items named `lightest`).
 
-All 18 items whose shifted point lies inside the grid agreed within 0.3% (one `signoff run --only arcs` at commit deb4e24; each item's point was looked up at its load plus C_rcv in lib/snmdl_tt.lib and lib/snmdl_ss.lib with `snmdl::liberty::lookup`, by a script that is not kept). With the -5.8 fF fixture, 34 of the 41 items of `signoff`'s arcs check passed, but its logic run and one arcs run at tt aborted.
+The loaded state is the slowest that a legal net allows. An exit receiver, whose drain is left open because its net leaves for CMOS, holds 1.89 fF at tt (1.89 fF at ss) instead of 2.38 fF (DR32). By hand, the difference is the driver's gate-drain overlap and the wiring between A and Y, times the part of the Miller swing that an open drain does not make, 1 - V_L/VDD. With the per-drain terms of the hand calculation below (0.34 fF and 0.10 fF at tt) this gives 0.41 fF against the 0.49 fF simulated. The table is therefore slow on an exit net, by the exit stage of the path bench below.
 
-The same lookup on the arcs items of the `signoff run` in .ci/run on a fresh clone of commit 8b035cd (the same kind of throwaway script) gave these agreements for the items whose shifted point lies inside the grid:
+The receiver's gate is no linear capacitor. It takes little charge below its threshold and most of it above, while the table adds every fF beyond C_rcv as a capacitor that charges all along the rise. A net that lands on a larger input than `pn_inv1` A is therefore slower in the table than in ngspice. With the receiver on `pn_inv4` Y0 replaced by a `pn_inv4` input whose drains land on `pn_inv1` inputs, the rise of Y0 took 52.7 ps at a 10 ps input and 32.9 ps at 80 ps (tt), where the table gives 65.1 ps and 45.0 ps at that input's 5.82 fF, 24% and 37% slow. The falls agreed within 3% (26.8 against 27.7 ps, 62.8 against 63.1 ps). This was one run of the grid deck's transient at commit 049ec67, by a script that is not kept. The tables err to the slow side here, which is the safe side for timing, and the error shrinks as wire is added. It is on signoff/pending as `plan:char:receiver_charge`. The earlier tables, with `pn_inv4` as the receiver, were 8 to 9% fast on the same net.
+
+The plan put the shift into the fixture as a capacitor of -C_rcv on each output, which is safe only while every simulation adds at least C_rcv. `signoff`'s logic check loads each output with 2 fF, and with -5.8 fF in the fixture its run at tt aborted (timestep too small at node y2). The shift is therefore made in `snmdl::char`, and the fixture in signoff/snmdl.toml holds no negative capacitor (`snmdl::char` refuses one). `signoff`'s arcs check simulates the fixture plus C, which counts the receiver twice, so its delay and slew items fail and stand on signoff/pending with a 'tool:' reason. Looked up at C plus C_rcv instead, the tables agree with `signoff`'s own ngspice runs. For the arcs items of @SIGNOFF_RUN@, each item's point looked up at its load plus C_rcv in lib/snmdl_tt.lib and lib/snmdl_ss.lib with `snmdl::liberty::lookup` (by a script that is not kept), for the items whose shifted point lies inside the grid:
 
 | cell | items | delay, table at load + C_rcv against signoff's ngspice | slew |
 |---|---|---|---|
-| `pn_inv4` | 18 | within 0.34% | within 0.32% |
-| `nn_buf` | 6 | within 0.51% | within 0.19% |
-| `pn_aoi22` | 20 | within 0.58%, in the slowest side state, which signoff also reports | 5.5 to 16% above the side state that signoff names |
+| `pn_inv1` | 6 | within 0.2% | within 0.1% |
+| `pn_inv4` | 24 | within 2.4% | within 1.1% |
+| `nn_buf` | 8 | within 1.3% | within 0.5% |
+| `pn_aoi22` | 24 | within 1.0%, in the slowest side state, which signoff also reports | 7.6 to 11.5% above the side state that signoff names |
 
-`signoff` judges a slew against the span of the side states it tries and names the quickest when a table lies below it, while the tables hold the side state with the slowest delay. The slews of `pn_aoi22` therefore lie above the named state once the receiver is counted once, which is the side of the span that the tables are meant to be on. The recheck below judges them against the whole span.
+The points that lie between grid points after the shift carry the table's interpolation error, which is why `pn_inv4` agrees within 2.4% rather than the 0.34% of the earlier tables, whose shifted points fell near grid points. `signoff` judges a slew against the span of the side states it tries and names the quickest when a table lies below it, while the tables hold the side state with the slowest delay. The slews of `pn_aoi22` therefore lie above the named state once the receiver is counted once, which is the side of the span that the tables are meant to be on. The recheck below judges them against the whole span.
 
-`make recheck` (tcl/char/recheck.tcl, part of `make ci`) stands in for the failing items. It reads the committed Liberty, takes C_rcv from the receiver's pin in it, and simulates again at the quickest slew and the heaviest load and at one point between grid points (49 ps, 12.6 to 12.8 fF), for every arc at tt and ss and in every side state in which the arc's input moves an output. As `signoff` judges its own items, a delay must lie within 5% or 2 ps of the slowest side state and a slew within the span of the side states or 5% or 2 ps past either end. Because the tables hold the side state with the slowest delay, a slew must also lie within 5% or 2 ps of that state's own slew, which catches a slew table taken in another state that the span alone would pass. The input capacitances must lie within a factor of 1.35 of the fresh figure, and each output's rise plus fall energy within the span or a factor of 1.35 of either end (energies within 0.05 fJ pass as well). The first recheck of `pn_aoi22` (one `make recheck` just before commit 8b035cd, with that commit's Liberty) simulated only the first side state and failed 48 items, with tables up to 15% slower than that state, because the tables hold the slowest one. It shares the deck writer of `snmdl::char`, so it catches a wrong table, a wrong lookup or a stale file, not a wrong deck. At commit deb4e24 the points between grid points agreed within 0.5%.
+How much of `signoff`'s gap is the receiver's gate was tried once with the new tables. A copy of the tree at commit 049ec67 had a bare injector device line (`xmi0 Y0 VBP VDDF VDDF sg13_lv_pmos w=1.0u l=0.25u`, and one for each drain) in place of each fixture receiver of `pn_inv4`, so that nothing but the injector and C loads an output, and `signoff run --only arcs` ran on it. Its ngspice figures lay above the tables at the same index by 3.1 to 22.1% for delays and 3.9 to 20.3% for slews at both corners, apart from one delay near zero (-0.8 ps against -14.5 ps in the table at 200 ps and 2.38 fF). On the tables before DR27 was mended the same trial gave 5 to 30%. What is left is the receiver's gate, which the bare injector replaces by a linear capacitor of C_rcv.
+
+`make recheck` (tcl/char/recheck.tcl, part of `make ci`) stands in for the failing items. It reads the committed Liberty, takes C_rcv from the receiver's pin in it, and simulates again at the quickest slew and the heaviest load and at one point between grid points (49 ps and 9.3 fF at tt), for every arc at tt and ss and in every side state in which the arc's input moves an output. As `signoff` judges its own items, a delay must lie within 5% or 2 ps of the slowest side state and a slew within the span of the side states or 5% or 2 ps past either end. Because the tables hold the side state with the slowest delay, a slew must also lie within 5% or 2 ps of that state's own slew, which catches a slew table taken in another state that the span alone would pass. The input capacitances must lie within a factor of 1.35 of the fresh figure, and each output's rise plus fall energy within the span or a factor of 1.35 of either end (energies within 0.05 fJ pass as well). The first recheck of `pn_aoi22` (one `make recheck` just before commit 8b035cd, with that commit's Liberty) simulated only the first side state and failed 48 items, with tables up to 15% slower than that state, because the tables hold the slowest one. It shares the deck writer of `snmdl::char`, so it catches a wrong table, a wrong lookup or a stale file, not a wrong deck. At commit deb4e24 the points between grid points agreed within 0.5%.
 
 ### One path in OpenSTA and ngspice
 
@@ -240,21 +241,22 @@ Two more things showed up in this run. An output with no receiver (the drains of
 
 ### Input capacitance
 
-The capacitance of an injected input is one value for both edges: its gate and junction charge over the swing at a fast edge, with the cell's own injector held off. Counted with the injector's current, the value falls with slew and turns negative (DR16). For `pn_inv4` A it is 5.82 fF at tt and 5.65 fF at ss, most of it the gate of the four 0.65 um drivers. `signoff` measures the charge over swing with the injector on and gets 0.92 to 1.12 fF at tt and 0.69 to 2.10 fF at ss, so its capacitance item fails and stands on signoff/pending as 'tool:'. The recheck and the hand calculation below stand in.
+The capacitance of an injected input is one value for both edges: its gate and junction charge over the swing at a fast edge, with the cell's own injector held off. Counted with the injector's current, the value falls with slew and turns negative (DR16). For `pn_inv4` A it is 5.82 fF at tt and 5.65 fF at ss, most of it the gate of the four 0.65 um drivers. `signoff` measures the charge over swing with the injector on and gets 1.14 to 1.46 fF at tt and 0.68 to 2.55 fF at ss, so its capacitance item fails and stands on signoff/pending as 'tool:'. The recheck and the hand calculation below stand in. The figures below are from the Liberty of commit 049ec67 and from `signoff`'s arcs items of @SIGNOFF_RUN@.
 
 | pin | tt | ss | signoff's charge over swing at ss |
 |---|---|---|---|
-| `pn_inv4` A | 5.82 fF | 5.65 fF | 0.69 to 2.10 fF |
-| `nn_buf` A | 2.89 fF | 2.80 fF | 0.41 to 0.82 fF |
+| `pn_inv1` A | 2.38 fF | 2.37 fF | 0.74 to 2.59 fF |
+| `pn_inv4` A | 5.82 fF | 5.65 fF | 0.68 to 2.55 fF |
+| `nn_buf` A | 2.89 fF | 2.80 fF | 0.34 to 0.82 fF |
 | `pn_aoi22` A, B, C, D | 3.92, 3.64, 3.69, 3.39 fF | 3.86, 3.58, 3.63, 3.33 fF | 0.06 to 2.53 fF |
 
-At tt `signoff`'s span reaches up to the Liberty value within its factor for `nn_buf` and `pn_aoi22`, so only their ss items fail. The A input of `pn_aoi22` holds the most, because its fingers sit next to the Y columns and see the Miller charge of Y.
+At tt `signoff`'s span reaches up to the Liberty value within its factor for `nn_buf` and `pn_aoi22`, so only their ss items fail, and for `pn_inv1` it does so at both corners. The A input of `pn_aoi22` holds the most, because its fingers sit next to the Y columns and see the Miller charge of Y. The capacitances hardly moved when the fixture's receivers changed (5.819 to 5.818 fF for `pn_inv4` A at tt), because the charge over a full edge depends only on where the drains settle, and each drain has a receiver in both fixtures.
 
 ### Power
 
-Leakage of an MDL cell is the static current of its own supplies, so `pn_inv4` with A low carries its injector: 69.7 uW at tt and 40.9 uW at ss, against 79 pW and 15 pW with A high. `signoff`'s leakage items pass at both corners. `pn_aoi22` carries one injector's current for every input held low (69.7 uW each at tt), and `nn_buf` carries its NMOS injector's current with A high (56.2 uW at tt, drawn from the source that holds A), none with A low.
+Leakage of an MDL cell is the static current of its own supplies, so `pn_inv4` and `pn_inv1` with A low carry their injector: 69.7 uW at tt and 40.9 uW at ss, against 79 pW and 15 pW with A high for `pn_inv4` (29 pW and 7 pW for `pn_inv1`). `signoff`'s leakage items pass at both corners. `pn_aoi22` carries one injector's current for every input held low (69.7 uW each at tt), and `nn_buf` carries its NMOS injector's current with A high (56.2 uW at tt, drawn from the source that holds A), none with A low.
 
-The internal energy of a `pn_inv4` output is what the cell's own supply gives in an edge beyond the standing current of the new state, shared among the four drains. It is small at a fast edge (0.03 fJ per output for a rise and a fall at 10 ps, tt) and grows with the input ramp, because the injector keeps running while A moves (2.2 fJ per output for both edges at 500 ps). The load of a PN output is charged by the receiver's injector from the receiver's supply, so no load energy is taken off. `signoff` takes the load's CV2 off all the same and expects -33.4 fJ at tt, so its energy items stand on signoff/pending as 'tool:'. The energy that a receiver's injector spends charging its net is in no cell's internal power (`plan:char:net_energy`).
+The internal energy of a `pn_inv4` output is what the cell's own supply gives in an edge beyond the standing current of the new state, shared among the four drains. It is small at a fast edge (0.03 fJ per output for a rise and a fall at 10 ps, tt) and grows with the input ramp, because the injector keeps running while A moves (2.2 fJ per output for both edges at 500 ps). The load of a PN output is charged by the receiver's injector from the receiver's supply, so no load energy is taken off. `signoff` takes the load's CV2 off all the same, so at the lightest load its ngspice figure comes out negative (-12.8 fJ for a `pn_inv4` output at tt, against 0.22 fJ in Liberty). Whether the item passes then depends on the bound that `signoff` puts around a figure that small: the `pn_inv1` and `pn_inv4` items pass, the `nn_buf` and `pn_aoi22` items fail and stand on signoff/pending as 'tool:'. The energy that a receiver's injector spends charging its net is in no cell's internal power (`plan:char:net_energy`).
 
 ### Hand figures
 
