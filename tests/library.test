@@ -98,6 +98,11 @@ test library-1.10 {the unit loads: a pn_inv1 input for NMOS drains, nn_buf for P
     lmap kind {nout pout} {dict get $snmdl::library::receivers $kind}
 } -result {{pn_inv1 A} {nn_buf A}}
 
+test library-1.11 {a one-drain inverter names its drain Y, more drains are numbered} -body {
+    list [snmdl::library::drain_names 1] [snmdl::library::drain_names 3] \
+        [dict get [snmdl::library::views pn_inv1] ports]
+} -result {Y {Y0 Y1 Y2} {A pin VBP bias Y nout VDD power VSS ground}}
+
 # views checks
 test library-2.1 {a port of an unknown kind is refused} -body {
     snmdl::library::check_views x [views_with ports {A pin VBP bias Y0 nout Y1 nout Y2 nout Y3 drain VDD power VSS ground}]
