@@ -31,20 +31,33 @@ namespace eval snmdl::chain {
     # the middle stage. Role keys: in (the switching input, default A), out
     # (output ports, default the drains Y0 ... or else Y; the first drives
     # the next stage), side (side-load stages on the output: a count on the
-    # first output's net, or "all" for one on each other drain), held
-    # (inputs tied high to VDD or held low by a 0 V source), receiver (a
-    # cell whose input A lands on the output net, drains open) and bias
+    # first output's net, or "all" for one on each other drain), side_cell
+    # (the cell of the side loads, default the stage's own; another cell
+    # takes the net on A), held (inputs tied high to VDD or held low by a
+    # 0 V source), receiver (a cell whose input A lands on the output net),
+    # unit (a cell whose input A takes each drain of every receiver and side
+    # load, its own drains open; without it those drains are open) and bias
     # (a bias port the cell must have). mean is "pair", half the delay of
     # the middle stage and the next, or "edges", the middle stage alone.
-    # kit marks a kit cell, whose size comes from the kit's LEF.
+    # kit marks a kit cell, whose size comes from the kit's LEF. The sizing
+    # sweep measures its pn_inv4 variants in pn_own, because a variant's
+    # inputs stand for its own library and pn_inv1 is not built for a
+    # variant's bias.
     variable loads [dict create \
+        inv1_fo1 {cell pn_inv1 chain {{bias VBP}}
+            text "fan-out 1 (Y to the next stage)"
+            chain_text {`pn_inv1`, fan-out 1} stage_text {Y drives the next stage}} \
         pn_fo1 {cell pn_inv4 chain {{bias VBP}}
             text "fan-out 1 (Y0 to the next stage, Y1 to Y3 open)"
             chain_text {`pn_inv4`, fan-out 1} stage_text {Y0 drives the next stage, Y1 to Y3 are open}} \
-        pn_all {cell pn_inv4 chain {{bias VBP side all}}
-            text "every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads)"
+        pn_all {cell pn_inv4 chain {{bias VBP side all side_cell pn_inv1 unit pn_inv1}}
+            text "every drain loaded (Y0 to the next stage, Y1 to Y3 to side-load `pn_inv1`)"
             chain_text {`pn_inv4`, every drain loaded}
-            stage_text {Y0 drives the next stage, Y1 to Y3 each drive the input of a side-load `pn_inv4` whose drains are open}} \
+            stage_text {Y0 drives the next stage, Y1 to Y3 each drive the input of a side-load `pn_inv1`, whose drain lands on one more `pn_inv1`}} \
+        pn_own {cell pn_inv4 chain {{bias VBP side all}}
+            text "every drain loaded by its own cell (Y0 to the next stage, Y1 to Y3 to side loads of the same cell, drains open)"
+            chain_text {`pn_inv4`, every drain loaded by its own cell}
+            stage_text {Y0 drives the next stage, Y1 to Y3 each drive the input of a side-load stage of the same cell, whose drains are open}} \
         kit_fo1 {cell sg13g2_inv_1 kit 1 chain {{}} text "fan-out 1"
             chain_text {sg13g2_inv_1, fan-out 1} stage_text {Y drives the next stage}} \
         kit_fo4 {cell sg13g2_inv_1 kit 1 chain {{side 3}} text "fan-out 4 (next stage and 3 side loads)"
@@ -57,17 +70,19 @@ namespace eval snmdl::chain {
             text "fan-out 1, A1 switching (A2 high, B1 and B2 held low)"
             chain_text {sg13g2_a22oi_1, fan-out 1}
             stage_text {Y drives A1 of the next stage. A2 is tied to VDD, B1 and B2 are held low by a 0 V source}} \
-        nn_mixed {cell nn_buf mean edges chain {{cell sg13g2_inv_1} {bias VBN receiver pn_inv4}}
-            text "between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open)"
+        nn_mixed {cell nn_buf mean edges chain {{cell sg13g2_inv_1} {bias VBN receiver pn_inv1 unit pn_inv1}}
+            text "between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open)"
             chain_text {`nn_buf` between sg13g2_inv_1 stages}
-            stage_text {Stages 1, 3, 5 and the end stage are sg13g2_inv_1, each driving A of the next `nn_buf`. Each `nn_buf` drives with Y0 the input of a receiving `pn_inv4` (the net's injector, its drains open) and the next sg13g2_inv_1, and Y1 is open}} \
-        kit_mixed {cell sg13g2_inv_1 kit 1 mean edges chain {{cell sg13g2_inv_1} {receiver pn_inv4}}
-            text "in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage)"
+            stage_text {Stages 1, 3, 5 and the end stage are sg13g2_inv_1, each driving A of the next `nn_buf`. Each `nn_buf` drives with Y0 the input of a receiving `pn_inv1` (the net's injector, its drain on one more `pn_inv1`) and the next sg13g2_inv_1, and Y1 is open}} \
+        kit_mixed {cell sg13g2_inv_1 kit 1 mean edges chain {{cell sg13g2_inv_1} {receiver pn_inv1 unit pn_inv1}}
+            text "in place of `nn_buf` (Y to a receiving `pn_inv1` and the next stage)"
             chain_text {sg13g2_inv_1 in place of `nn_buf`}
-            stage_text {The same chain with sg13g2_inv_1 in every `nn_buf` position, its Y on the input of the same receiving `pn_inv4` and on the next stage}}]
+            stage_text {The same chain with sg13g2_inv_1 in every `nn_buf` position, its Y on the input of the same receiving `pn_inv1` and on the next stage}}]
 
-    # MDL setup, kit setup and the words of each ratio of mean delays
+    # MDL setup, kit setup and the words of each ratio of mean delays.
+    # compare runs the setups named here unless told otherwise.
     variable ratios {
+        inv1_fo1 kit_fo1 "`pn_inv1` over sg13g2_inv_1, both at fan-out 1"
         pn_all kit_fo4 "`pn_inv4` with every drain loaded over sg13g2_inv_1 at fan-out 4"
         pn_fo1 kit_fo1 "`pn_inv4` over sg13g2_inv_1, both at fan-out 1"
         aoi_fo1 kit_aoi_fo1 "`pn_aoi22` over sg13g2_a22oi_1, both at fan-out 1"
@@ -145,6 +160,12 @@ proc snmdl::chain::drains {ports} {
     return $list
 }
 
+# The outputs of a cell: its drains Y0 ... in order, or else Y
+proc snmdl::chain::outputs {ports} {
+    set drains [drains $ports]
+    expr {[llength $drains] ? $drains : "Y"}
+}
+
 # One instance line, with the nets given by port name. Ports not in nets
 # stay open on a node of their own.
 proc snmdl::chain::instance {name cell ports nets} {
@@ -181,12 +202,16 @@ proc snmdl::chain::cells {setup} {
     set lines {}
     set roles {}
     foreach role [dict get $loads $load chain] {
-        set role [dict merge {in A side 0 held {} receiver {}} $role]
+        set role [dict merge {in A side 0 held {} receiver {} unit {}} $role]
         dict set role measured [expr {![dict exists $role cell]}]
         if {[dict get $role measured]} {
             dict set role cell [dict get $setup cell]
         }
-        foreach cell [list [dict get $role cell] {*}[dict get $role receiver]] {
+        if {![dict exists $role side_cell]} {
+            dict set role side_cell [dict get $role cell]
+        }
+        foreach cell [list [dict get $role cell] [dict get $role side_cell] \
+                {*}[dict get $role receiver] {*}[dict get $role unit]] {
             if {![dict exists $ports $cell]} {
                 set path [file normalize [file join $folder $cell.spice]]
                 dict set ports $cell [snmdl::spice::ports $path $cell]
@@ -214,16 +239,36 @@ proc snmdl::chain::cells {setup} {
             error "$cell has no drain Y0 ..."
         }
         if {![dict exists $role out]} {
-            dict set role out [expr {[llength $drains] ? $drains : "Y"}]
+            dict set role out [outputs $own]
         }
         foreach port [dict get $role out] {
             if {$port ni $own} {
                 error "$cell has no port $port"
             }
         }
-        set receiver [dict get $role receiver]
-        if {$receiver ne "" && "A" ni [dict get $ports $receiver]} {
-            error "$receiver has no port A"
+
+        # receivers, units and side loads of another cell take the net on A
+        set side_cell [dict get $role side_cell]
+        set takers [concat [dict get $role receiver] [dict get $role unit]]
+        if {$side_cell ne $cell} {
+            lappend takers $side_cell
+        }
+        foreach other $takers {
+            if {"A" ni [dict get $ports $other]} {
+                error "$other has no port A"
+            }
+        }
+        set listeners [dict get $role receiver]
+        if {[dict get $role side] ne "0"} {
+            lappend listeners $side_cell
+        }
+        if {[dict get $role unit] ne ""} {
+            foreach other $listeners {
+                set list [dict get $ports $other]
+                if {[lindex [outputs $list] 0] ni $list} {
+                    error "$other has no drain Y0 ... or Y for the unit [dict get $role unit]"
+                }
+            }
         }
         lappend roles $role
     }
@@ -306,37 +351,23 @@ proc snmdl::chain::circuit {setup} {
         foreach net [dict values $held] {
             dict set probes [expr {$net eq "held_m" ? "held" : "low"}] 1
         }
-        set sides {}
-        set receiver {}
+        set loaded {}
         if {$k <= $stages} {
             set outs [dict get $role out]
-            dict set nets [lindex $outs 0] n$k
-            lappend wires n$k
-            set side [dict get $role side]
-            if {$side eq "all"} {
+            dict set loaded [lindex $outs 0] n$k
+            if {[dict get $role side] eq "all"} {
                 foreach out [lrange $outs 1 end] {
-                    set net s${k}_[string tolower $out]
-                    dict set nets $out $net
-                    lappend sides $net
-                    lappend wires $net
-                }
-            } else {
-                for {set j 1} {$j <= $side} {incr j} {
-                    lappend sides n$k
+                    dict set loaded $out s${k}_[string tolower $out]
                 }
             }
-            set receiver [dict get $role receiver]
+            set nets [dict merge $nets $loaded]
+            lappend wires {*}[dict values $loaded]
         }
         lappend lines [instance $k $cell $ports $nets]
-        set j 0
-        foreach net $sides {
-            incr j
-            lappend lines [instance ${k}_$j $cell $ports \
-                [dict merge $common [list [dict get $role in] $net VDD VDD] [held $role 0]]]
-        }
-        if {$receiver ne ""} {
-            set other [dict get $chain ports $receiver]
-            lappend lines [instance r$k $receiver $other [dict merge [common $other] [list A n$k VDD VDD]]]
+        if {[dict size $loaded]} {
+            lassign [fanout $k $role $chain $loaded] more extra
+            lappend lines {*}$more
+            lappend wires {*}$extra
         }
     }
     foreach net $wires {
@@ -350,6 +381,66 @@ proc snmdl::chain::circuit {setup} {
     }
     lappend lines {*}$sources
     return [dict create text [join $lines \n] input [dict get $probes input] held [dict get $probes held]]
+}
+
+# The side loads and the receiver of one stage, named after it. loaded
+# maps the stage's first output and, with side "all", its other outputs
+# to their nets. Returns the instance lines and the nets from those loads
+# to their units.
+proc snmdl::chain::fanout {name role chain loaded} {
+    set cell [dict get $role cell]
+    set side_cell [dict get $role side_cell]
+    set unit [dict get $role unit]
+    set first [lindex [dict values $loaded] 0]
+    set side [dict get $role side]
+    set sides [lrange [dict values $loaded] 1 end]
+    if {$side ne "all"} {
+        set sides [lrepeat $side $first]
+    }
+    set lines {}
+    set wires {}
+    set j 0
+    foreach net $sides {
+        incr j
+        if {$side_cell eq $cell} {
+            set nets [dict merge [common [dict get $chain ports $cell]] \
+                [list [dict get $role in] $net VDD VDD] [held $role 0]]
+        } else {
+            set nets [dict merge [common [dict get $chain ports $side_cell]] [list A $net VDD VDD]]
+        }
+        lassign [listener ${name}_$j $side_cell $nets $chain $unit] more extra
+        lappend lines {*}$more
+        lappend wires {*}$extra
+    }
+    set receiver [dict get $role receiver]
+    if {$receiver ne ""} {
+        set nets [dict merge [common [dict get $chain ports $receiver]] [list A $first VDD VDD]]
+        lassign [listener r$name $receiver $nets $chain $unit] more extra
+        lappend lines {*}$more
+        lappend wires {*}$extra
+    }
+    return [list $lines $wires]
+}
+
+# A receiver or side load with the given nets and, where unit names a
+# cell, each of its outputs on input A of a unit load of its own, whose
+# outputs stay open. Returns the instance lines and the nets from those
+# outputs to the units, which carry wire.
+proc snmdl::chain::listener {name cell nets chain unit} {
+    set ports [dict get $chain ports $cell]
+    set lines {}
+    set wires {}
+    if {$unit ne ""} {
+        set other [dict get $chain ports $unit]
+        foreach out [outputs $ports] {
+            set net d${name}_[string tolower $out]
+            dict set nets $out $net
+            lappend wires $net
+            lappend lines [instance u${name}_[string tolower $out] $unit $other \
+                [dict merge [common $other] [list A $net VDD VDD]]]
+        }
+    }
+    return [list [linsert $lines 0 [instance $name $cell $ports $nets]] $wires]
 }
 
 # The nets of the held inputs of a role: VDD for high, held or held_m
@@ -486,11 +577,12 @@ proc snmdl::chain::deck {kind setup corner args} {
 
 # The node between a driver drain and the next input, rebuilt for a hand
 # figure: the driver's input held low, the receiver's injector off (its
-# VBP on VDD) and its drains on side loads, the node ramped by vq from the
-# low level to 50%. A second stage alone, its input swept by vi, gives
-# the injector current over the same swing.
+# VBP on VDD) and its drains loaded as in the chain, the node ramped by vq
+# from the low level to 50%. A second stage alone, its input swept by vi,
+# gives the injector current over the same swing.
 proc snmdl::chain::hand_circuit {setup corner low ramp} {
     variable wire
+    variable middle
     set chain [cells $setup]
     set cell [dict get $setup cell]
     set ports [dict get $chain ports $cell]
@@ -508,21 +600,33 @@ proc snmdl::chain::hand_circuit {setup corner low ramp} {
         error "hand deck: the ramp must be longer than zero"
     }
     set vdd [vdd $corner]
-    set outs [drains $ports]
     set common {VBP VBP VSS 0 VDD VDD}
     lappend lines [instance bias [dict get $setup bias] $biasports {VBP VBP VDD VDDB VSS 0}]
     lappend lines "vlow a_low 0 0"
-    lappend lines [instance driver $cell $ports [dict merge $common [list A a_low [lindex $outs 0] q]]]
+    lappend lines [instance driver $cell $ports [dict merge $common [list A a_low [lindex [drains $ports] 0] q]]]
     lappend lines "cw_q q 0 $wire"
-    set nets [list A q VBP VDD VSS 0 VDD VDD]
-    set j 0
-    foreach out $outs {
-        incr j
-        dict set nets $out r$j
-        lappend lines [instance load$j $cell $ports [dict merge $common [list A r$j]]]
-        lappend lines "cw_r$j r$j 0 $wire"
+
+    # the receiver's drains loaded as those of the next stage in the chain,
+    # the first one by a stand-in for the stage after with its drains open
+    set roles [dict get $chain roles]
+    set role [lindex $roles [expr {$middle % [llength $roles]}]]
+    if {[dict get $role cell] ne $cell} {
+        error "the hand figure needs stage [expr {$middle + 1}] to be $cell"
     }
-    lappend lines [instance receiver $cell $ports $nets]
+    set outs [dict get $role out]
+    set loaded [dict create [lindex $outs 0] r1]
+    if {[dict get $role side] eq "all"} {
+        set j 1
+        foreach out [lrange $outs 1 end] {
+            dict set loaded $out r[incr j]
+        }
+    }
+    lappend lines [instance load1 $cell $ports [dict merge $common {A r1}]]
+    lassign [fanout receiver $role $chain $loaded] more wires
+    lappend lines [instance receiver $cell $ports [dict merge {A q VBP VDD VSS 0 VDD VDD} $loaded]] {*}$more
+    foreach net [concat [dict values $loaded] $wires] {
+        lappend lines "cw_$net $net 0 $wire"
+    }
     lappend lines "vq q 0 pwl(0 $low 100p $low [expr {100e-12 + $ramp}] [expr {$vdd / 2.0}] 1 [expr {$vdd / 2.0}])"
     lappend lines "vddi VDDI 0 $vdd" "vi i_a 0 $low"
     lappend lines [instance injector $cell $ports [dict merge $common [list A i_a VDD VDDI]]]
@@ -634,11 +738,11 @@ proc snmdl::chain::activity {result vdd rate} {
         activity_pdp_fj [expr {$power * [dict get $result mean_ps] / 1000}]]
 }
 
-# Stage delay of one pn_inv4 variant with every drain loaded, for the
-# sizing sweep. run is the run folder, folder holds CELL.spice and
-# BIAS.spice. Returns rise_ps, fall_ps and mean_ps.
+# Stage delay of one pn_inv4 variant with every drain loaded by its own
+# cell (pn_own), for the sizing sweep. run is the run folder, folder holds
+# CELL.spice and BIAS.spice. Returns rise_ps, fall_ps and mean_ps.
 proc snmdl::chain::variant_delay {run corner folder args} {
-    set setup [dict create cell pn_inv4 bias inj_bias load pn_all]
+    set setup [dict create cell pn_inv4 bias inj_bias load pn_own]
     if {[llength $args] % 2} {
         error "snmdl::chain::variant_delay: options come in pairs"
     }
@@ -937,17 +1041,28 @@ proc snmdl::chain::document {info rows areas hand} {
     lassign [tables $rows] delays powers
     set present [present $rows]
 
-    # pairs compared: both setups present, or neither
+    # pairs compared: both setups present, or neither. A kit setup that
+    # several ratios share needs one of their MDL setups.
+    set matched {}
+    foreach {mdl kit words} $ratios {
+        if {$mdl in $present} {
+            lappend matched $kit
+        }
+    }
     set pairs {}
     set against {}
     foreach {mdl kit words} $ratios {
-        set count [expr {($mdl in $present) + ($kit in $present)}]
-        if {$count == 0} {
+        if {$mdl ni $present && $kit ni $present} {
             continue
         }
-        if {$count == 1} {
-            set missing [expr {$mdl in $present ? $kit : $mdl}]
-            error "table: 0 results for $missing at [lindex $corners 0], expected one"
+        if {$kit ni $present} {
+            error "table: 0 results for $kit at [lindex $corners 0], expected one"
+        }
+        if {$mdl ni $present} {
+            if {$kit in $matched} {
+                continue
+            }
+            error "table: 0 results for $mdl at [lindex $corners 0], expected one"
         }
         lappend pairs $mdl $kit $words
         set item "`[dict get $loads $mdl cell]` against [dict get $loads $kit cell]"
@@ -977,7 +1092,37 @@ proc snmdl::chain::document {info rows areas hand} {
         lappend text "| [dict get $loads $load chain_text] | [dict get $loads $load stage_text] |"
     }
     lappend text "" \
-        "Every net from a driver to inputs carries $wire_text fF of wire to ground on top of the wiring extracted inside the cells. Open drains get none. One `$bias` instance biases every MDL cell of a chain, side loads and receivers included, from a supply of its own, as a block shares one bias in a row region. Its current is not charged to any stage."
+        "Every net from a driver to inputs carries $wire_text fF of wire to ground on top of the wiring extracted inside the cells. Open drains get none. One `$bias` instance biases every MDL cell of a chain, side loads, receivers and their unit loads included, from a supply of its own, as a block shares one bias in a row region. Its current is not charged to any stage."
+
+    set units {}
+    foreach load $present {
+        foreach unit [role_values $load unit] {
+            if {$unit ni $units} {
+                lappend units $unit
+            }
+        }
+    }
+    if {[llength $units]} {
+        set unit_text [sentence [lmap unit $units {format `%s` $unit}]]
+        set receiving {}
+        foreach load $present {
+            if {![llength [role_values $load unit]]} {
+                continue
+            }
+            foreach cell [concat [role_values $load receiver] [role_values $load side_cell]] {
+                if {$cell ni $receiving} {
+                    lappend receiving $cell
+                }
+            }
+        }
+        set receiving_text [sentence [lmap cell $receiving {format `%s` $cell}]]
+        set receivers_text "Every receiving and side-load $receiving_text in these chains lands its own drain on input A of one more $unit_text, whose drain is open, as the characterisation fixture holds its unit load. That is the state in which a block holds a receiver, because its drain drives a net of its own, and the state in which its Liberty capacitance is measured: the drain swings against the input, so the gate-drain charge counts twice. With its drain open the receiver's drain would stay low, and it would load the net less than it does in use. The net from its drain to the next input carries wire like any other."
+        if {"kit_fo4" in $present} {
+            append receivers_text " The side-load sg13g2_inv_1 at fan-out 4 keep their outputs open, because a CMOS output swings without a load."
+        }
+        lappend text "" "### Receivers" "" \
+            "An MDL net carries exactly one injected receiver, and input A of `pn_inv1` is the library's unit receiver of an NMOS open drain. $receivers_text"
+    }
 
     if {"aoi_fo1" in $present} {
         lappend text "" "### Side inputs" "" \
@@ -986,14 +1131,23 @@ proc snmdl::chain::document {info rows areas hand} {
             "In sg13g2_a22oi_1 (ports Y A1 A2 B1 B2 VDD VSS, Y = !(A1&A2 | B1&B2)) A1 switches, A2 is tied to VDD, and B1 and B2 are held low by a 0 V source. We switch A1 because it gates the NMOS next to Y with the held-on A2 device below it, as A does in `pn_aoi22` with B. On the PMOS side A1 is in parallel with the off A2 device, in series with the B1 and B2 pair, which is on."
     }
     if {"nn_mixed" in $present} {
+        set receiver [lindex [role_values nn_mixed receiver] 0]
         lappend text "" "### The NN chain" "" \
-            "Identical `nn_buf` stages cannot chain, because the open drains of `nn_buf` must land on exactly one PMOS-injected input (`pin`) and its own input A is NMOS-injected (`nin`). The chain therefore alternates sg13g2_inv_1 and `nn_buf`, with stage $middle an `nn_buf`. Every open-drain net (the outputs of stages 2, 4 and 6) carries exactly one injector, that of a receiving `pn_inv4` input whose drains are open, and the next sg13g2_inv_1 listens on the same net. Y1 of every `nn_buf` is open. The inputs of `nn_buf` carry their own NMOS injector and have one CMOS driver, which is legal." \
+            "Identical `nn_buf` stages cannot chain, because the open drains of `nn_buf` must land on exactly one PMOS-injected input (`pin`) and its own input A is NMOS-injected (`nin`). The chain therefore alternates sg13g2_inv_1 and `nn_buf`, with stage $middle an `nn_buf`. Every open-drain net (the outputs of stages 2, 4 and 6) carries exactly one injector, that of a receiving `$receiver` input, and the next sg13g2_inv_1 listens on the same net. Y1 of every `nn_buf` is open. The inputs of `nn_buf` carry their own NMOS injector and have one CMOS driver, which is legal." \
             "" \
-            "The kit reference is the same chain with sg13g2_inv_1 in every `nn_buf` position. Stage $middle then has the same driver on its input and the same loads on its output in both chains: the input of the next sg13g2_inv_1, the receiving `pn_inv4` input with its injector, and the wire. There the injector helps the rise of the kit inverter and slows its fall, as it does for any CMOS output that drives an MDL input."
+            "The kit reference is the same chain with sg13g2_inv_1 in every `nn_buf` position. Stage $middle then has the same driver on its input and the same loads on its output in both chains: the input of the next sg13g2_inv_1, the receiving `$receiver` input with its injector, and the wire. There the injector helps the rise of the kit inverter and slows its fall, as it does for any CMOS output that drives an MDL input."
     }
 
+    set pn {}
+    foreach load $present {
+        set cell [dict get $loads $load cell]
+        if {![dict exists $loads $load kit] && "VBP" in [role_values $load bias] && $cell ni $pn} {
+            lappend pn $cell
+        }
+    }
+    set pn_text [expr {[llength $pn] ? " ([join [lmap cell $pn {format `%s` $cell}] {, }])" : ""}]
     lappend text "" "### Supply current" "" \
-        "Stage $middle has a supply of its own, and the static current and the power are read there. In MDL the injector on an input belongs to the cell, so the supply of a PN cell (`pn_inv4`, `pn_aoi22`) carries the current of its own injectors. That current charges the stage's input and, while the input is low, flows on through the previous stage's driver. The charge of the output net comes from the next stage's injector and is counted there. The supply of a kit cell carries the charge of its output net, side-load inputs included, and the leakage. The static current is read at the DC operating point with the input of stage $middle high and low."
+        "Stage $middle has a supply of its own, and the static current and the power are read there. In MDL the injector on an input belongs to the cell, so the supply of a PN cell$pn_text carries the current of its own injectors. That current charges the stage's input and, while the input is low, flows on through the previous stage's driver. The charge of the output net comes from the next stage's injector and is counted there. The supply of a kit cell carries the charge of its output net, side-load inputs included, and the leakage. The static current is read at the DC operating point with the input of stage $middle high and low."
     if {"nn_mixed" in $present} {
         lappend text "" \
             "`nn_buf` has no device on VDD. Its injector pulls its own input down, so the injector's current enters through the input, from the driver of stage [expr {$middle - 1}]. A 0 V source in series with the input of stage $middle reads it, and the bench adds it to the supply current of the stage for the static current and the power. Over whole periods the charge of the input cancels in that current, and the injector's current remains."
@@ -1063,7 +1217,13 @@ proc snmdl::chain::document {info rows areas hand} {
     }
     set area_text "The area of `$bias` is not included, because one instance serves a row region."
     if {"nn_mixed" in $present} {
-        append area_text " Nor is that of the receiving `pn_inv4` of the NN chain, which stands in for the next MDL stage."
+        set receiver [lindex [role_values nn_mixed receiver] 0]
+        set unit [lindex [role_values nn_mixed unit] 0]
+        if {$unit eq ""} {
+            append area_text " Nor is that of the receiving `$receiver` of the NN chain, which stands in for the next MDL stage."
+        } else {
+            append area_text " Nor are those of the receiving `$receiver` of the NN chain and the `$unit` on its drain, which stand in for the MDL stages that follow."
+        }
     }
     lappend text "" $area_text
 
@@ -1071,7 +1231,7 @@ proc snmdl::chain::document {info rows areas hand} {
         set cell [dict get $loads pn_all cell]
         dict with hand {
             lappend text "" "## Hand figure for the rise" "" \
-                "The rise of a PN node is the injector's current into the next input. The hand figure for the rise of stage $middle (`$cell`, every drain loaded, [lindex $corners 0]) is the charge Q that the node takes from its low level V_L to 50% of VDD over the mean injector current I on the same swing. Q comes from a separate run of the same node (the drain of stage $middle, the wire and the input of stage [expr {$middle + 1}], whose drains drive side loads), with the driver and the receiving injector both off and a source ramping the node from V_L to 50% over the measured rise delay. It therefore holds the gate and junction charge of the devices, the Miller charge of stage [expr {$middle + 1}] and the wire. The node capacitance is Q over that swing. The extracted wiring on the node is the sum of the capacitors on A and Y0 in the netlist of `$cell`. I is the mean current of an injector whose input is swept at DC from V_L to 50%." \
+                "The rise of a PN node is the injector's current into the next input. The hand figure for the rise of stage $middle (`$cell`, every drain loaded, [lindex $corners 0]) is the charge Q that the node takes from its low level V_L to 50% of VDD over the mean injector current I on the same swing. Q comes from a separate run of the same node (the drain of stage $middle, the wire and the input of stage [expr {$middle + 1}], whose drains are loaded as in the chain), with the driver and the receiving injector both off and a source ramping the node from V_L to 50% over the measured rise delay. It therefore holds the gate and junction charge of the devices, the Miller charge of stage [expr {$middle + 1}] and the wire. The node capacitance is Q over that swing. The extracted wiring on the node is the sum of the capacitors on A and Y0 in the netlist of `$cell`. I is the mean current of an injector whose input is swept at DC from V_L to 50%." \
                 "" "| figure | value |" "|---|---|" \
                 "| node capacitance, from the measured charge | [format %.2f $capacitance_ff] fF |" \
                 "| of which extracted wiring on A and Y0 | [format %.2f $extracted_ff] fF |" \
@@ -1109,6 +1269,18 @@ proc snmdl::chain::document {info rows areas hand} {
     return "[join $text \n]\n"
 }
 
+# The values of one role key over the roles of a setup, where given
+proc snmdl::chain::role_values {load key} {
+    variable loads
+    set values {}
+    foreach role [dict get $loads $load chain] {
+        if {[dict exists $role $key] && [dict get $role $key] ne ""} {
+            lappend values [dict get $role $key]
+        }
+    }
+    return $values
+}
+
 # The levels at which a setup holds inputs, over all its roles
 proc snmdl::chain::held_levels {load} {
     variable loads
@@ -1121,6 +1293,23 @@ proc snmdl::chain::held_levels {load} {
     return $levels
 }
 
+# The setups that a ratio names, in the order of the table of setups
+proc snmdl::chain::compared {} {
+    variable loads
+    variable ratios
+    set named {}
+    foreach {mdl kit words} $ratios {
+        lappend named $mdl $kit
+    }
+    set list {}
+    foreach load [dict keys $loads] {
+        if {$load in $named} {
+            lappend list $load
+        }
+    }
+    return $list
+}
+
 # tclsh tcl/bench/chain.tcl NETLISTS RUN DOC ?-corners LIST? ?-setups LIST?
 # ?-bias NAME?
 proc snmdl::chain::compare {netlists run doc args} {
@@ -1128,7 +1317,7 @@ proc snmdl::chain::compare {netlists run doc args} {
     variable loads
     set root [file dirname [file dirname $here]]
     set options [snmdl::spice::options \
-        [dict create -corners {tt ss} -setups [dict keys $loads] -bias inj_bias] $args]
+        [dict create -corners {tt ss} -setups [compared] -bias inj_bias] $args]
     set corners [dict get $options -corners]
     set setups [dict get $options -setups]
     set bias [dict get $options -bias]
