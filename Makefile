@@ -79,10 +79,10 @@ review:
 		PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/review/sizing.sp > sizing.out || exit 1; \
 		grep -E '^(vl_mv|rail_gap|unit_current)' sizing.out; done
 
-# pn_inv4 and nn_buf against sg13g2_inv_1 and pn_aoi22 against
+# pn_inv1, pn_inv4 and nn_buf against sg13g2_inv_1 and pn_aoi22 against
 # sg13g2_a22oi_1 in the chain bench, into doc/comparison.md
 compare: cells
-	signoff extract signoff/snmdl.toml pn_inv4 nn_buf pn_aoi22 inj_bias sg13g2_inv_1 sg13g2_a22oi_1 --to build/compare/extracted --out build/compare/signoff
+	signoff extract signoff/snmdl.toml pn_inv1 pn_inv4 nn_buf pn_aoi22 inj_bias sg13g2_inv_1 sg13g2_a22oi_1 --to build/compare/extracted --out build/compare/signoff
 	tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md
 
 # three pn_inv4 in OpenSTA with the committed Liberty and in ngspice
