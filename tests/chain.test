@@ -215,6 +215,7 @@ file mkdir $decks
 foreach name {mdl_cell kit_cell bias_cell} {
     file copy -force [file join $cases cell.spice] [file join $decks $name.spice]
 }
+file copy -force [file join $cases mixed.spice] [file join $decks pn_inv1.spice]
 set mdl [dict create cell mdl_cell bias bias_cell folder $decks load pn_all]
 
 proc lines {deck pattern} {
@@ -229,9 +230,21 @@ proc shape {setup} {
         [lines $deck { VDDM .*[a-z_]+$}] [lindex [split $deck \n] 1] [lines $deck {m=}]
 }
 
-test chain-6.1 {every drain loaded: a side load on each other drain} -body {
-    shape [dict create cell mdl_cell bias bias_cell load pn_all]
+test chain-6.1 {every drain loaded: a side-load pn_inv1 on each other drain, and a unit on its drain} -body {
+    set setup [dict create cell mdl_cell bias bias_cell load pn_all]
+    set deck [snmdl::chain::deck delay [dict replace $setup folder $decks] tt]
+    list {*}[shape $setup] [lines $deck { pn_inv1$}] \
+        [lines $deck {^x[1-6]_1 s[1-6]_y1 VBP d[1-6]_1_y VDD 0 pn_inv1$}] \
+        [lines $deck {^xu[1-6]_1_y d[1-6]_1_y VBP open_u[1-6]_1_y_y VDD 0 pn_inv1$}]
+} -result {7 18 1 {* Written by snmdl::chain::deck (tcl/bench/chain.tcl)} 0 12 6 6}
+
+test chain-6.15 {every drain loaded by its own cell: side loads of the same cell, drains open} -body {
+    shape [dict create cell mdl_cell bias bias_cell load pn_own]
 } -result {13 12 1 {* Written by snmdl::chain::deck (tcl/bench/chain.tcl)} 0}
+
+test chain-6.16 {make compare runs the setups that a ratio names, pn_own not among them} -body {
+    snmdl::chain::compared
+} -result {inv1_fo1 pn_fo1 pn_all kit_fo1 kit_fo4 aoi_fo1 kit_aoi_fo1 nn_mixed kit_mixed}
 
 test chain-6.2 {fan-out 1 leaves the other drains open} -body {
     shape [dict create cell mdl_cell bias bias_cell load pn_fo1]
@@ -248,7 +261,7 @@ test chain-6.4 {an MDL chain has one bias instance} -body {
 
 test chain-6.5 {an unknown load fails} -body {
     fails {snmdl::chain::deck delay [dict replace $mdl load pn_fo2] tt}
-} -result {unknown load 'pn_fo2', expected one of: pn_fo1 pn_all kit_fo1 kit_fo4 aoi_fo1 kit_aoi_fo1 nn_mixed kit_mixed}
+} -result {unknown load 'pn_fo2', expected one of: inv1_fo1 pn_fo1 pn_all pn_own kit_fo1 kit_fo4 aoi_fo1 kit_aoi_fo1 nn_mixed kit_mixed}
 
 test chain-6.6 {an unknown deck kind fails} -body {
     fails {snmdl::chain::deck ac $mdl tt}
@@ -424,7 +437,7 @@ test chain-1.17 {a held current with a unit stuck on fails} -body {
 # mixed and AOI chains, from the hand-written stand-ins
 set mixed [file join $root build test chain mixed]
 file mkdir $mixed
-foreach name {nn_buf sg13g2_inv_1 pn_inv4 sg13g2_a22oi_1 inj_bias a_less} {
+foreach name {nn_buf sg13g2_inv_1 pn_inv4 pn_inv1 sg13g2_a22oi_1 inj_bias a_less y_less} {
     file copy -force [file join $cases mixed.spice] [file join $mixed $name.spice]
 }
 file copy -force [file join $cases pn_aoi22.spice] [file join $mixed pn_aoi22.spice]
@@ -443,11 +456,12 @@ proc with_load {load spec script} {
     }
 }
 
-test chain-9.1 {NN chain: inverters and nn_buf alternate, a receiver on every nn_buf output} -body {
+test chain-9.1 {NN chain: inverters and nn_buf alternate, a receiving pn_inv1 on every nn_buf output, its drain on a unit} -body {
     set deck [mixed nn_mixed nn_buf]
-    list [lines $deck { sg13g2_inv_1$}] [lines $deck { nn_buf$}] [lines $deck {^xr[246] n[246] VBP .* pn_inv4$}] \
-        [lines $deck {^x[1357] }] [lines $deck {^cw_}]
-} -result {4 3 3 4 6}
+    list [lines $deck { sg13g2_inv_1$}] [lines $deck { nn_buf$}] [lines $deck {^xr([246]) n\1 VBP dr\1_y VDD 0 pn_inv1$}] \
+        [lines $deck {^xur([246])_y dr\1_y VBP open_ur\1_y_y VDD 0 pn_inv1$}] \
+        [lines $deck {^x[1357] }] [lines $deck {^cw_}] [lines $deck {^cw_dr[246]_y }]
+} -result {4 3 3 3 4 9 3}
 
 test chain-9.2 {NN chain: Y1 of every nn_buf is open and the bias gives VBP and VBN} -body {
     set deck [mixed nn_mixed nn_buf]
@@ -467,9 +481,10 @@ test chain-9.4 {NN chain: the rate deck adds the mean input current} -body {
 
 test chain-9.5 {kit in place of nn_buf: the same nets, no vim} -body {
     set deck [mixed kit_mixed sg13g2_inv_1 rate 1e9]
-    list [lines $deck { sg13g2_inv_1$}] [lines $deck {^xr[246] n[246] VBP .* pn_inv4$}] [lines $deck {vim}] \
+    list [lines $deck { sg13g2_inv_1$}] [lines $deck {^xr([246]) n\1 VBP dr\1_y VDD 0 pn_inv1$}] \
+        [lines $deck {^xur([246])_y dr\1_y VBP open_ur\1_y_y VDD 0 pn_inv1$}] [lines $deck {vim}] \
         [lines $deck {^x4 n4 n3 VDDM 0 sg13g2_inv_1$}] [lines $deck {^let i_supply = -i_avg$}]
-} -result {7 3 0 1 1}
+} -result {7 3 3 0 1 1}
 
 test chain-9.6 {pn_aoi22: B open, C and D held low, those of the middle stage on their own source} -body {
     set deck [mixed aoi_fo1 pn_aoi22]
@@ -558,9 +573,73 @@ test chain-9.24 {the hand figure refuses a chain of a cell without drains} -body
     fails {snmdl::chain::deck hand [dict create cell pn_aoi22 bias inj_bias folder $mixed load aoi_fo1] tt 0.07 40e-12}
 } -result {the hand figure is for PN loads only}
 
+test chain-9.26 {pn_inv1 at fan-out 1: each Y on the next input, stage 4 on VDDM} -body {
+    set deck [mixed inv1_fo1 pn_inv1]
+    list [lines $deck { pn_inv1$}] [lines $deck {^x([1-6]) n\d VBP n\1 VDD 0 pn_inv1$}] \
+        [lines $deck {^x4 n3 VBP n4 VDDM 0 pn_inv1$}] [lines $deck {^cw_}] [lines $deck {^xbias VBP open_bias_vbn VDDB 0 inj_bias$}]
+} -result {7 5 1 6 1}
+
+test chain-9.27 {a side-load cell without input A fails} -body {
+    with_load test_side {cell pn_inv4 chain {{bias VBP side all side_cell a_less}}} {
+        fails {mixed test_side pn_inv4}
+    }
+} -result {a_less has no port A}
+
+test chain-9.28 {a unit without input A fails} -body {
+    with_load test_unit {cell nn_buf chain {{cell sg13g2_inv_1} {bias VBN receiver pn_inv1 unit a_less}}} {
+        fails {mixed test_unit nn_buf}
+    }
+} -result {a_less has no port A}
+
+test chain-9.29 {a unit on a receiver without drains fails} -body {
+    with_load test_unit {cell nn_buf chain {{cell sg13g2_inv_1} {bias VBN receiver y_less unit pn_inv1}}} {
+        fails {mixed test_unit nn_buf}
+    }
+} -result {y_less has no drain Y0 ... or Y for the unit pn_inv1}
+
+test chain-9.30 {a unit on side loads without drains fails} -body {
+    with_load test_unit {cell pn_inv4 chain {{bias VBP side all side_cell y_less unit pn_inv1}}} {
+        fails {mixed test_unit pn_inv4}
+    }
+} -result {y_less has no drain Y0 ... or Y for the unit pn_inv1}
+
+test chain-9.31 {without a unit a receiver keeps its drain open} -body {
+    with_load test_open {cell nn_buf chain {{cell sg13g2_inv_1} {bias VBN receiver pn_inv1}}} {
+        set deck [mixed test_open nn_buf]
+    }
+    list [lines $deck {^xr([246]) n\1 VBP open_r\1_y VDD 0 pn_inv1$}] [lines $deck {^xu}] [lines $deck {^cw_}]
+} -result {3 0 6}
+
+test chain-9.32 {a unit on side loads of the stage's own cell takes each of their drains} -body {
+    with_load test_own {cell pn_inv4 chain {{bias VBP side all unit pn_inv1}}} {
+        set deck [mixed test_own pn_inv4]
+    }
+    list [lines $deck {^x4_1 s4_y1 VBP d4_1_y0 d4_1_y1 d4_1_y2 d4_1_y3 VDD 0 pn_inv4$}] \
+        [lines $deck {^xu[1-6]_[1-3]_y[0-3] d[1-6]_[1-3]_y[0-3] VBP \S+ VDD 0 pn_inv1$}]
+} -result {1 72}
+
+test chain-9.33 {hand deck of pn_all: the receiver's Y0 on a pn_inv4, its other drains on side-load pn_inv1 with units} -body {
+    set deck [mixed pn_all pn_inv4 hand 0.07 40e-12]
+    list [lines $deck {^xreceiver q VDD r1 r2 r3 r4 VDD 0 pn_inv4$}] [lines $deck {^xload1 r1 VBP .* pn_inv4$}] \
+        [lines $deck {^xreceiver_[1-3] r[2-4] VBP dreceiver_[1-3]_y VDD 0 pn_inv1$}] \
+        [lines $deck {^xureceiver_[1-3]_y dreceiver_[1-3]_y VBP \S+ VDD 0 pn_inv1$}] [lines $deck {^cw_}]
+} -result {1 1 3 3 8}
+
+test chain-9.34 {hand deck of pn_own: every drain of the receiver on its own cell} -body {
+    set deck [mixed pn_own pn_inv4 hand 0.07 40e-12]
+    list [lines $deck {^x(load1|receiver_[1-3]) r[1-4] VBP open_\S+ open_\S+ open_\S+ open_\S+ VDD 0 pn_inv4$}] \
+        [lines $deck { pn_inv1$}] [lines $deck {^cw_}]
+} -result {4 0 5}
+
+test chain-9.35 {the hand figure refuses a chain whose stage 5 is another cell} -body {
+    with_load test_hand {cell pn_inv4 chain {{bias VBP} {bias VBP} {bias VBP} {bias VBP} {cell pn_inv1 bias VBP}}} {
+        fails {mixed test_hand pn_inv4 hand 0.07 40e-12}
+    }
+} -result {the hand figure needs stage 5 to be pn_inv4}
+
 test chain-9.25 {compare refuses an unknown setup before any run} -body {
     fails {snmdl::chain::compare $mixed [file join $mixed run] [file join $mixed doc.md] -setups {pn_fo1 pn_fo2}}
-} -result {unknown load 'pn_fo2', expected one of: pn_fo1 pn_all kit_fo1 kit_fo4 aoi_fo1 kit_aoi_fo1 nn_mixed kit_mixed}
+} -result {unknown load 'pn_fo2', expected one of: inv1_fo1 pn_fo1 pn_all pn_own kit_fo1 kit_fo4 aoi_fo1 kit_aoi_fo1 nn_mixed kit_mixed}
 
 # the document with every setup
 set all {}
@@ -578,13 +657,15 @@ test chain-10.1 {every setup has a row in both tables and a ratio} -body {
         [regexp -all -line {^\| sg13g2_a22oi_1 \| fan-out 1, A1 switching} $text] \
         [string match {*| `nn_buf` over sg13g2_inv_1 in its place | 1.00 | 1.00 |*} $text] \
         [string match {*| `pn_aoi22` over sg13g2_a22oi_1, both at fan-out 1 | 1.00 | 1.00 |*} $text] \
-        [regexp -all -line {^### } $text]
-} -result {4 4 4 1 1 3}
+        [regexp -all -line {^### } $text] \
+        [regexp -all -line {^\| pn_inv1 \| fan-out 1 \(Y to the next stage\) \| } $text] \
+        [string match {*| `pn_inv1` over sg13g2_inv_1, both at fan-out 1 | 1.00 | 1.00 |*} $text]
+} -result {4 4 4 1 1 4 4 1}
 
 test chain-10.2 {the current of the held inputs is given for pn_aoi22 alone} -body {
     set text [snmdl::chain::document $every [lmap r $all {dict replace $r held_a 1.16e-4}] $areas $hand]
     list [regexp -all {the injectors of the inputs held low take 116 uA at tt and 116 uA at ss} $text] \
-        [string match {*This page holds `pn_inv4` against sg13g2_inv_1, `pn_aoi22` against sg13g2_a22oi_1 and `nn_buf` against sg13g2_inv_1.*} $text]
+        [string match {*This page holds `pn_inv1` against sg13g2_inv_1, `pn_inv4` against sg13g2_inv_1, `pn_aoi22` against sg13g2_a22oi_1 and `nn_buf` against sg13g2_inv_1.*} $text]
 } -result {1 1}
 
 test chain-10.3 {pn_aoi22 without its kit row is refused} -body {
@@ -596,7 +677,7 @@ test chain-10.4 {the kit row without pn_aoi22 is refused} -body {
 } -result {table: 0 results for aoi_fo1 at tt, expected one}
 
 test chain-10.5 {without pn_all there is no hand figure, and nothing is missed} -body {
-    set rows2 [lsearch -all -inline -not -regexp $all {load (pn_|kit_fo)}]
+    set rows2 [lsearch -all -inline -not -regexp $all {load (pn_|inv1_|kit_fo)}]
     set text [snmdl::chain::document $every $rows2 $areas {}]
     list [regexp -all -line {^## } $text] [string match "*## Misses\n\nNone.*" $text] \
         [string match {*The `inj_bias` instance draws*} $text]
@@ -606,7 +687,7 @@ test chain-10.5 {without pn_all there is no hand figure, and nothing is missed} 
 foreach {id order} {1 {} 2 -decreasing} {
     test chain-10.[expr {$id + 5}] "the bias current without pn_all, rows in [expr {$id == 1 ? "table" : "reverse"}] order" -body {
         set rows2 {}
-        foreach r [lsearch -all -inline -not -regexp $all {load (pn_|kit_fo)}] {
+        foreach r [lsearch -all -inline -not -regexp $all {load (pn_|inv1_|kit_fo)}] {
             switch -- [dict get $r load] {
                 aoi_fo1 {dict set r bias_a 3e-4}
                 nn_mixed {dict set r bias_a 4e-4}
@@ -625,6 +706,51 @@ test chain-10.8 {the bias current is that of pn_all, whichever setup comes first
     string match {*draws 200 uA at tt and 200 uA at ss from its own supply*} [snmdl::chain::document $every $rows2 $areas $hand]
 } -result 1
 
+test chain-10.10 {the receivers section names the pn_inv1 on every receiver's and side load's drain} -body {
+    set text [snmdl::chain::document $every $all $areas $hand]
+    list [string match "*### Receivers\n\nAn MDL net carries exactly one injected receiver*" $text] \
+        [string match {*Every receiving and side-load `pn_inv1` in these chains lands its own drain on input A of one more `pn_inv1`, whose drain is open,*} $text] \
+        [string match {*The side-load sg13g2_inv_1 at fan-out 4 keep their outputs open*} $text]
+} -result {1 1 1}
+
+test chain-10.11 {no unit in the rows, no receivers section} -body {
+    set text [snmdl::chain::document $every [lsearch -all -inline -regexp $all {load (aoi_fo1|kit_aoi_fo1)}] $areas {}]
+    list [string match {*### Receivers*} $text] [string match {*unit loads included*} $text]
+} -result {0 1}
+
+test chain-10.12 {the PN cells of the supply paragraph and the cells left out of the area} -body {
+    set text [snmdl::chain::document $every $all $areas $hand]
+    list [string match {*the supply of a PN cell (`pn_inv1`, `pn_inv4`, `pn_aoi22`) carries*} $text] \
+        [string match {*Nor are those of the receiving `pn_inv1` of the NN chain and the `pn_inv1` on its drain, which stand in for the MDL stages that follow.*} $text] \
+        [string match {*whose drains are loaded as in the chain*} $text]
+} -result {1 1 1}
+
+test chain-10.13 {without PN rows the supply paragraph names no PN cell} -body {
+    set text [snmdl::chain::document $every [lsearch -all -inline -regexp $all {load (nn_mixed|kit_mixed)}] $areas {}]
+    string match {*the supply of a PN cell carries*} $text
+} -result 1
+
+# sg13g2_inv_1 at fan-out 1 serves two ratios, and either MDL setup will do
+foreach {id keep result} {
+    1 {inv1_fo1 kit_fo1} {1 0}
+    2 {pn_fo1 kit_fo1} {0 1}
+    3 {inv1_fo1 pn_fo1 kit_fo1} {1 1}
+} {
+    test chain-10.[expr {$id + 13}] "a shared kit setup with [lrange $keep 0 end-1]" -body {
+        set text [snmdl::chain::document $every [lsearch -all -inline -regexp $all "load ([join $keep |])\\M"] $areas {}]
+        list [string match {*| `pn_inv1` over sg13g2_inv_1, both at fan-out 1 |*} $text] \
+            [string match {*| `pn_inv4` over sg13g2_inv_1, both at fan-out 1 |*} $text]
+    } -result $result
+}
+
+test chain-10.17 {a shared kit setup without any of its MDL setups is refused} -body {
+    fails {snmdl::chain::document $every [lsearch -all -inline -regexp $all {load kit_fo1}] $areas {}}
+} -result {table: 0 results for inv1_fo1 at tt, expected one}
+
+test chain-10.18 {pn_inv1 without its kit setup is refused} -body {
+    fails {snmdl::chain::document $every [lsearch -all -inline -regexp $all {load (inv1_fo1|pn_fo1)}] $areas {}}
+} -result {table: 0 results for kit_fo1 at tt, expected one}
+
 test chain-10.9 {a PDP with a trailing zero keeps two decimals} -body {
     lassign [snmdl::chain::tables [list [dict replace [lindex $rows 0] pdp_fj 1.9]]] delays powers
     string match {*| 1.90 | 14.88 |*} [lindex [split $powers \n] 2]
@@ -635,23 +761,24 @@ set run [file join $root build test chain]
 set netlists [file join $run extracted]
 file delete -force $netlists [file join $run signoff] [file join $run tt]
 set extracted [catch {exec sh -c "cd '$root' && signoff extract -j 1 signoff/snmdl.toml \
-    pn_inv4 inj_bias sg13g2_inv_1 nn_buf --to '$netlists' --out '[file join $run signoff]' 2>&1"} message]
+    pn_inv1 pn_inv4 inj_bias sg13g2_inv_1 nn_buf --to '$netlists' --out '[file join $run signoff]' 2>&1"} message]
 
-test chain-8.1 {signoff extracts the four cells} -body {
+test chain-8.1 {signoff extracts the five cells} -body {
     list $extracted [file isfile [file join $netlists pn_inv4.spice]] \
         [file isfile [file join $netlists inj_bias.spice]] [file isfile [file join $netlists sg13g2_inv_1.spice]] \
-        [file isfile [file join $netlists nn_buf.spice]]
-} -result {0 1 1 1 1}
+        [file isfile [file join $netlists nn_buf.spice]] [file isfile [file join $netlists pn_inv1.spice]]
+} -result {0 1 1 1 1 1}
 
-test chain-8.2 {pn_inv4 with every drain loaded: delays of a few tens of ps} -body {
-    set delay [snmdl::chain::variant_delay [file join $run tt pn_all delay] tt $netlists]
+test chain-8.2 {a sizing variant with every drain loaded by its own cell: delays of a few tens of ps, no pn_inv1} -body {
+    set delay [snmdl::chain::variant_delay [file join $run tt pn_own delay] tt $netlists]
     set out {}
     foreach name {rise_ps fall_ps mean_ps} {
         set value [dict get $delay $name]
         lappend out [expr {$value > 20 && $value < 400}]
     }
-    set out
-} -result {1 1 1}
+    set deck [snmdl::spice::slurp [file join $run tt pn_own delay deck.sp]]
+    lappend out [lindex [split $deck \n] 0] [lines $deck {pn_inv1}]
+} -result {1 1 1 {* chain bench: pn_inv4, pn_own, delay, tt} 0}
 
 test chain-8.3 {sg13g2_inv_1 at fan-out 1: every figure, and a faster stage than pn_inv4} -body {
     set setup [dict create cell sg13g2_inv_1 bias inj_bias folder $netlists load kit_fo1]
@@ -661,12 +788,12 @@ test chain-8.3 {sg13g2_inv_1 at fan-out 1: every figure, and a faster stage than
         [expr {[dict get $stage static_low_a] < 1e-6}]
 } -result {1 1 1 1}
 
-test chain-8.4 {the hand figure for the pn_inv4 rise lands within a factor of 2} -body {
+test chain-8.4 {the hand figure for the pn_inv4 rise with every drain loaded lands within a factor of 2} -body {
     set setup [dict create cell pn_inv4 bias inj_bias folder $netlists load pn_all]
     set static [snmdl::chain::simulate static $setup tt [file join $run tt pn_all static]]
-    set stage [dict create low_v [dict get $static out_low_v] rise_ps [dict get $delay rise_ps] \
-        out_at_input_v [dict get [snmdl::chain::figures delay \
-            [snmdl::spice::slurp [file join $run tt pn_all delay run.out]]] out_at_input_v]]
+    set all [snmdl::chain::simulate delay $setup tt [file join $run tt pn_all delay]]
+    set stage [dict create low_v [dict get $static out_low_v] rise_ps [expr {[dict get $all rise_s] * 1e12}] \
+        out_at_input_v [dict get $all out_at_input_v]]
     dict get [snmdl::chain::hand $setup tt [file join $run tt pn_all hand] $stage] agrees
 } -result 1
 
@@ -676,6 +803,17 @@ test chain-8.5 {nn_buf between inverters: its injector current, read at its inpu
     list [expr {[dict get $static static_high_a] > 20e-6 && [dict get $static static_high_a] < 100e-6}] \
         [expr {abs([dict get $static static_low_a]) < 1e-6}] [dict get $static held_a]
 } -result {1 1 0.0}
+
+test chain-8.7 {pn_inv1 at fan-out 1: a faster stage than pn_inv4 with every drain loaded, and the same injector current with its input low} -body {
+    set setup [dict create cell pn_inv1 bias inj_bias folder $netlists load inv1_fo1]
+    set inv1 [snmdl::chain::picoseconds [snmdl::chain::simulate delay $setup tt [file join $run tt inv1_fo1 delay]]]
+    set static [snmdl::chain::simulate static $setup tt [file join $run tt inv1_fo1 static]]
+    set own [snmdl::chain::simulate static [dict create cell pn_inv4 bias inj_bias folder $netlists load pn_own] \
+        tt [file join $run tt pn_own static]]
+    set ratio [expr {[dict get $static static_low_a] / [dict get $own static_low_a]}]
+    list [expr {[dict get $inv1 mean_ps] > 5 && [dict get $inv1 mean_ps] < [dict get $delay mean_ps]}] \
+        [expr {$ratio > 0.98 && $ratio < 1.02}] [expr {abs([dict get $static static_high_a]) < 1e-6}]
+} -result {1 1 1}
 
 test chain-8.6 {the pn_aoi22 stand-in: the inputs held low draw two injector currents} -body {
     file copy -force [file join $cases pn_aoi22.spice] [file join $netlists pn_aoi22.spice]

@@ -30,6 +30,13 @@ X7 Y B2 n3 VDD sg13_lv_pmos w=1.12u l=0.13u
 X0 VDD VBP VBP VDD sg13_lv_pmos w=1u l=0.25u
 X1 VBN VBN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends inj_bias
+.subckt pn_inv1 A VBP Y VDD VSS
+X0 A VBP VDD VDD sg13_lv_pmos w=1u l=0.25u
+X1 Y A VSS VSS sg13_lv_nmos w=0.65u l=0.13u
+.ends pn_inv1
+.subckt y_less A VBP VDD VSS
+X0 A VBP VDD VDD sg13_lv_pmos w=1u l=0.25u
+.ends y_less
 .subckt a_less Y B VBP VDD VSS
 X0 Y B VSS VSS sg13_lv_nmos w=0.65u l=0.13u
 .ends a_less
