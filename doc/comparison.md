@@ -1,7 +1,7 @@
 <!-- Written by snmdl::chain::document (tcl/bench/chain.tcl); make compare writes it again -->
 # Kit comparison
 
-Every MDL cell is measured against the kit cell it replaces, in one chain bench on the netlists that `signoff extract` writes. The comparison is a study and gates nothing. This page holds `pn_inv4` against sg13g2_inv_1, `pn_aoi22` against sg13g2_a22oi_1 and `nn_buf` against sg13g2_inv_1.
+Every MDL cell is measured against the kit cell it replaces, in one chain bench on the netlists that `signoff extract` writes. The comparison is a study and gates nothing. This page holds `pn_inv1` against sg13g2_inv_1, `pn_inv4` against sg13g2_inv_1, `pn_aoi22` against sg13g2_a22oi_1 and `nn_buf` against sg13g2_inv_1.
 
 ## Method
 
@@ -9,16 +9,21 @@ Each chain has 6 loaded stages and an end stage, driven by an ideal source with 
 
 | chain | stages and loads |
 |---|---|
+| `pn_inv1`, fan-out 1 | Y drives the next stage |
 | `pn_inv4`, fan-out 1 | Y0 drives the next stage, Y1 to Y3 are open |
-| `pn_inv4`, every drain loaded | Y0 drives the next stage, Y1 to Y3 each drive the input of a side-load `pn_inv4` whose drains are open |
+| `pn_inv4`, every drain loaded | Y0 drives the next stage, Y1 to Y3 each drive the input of a side-load `pn_inv1`, whose drain lands on one more `pn_inv1` |
 | sg13g2_inv_1, fan-out 1 | Y drives the next stage |
 | sg13g2_inv_1, fan-out 4 | Y drives the next stage and the inputs of three side-load sg13g2_inv_1 |
 | `pn_aoi22`, fan-out 1 | Y drives A of the next stage. B has no driver and floats high on its own injector, C and D are held low by a 0 V source |
 | sg13g2_a22oi_1, fan-out 1 | Y drives A1 of the next stage. A2 is tied to VDD, B1 and B2 are held low by a 0 V source |
-| `nn_buf` between sg13g2_inv_1 stages | Stages 1, 3, 5 and the end stage are sg13g2_inv_1, each driving A of the next `nn_buf`. Each `nn_buf` drives with Y0 the input of a receiving `pn_inv4` (the net's injector, its drains open) and the next sg13g2_inv_1, and Y1 is open |
-| sg13g2_inv_1 in place of `nn_buf` | The same chain with sg13g2_inv_1 in every `nn_buf` position, its Y on the input of the same receiving `pn_inv4` and on the next stage |
+| `nn_buf` between sg13g2_inv_1 stages | Stages 1, 3, 5 and the end stage are sg13g2_inv_1, each driving A of the next `nn_buf`. Each `nn_buf` drives with Y0 the input of a receiving `pn_inv1` (the net's injector, its drain on one more `pn_inv1`) and the next sg13g2_inv_1, and Y1 is open |
+| sg13g2_inv_1 in place of `nn_buf` | The same chain with sg13g2_inv_1 in every `nn_buf` position, its Y on the input of the same receiving `pn_inv1` and on the next stage |
 
-Every net from a driver to inputs carries 0.5 fF of wire to ground on top of the wiring extracted inside the cells. Open drains get none. One `inj_bias` instance biases every MDL cell of a chain, side loads and receivers included, from a supply of its own, as a block shares one bias in a row region. Its current is not charged to any stage.
+Every net from a driver to inputs carries 0.5 fF of wire to ground on top of the wiring extracted inside the cells. Open drains get none. One `inj_bias` instance biases every MDL cell of a chain, side loads, receivers and their unit loads included, from a supply of its own, as a block shares one bias in a row region. Its current is not charged to any stage.
+
+### Receivers
+
+An MDL net carries exactly one injected receiver, and input A of `pn_inv1` is the library's unit receiver of an NMOS open drain. Every receiving and side-load `pn_inv1` in these chains lands its own drain on input A of one more `pn_inv1`, whose drain is open, as the characterisation fixture holds its unit load. That is the state in which a block holds a receiver, because its drain drives a net of its own, and the state in which its Liberty capacitance is measured: the drain swings against the input, so the gate-drain charge counts twice. With its drain open the receiver's drain would stay low, and it would load the net less than it does in use. The net from its drain to the next input carries wire like any other. The side-load sg13g2_inv_1 at fan-out 4 keep their outputs open, because a CMOS output swings without a load.
 
 ### Side inputs
 
@@ -28,13 +33,13 @@ In sg13g2_a22oi_1 (ports Y A1 A2 B1 B2 VDD VSS, Y = !(A1&A2 | B1&B2)) A1 switche
 
 ### The NN chain
 
-Identical `nn_buf` stages cannot chain, because the open drains of `nn_buf` must land on exactly one PMOS-injected input (`pin`) and its own input A is NMOS-injected (`nin`). The chain therefore alternates sg13g2_inv_1 and `nn_buf`, with stage 4 an `nn_buf`. Every open-drain net (the outputs of stages 2, 4 and 6) carries exactly one injector, that of a receiving `pn_inv4` input whose drains are open, and the next sg13g2_inv_1 listens on the same net. Y1 of every `nn_buf` is open. The inputs of `nn_buf` carry their own NMOS injector and have one CMOS driver, which is legal.
+Identical `nn_buf` stages cannot chain, because the open drains of `nn_buf` must land on exactly one PMOS-injected input (`pin`) and its own input A is NMOS-injected (`nin`). The chain therefore alternates sg13g2_inv_1 and `nn_buf`, with stage 4 an `nn_buf`. Every open-drain net (the outputs of stages 2, 4 and 6) carries exactly one injector, that of a receiving `pn_inv1` input, and the next sg13g2_inv_1 listens on the same net. Y1 of every `nn_buf` is open. The inputs of `nn_buf` carry their own NMOS injector and have one CMOS driver, which is legal.
 
-The kit reference is the same chain with sg13g2_inv_1 in every `nn_buf` position. Stage 4 then has the same driver on its input and the same loads on its output in both chains: the input of the next sg13g2_inv_1, the receiving `pn_inv4` input with its injector, and the wire. There the injector helps the rise of the kit inverter and slows its fall, as it does for any CMOS output that drives an MDL input.
+The kit reference is the same chain with sg13g2_inv_1 in every `nn_buf` position. Stage 4 then has the same driver on its input and the same loads on its output in both chains: the input of the next sg13g2_inv_1, the receiving `pn_inv1` input with its injector, and the wire. There the injector helps the rise of the kit inverter and slows its fall, as it does for any CMOS output that drives an MDL input.
 
 ### Supply current
 
-Stage 4 has a supply of its own, and the static current and the power are read there. In MDL the injector on an input belongs to the cell, so the supply of a PN cell (`pn_inv4`, `pn_aoi22`) carries the current of its own injectors. That current charges the stage's input and, while the input is low, flows on through the previous stage's driver. The charge of the output net comes from the next stage's injector and is counted there. The supply of a kit cell carries the charge of its output net, side-load inputs included, and the leakage. The static current is read at the DC operating point with the input of stage 4 high and low.
+Stage 4 has a supply of its own, and the static current and the power are read there. In MDL the injector on an input belongs to the cell, so the supply of a PN cell (`pn_inv1`, `pn_inv4`, `pn_aoi22`) carries the current of its own injectors. That current charges the stage's input and, while the input is low, flows on through the previous stage's driver. The charge of the output net comes from the next stage's injector and is counted there. The supply of a kit cell carries the charge of its output net, side-load inputs included, and the leakage. The static current is read at the DC operating point with the input of stage 4 high and low.
 
 `nn_buf` has no device on VDD. Its injector pulls its own input down, so the injector's current enters through the input, from the driver of stage 3. A 0 V source in series with the input of stage 4 reads it, and the bench adds it to the supply current of the stage for the static current and the power. Over whole periods the charge of the input cancels in that current, and the injector's current remains.
 
@@ -44,52 +49,57 @@ For the power the chain input toggles at a rate f, so that every stage makes one
 
 | cell | load | corner | rise (ps) | fall (ps) | mean (ps) |
 |---|---|---|---|---|---|
+| pn_inv1 | fan-out 1 (Y to the next stage) | tt | 29.5 | 45.6 | 37.6 |
 | pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | tt | 43.0 | 78.4 | 61.1 |
-| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | tt | 38.9 | 83.7 | 61.5 |
+| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side-load `pn_inv1`) | tt | 37.7 | 88.2 | 62.9 |
 | sg13g2_inv_1 | fan-out 1 | tt | 26.0 | 26.4 | 26.2 |
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | tt | 66.2 | 70.9 | 68.6 |
 | pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | tt | 56.8 | 67.8 | 62.3 |
 | sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | tt | 74.3 | 75.7 | 74.1 |
-| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | tt | 64.7 | 62.5 | 63.6 |
-| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | tt | 26.7 | 46.2 | 36.4 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | tt | 48.7 | 50.8 | 49.8 |
+| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv1` and the next stage) | tt | 22.7 | 38.6 | 30.6 |
+| pn_inv1 | fan-out 1 (Y to the next stage) | ss | 34.4 | 74.2 | 54.3 |
 | pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | ss | 47.9 | 123.7 | 86.4 |
-| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | ss | 41.3 | 133.5 | 87.5 |
+| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side-load `pn_inv1`) | ss | 38.3 | 140.6 | 89.3 |
 | sg13g2_inv_1 | fan-out 1 | ss | 41.6 | 42.7 | 42.1 |
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | ss | 104.9 | 111.6 | 108.2 |
 | pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | ss | 69.6 | 109.5 | 89.5 |
 | sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | ss | 120.3 | 122.7 | 120.3 |
-| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | ss | 75.8 | 110.1 | 92.9 |
-| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | ss | 40.0 | 76.9 | 58.5 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | ss | 58.6 | 90.7 | 74.7 |
+| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv1` and the next stage) | ss | 34.2 | 64.8 | 49.5 |
 
 The ratios of the mean delays are these:
 
 | ratio | tt | ss |
 |---|---|---|
-| `pn_inv4` with every drain loaded over sg13g2_inv_1 at fan-out 4 | 0.90 | 0.81 |
+| `pn_inv1` over sg13g2_inv_1, both at fan-out 1 | 1.44 | 1.29 |
+| `pn_inv4` with every drain loaded over sg13g2_inv_1 at fan-out 4 | 0.92 | 0.83 |
 | `pn_inv4` over sg13g2_inv_1, both at fan-out 1 | 2.33 | 2.05 |
 | `pn_aoi22` over sg13g2_a22oi_1, both at fan-out 1 | 0.84 | 0.74 |
-| `nn_buf` over sg13g2_inv_1 in its place | 1.75 | 1.59 |
+| `nn_buf` over sg13g2_inv_1 in its place | 1.63 | 1.51 |
 
 ## Static current and power
 
 | cell | load | corner | static, input low | static, input high | static, mean | power at 1 GHz (uW) | power at 5 GHz (uW) | PDP at 1 GHz (fJ) | energy a cycle (fJ) | power at 5 GHz activity (uW) | PDP at 5 GHz activity (fJ) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
+| pn_inv1 | fan-out 1 (Y to the next stage) | tt | 57.8 uA | 110 pA | 28.9 uA | 40.1 | no full swing (input 0.08 to 1.05 V, output 0.21 to 1.19 V) | 1.51 | 5.38 | 61.6 | 2.31 |
 | pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | tt | 57.8 uA | 160 pA | 28.9 uA | 43.9 | no full swing (input 0.07 to 0.17 V, output 1.20 to 1.20 V) | 2.68 | 9.23 | 80.8 | 4.94 |
-| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | tt | 57.8 uA | 152 pA | 28.9 uA | 45.4 | no full swing (input 0.07 to 0.15 V, output 1.20 to 1.20 V) | 2.79 | 10.68 | 88.1 | 5.42 |
+| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side-load `pn_inv1`) | tt | 57.8 uA | 152 pA | 28.9 uA | 45.4 | no full swing (input 0.07 to 0.14 V, output 1.20 to 1.20 V) | 2.85 | 10.70 | 88.2 | 5.55 |
 | sg13g2_inv_1 | fan-out 1 | tt | 51.6 pA | 45.0 pA | 48.3 pA | 8.6 | 42.4 | 0.22 | 8.59 | 43.0 | 1.12 |
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | tt | 113 pA | 45.0 pA | 78.9 pA | 22.0 | no full swing (input -0.02 to 0.11 V, output 1.20 to 1.20 V) | 1.51 | 21.96 | 109.8 | 7.53 |
 | pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | tt | 174 uA | 116 uA | 145 uA | 184.2 | no full swing (input 0.06 to 0.13 V, output 1.20 to 1.20 V) | 11.47 | 10.10 | 224.6 | 13.99 |
 | sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | tt | 85.7 pA | 75.4 pA | 80.6 pA | 15.5 | no full swing (input -0.03 to 0.52 V, output 1.18 to 1.23 V) | 1.15 | 15.54 | 77.7 | 5.76 |
-| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | tt | 9.23 pA | 45.8 uA | 22.9 uA | 29.9 | no full swing (input 0.02 to 1.04 V, output 0.40 to 0.97 V) | 1.90 | 2.43 | 39.6 | 2.52 |
-| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | tt | 92.3 pA | 42.6 pA | 67.4 pA | 10.6 | no full swing (input -0.03 to 1.19 V, output 0.32 to 1.23 V) | 0.38 | 10.55 | 52.8 | 1.92 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | tt | 9.23 pA | 45.8 uA | 22.9 uA | 29.3 | no full swing (input -0.01 to 1.04 V, output 0.38 to 1.09 V) | 1.46 | 1.82 | 36.6 | 1.82 |
+| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv1` and the next stage) | tt | 53.6 pA | 42.6 pA | 48.1 pA | 8.4 | no full swing (input -0.04 to 1.20 V, output 0.15 to 1.24 V) | 0.26 | 8.39 | 42.0 | 1.28 |
+| pn_inv1 | fan-out 1 (Y to the next stage) | ss | 37.7 uA | 503 pA | 18.8 uA | 24.7 | no full swing (input 0.07 to 0.41 V, output 1.06 to 1.10 V) | 1.34 | 4.35 | 42.1 | 2.29 |
 | pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | ss | 37.7 uA | 513 pA | 18.8 uA | 27.6 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 2.39 | 7.29 | 56.8 | 4.91 |
-| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side loads) | ss | 37.7 uA | 511 pA | 18.8 uA | 28.9 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 2.53 | 8.54 | 63.0 | 5.52 |
+| pn_inv4 | every drain loaded (Y0 to the next stage, Y1 to Y3 to side-load `pn_inv1`) | ss | 37.7 uA | 511 pA | 18.8 uA | 28.8 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 2.57 | 8.44 | 62.5 | 5.59 |
 | sg13g2_inv_1 | fan-out 1 | ss | 126 pA | 436 pA | 281 pA | 6.9 | 30.1 | 0.29 | 6.89 | 34.5 | 1.45 |
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | ss | 138 pA | 436 pA | 287 pA | 17.3 | no full swing (input -0.01 to 0.00 V, output 1.08 to 1.08 V) | 1.87 | 17.29 | 86.4 | 9.36 |
 | pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | ss | 113 uA | 75.8 uA | 94.6 uA | 110.3 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 9.87 | 8.10 | 142.6 | 12.77 |
 | sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | ss | 165 pA | 1.15 nA | 659 pA | 12.4 | no full swing (input 1.00 to 1.10 V, output -0.00 to 0.00 V) | 1.49 | 12.43 | 62.1 | 7.47 |
-| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv4` and the next stage, Y1 open) | ss | 77.8 pA | 26.8 uA | 13.4 uA | 15.3 | no full swing (input -0.01 to 0.07 V, output 1.08 to 1.08 V) | 1.42 | 0.84 | 18.6 | 1.73 |
-| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv4` and the next stage) | ss | 102 pA | 415 pA | 259 pA | 7.9 | no full swing (input -0.03 to 0.28 V, output 1.07 to 1.09 V) | 0.46 | 7.92 | 39.6 | 2.31 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | ss | 77.8 pA | 26.8 uA | 13.4 uA | 15.1 | no full swing (input -0.02 to 0.14 V, output 1.08 to 1.09 V) | 1.13 | 0.66 | 17.7 | 1.32 |
+| sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv1` and the next stage) | ss | 95.0 pA | 415 pA | 255 pA | 6.3 | no full swing (input -0.04 to 0.52 V, output 1.05 to 1.11 V) | 0.31 | 6.35 | 31.7 | 1.57 |
 
 The `inj_bias` instance draws 153 uA at tt and 97.8 uA at ss from its own supply for a whole chain.
 
@@ -101,17 +111,18 @@ Where a 5 GHz run does reach full swing, its power and the power at 5 GHz activi
 
 | cell | size (um) | area (um2) | from |
 |---|---|---|---|
+| pn_inv1 | 2.880 by 3.780 | 10.89 | lef/pn_inv1.lef |
 | pn_inv4 | 5.760 by 3.780 | 21.77 | lef/pn_inv4.lef |
 | sg13g2_inv_1 | 1.44 by 3.78 | 5.44 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef |
 | pn_aoi22 | 4.320 by 3.780 | 16.33 | lef/pn_aoi22.lef |
 | sg13g2_a22oi_1 | 2.88 by 3.78 | 10.89 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef |
 | nn_buf | 3.360 by 3.780 | 12.70 | lef/nn_buf.lef |
 
-The area of `inj_bias` is not included, because one instance serves a row region. Nor is that of the receiving `pn_inv4` of the NN chain, which stands in for the next MDL stage.
+The area of `inj_bias` is not included, because one instance serves a row region. Nor are those of the receiving `pn_inv1` of the NN chain and the `pn_inv1` on its drain, which stand in for the MDL stages that follow.
 
 ## Hand figure for the rise
 
-The rise of a PN node is the injector's current into the next input. The hand figure for the rise of stage 4 (`pn_inv4`, every drain loaded, tt) is the charge Q that the node takes from its low level V_L to 50% of VDD over the mean injector current I on the same swing. Q comes from a separate run of the same node (the drain of stage 4, the wire and the input of stage 5, whose drains drive side loads), with the driver and the receiving injector both off and a source ramping the node from V_L to 50% over the measured rise delay. It therefore holds the gate and junction charge of the devices, the Miller charge of stage 5 and the wire. The node capacitance is Q over that swing. The extracted wiring on the node is the sum of the capacitors on A and Y0 in the netlist of `pn_inv4`. I is the mean current of an injector whose input is swept at DC from V_L to 50%.
+The rise of a PN node is the injector's current into the next input. The hand figure for the rise of stage 4 (`pn_inv4`, every drain loaded, tt) is the charge Q that the node takes from its low level V_L to 50% of VDD over the mean injector current I on the same swing. Q comes from a separate run of the same node (the drain of stage 4, the wire and the input of stage 5, whose drains are loaded as in the chain), with the driver and the receiving injector both off and a source ramping the node from V_L to 50% over the measured rise delay. It therefore holds the gate and junction charge of the devices, the Miller charge of stage 5 and the wire. The node capacitance is Q over that swing. The extracted wiring on the node is the sum of the capacitors on A and Y0 in the netlist of `pn_inv4`. I is the mean current of an injector whose input is swept at DC from V_L to 50%.
 
 | figure | value |
 |---|---|
@@ -123,10 +134,10 @@ The rise of a PN node is the injector's current into the next input. The hand fi
 | 50% of VDD | 0.600 V |
 | mean injector current from V_L to 50% | 56.1 uA |
 | hand figure, C (50% - V_L) / I | 51.0 ps |
-| measured rise delay | 38.9 ps |
-| hand figure over measurement | 1.31 |
-| node level when the input crosses 50% | 0.247 V |
-| hand figure from that level, C (50% - that level) / I | 34.0 ps |
+| measured rise delay | 37.7 ps |
+| hand figure over measurement | 1.35 |
+| node level when the input crosses 50% | 0.266 V |
+| hand figure from that level, C (50% - that level) / I | 32.1 ps |
 
 The hand figure agrees with the measurement within a factor of 2. The measured delay starts when the input crosses 50%, and by then the node has already left V_L, because the driver of stage 4 lets go while its input is still falling. From that level the same charge and current give the second figure, which leaves out the injector current that the driver still sinks at first. The measured rise delay lies between the two figures.
 
@@ -138,11 +149,12 @@ None.
 
 | cell | devices in the extracted netlist |
 |---|---|
-| pn_inv4 | 4 sg13_lv_nmos w=0.65u l=0.13u, 1 sg13_lv_pmos w=1u l=0.25u |
+| pn_inv1 | 1 sg13_lv_nmos w=0.65u l=0.13u, 1 sg13_lv_pmos w=1u l=0.25u |
 | inj_bias | 1 rppd w=0.5u l=3.75u, 1 sg13_lv_nmos w=0.3u l=0.13u, 1 sg13_lv_nmos w=5.45u l=0.32u, 1 sg13_lv_pmos w=2u l=0.55u, 1 sg13_lv_pmos w=2u l=0.25u, 1 sg13_lv_pmos w=1u l=0.25u |
+| pn_inv4 | 4 sg13_lv_nmos w=0.65u l=0.13u, 1 sg13_lv_pmos w=1u l=0.25u |
 | sg13g2_inv_1 | 1 sg13_lv_nmos w=0.74u l=0.13u, 1 sg13_lv_pmos w=1.12u l=0.13u |
 | pn_aoi22 | 8 sg13_lv_nmos w=0.6u l=0.13u, 4 sg13_lv_pmos w=1u l=0.25u |
 | sg13g2_a22oi_1 | 4 sg13_lv_nmos w=0.74u l=0.13u, 4 sg13_lv_pmos w=1.12u l=0.13u |
 | nn_buf | 2 sg13_lv_nmos w=0.65u l=0.13u, 1 sg13_lv_nmos w=0.3u l=0.13u |
 
-These figures were written by `tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md` at commit 2e3d06f, and the working tree was clean. The netlists in build/compare/extracted come from `signoff extract` (`make compare` runs it before the bench). The simulator was ngspice-45, one thread a run.
+These figures were written by `tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md` at commit 75ed9a8, and the working tree was clean. The netlists in build/compare/extracted come from `signoff extract` (`make compare` runs it before the bench). The simulator was ngspice-45, one thread a run.
