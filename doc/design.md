@@ -117,9 +117,23 @@ Over the 30 samples at sf_hot the rail gap reached 9.70% at most (mean 8.72%, st
 
 ## Against the kit
 
-doc/comparison.md, written by `make compare` at commit 2e3d06f, measures each MDL cell in the chain bench against the kit cell it replaces, a middle stage with real input edges at tt and ss. The mean stage delay of `pn_aoi22` is 0.84 of sg13g2_a22oi_1's at tt and 0.74 at ss, on 16.33 um2 against 10.89 um2. `nn_buf` between sg13g2_inv_1 stages takes 1.75 times (tt) and 1.59 times (ss) the mean delay of sg13g2_inv_1 in its place, because it pulls its output down against the receiver's injector while the kit inverter has the injector helping its rise. Its job is the interface from NP outputs to PN inputs, which needs an NMOS-injected input that no kit cell has. Both MDL cells carry static current: `pn_aoi22` one injector for every input held low, `nn_buf` its NMOS injector while A is high.
+doc/comparison.md, written by `make compare` at commit 75ed9a8, measures each MDL cell in the chain bench against the kit cell it replaces, a middle stage with real input edges at tt and ss. The receivers of the NN chains and the side loads of `pn_inv4` are `pn_inv1` inputs whose own drain lands on one more `pn_inv1`, as the characterisation fixture holds its unit load. The mean stage delays compare as follows:
 
-Two of the bench's new figures have a second calculation beside them. The current that the held-low C and D inputs of `pn_aoi22` draw is 116 uA at tt and 75.8 uA at ss, two unit injector currents (2 x 58.1 uA and 2 x 37.9 uA from benches/inj_bias.sp in doc/sizing.md). The power at 5 GHz activity, worked out from the 1 GHz energy a cycle, lies 1.4% above the one 5 GHz run that swings at tt (sg13g2_inv_1 at fan-out 1, 43.0 against 42.4 uW) and 15% above it at ss (34.5 against 30.1 uW). Why the gap is wider at ss has not been looked into, so the activity figures should be read to about 15%.
+| MDL stage | kit stage | delay ratio, tt | delay ratio, ss | area (um2) |
+|---|---|---|---|---|
+| `pn_inv1`, fan-out 1 | sg13g2_inv_1, fan-out 1 | 1.44 | 1.29 | 10.89 against 5.44 |
+| `pn_inv4`, every drain loaded | sg13g2_inv_1, fan-out 4 | 0.92 | 0.83 | 21.77 against 5.44 |
+| `pn_inv4`, fan-out 1 | sg13g2_inv_1, fan-out 1 | 2.33 | 2.05 | 21.77 against 5.44 |
+| `pn_aoi22`, fan-out 1 | sg13g2_a22oi_1, fan-out 1 | 0.84 | 0.74 | 16.33 against 10.89 |
+| `nn_buf` between sg13g2_inv_1 stages | sg13g2_inv_1 in its place | 1.63 | 1.51 | 12.70 against 5.44 |
+
+`pn_inv1` takes 37.6 ps at tt and 54.3 ps at ss, against 26.2 ps and 42.1 ps for sg13g2_inv_1, on twice its area. Its rise (29.5 ps at tt) comes close to the kit inverter's, and the fall is the slow edge (45.6 ps at tt, 74.2 ps at ss), because its driver pulls the next input down against that input's injector. While its input is low it draws one injector current, 57.8 uA at tt and 37.7 uA at ss, so its PDP at 1 GHz is 1.51 fJ against 0.22 fJ at tt. The cell is there to receive NMOS open drains, and as a plain inverter it is slower and larger than the kit's and draws static current.
+
+`nn_buf` is slower than sg13g2_inv_1 in its place because it pulls its output down against the receiver's injector, while the kit inverter has that injector helping its rise. Its job is the interface from NP outputs to PN inputs, which needs an NMOS-injected input that no kit cell has. Every MDL cell carries static current: a PN cell one injector for every input held low, and `nn_buf` its NMOS injector while A is high.
+
+The previous page (commit 2e3d06f) used a `pn_inv4` input with its drains open as the receiver of the NN chains and as the side load of `pn_inv4` with every drain loaded. With the lighter `pn_inv1` receiver, `nn_buf` went from 63.6 to 49.8 ps at tt (92.9 to 74.7 ps at ss) and sg13g2_inv_1 in its place from 36.4 to 30.6 ps (58.5 to 49.5 ps), so their ratio fell from 1.75 to 1.63 at tt and from 1.59 to 1.51 at ss. `pn_inv4` with every drain loaded became slightly slower, 61.5 to 62.9 ps at tt and 87.5 to 89.3 ps at ss, with a faster rise and a slower fall (83.7 to 88.2 ps at tt), and its ratio rose from 0.90 to 0.92 at tt and from 0.81 to 0.83 at ss. Why the lighter side loads slow the fall has not been looked into. Every other row is unchanged. The sizing sweep (doc/sizing.md) still loads each variant's drains with inputs of the variant itself, so its library row keeps the 61.5 ps of the previous page.
+
+Three of the bench's figures have a second calculation beside them. The static current of `pn_inv1` with its input low lies about 0.5% below one unit injector current at both corners, 58.1 uA and 37.9 uA from benches/inj_bias.sp in doc/sizing.md. That bench holds the injector's input at ground, while the chain holds it at the low level of the driving stage, which leaves the injector a little less drain voltage. The current that the held-low C and D inputs of `pn_aoi22` draw is 116 uA at tt and 75.8 uA at ss, two unit injector currents. The power at 5 GHz activity, worked out from the 1 GHz energy a cycle, lies 1.4% above the one 5 GHz run that swings at tt (sg13g2_inv_1 at fan-out 1, 43.0 against 42.4 uW) and 15% above it at ss (34.5 against 30.1 uW). Why the gap is wider at ss has not been looked into, so the activity figures should be read to about 15%.
 
 ## pn_nand2s (planned)
 
