@@ -19,6 +19,37 @@ test sizing-1.1 {a variant's name gives every size} -body {
     snmdl::sizing::name [variant 0.65]
 } -result d0p65_i1_l0p25_r3p75
 
+test sizing-1.2 {a variant is built with a pn_inv1 load of its own injector and driver} -body {
+    set variant [dict create driver_w 0.55 injector_w 0.5 injector_l 0.13 resistor_l 6.0]
+    join [snmdl::sizing::cells $variant out] \n
+} -result [join {
+    {snmdl::cell pn_inv -drains 4 -name pn_inv4 -driver_w 0.55 -injector_w 0.5 -injector_l 0.13 -out out}
+    {snmdl::cell pn_inv -drains 1 -name pn_inv1 -driver_w 0.55 -injector_w 0.5 -injector_l 0.13 -out out}
+    {snmdl::cell inj_bias -injector_w 0.5 -injector_l 0.13 -resistor_l 6.0 -out out}} \n]
+
+# a variant folder with only some of its netlists
+set scratch [file join $root build test sizing]
+file delete -force $scratch
+set partial [file join $scratch [snmdl::sizing::name [variant 0.6]] extracted]
+file mkdir $partial
+foreach cell {pn_inv4 inj_bias} {
+    close [open [file join $partial $cell.spice] w]
+}
+
+test sizing-1.3 {a variant without its extracted load fails} -body {
+    snmdl::sizing::netlists [variant 0.6] $scratch
+} -returnCodes error -match glob -result {no extracted pn_inv1: */d0p6_i1_l0p25_r3p75/extracted/pn_inv1.spice is missing}
+
+test sizing-1.4 {the netlists of a variant are the cell, its load and the bias} -body {
+    close [open [file join $partial pn_inv1.spice] w]
+    lmap path [snmdl::sizing::netlists [variant 0.6] $scratch] {file tail $path}
+} -result {pn_inv4.spice pn_inv1.spice inj_bias.spice}
+
+test sizing-1.5 {a variant folder that was never extracted fails} -body {
+    snmdl::sizing::netlists [variant 0.7] $scratch
+} -returnCodes error -match glob -result {no extracted pn_inv4: *}
+file delete -force $scratch
+
 test sizing-2.1 {the worst rail gap is the highest, wherever it lies} -body {
     list [snmdl::sizing::worst_gap [result 9.5 6.0 7.0]] \
         [snmdl::sizing::worst_gap [result 6.0 7.0 9.5]]
@@ -78,6 +109,30 @@ test sizing-4.3 {a row of the mismatch table, the highest sample wherever it lie
     list [snmdl::sizing::spread sf_hot {8.0 9.0 8.5} 3] [snmdl::sizing::spread sf_hot {9.0 8.0 8.5} 3]
 } -result {{| sf_hot | 3 | 8.50 | 0.500 | 9.00 | 10.00 |} {| sf_hot | 3 | 8.50 | 0.500 | 9.00 | 10.00 |}}
 
+test sizing-6.2 {a library cell's size comes from its views, also where its entry gives none} -body {
+    list [snmdl::sizing::drawn_size pn_inv1 driver_w] [snmdl::sizing::drawn_size pn_inv4 driver_w] \
+        [snmdl::sizing::drawn_size pn_aoi22 stack_w] [snmdl::sizing::drawn_size inj_bias resistor_l]
+} -result {0.65 0.65 1.2 3.75}
+
+test sizing-6.3 {a size the views do not give fails} -body {
+    snmdl::sizing::drawn_size pn_inv4 stack_w
+} -returnCodes error -result {the views of pn_inv4 give no size stack_w}
+
+test sizing-6.4 {the drawn width passes, and a width just past it either way fails} -body {
+    list [catch {snmdl::sizing::drawn pn_inv4 driver_w 0.65}] \
+        [catch {snmdl::sizing::drawn pn_inv4 driver_w 0.6500000005}] \
+        [catch {snmdl::sizing::drawn pn_inv4 driver_w 0.650000002}] \
+        [catch {snmdl::sizing::drawn pn_inv4 driver_w 0.649999998}]
+} -result {0 0 1 1}
+
+test sizing-6.5 {a library cell drawn with another driver than the pick fails} -body {
+    snmdl::sizing::drawn pn_inv4 driver_w 0.6
+} -returnCodes error -result {the sweep has driver_w 0.6 um for pn_inv4, but the library cell is drawn with 0.65 um}
+
+test sizing-6.6 {the commit note leaves out the sizing pages only} -body {
+    snmdl::sizing::relevant {doc/sizing_nn_buf.md tcl/bench/sizing.tcl doc/sizing.md doc/design.md doc/sizing_pn_inv1.md}
+} -result {tcl/bench/sizing.tcl doc/design.md}
+
 # the sweeps of the other cells
 source [file join $root tcl bench cell_sizing.tcl]
 
@@ -87,11 +142,29 @@ test sizing-7.1 {a width's variant is named by the cell and the width} -body {
 
 test sizing-7.2 {a cell without a sweep is refused} -body {
     snmdl::cell_sizing::sweep pn_inv4
-} -returnCodes error -result {no sizing sweep for 'pn_inv4', expected one of: nn_buf pn_aoi22}
+} -returnCodes error -result {no sizing sweep for 'pn_inv4', expected one of: pn_inv1 nn_buf pn_aoi22}
 
 test sizing-7.3 {an NMOS open drain is built beside its receiver and inj_bias} -body {
     snmdl::cell_sizing::support nn_buf
 } -result {inj_bias pn_inv1}
+
+test sizing-7.9 {pn_inv1 is its own receiver, so only inj_bias is built beside it} -body {
+    list [snmdl::cell_sizing::receiver pn_inv1] [snmdl::cell_sizing::support pn_inv1] \
+        [snmdl::cell_sizing::receiver nn_buf] [snmdl::cell_sizing::receiver pn_aoi22]
+} -result {pn_inv1 inj_bias pn_inv1 pn_inv1}
+
+test sizing-7.10 {a pn_inv1 width is drawn once, and no library copy overwrites it} -body {
+    join [snmdl::cell_sizing::cells pn_inv1 0.6 out] \n
+} -result [join {
+    {snmdl::cell pn_inv -drains 1 -driver_w 0.6 -name pn_inv1 -out out}
+    {snmdl::cell inj_bias -name inj_bias -out out}} \n]
+
+test sizing-7.11 {another cell's width is drawn beside the library's load and bias} -body {
+    join [snmdl::cell_sizing::cells nn_buf 0.6 out] \n
+} -result [join {
+    {snmdl::cell nn_buf -driver_w 0.6 -name nn_buf -out out}
+    {snmdl::cell inj_bias -name inj_bias -out out}
+    {snmdl::cell pn_inv -drains 1 -name pn_inv1 -out out}} \n]
 
 test sizing-7.4 {a cell folder outside the project is refused} -body {
     snmdl::cell_sizing::extract nn_buf 0.6 /tmp/nokit_sizing
@@ -110,7 +183,7 @@ test sizing-7.7 {the pick reads the width under the key it is given, in either o
 
 test sizing-7.8 {make reads the cells that have a sweep} -body {
     exec tclsh [file join $root tcl bench cell_sizing.tcl] cells
-} -result {nn_buf pn_aoi22}
+} -result {pn_inv1 nn_buf pn_aoi22}
 
 test sizing-7.5 {a row gives the width, V_L at each corner, the worst gap and margin and I_on} -body {
     set result [dict create]

@@ -9,6 +9,7 @@ namespace eval snmdl::cell_sizing {
     # The swept option of each cell and its widths in um. The injector and
     # bias are the library's, so only the pull-down path moves.
     variable sweeps {
+        pn_inv1  {option driver_w widths {0.5 0.55 0.6 0.65 0.7 0.8}}
         nn_buf   {option driver_w widths {0.5 0.55 0.6 0.65 0.7 0.8}}
         pn_aoi22 {option stack_w widths {1.1 1.2 1.3 1.35 1.4 1.5 1.6 1.8}}
     }
@@ -26,32 +27,45 @@ proc snmdl::cell_sizing::name {cell width} {
     return ${cell}_w[string map {. p} [format %g $width]]
 }
 
-# The library cells that a variant's mdl_dc row needs beside it: the
-# receiver of its open drains and inj_bias
-proc snmdl::cell_sizing::support {cell} {
+# The receiver of a cell's open drains, the unit load of its mdl_dc row
+proc snmdl::cell_sizing::receiver {cell} {
     set views [snmdl::library::views $cell]
     set kind [dict get $views ports [lindex [snmdl::library::ports $views {nout pout}] 0]]
-    set receiver [lindex [dict get $snmdl::library::receivers $kind] 0]
-    return [lsort -unique [list $receiver inj_bias]]
+    return [lindex [dict get $snmdl::library::receivers $kind] 0]
 }
 
-# One Magic run builds every width under folder/NAME, with the library's
-# cell names, and the library's support cells beside each
+# The library cells that a variant's mdl_dc row needs beside it: the
+# receiver of its open drains and inj_bias. A cell that is its own
+# receiver is loaded by the variant itself, so the library copy is left
+# out, where it would overwrite the variant under the same name.
+proc snmdl::cell_sizing::support {cell} {
+    set cells [lsort -unique [list [receiver $cell] inj_bias]]
+    return [lsearch -all -inline -exact -not $cells $cell]
+}
+
+# The generator lines of one width: the variant under the library cell's
+# name, and the library's support cells beside it
+proc snmdl::cell_sizing::cells {cell width out} {
+    set sweep [sweep $cell]
+    set lines [list [list snmdl::cell [snmdl::library::family $cell] \
+        {*}[snmdl::library::entry $cell options] \
+        -[dict get $sweep option] $width -name $cell -out $out]]
+    foreach other [support $cell] {
+        lappend lines [list snmdl::cell [snmdl::library::family $other] \
+            {*}[snmdl::library::entry $other options] -name $other -out $out]
+    }
+    return $lines
+}
+
+# One Magic run builds every width under folder/NAME
 proc snmdl::cell_sizing::build {cell folder} {
     variable root
     set sweep [sweep $cell]
     file mkdir $folder
     set script [file join $folder build.tcl]
     set fd [open $script w]
-    set family [snmdl::library::family $cell]
     foreach width [dict get $sweep widths] {
-        set out [file join $folder [name $cell $width]]
-        puts $fd [list snmdl::cell $family {*}[snmdl::library::entry $cell options] \
-            -[dict get $sweep option] $width -name $cell -out $out]
-        foreach other [support $cell] {
-            puts $fd [list snmdl::cell [snmdl::library::family $other] \
-                {*}[snmdl::library::entry $other options] -out $out]
-        }
+        puts $fd [join [cells $cell $width [file join $folder [name $cell $width]]] \n]
     }
     puts $fd "exit 0"
     close $fd
@@ -73,7 +87,7 @@ proc snmdl::cell_sizing::extract {cell width folder} {
         exec signoff extract signoff/study.toml -D folder="$folder" -D variant="$variant" \
         "$@" --to "$out/extracted" --out "$out/signoff"} \
         sh $root $relative $name $out {*}$cells > [file join $out extract.log] 2>@1
-    return [lmap other $cells {file join $out extracted $other.spice}]
+    return [snmdl::sizing::found $out $cells]
 }
 
 # mdl_dc of one width at the sizing corners
@@ -117,6 +131,8 @@ proc snmdl::cell_sizing::main {cell folder page} {
     set samples $snmdl::sizing::samples
     set sigmas $snmdl::sizing::guard_sigmas
     set limit $snmdl::sizing::rail_gap_max
+    set record [snmdl::sizing::commit $page]
+    set library [snmdl::sizing::drawn_size $cell $option]
     build $cell $folder
 
     set results {}
@@ -147,13 +163,16 @@ proc snmdl::cell_sizing::main {cell folder page} {
         set gaps [mismatch $cell [dict get $netlists $chosen] $run $corner $samples]
         lappend spreads [snmdl::sizing::spread $corner $gaps $sigmas]
     }
-    set library [dict get [snmdl::library::parameters [snmdl::library::family $cell] \
-        [snmdl::library::entry $cell options]] $option]
 
     set text "# $cell sizing sweep\n\n"
-    append text "Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit [snmdl::sizing::commit $page]. "
+    append text "Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit $record. "
     append text "Every variant is $cell with -$option set and the library's injector, built beside the library's "
     append text "[join [support $cell] { and }] and extracted by `signoff extract signoff/study.toml`. "
+    if {[receiver $cell] eq $cell} {
+        append text "$cell is its own unit load, so the loads on its outputs and the load stage that gives V_M are copies of the same variant. "
+    } else {
+        append text "The library's [receiver $cell] is the unit load and the load stage that gives V_M. "
+    }
     append text "V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. "
     append text "sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.\n\n"
     append text "| $option (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) |\n"

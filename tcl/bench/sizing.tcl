@@ -8,6 +8,8 @@ source [file join $here chain.tcl]
 namespace eval snmdl::sizing {
     variable root [file dirname [file dirname $::here]]
     variable corners {tt ss sf_hot}
+    # the extracted cells of a variant, in the order of its netlists
+    variable extracted {pn_inv4 pn_inv1 inj_bias}
     # the rail gap rule of the specification, in % of VDD
     variable rail_gap_max 10.0
 }
@@ -21,23 +23,30 @@ proc snmdl::sizing::name {variant} {
     return [join $parts _]
 }
 
-# One Magic run builds every variant under folder/NAME, with the library's
-# cell names so that the benches instantiate them unchanged
+# The cells of one variant: pn_inv4, the pn_inv1 that loads it in mdl_dc
+# with the same injector and driver, and inj_bias built for that injector.
+# They take the library's cell names, so the benches instantiate them
+# unchanged.
+proc snmdl::sizing::cells {variant out} {
+    set sizes [list -driver_w [dict get $variant driver_w] \
+        -injector_w [dict get $variant injector_w] -injector_l [dict get $variant injector_l]]
+    return [list \
+        [list snmdl::cell pn_inv -drains 4 -name pn_inv4 {*}$sizes -out $out] \
+        [list snmdl::cell pn_inv -drains 1 -name pn_inv1 {*}$sizes -out $out] \
+        [list snmdl::cell inj_bias \
+            -injector_w [dict get $variant injector_w] \
+            -injector_l [dict get $variant injector_l] \
+            -resistor_l [dict get $variant resistor_l] -out $out]]
+}
+
+# One Magic run builds every variant under folder/NAME
 proc snmdl::sizing::build {variants folder} {
     variable root
     file mkdir $folder
     set script [file join $folder build.tcl]
     set fd [open $script w]
     foreach variant $variants {
-        set out [file join $folder [name $variant]]
-        puts $fd [list snmdl::cell pn_inv -drains 4 -name pn_inv4 \
-            -driver_w [dict get $variant driver_w] \
-            -injector_w [dict get $variant injector_w] \
-            -injector_l [dict get $variant injector_l] -out $out]
-        puts $fd [list snmdl::cell inj_bias \
-            -injector_w [dict get $variant injector_w] \
-            -injector_l [dict get $variant injector_l] \
-            -resistor_l [dict get $variant resistor_l] -out $out]
+        puts $fd [join [cells $variant [file join $folder [name $variant]]] \n]
     }
     puts $fd "exit 0"
     close $fd
@@ -48,16 +57,38 @@ proc snmdl::sizing::build {variants folder} {
 # signoff extract of one variant, which also runs the LVS match
 proc snmdl::sizing::extract {variant folder} {
     variable root
+    variable extracted
     set name [name $variant]
     set out [file join $folder $name]
     if {![string match $root/* [file normalize $folder]]} {
         error "the variant folder $folder must lie inside the project, for signoff/study.toml"
     }
     set relative [string range [file normalize $folder] [string length $root/] end]
-    exec sh -c {cd "$1" && exec signoff extract signoff/study.toml -D folder="$2" -D variant="$3" \
-        pn_inv4 inj_bias --to "$4/extracted" --out "$4/signoff"} sh $root $relative $name $out \
-        > [file join $out extract.log] 2>@1
-    return [list [file join $out extracted pn_inv4.spice] [file join $out extracted inj_bias.spice]]
+    exec sh -c {cd "$1" && shift && folder=$1 variant=$2 out=$3 && shift 3 && \
+        exec signoff extract signoff/study.toml -D folder="$folder" -D variant="$variant" \
+        "$@" --to "$out/extracted" --out "$out/signoff"} \
+        sh $root $relative $name $out {*}$extracted > [file join $out extract.log] 2>@1
+    return [netlists $variant $folder]
+}
+
+# The extracted netlists of a variant
+proc snmdl::sizing::netlists {variant folder} {
+    variable extracted
+    return [found [file join $folder [name $variant]] $extracted]
+}
+
+# The extracted netlist of each cell under out. A missing one is an error
+# here, because mdl_dc would otherwise stop later on an unknown subcircuit.
+proc snmdl::sizing::found {out cells} {
+    set paths {}
+    foreach cell $cells {
+        set path [file join $out extracted $cell.spice]
+        if {![file isfile $path]} {
+            error "no extracted $cell: $path is missing"
+        }
+        lappend paths $path
+    }
+    return $paths
 }
 
 # The figures of one variant: mdl_dc at every sizing corner, the unit
@@ -66,8 +97,7 @@ proc snmdl::sizing::measure {variant folder} {
     variable root
     variable corners
     set name [name $variant]
-    set netlists [list [file join $folder $name extracted pn_inv4.spice] \
-        [file join $folder $name extracted inj_bias.spice]]
+    set netlists [netlists $variant $folder]
     set result [dict create]
     foreach corner $corners {
         set dc [snmdl::mdl_dc::run [file join $folder $name mdl_dc_$corner] $corner $netlists "" \
@@ -136,8 +166,7 @@ proc snmdl::sizing::stats {values} {
 # The rail gap of one variant over mismatch samples with seeds 1 to count
 proc snmdl::sizing::mismatch {variant folder corner count} {
     set name [name $variant]
-    set netlists [list [file join $folder $name extracted pn_inv4.spice] \
-        [file join $folder $name extracted inj_bias.spice]]
+    set netlists [netlists $variant $folder]
     set gaps {}
     for {set seed 1} {$seed <= $count} {incr seed} {
         set dc [snmdl::mdl_dc::run [file join $folder $name mismatch_$corner] $corner $netlists $seed \
@@ -218,15 +247,44 @@ proc snmdl::sizing::row {family variant result} {
     return "| [join $cells { | }] |"
 }
 
-# The commit of record, and the changed paths other than the page itself
+# The commit of record, with the changed paths that can move a figure.
+# It is read before a sweep starts, so it names the code that ran.
 proc snmdl::sizing::commit {page} {
     variable root
     set skip [string map [list $root/ ""] [file normalize $page]]
     lassign [snmdl::spice::tree $root $skip] commit changes
+    set changes [relevant $changes]
     if {[llength $changes]} {
         append commit ", with uncommitted changes in [join $changes {, }]"
     }
     return $commit
+}
+
+# Changed paths other than the study pages. make sizing and make
+# sizing_cells run one sweep after another, and a page written by an
+# earlier sweep feeds no figure of the next.
+proc snmdl::sizing::relevant {changes} {
+    lmap path $changes {
+        if {[string match doc/sizing*.md $path]} continue
+        set path
+    }
+}
+
+# The size under key that the library cell is drawn with, in um
+proc snmdl::sizing::drawn_size {cell key} {
+    set views [snmdl::library::views $cell]
+    if {![dict exists $views $key] || ![string is double -strict [dict get $views $key]]} {
+        error "the views of $cell give no size $key"
+    }
+    return [dict get $views $key]
+}
+
+# A library cell drawn with another size than the sweep's is an error
+proc snmdl::sizing::drawn {cell key swept} {
+    set library [drawn_size $cell $key]
+    if {abs($swept - $library) > 1e-9} {
+        error "the sweep has $key $swept um for $cell, but the library cell is drawn with $library um"
+    }
 }
 
 proc snmdl::sizing::main {folder page} {
@@ -234,6 +292,15 @@ proc snmdl::sizing::main {folder page} {
     variable guard_sigmas
     variable samples
     variable rail_gap_max
+    set record [commit $page]
+
+    # the library bias must be the one drawn, before anything runs
+    set library [dict get $families library]
+    foreach key {injector_w injector_l} {
+        drawn pn_inv4 $key [dict get $library $key]
+    }
+    drawn inj_bias resistor_l [dict get $library resistor_l]
+
     set all {}
     set list {}
     foreach family [dict keys $families] {
@@ -277,9 +344,11 @@ proc snmdl::sizing::main {folder page} {
     }
 
     set text "# pn_inv4 sizing sweep\n\n"
-    append text "Written by tcl/bench/sizing.tcl (`make sizing`) at commit [commit $page]. "
-    append text "Every variant is a pn_inv4 with four drains and an inj_bias built for its injector, "
-    append text "extracted by `signoff extract signoff/study.toml`. V_L and the margin come from the "
+    append text "Written by tcl/bench/sizing.tcl (`make sizing`) at commit $record. "
+    append text "Every variant is a pn_inv4 with four drains, built beside an inj_bias for its injector and a "
+    append text "pn_inv1 with the same injector and driver, which is the unit load on every drain and the load "
+    append text "stage that gives V_M in mdl_dc. All three are extracted by `signoff extract signoff/study.toml`. "
+    append text "V_L and the margin come from the "
     append text "mdl_dc bench, the unit current from benches/inj_bias.sp, and the stage delay from the "
     append text "chain bench with every drain loaded (tcl/bench/chain.tcl). sf_hot is sf at 1.08 V and "
     append text "125 C with the low-resistance rppd corner, ff_cold is ff at 1.32 V and -40 C.\n\n"
@@ -310,6 +379,7 @@ proc snmdl::sizing::main {folder page} {
     }
     append text [format "\nAt ff_cold the unit current is %.1f uA.\n" [dict get $chosen_result unit_ua ff_cold]]
     snmdl::spice::write $page $text
+    drawn pn_inv4 driver_w [dict get $chosen driver_w]
     return $chosen
 }
 
