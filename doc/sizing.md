@@ -1,6 +1,6 @@
 # pn_inv4 sizing sweep
 
-Written by tcl/bench/sizing.tcl (`make sizing`) at commit 03b170c. Every variant is a pn_inv4 with four drains and an inj_bias built for its injector, extracted by `signoff extract signoff/study.toml`. V_L and the margin come from the mdl_dc bench, the unit current from benches/inj_bias.sp, and the stage delay from the chain bench with every drain loaded (tcl/bench/chain.tcl). sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner, ff_cold is ff at 1.32 V and -40 C.
+Written by tcl/bench/sizing.tcl (`make sizing`) at commit be415b1. Every variant is a pn_inv4 with four drains, built beside an inj_bias for its injector and a pn_inv1 with the same injector and driver, which is the unit load on every drain and the load stage that gives V_M in mdl_dc. All three are extracted by `signoff extract signoff/study.toml`. V_L and the margin come from the mdl_dc bench, the unit current from benches/inj_bias.sp, and the stage delay from the chain bench with every drain loaded (tcl/bench/chain.tcl). sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner, ff_cold is ff at 1.32 V and -40 C.
 
 | bias | driver (um) | injector (um) | rppd (um) | R' | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) | unit current tt / ss / ff_cold (uA) | stage delay tt rise / fall / mean (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -22,12 +22,12 @@ Written by tcl/bench/sizing.tcl (`make sizing`) at commit 03b170c. Every variant
 
 ## Mismatch
 
-The first pick without a guard was the 0.60 um driver, with a nominal rail gap of 9.43% at sf_hot. Over 30 mismatch samples at sf_hot its rail gap had a mean of 9.69% and a standard deviation of 0.314%, so the mean plus 3 standard deviations lies 12.8% above the nominal figure. The nominal rail gap must therefore stay within 8.86% at every sizing corner. The rail gap of the chosen variant over the same number of samples:
+The first pick without a guard was the 0.60 um driver, with a nominal rail gap of 9.43% at sf_hot. Over 30 mismatch samples at sf_hot its rail gap had a mean of 9.75% and a standard deviation of 0.310%, so the mean plus 3 standard deviations lies 13.3% above the nominal figure. The nominal rail gap must therefore stay within 8.82% at every sizing corner. The rail gap of the chosen variant over the same number of samples:
 
 | corner | samples | mean (%) | standard deviation (%) | highest (%) | mean + 3 sigma (%) |
 |---|---|---|---|---|---|
-| tt | 30 | 5.87 | 0.150 | 6.40 | 6.33 |
-| sf_hot | 30 | 8.72 | 0.274 | 9.70 | 9.55 |
+| tt | 30 | 5.93 | 0.127 | 6.16 | 6.31 |
+| sf_hot | 30 | 8.81 | 0.224 | 9.24 | 9.49 |
 
 ## Chosen
 
