@@ -92,9 +92,9 @@ The fits are taken near the operating point, so the agreement is close. VBP is t
 
 The library exists for speed, so every MDL cell takes the smallest ratio that meets the rail gap rule. The rise of a PN net is the injector's current into the next input, whose gate width grows with the ratio, so a wider driver slows the rise for a lower V_L. The fall hardly moves with the ratio, because the driver only wins against the next injector once its input is near the top of its swing. The injector current is the other knob, and the locked 20 to 100 uA window at every corner caps it at the fast corner.
 
-`make sizing` (tcl/bench/sizing.tcl) builds each variant of `pn_inv4` with an `inj_bias` for its injector, extracts both with `signoff extract` (signoff/study.toml), and runs mdl_dc at tt, ss and sf_hot, benches/inj_bias.sp at those corners and ff_cold, and the chain bench of doc/comparison.md at tt. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner, because slow NMOS drivers and the highest injector current give the highest V_L. doc/sizing.md holds the whole sweep, written by that command.
+`make sizing` (tcl/bench/sizing.tcl) builds each variant of `pn_inv4` beside an `inj_bias` for its injector and a `pn_inv1` with the same injector and driver. That `pn_inv1` is the unit load on every drain and the load stage that gives V_M, so the load injector is always the variant's own. All three are extracted with `signoff extract` (signoff/study.toml), and the sweep runs mdl_dc at tt, ss and sf_hot, benches/inj_bias.sp at those corners and ff_cold, and the chain bench of doc/comparison.md at tt. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner, because slow NMOS drivers and the highest injector current give the highest V_L. doc/sizing.md holds the whole sweep, and every `pn_inv4` figure below comes from `make sizing` at commit be415b1.
 
-The guard for mismatch comes from 30 mismatch samples of mdl_dc at sf_hot with fixed seeds (1 to 30). The kit's mismatch models raise the mean rail gap a little as well as spread it, so the guard is the factor by which the samples' mean plus three standard deviations lies above the nominal figure. Three standard deviations of local mismatch on top of the worst global corner is the usual choice for a ratioed level, and the rail gap bound itself sits about 0.65 V below V_M, so a stage past it still switches. The narrowest driver whose nominal rail gap at every sizing corner, times that factor, stays within 10% is 0.65 um. The figures of the chosen cell, from doc/sizing.md:
+The guard for mismatch comes from 30 mismatch samples of mdl_dc at sf_hot with fixed seeds (1 to 30). The kit's mismatch models raise the mean rail gap a little as well as spread it, so the guard is the factor by which the samples' mean plus three standard deviations lies above the nominal figure. Three standard deviations of local mismatch on top of the worst global corner is the usual choice for a ratioed level, and the rail gap bound itself sits about 0.65 V below V_M, so a stage past it still switches. The first pick without a guard is the 0.60 um driver (9.43% at sf_hot). Its samples have a mean of 9.75% and a standard deviation of 0.31%, which puts the guarded bound on the nominal rail gap at 8.82%. The narrowest driver within that bound at every sizing corner is 0.65 um, with these figures:
 
 | corner | V_L | rail gap | margin | I_on | unit current |
 |---|---|---|---|---|---|
@@ -102,18 +102,21 @@ The guard for mismatch comes from 30 mismatch samples of mdl_dc at sf_hot with f
 | ss | 71.7 mV | 6.64% | 666 mV | 151 uA | 37.9 uA |
 | sf_hot | 91.8 mV | 8.50% | 652 mV | 197 uA | 49.7 uA |
 
-Over the 30 samples at sf_hot the rail gap reached 9.70% at most (mean 8.72%, standard deviation 0.27%). In the chain bench with every drain loaded the stage takes 61.5 ps at tt, against 89.1 ps for the earlier sizing (0.5/0.13 um injector on a 6 um rppd, drivers of 1.0 um, R' = 2), and the next narrower driver (0.60 um, 9.43% at sf_hot) would gain 1.8 ps. At about the same worst rail gap the library injector and bias gave 61.5 ps (0.65 um driver, 8.50%) against 65.0 ps for the earlier injector and bias (0.55 um, 8.94%), and 73.1 ps for the library injector on an 8 um rppd (41.0 uA at tt, 0.50 um, 8.36%). Most of the gain is the higher injector current. The ff and fs corners and mismatch at ss are not part of the sizing yet, beyond the unit current at ff_cold (`plan:corners`).
+Over its 30 samples at sf_hot the rail gap reached 9.24% at most (mean 8.81%, standard deviation 0.22%, mean + 3 sigma 9.49%). In the chain bench with every drain loaded the stage takes 61.5 ps at tt, against 89.1 ps for the earlier sizing (0.5/0.13 um injector on a 6 um rppd, drivers of 1.0 um, R' = 2), and the next narrower driver (0.60 um) would gain 1.8 ps. At about the same worst rail gap the library injector and bias gave 61.5 ps (0.65 um driver, 8.50%) against 65.0 ps for the earlier injector and bias (0.55 um, 8.94%), and 73.1 ps for the library injector on an 8 um rppd (41.0 uA at tt, 0.50 um, 8.36%). Most of the gain is the higher injector current. The ff and fs corners and mismatch at ss are not part of the sizing yet, beyond the unit current at ff_cold (`plan:corners`).
 
-### nn_buf and pn_aoi22
+### pn_inv1, nn_buf and pn_aoi22
 
-`make sizing_cells` (tcl/bench/cell_sizing.tcl) sweeps the pull-down width of the other cells with the library's injector and bias: each variant is built with the library cell's name beside the library's `pn_inv4` (the unit load) and `inj_bias`, extracted with `signoff extract signoff/study.toml`, and run through its mdl_dc row at tt, ss and sf_hot. The guard is found for each cell as it was for `pn_inv4`, from 30 mismatch samples at sf_hot of the narrowest width that meets 10% without one, and the pick is the narrowest width within the guarded bound. doc/sizing_nn_buf.md and doc/sizing_pn_aoi22.md hold the sweeps.
+`make sizing_cells` (tcl/bench/cell_sizing.tcl) sweeps the pull-down width of the other MDL cells with the library's injector and bias. Each variant is built under the library cell's name beside the library's `inj_bias` and the library's `pn_inv1`, which is the unit load and the load stage. `pn_inv1` is its own unit load, so a `pn_inv1` variant is built alone with `inj_bias` and loads itself. The variants are extracted with `signoff extract signoff/study.toml` and run through their mdl_dc rows at tt, ss and sf_hot. The guard is found for each cell as it was for `pn_inv4`, from 30 mismatch samples at sf_hot of the narrowest width that meets 10% without one, and the pick is the narrowest width within the guarded bound. doc/sizing_pn_inv1.md, doc/sizing_nn_buf.md and doc/sizing_pn_aoi22.md hold the sweeps, and the table below comes from `make sizing_cells` at commit be415b1.
 
 | cell | swept | chosen | guarded bound | rail gap tt / ss / sf_hot | margin tt / ss / sf_hot | I_on tt | mean + 3 sigma at sf_hot |
 |---|---|---|---|---|---|---|---|
-| `nn_buf` | driver, 0.50 to 0.80 um a drain | 0.65 um | 9.06% | 5.75 / 6.64 / 8.50% | 710 / 666 / 652 mV | 116 uA | 9.25% |
-| `pn_aoi22` | each stacked device, 1.1 to 1.8 um | 1.20 um | 9.19% | 6.24 / 7.20 / 9.18% | 704 / 660 / 644 mV | 57.8 uA | 9.98% |
+| `pn_inv1` | driver, 0.50 to 0.80 um | 0.65 um | 8.93% | 5.75 / 6.64 / 8.50% | 710 / 666 / 652 mV | 57.8 uA | 9.46% |
+| `nn_buf` | driver, 0.50 to 0.80 um a drain | 0.65 um | 9.02% | 5.75 / 6.64 / 8.50% | 710 / 666 / 652 mV | 116 uA | 9.30% |
+| `pn_aoi22` | each stacked device, 1.1 to 1.8 um | 1.20 um | 9.25% | 6.24 / 7.20 / 9.18% | 704 / 660 / 644 mV | 57.8 uA | 9.92% |
 
-`nn_buf` lands on the same 0.65 um as `pn_inv4`, because its driver meets the same load injector with its input at VDD. In use its input comes from a PMOS open drain and reaches at most V_H, not VDD, which this rule does not see. The stacks of `pn_aoi22` each carry the one load injector on Y, so every stacked device is sized for that current (DR8), and a stack of two 1.2 um devices meets the rule where one 0.65 um device does for `pn_inv4`, just inside the guard (9.18% against 9.19% at sf_hot). The next narrower width, 1.1 um, gives 10.24% without mismatch.
+`pn_inv1` gives the V_L, rail gaps and margins of `pn_inv4` to every printed digit, because each drain of either cell meets one load injector and both sweeps take V_M from a `pn_inv1` with the variant's driver. Only the mismatch samples differ, and both cells land on 0.65 um, which is how `pn_inv1` is drawn. Its I_on is that of one drain. `nn_buf` lands on the same 0.65 um, because its driver meets the same load injector with its input at VDD. In use its input comes from a PMOS open drain and reaches at most V_H, not VDD, which this rule does not see. The stacks of `pn_aoi22` each carry the one load injector on Y, so every stacked device is sized for that current (DR8), and a stack of two 1.2 um devices meets the rule where one 0.65 um device does for `pn_inv4`, inside the guard by a small step (9.18% against 9.25% at sf_hot). The next narrower width, 1.1 um, gives 10.24% without mismatch.
+
+The margins read differently in the two kinds of sweep. Where the load stage carries the variant's driver (`pn_inv4` and `pn_inv1`), V_M falls as the driver widens, and the worst margin stays between 641 and 655 mV from 0.45 to 0.80 um before it drops to 621 mV at 1.05 um. Where the load is the library's `pn_inv1` (`nn_buf` and `pn_aoi22`), V_M stays put and the margin grows with the width. No margin in the four sweeps falls below 600 mV.
 
 ## Against the kit
 
