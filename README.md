@@ -39,10 +39,10 @@ A new cell of an existing family is one line in tcl/library.tcl and its hand-wri
 Four studies run outside CI:
 
 ```
-make compare       # pn_inv4, nn_buf and pn_aoi22 against kit cells in the chain bench, doc/comparison.md
+make compare       # pn_inv1, pn_inv4, nn_buf and pn_aoi22 against kit cells in the chain bench, doc/comparison.md
 make sizing        # the pn_inv4 sizing sweep on extracted variants, doc/sizing.md
-make sizing_cells  # the nn_buf and pn_aoi22 sweeps, doc/sizing_nn_buf.md and doc/sizing_pn_aoi22.md
-make path          # three pn_inv4 in OpenSTA against ngspice, the table of doc/design.md (Characterisation)
+make sizing_cells  # the pn_inv1, nn_buf and pn_aoi22 sweeps, doc/sizing_CELL.md
+make path          # a flip-flop to flip-flop MDL path in OpenSTA against ngspice, the tables of doc/design.md (Characterisation)
 ```
 
 Magic's `-T ihp-sg13g2` finds the technology file only in the working folder, so `make setup` (run by `make cells`) links the kit's files here. snmdl.tcl sources the kit's ihp-sg13g2.magicrc, which loads the technology from `PDK_ROOT` when `-T` did not.
