@@ -85,9 +85,10 @@ compare: cells
 	signoff extract signoff/snmdl.toml pn_inv4 nn_buf pn_aoi22 inj_bias sg13g2_inv_1 sg13g2_a22oi_1 --to build/compare/extracted --out build/compare/signoff
 	tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md
 
-# three pn_inv4 in OpenSTA with the committed Liberty and in ngspice
+# a kit flip-flop into an MDL chain, in OpenSTA with the kit's and the
+# committed Liberty and in ngspice
 path: cells
-	signoff extract signoff/snmdl.toml pn_inv4 inj_bias --to build/path/extracted --out build/path/signoff
+	signoff extract signoff/snmdl.toml pn_inv1 pn_inv4 pn_aoi22 inj_bias sg13g2_dfrbp_1 --to build/path/extracted --out build/path/signoff
 	tclsh tcl/bench/path.tcl build/path/extracted build/path/run
 
 # the pn_inv4 sizing sweep on extracted variants, into doc/sizing.md
