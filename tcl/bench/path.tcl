@@ -398,7 +398,7 @@ proc snmdl::path::sta_stages {out arrivals} {
     foreach block [reports $out] {
         lassign [point $block ff0/CLK 0] clock - time
         if {$clock ne "rise" || $time != 0} {
-            error "sta: the path leaves ff0/CLK on its ${clock}, $time ns after the clock, not as it rises at 0"
+            error "sta: the path leaves ff0/CLK on a $clock at $time ns, not on the rise at 0"
         }
         lassign [point $block ff0/Q] edge delay
         if {$edge in $seen} {
