@@ -13,8 +13,8 @@ namespace eval snmdl::path {
     variable high 0.8
 
     # The clock rises at start and then once a period. The first edge
-    # clears the launching flip-flop, the second launches a rising Q and
-    # the third a falling Q. The path has half a period to settle.
+    # loads a 0 into the launching flip-flop, the second launches a rising
+    # Q and the third a falling Q. The path has half a period to settle.
     variable period 3e-9
     variable start 100e-12
 
