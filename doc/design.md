@@ -221,22 +221,51 @@ The same lookup on the arcs items of the `signoff run` in .ci/run on a fresh clo
 
 ### One path in OpenSTA and ngspice
 
-tcl/bench/path.tcl builds three `pn_inv4` in a chain (X1 to X3, X3 into one more `pn_inv4` input), every other drain on a `pn_inv4` input of its own, and all VBP pins on one `inj_bias`. Every output net of X1 to X3 carries a wire of W, set with `set_load` in OpenSTA and as a capacitor in ngspice on the extracted netlists. The input is an 80 ps ramp. OpenSTA adds W and the 5.82 fF (tt) or 5.65 fF (ss) of pin A on each net, as the load index means. `tclsh tcl/bench/path.tcl build/path/extracted build/path/run` at commit 7f493f4 gave, from the input to X3 Y0:
+tcl/bench/path.tcl times one register-to-register path in OpenSTA and in ngspice. A kit flip-flop (ff0, sg13g2_dfrbp_1 with RESET_B held high) is clocked by an ideal clock with an 80 ps edge (20% to 80%), and its Q drives A of the first MDL stage. The chain is two `pn_inv4` (x1 and x2, Y0 on the path), a `pn_aoi22` (x3, A switching Y with B held high and C and D held low) and two `pn_inv1` (x4 and x5). The last net (n5) is the exit net: it lands on a `pn_inv1` whose drain is open (xe), and the D pin of a second sg13g2_dfrbp_1 (ff1) on the same clock listens on it. Every other `pn_inv4` drain lands on a `pn_inv1` whose own drain lands on one more `pn_inv1`, the state that C_rcv describes, so only the exit net holds an open-drain receiver. One `inj_bias` biases every VBP pin.
 
-| corner | W | input edge | OpenSTA | ngspice | ratio |
+Every net that a stage drives (q, n1 to n5 and the six side nets) carries a wire of W, set with `set_load` in OpenSTA and as a capacitor in ngspice. ngspice runs on the netlists of `signoff extract`, the kit flip-flop's included. B, C and D of x3 are injected inputs, so they are held by DC sources in ngspice and by `set_case_analysis` in OpenSTA. The sources that hold C and D low take their injector current (58 uA each at tt), which no net of a design would ask of a constant. OpenSTA reads the kit's Liberty of the corner (typ 1p20V 25C at tt, slow 1p08V 125C at ss) beside lib/snmdl_tt.lib or lib/snmdl_ss.lib and reports the max path from ff0/CLK to ff1/D for each edge of Q. In ngspice the first clock edge loads a 0 into ff0, the second launches a rising Q and the third a falling Q, and the path is timed from the clock's 50% crossing to n5. Each stage is timed from its input node to its output node.
+
+`make path` at commit 2614324 (the bench printed no changed files) ran `tclsh tcl/bench/path.tcl build/path/extracted build/path/run` in 43 s and gave, from the clock to n5:
+
+| corner | W | Q edge | OpenSTA | ngspice | ratio |
 |---|---|---|---|---|---|
-| tt | 2 fF | rise | 205.4 ps | 219.8 ps | 0.935 |
-| tt | 2 fF | fall | 185.9 ps | 198.6 ps | 0.936 |
-| tt | 8 fF | rise | 335.7 ps | 351.2 ps | 0.956 |
-| tt | 8 fF | fall | 349.8 ps | 360.3 ps | 0.971 |
-| ss | 2 fF | rise | 283.7 ps | 311.0 ps | 0.912 |
-| ss | 2 fF | fall | 262.1 ps | 279.9 ps | 0.936 |
-| ss | 8 fF | rise | 469.6 ps | 507.4 ps | 0.926 |
-| ss | 8 fF | fall | 485.0 ps | 508.6 ps | 0.954 |
+| tt | 2 fF | rise | 516.6 ps | 466.3 ps | 1.108 |
+| tt | 2 fF | fall | 589.0 ps | 537.7 ps | 1.095 |
+| tt | 8 fF | rise | 773.8 ps | 722.7 ps | 1.071 |
+| tt | 8 fF | fall | 873.5 ps | 822.9 ps | 1.061 |
+| ss | 2 fF | rise | 759.5 ps | 690.3 ps | 1.100 |
+| ss | 2 fF | fall | 843.2 ps | 781.9 ps | 1.078 |
+| ss | 8 fF | rise | 1132.5 ps | 1067.2 ps | 1.061 |
+| ss | 8 fF | fall | 1235.6 ps | 1187.2 ps | 1.041 |
 
-The path agrees within 10% everywhere, and tests/path.test holds this at tt for W = 2 fF (path-6.3). The single stages do not. X1, driven by the ramp, agrees within 8%. A stage whose input is a rising MDL node is 10 to 20% fast in OpenSTA (X2 at ss, W = 2 fF: 125.7 ps against 156.6 ps), and the stage after it is up to 37% slow (X3 with a falling input at ss, W = 2 fF: 68.7 ps against 50.2 ps). The injector pulls an MDL input up quickly below 50% and slowly above it (20% to 50% in 46 ps, 50% to 80% in 68 ps at tt), and Liberty takes the 20% to 80% time as a straight ramp. The errors cancel along a chain of alternating edges, which is why the path passes. tests/path.test holds each stage to 10% as well, and those two cases (path-6.4 and path-6.5) are listed misses. The fix, tables taken with an injector-shaped input edge, is on signoff/pending as `plan:char:mdl_waveform`.
+OpenSTA is slow on every path, by 4 to 11%. With W = 2 fF and a rising Q the path misses the 10% limit at both corners (1.108 at tt, and 1.1003 at ss, which the table rounds down), so `make path` fails. tests/path.test holds the path at W = 2 fF at each corner (path-6.3 and path-6.4), and both are listed misses. The stages, as ratios of OpenSTA to ngspice:
 
-Two more things showed up in this run. An output with no receiver (the drains of X4) has a load below the first index, and OpenSTA extrapolates its rise to -18.7 ps although the node never rises (`report_dcalc -from x4/A -to x4/Y0` on the tt chain with W = 2 fF of the same run). The net rule forbids such a net once it is connected, and netrules.tcl (`plan:netrules`) is what will catch it. The rise delays also turn negative at slow input slews (-61 ps at 500 ps, tt), because the driver lets go of its drain well before its input crosses 50%.
+| Q edge | stage | cell | arc | tt, 2 fF | tt, 8 fF | ss, 2 fF | ss, 8 fF |
+|---|---|---|---|---|---|---|---|
+| rise | ff0 | sg13g2_dfrbp_1 | CLK rise to Q rise | 1.253 | 1.252 | 1.265 | 1.265 |
+| rise | x1 | `pn_inv4` | A rise to Y0 fall | 0.988 | 0.991 | 0.981 | 0.999 |
+| rise | x2 | `pn_inv4` | A fall to Y0 rise | 1.141 | 1.051 | 1.153 | 1.044 |
+| rise | x3 | `pn_aoi22` | A rise to Y fall | 0.958 | 0.973 | 0.932 | 0.940 |
+| rise | x4 | `pn_inv1` | A fall to Y rise | 0.984 | 1.030 | 1.000 | 1.064 |
+| rise | x5 | `pn_inv1` | A rise to Y fall | 0.994 | 0.976 | 0.957 | 0.940 |
+| fall | ff0 | sg13g2_dfrbp_1 | CLK rise to Q fall | 1.039 | 1.028 | 1.020 | 1.007 |
+| fall | x1 | `pn_inv4` | A fall to Y0 rise | 1.228 | 1.130 | 1.270 | 1.148 |
+| fall | x2 | `pn_inv4` | A rise to Y0 fall | 0.928 | 0.958 | 0.906 | 0.914 |
+| fall | x3 | `pn_aoi22` | A fall to Y rise | 1.439 | 1.227 | 1.529 | 1.287 |
+| fall | x4 | `pn_inv1` | A rise to Y fall | 1.108 | 1.050 | 1.051 | 0.990 |
+| fall | x5 | `pn_inv1` | A fall to Y rise | 1.071 | 1.060 | 1.124 | 1.116 |
+
+17 of the 48 stages miss the 10%. The worst is x3 with a falling A at ss and W = 2 fF, 100.0 ps in OpenSTA against 65.4 ps in ngspice. tests/path.test holds every stage at W = 2 fF at each corner (path-6.5 and path-6.6), and both are listed misses. Most figures in the causes below come from ngspice runs on edited copies of the bench's decks at W = 2 fF, which are not kept.
+
+The flip-flop's rising Q is 25 to 27% slow, and it alone takes the path past the limit. With a plain capacitor of the same load on q in place of x1's input, ngspice gives 208.3 ps at tt and 313.1 ps at ss against 237.6 ps and 355.3 ps in the kit's Liberty, so the kit's tables are 13 to 14% slower than the kit cell as `signoff extract` draws it. The kit's schematic netlist (libs.ref/sg13g2_stdcell/spice) gives 229.7 ps and 342.9 ps, close to its tables. The rest comes from the x1 injector, which pulls q up along with Q (189.6 ps at tt). On a falling Q the injector works against the flip-flop, and the stage stays within 4%.
+
+The x3 rise is slow because the `pn_aoi22` tables hold the slowest side state, which for A is C high and D low, while the bench holds C low. In the side-state deck of `make char` at tt, Y rises 97.3 ps after A in that state and 80.1 ps after A in the bench's state. OpenSTA also takes the slow slew of that state onto n3 (127 ps against 99 ps in ngspice at tt), which makes x4 with a rising A 11% slow at tt.
+
+A rise into a receiver larger than `pn_inv1` is slow as well: x1 into the A pin of x2 (`pn_inv4`, 5.82 fF at tt) by 13 to 27%, and x2 into the A pin of x3 (`pn_aoi22`, 3.92 fF) by 4 to 15%. The tables take such a receiver as a `pn_inv1` plus a linear capacitor of the difference. With x2's input replaced by exactly that (a `pn_inv1` and 3.44 fF), n1 rises in 73.8 ps at tt and 90.9 ps at ss instead of 61.8 ps and 75.6 ps, against 75.8 ps and 96.1 ps in OpenSTA. A `pn_inv4` input therefore charges past 50% sooner than its Liberty capacitance suggests, probably because much of that capacitance is the Miller charge of its four drains, which comes late in the edge. A rise into a `pn_inv1` input (x4 on a rising Q) agrees within 6.4%.
+
+The stages whose input is a rising MDL node (x3 and x5 on a rising Q, x2 on a falling Q) are 0.6 to 9.4% fast. Liberty still takes the injector-shaped rise of such a node as a straight ramp (`plan:char:mdl_waveform`), but with the fixture's receiver in its loaded state that costs less than the limit. x4 on a falling Q is the exception, because of the n3 slew above.
+
+The exit stage x5 is 6 to 12% slow when Y rises (7.1% and 6.0% at tt, 12.4% and 11.6% at ss) and 1 to 6% fast when Y falls. DR32 expected OpenSTA to be 8 to 13% slow on exit nets with the old tables. The rise lies in that range at ss and a little below it at tt, and the fall is fast, as the other stages with a rising MDL input are. With xe's drain on one more `pn_inv1`, Y rises in 52.4 ps at tt and 61.9 ps at ss instead of 50.8 ps and 59.7 ps, so the open drain of the exit receiver accounts for 3 to 4 points of the error, and 3.8% and 8.4% remain. OpenSTA also takes the top of the D pin's capacitance range on a max path (1.60 fF rising and 2.65 fF falling at tt, against 1.42 fF and 1.68 fF nominal).
 
 ### Input capacitance
 
