@@ -275,6 +275,8 @@ OpenSTA is slow on every path, by 4 to 11%. With W = 2 fF and a rising Q the pat
 
 17 of the 48 stages miss the 10%. The worst is x3 with a falling A at ss and W = 2 fF, 100.0 ps in OpenSTA against 65.4 ps in ngspice. tests/path.test holds every stage at W = 2 fF at each corner (path-6.5 and path-6.6), and both are listed misses. Most figures in the causes below come from ngspice runs on edited copies of the bench's decks at W = 2 fF, which are not kept.
 
+Taken from Q to n5, without the flip-flop, the path is within 2% with Q rising (1.008 and 1.000 at tt, 0.987 and 0.981 at ss for W = 2 and 8 fF) and 6 to 13% slow with Q falling (1.131 and 1.074 at tt, 1.119 and 1.055 at ss). These ratios were worked out from the same run's path and stage delays, OpenSTA's flip-flop stage taken as its ratio times the ngspice figure.
+
 The flip-flop's rising Q is 25 to 27% slow, and it alone takes the path past the limit. With a plain capacitor of the same load on q in place of x1's input, ngspice gives 208.3 ps at tt and 313.1 ps at ss against 237.6 ps and 355.3 ps in the kit's Liberty, so the kit's tables are 13 to 14% slower than the kit cell as `signoff extract` draws it. The kit's schematic netlist (libs.ref/sg13g2_stdcell/spice) gives 229.7 ps and 342.9 ps, close to its tables. The rest comes from the x1 injector, which pulls q up along with Q (189.6 ps at tt). On a falling Q the injector works against the flip-flop, and the stage stays within 4%.
 
 The x3 rise is slow because the `pn_aoi22` tables hold the slowest side state, which for A is C high and D low, while the bench holds C low. In the side-state deck of `make char` at tt, Y rises 97.3 ps after A in that state and 80.1 ps after A in the bench's state. OpenSTA also takes the slow slew of that state onto n3 (127 ps against 99 ps in ngspice at tt), which makes x4 with a rising A 11% slow at tt.
