@@ -234,7 +234,11 @@ row names its row on signoff/pending.
        within 2% at tt and ss (items ``receiver``); tests/char.test,
        char-14.* (the limit and the fixture reader) and char-16.1 and
        char-16.2 (the ``pn_inv4`` fixture passes, receivers with open
-       drains fail at 1.89 fF); @PATH_TESTS@
+       drains fail at 1.89 fF); ``make path`` (doc/design.md, One path in
+       OpenSTA and ngspice), where the stages driven by a rising MDL node
+       are now 0.6 to 9.4% fast against 10 to 20% before, with its path
+       and stage tests path-6.3 to path-6.6 listed as misses
+       (``plan:char:path``)
    * - DR30
      - The grid started at the capacitance of ``pn_inv4`` A, but
        ``pn_aoi22``'s inputs hold 3.39 to 3.92 fF, so a net into them lay
@@ -245,7 +249,10 @@ row names its row on signoff/pending.
        of its kind.
      - ``make recheck`` items ``lightest`` (C_rcv of each kind against
        every other injected input of that kind in the committed Liberty);
-       tests/char.test, char-15.*; @PATH_AOI@
+       tests/char.test, char-15.*; the ``pn_aoi22`` stage of ``make path``
+       (x2 into x3 A), now 4 to 15% slow rather than fast, because the
+       tables take the larger input as ``pn_inv1`` plus a linear
+       capacitor (``plan:char:receiver_charge``)
    * - DR32
      - An exit receiver, whose drains are open, presents less than C_rcv,
        so STA is slow on nets that leave for CMOS (8 to 13% on the tables
@@ -255,4 +262,6 @@ row names its row on signoff/pending.
        legal net allows. doc/design.md (Characterisation, Loads) gives the
        open-drain value of ``pn_inv1`` A (1.89 against 2.38 fF at tt) and
        the path bench ends with an exit stage.
-     - tests/char.test, char-16.2; @PATH_EXIT@
+     - tests/char.test, char-16.2; the exit stage x5 of ``make path``,
+       6 to 12% slow on its rise at W = 2 and 8 fF (path-6.5 and
+       path-6.6, listed misses)
