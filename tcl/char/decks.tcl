@@ -77,6 +77,11 @@ proc snmdl::char::level {level} {
 }
 
 proc snmdl::char::deck {plan title body} {
+    return [deck_text $plan $title [circuit $plan [dict get $body off]] [dict get $body control]]
+}
+
+# A deck of the plan's corner and netlists around circuit and control lines
+proc snmdl::char::deck_text {plan title lines control} {
     set text "* snmdl::char [dict get $plan cell] [dict get $plan corner] $title\n"
     append text [snmdl::spice::header [dict get $plan corner]]
     foreach path [dict get $plan netlists] {
@@ -85,9 +90,9 @@ proc snmdl::char::deck {plan title body} {
         }
         append text ".include [file normalize $path]\n"
     }
-    append text [join [circuit $plan [dict get $body off]] \n]\n
+    append text [join $lines \n]\n
     append text ".option method=gear reltol=1e-4\n.control\n"
-    append text [join [dict get $body control] \n]\n
+    append text [join $control \n]\n
     append text "quit\n.endc\n.end\n"
     return $text
 }

@@ -379,18 +379,9 @@ proc snmdl::recheck::receiver_deck {plan} {
         lset words [expr {$bias + 1}] rcv_off
         lset lines $index [join $words]
     }
-    set text "* snmdl recheck [dict get $plan cell] [dict get $plan corner] fixture receivers\n"
-    append text [snmdl::spice::header [dict get $plan corner]]
-    foreach path [dict get $plan netlists] {
-        if {![file readable $path]} {
-            error "no netlist $path"
-        }
-        append text ".include [file normalize $path]\n"
-    }
-    append text [join $lines \n]\n
-    append text "vrcv_off rcv_off 0 [snmdl::char::level $off]\n"
+    lappend lines "vrcv_off rcv_off 0 [snmdl::char::level $off]"
     foreach output $outputs {
-        append text "vo_$output $output 0 pwl(0 0 1 0)\n"
+        lappend lines "vo_$output $output 0 pwl(0 0 1 0)"
     }
 
     set bare [dict create vdd $vdd shift 0.0 description [dict create outputs {} supplies {}]]
@@ -402,8 +393,7 @@ proc snmdl::recheck::receiver_deck {plan} {
         lappend control {*}$more
         lappend names {*}$named
     }
-    append text ".option method=gear reltol=1e-4\n.control\n[join $control \n]\nquit\n.endc\n.end\n"
-    return [list $text $names]
+    return [list [snmdl::char::deck_text $plan "fixture receivers" $lines $control] $names]
 }
 
 # The capacitance of each output's receiver in F, from the deck's figures
