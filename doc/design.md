@@ -81,7 +81,7 @@ The `mdl_dc` bench (benches/mdl_dc.sp, written by tcl/bench/mdl_dc.tcl from a ta
 | CELL_rail_gap_pct | V_L in % of VDD (VDD - V_H for P-type outputs), worst output |
 | CELL_ion_ua | I_on, the DC current into the outputs in the ZERO state, summed over the outputs |
 
-The margins and rail gaps of `pn_inv4`, `nn_buf` and `pn_aoi22` are locked rows, judged by `signoff run` at tt and ss. The rows come from tcl/library.tcl and each cell's views, and every output is loaded, as the fixture loads it (DR8). The run fails, rather than printing a margin, when the load stage never pulls its output below half the supply or its transfer curve does not cross V_out = V_in.
+The margins and rail gaps of `pn_inv1`, `pn_inv4`, `nn_buf` and `pn_aoi22` are locked rows, judged by `signoff run` at tt and ss. The rows come from tcl/library.tcl and each cell's views, and every output is loaded, as the fixture loads it (DR8). The run fails, rather than printing a margin, when the load stage never pulls its output below half the supply or its transfer curve does not cross V_out = V_in.
 
 A hand calculation checks V_L and I_on at one point. tcl/bench/handcalc.tcl fits the square law to the extracted devices of `pn_inv4`: the injector in saturation (V_SG from 0.7 to 1.1 V) and one drain in triode (V_DS of 50 mV, V_GS from 0.8 to 1.2 V). With V_SG = VDD - VBP the injector current is (k_p/2)(V_SG - V_Tp)^2, and V_L solves k_n((VDD - V_Tn)V_L - V_L^2/2) = I. tests/handcalc.test holds both figures within 25% of mdl_dc at tt. `tclsh tcl/bench/handcalc.tcl build/handcalc/run_tt tt build/handcalc/extracted`, on netlists from `signoff extract`, gave:
 
