@@ -222,14 +222,14 @@ The loaded state is the slowest that a legal net allows. An exit receiver, whose
 
 The receiver's gate is no linear capacitor. It takes little charge below its threshold and most of it above, while the table adds every fF beyond C_rcv as a capacitor that charges all along the rise. A net that lands on a larger input than `pn_inv1` A is therefore slower in the table than in ngspice. With the receiver on `pn_inv4` Y0 replaced by a `pn_inv4` input whose drains land on `pn_inv1` inputs, the rise of Y0 took 52.7 ps at a 10 ps input and 32.9 ps at 80 ps (tt), where the table gives 65.1 ps and 45.0 ps at that input's 5.82 fF, 24% and 37% slow. The falls agreed within 3% (26.8 against 27.7 ps, 62.8 against 63.1 ps). This was one run of the grid deck's transient at commit 049ec67, by a script that is not kept. The tables err to the slow side here, which is the safe side for timing, and the error shrinks as wire is added. It is on signoff/pending as `plan:char:receiver_charge`. The earlier tables, with `pn_inv4` as the receiver, were 8 to 9% fast on the same net.
 
-The plan put the shift into the fixture as a capacitor of -C_rcv on each output, which is safe only while every simulation adds at least C_rcv. `signoff`'s logic check loads each output with 2 fF, and with -5.8 fF in the fixture its run at tt aborted (timestep too small at node y2). The shift is therefore made in `snmdl::char`, and the fixture in signoff/snmdl.toml holds no negative capacitor (`snmdl::char` refuses one). `signoff`'s arcs check simulates the fixture plus C, which counts the receiver twice, so its delay and slew items fail and stand on signoff/pending with a 'tool:' reason. Looked up at C plus C_rcv instead, the tables agree with `signoff`'s own ngspice runs. For the arcs items of @SIGNOFF_RUN@, each item's point looked up at its load plus C_rcv in lib/snmdl_tt.lib and lib/snmdl_ss.lib with `snmdl::liberty::lookup` (by a script that is not kept), for the items whose shifted point lies inside the grid:
+The plan put the shift into the fixture as a capacitor of -C_rcv on each output, which is safe only while every simulation adds at least C_rcv. `signoff`'s logic check loads each output with 2 fF, and with -5.8 fF in the fixture its run at tt aborted (timestep too small at node y2). The shift is therefore made in `snmdl::char`, and the fixture in signoff/snmdl.toml holds no negative capacitor (`snmdl::char` refuses one). `signoff`'s arcs check simulates the fixture plus C, which counts the receiver twice, so its delay and slew items fail and stand on signoff/pending with a 'tool:' reason. Looked up at C plus C_rcv instead, the tables agree with `signoff`'s own ngspice runs. For the arcs items of the `signoff run` in .ci/run on a fresh clone of commit 52152ff, each item's point looked up at its load plus C_rcv in lib/snmdl_tt.lib and lib/snmdl_ss.lib with `snmdl::liberty::lookup` (by a script that is not kept), for the items whose shifted point lies inside the grid:
 
 | cell | items | delay, table at load + C_rcv against signoff's ngspice | slew |
 |---|---|---|---|
 | `pn_inv1` | 6 | within 0.2% | within 0.1% |
 | `pn_inv4` | 24 | within 2.4% | within 1.1% |
-| `nn_buf` | 8 | within 1.3% | within 0.5% |
-| `pn_aoi22` | 24 | within 1.0%, in the slowest side state, which signoff also reports | 7.6 to 11.5% above the side state that signoff names |
+| `nn_buf` | 10 | within 1.3% | within 0.5% |
+| `pn_aoi22` | 26 | within 1.0%, in the slowest side state, which signoff also reports | falls within 0.3% of the slow end of the side states that signoff tries, rises 7.6 to 11.5% above the one side state that it names |
 
 The points that lie between grid points after the shift carry the table's interpolation error, which is why `pn_inv4` agrees within 2.4% rather than the 0.34% of the earlier tables, whose shifted points fell near grid points. `signoff` judges a slew against the span of the side states it tries and names the quickest when a table lies below it, while the tables hold the side state with the slowest delay. The slews of `pn_aoi22` therefore lie above the named state once the receiver is counted once, which is the side of the span that the tables are meant to be on. The recheck below judges them against the whole span.
 
@@ -289,7 +289,7 @@ The exit stage x5 is 6 to 12% slow when Y rises (7.1% and 6.0% at tt, 12.4% and 
 
 ### Input capacitance
 
-The capacitance of an injected input is one value for both edges: its gate and junction charge over the swing at a fast edge, with the cell's own injector held off. Counted with the injector's current, the value falls with slew and turns negative (DR16). For `pn_inv4` A it is 5.82 fF at tt and 5.65 fF at ss, most of it the gate of the four 0.65 um drivers. `signoff` measures the charge over swing with the injector on and gets 1.14 to 1.46 fF at tt and 0.68 to 2.55 fF at ss, so its capacitance item fails and stands on signoff/pending as 'tool:'. The recheck and the hand calculation below stand in. The figures below are from the Liberty of commit 049ec67 and from `signoff`'s arcs items of @SIGNOFF_RUN@.
+The capacitance of an injected input is one value for both edges: its gate and junction charge over the swing at a fast edge, with the cell's own injector held off. Counted with the injector's current, the value falls with slew and turns negative (DR16). For `pn_inv4` A it is 5.82 fF at tt and 5.65 fF at ss, most of it the gate of the four 0.65 um drivers. `signoff` measures the charge over swing with the injector on and gets 1.14 to 1.46 fF at tt and 0.68 to 2.55 fF at ss, so its capacitance item fails and stands on signoff/pending as 'tool:'. The recheck and the hand calculation below stand in. The figures below are from the Liberty of commit 049ec67 and from `signoff`'s arcs items of the `signoff run` in .ci/run on a fresh clone of commit 52152ff.
 
 | pin | tt | ss | signoff's charge over swing at ss |
 |---|---|---|---|
