@@ -171,8 +171,8 @@ test sizing-7.4 {a cell folder outside the project is refused} -body {
 } -returnCodes error -match glob -result {*must lie inside the project*}
 
 test sizing-7.6 {a library cell drawn at another width than the sweep chose fails} -body {
-    list [catch {snmdl::cell_sizing::drawn stack_w 1.2 1.2}] [catch {snmdl::cell_sizing::drawn stack_w 1.2 1.3} said] $said
-} -result {0 1 {the sweep chose stack_w 1.2 um, but the library cell is drawn with 1.3 um}}
+    list [catch {snmdl::sizing::drawn pn_aoi22 stack_w 1.2}] [catch {snmdl::sizing::drawn pn_aoi22 stack_w 1.3} said] $said
+} -result {0 1 {the sweep has stack_w 1.3 um for pn_aoi22, but the library cell is drawn with 1.2 um}}
 
 test sizing-7.7 {the pick reads the width under the key it is given, in either order} -body {
     set narrow [dict create width 1.2]

@@ -4,8 +4,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here sizing.tcl]
 
 namespace eval snmdl::cell_sizing {
-    variable root [file dirname [file dirname $::here]]
-
     # The swept option of each cell and its widths in um. The injector and
     # bias are the library's, so only the pull-down path moves.
     variable sweeps {
@@ -59,35 +57,16 @@ proc snmdl::cell_sizing::cells {cell width out} {
 
 # One Magic run builds every width under folder/NAME
 proc snmdl::cell_sizing::build {cell folder} {
-    variable root
-    set sweep [sweep $cell]
-    file mkdir $folder
-    set script [file join $folder build.tcl]
-    set fd [open $script w]
-    foreach width [dict get $sweep widths] {
-        puts $fd [join [cells $cell $width [file join $folder [name $cell $width]]] \n]
+    set lines {}
+    foreach width [dict get [sweep $cell] widths] {
+        lappend lines {*}[cells $cell $width [file join $folder [name $cell $width]]]
     }
-    puts $fd "exit 0"
-    close $fd
-    exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile snmdl.tcl "$2" < /dev/null} \
-        sh $root $script > [file join $folder build.log] 2>@1
+    snmdl::sizing::magic $folder $lines
 }
 
 # signoff extract of one width, which also runs the LVS match
 proc snmdl::cell_sizing::extract {cell width folder} {
-    variable root
-    set name [name $cell $width]
-    set out [file join $folder $name]
-    if {![string match $root/* [file normalize $folder]]} {
-        error "the variant folder $folder must lie inside the project, for signoff/study.toml"
-    }
-    set cells [concat $cell [support $cell]]
-    set relative [string range [file normalize $folder] [string length $root/] end]
-    exec sh -c {cd "$1" && shift && folder=$1 variant=$2 out=$3 && shift 3 && \
-        exec signoff extract signoff/study.toml -D folder="$folder" -D variant="$variant" \
-        "$@" --to "$out/extracted" --out "$out/signoff"} \
-        sh $root $relative $name $out {*}$cells > [file join $out extract.log] 2>@1
-    return [snmdl::sizing::found $out $cells]
+    return [snmdl::sizing::extract_cells $folder [name $cell $width] [concat $cell [support $cell]]]
 }
 
 # mdl_dc of one width at the sizing corners
@@ -197,17 +176,11 @@ proc snmdl::cell_sizing::main {cell folder page} {
                 $vl_mv $rail_gap_pct $vm_mv $margin_mv $ion_ua]
         }
     }
+    # the page is written either way, but a library cell that is not drawn
+    # at the chosen width fails the sweep
     snmdl::spice::write $page $text
-    drawn $option $chosen $library
+    snmdl::sizing::drawn $cell $option $chosen
     return $chosen
-}
-
-# The page is written either way, but a library cell that is not drawn at
-# the chosen width fails the sweep
-proc snmdl::cell_sizing::drawn {option chosen library} {
-    if {abs($chosen - $library) > 1e-9} {
-        error "the sweep chose $option $chosen um, but the library cell is drawn with $library um"
-    }
 }
 
 # tclsh tcl/bench/cell_sizing.tcl CELL FOLDER PAGE runs one cell's sweep,

@@ -41,13 +41,20 @@ proc snmdl::sizing::cells {variant out} {
 
 # One Magic run builds every variant under folder/NAME
 proc snmdl::sizing::build {variants folder} {
+    set lines {}
+    foreach variant $variants {
+        lappend lines {*}[cells $variant [file join $folder [name $variant]]]
+    }
+    magic $folder $lines
+}
+
+# One Magic run of the given generator lines, from folder/build.tcl
+proc snmdl::sizing::magic {folder lines} {
     variable root
     file mkdir $folder
     set script [file join $folder build.tcl]
     set fd [open $script w]
-    foreach variant $variants {
-        puts $fd [join [cells $variant [file join $folder [name $variant]]] \n]
-    }
+    puts $fd [join $lines \n]
     puts $fd "exit 0"
     close $fd
     exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile snmdl.tcl "$2" < /dev/null} \
@@ -56,9 +63,13 @@ proc snmdl::sizing::build {variants folder} {
 
 # signoff extract of one variant, which also runs the LVS match
 proc snmdl::sizing::extract {variant folder} {
-    variable root
     variable extracted
-    set name [name $variant]
+    return [extract_cells $folder [name $variant] $extracted]
+}
+
+# signoff extract of the given cells of folder/NAME; returns their netlists
+proc snmdl::sizing::extract_cells {folder name cells} {
+    variable root
     set out [file join $folder $name]
     if {![string match $root/* [file normalize $folder]]} {
         error "the variant folder $folder must lie inside the project, for signoff/study.toml"
@@ -67,8 +78,8 @@ proc snmdl::sizing::extract {variant folder} {
     exec sh -c {cd "$1" && shift && folder=$1 variant=$2 out=$3 && shift 3 && \
         exec signoff extract signoff/study.toml -D folder="$folder" -D variant="$variant" \
         "$@" --to "$out/extracted" --out "$out/signoff"} \
-        sh $root $relative $name $out {*}$extracted > [file join $out extract.log] 2>@1
-    return [netlists $variant $folder]
+        sh $root $relative $name $out {*}$cells > [file join $out extract.log] 2>@1
+    return [found $out $cells]
 }
 
 # The extracted netlists of a variant
