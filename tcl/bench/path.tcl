@@ -821,9 +821,9 @@ proc snmdl::path::report {rows exits} {
 }
 
 # Print the stage table, its worst row and every stage that misses. The
-# stages do not count in the exit code: Liberty treats the 20% to 80%
-# time of a rising MDL node as a straight ramp while the node is fast
-# below 50% and slow above it, and the errors partly cancel along a path.
+# stages do not count in the exit code, because the limit is set for a
+# whole path; tests/path.test holds each stage to it as well, and their
+# misses are listed there with their causes.
 proc snmdl::path::stage_report {rows} {
     variable limit
     puts [stage_table $rows]
