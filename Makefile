@@ -10,7 +10,7 @@ ifeq ($(strip $(CELLS)),)
 $(error tclsh tcl/library.tcl names gave no cells)
 endif
 
-.PHONY: setup cells views char recheck path decks drc lvs pex test ci review compare sizing sizing_cells clean
+.PHONY: setup cells views char recheck path decks drc lvs pex test ci review compare sizing sizing_cells bias clean
 
 # Magic's -T looks in the working folder only, so link the kit's tech
 # file and the files it includes here (git ignores them).
@@ -102,6 +102,13 @@ sizing_cells: setup
 	sized=$$(tclsh tcl/bench/cell_sizing.tcl cells) && test -n "$$sized" && \
 	for cell in $$sized; do \
 		tclsh tcl/bench/cell_sizing.tcl $$cell build/cell_sizing/$$cell doc/sizing_$$cell.md || exit 1; done
+
+# the VBN mirror of inj_bias over eight corners, MND and the nn_buf
+# injector sized on the hand CDL, into doc/bias.md
+bias: cells
+	signoff extract signoff/snmdl.toml inj_bias nn_buf pn_inv4 --to build/bias/extracted --out build/bias/signoff
+	rm -rf build/bias/run
+	tclsh tcl/bench/bias.tcl build/bias/extracted build/bias/run doc/bias.md
 
 clean:
 	rm -rf build

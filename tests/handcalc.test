@@ -83,7 +83,7 @@ foreach {hand expected} {0.76 1 0.74 0 1.24 1 1.26 0} {
 set out [file join $root build test handcalc]
 file delete -force $out
 test handcalc-6.1 {hand V_L and I_on of pn_inv4 lie within 25% of mdl_dc at tt} -body {
-    exec signoff extract [file join $root signoff snmdl.toml] pn_inv4 inj_bias pn_inv1 -j 1 \
+    exec signoff extract [file join $root signoff snmdl.toml] pn_inv4 inj_bias pn_inv1 nn_buf -j 1 \
         --to [file join $out extracted] --out [file join $out signoff]
     set figures [snmdl::handcalc::compare [file join $out run] tt [file join $out extracted]]
     list [snmdl::handcalc::agrees [dict get $figures hand_vl_mv] [dict get $figures sim_vl_mv]] \
@@ -180,7 +180,7 @@ test handcalc-11.5 {a garbled leakage fails} -body {
 } -returnCodes error -match glob -result {leakage of pn_inv4 when !A is not a positive number*}
 
 test handcalc-12.1 {hand input capacitance and leakage of pn_inv4 lie within tolerance of lib/snmdl_tt.lib} -body {
-    exec signoff extract [file join $root signoff snmdl.toml] pn_inv4 inj_bias pn_inv1 -j 1 \
+    exec signoff extract [file join $root signoff snmdl.toml] pn_inv4 inj_bias pn_inv1 nn_buf -j 1 \
         --to [file join $out extracted] --out [file join $out signoff]
     set hand [snmdl::handcalc::hand [file join $out liberty] tt [file join $out extracted]]
     set figures [snmdl::handcalc::against_liberty $hand tt [file join $out extracted] \

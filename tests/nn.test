@@ -64,8 +64,8 @@ foreach {options name} {
     {-drains 3}                             nn_buf_d3
     {-driver_w 0.6}                         nn_buf_w0p6
     {-driver_l 0.3}                         nn_buf_l0p3
-    {-injector_w 0.6}                       nn_buf_i0p6x0p13
-    {-injector_l 0.5}                       nn_buf_i0p3x0p5
+    {-injector_w 0.6}                       nn_buf_i0p6x0p2
+    {-injector_l 0.5}                       nn_buf_i2p04x0p5
     {-drains 8 -driver_w 4 -driver_l 0.3 -injector_w 4 -injector_l 1.0} nn_buf_d8_w4_l0p3_i4x1
     {-drains 3 -name nn_fast}               nn_fast
 } {
@@ -77,7 +77,7 @@ foreach {options name} {
 # views
 test nn-4.1 {buf_views of the library cell} -body {
     snmdl::nn::buf_views [params]
-} -result {ports {A nin VBN bias Y0 nout Y1 nout VDD power VSS ground} functions {Y0 !A Y1 !A} weakest {A 1} injector_w 0.3 injector_l 0.13 driver_w 0.65 driver_l 0.13}
+} -result {ports {A nin VBN bias Y0 nout Y1 nout VDD power VSS ground} functions {Y0 !A Y1 !A} weakest {A 1} injector_w 2.04 injector_l 0.2 driver_w 0.65 driver_l 0.13}
 
 test nn-4.2 {buf_views passes the given widths, one output a drain} -body {
     set views [snmdl::nn::buf_views [params -drains 3 -driver_w 1.2 -driver_l 0.2 -injector_w 0.6 -injector_l 0.5]]

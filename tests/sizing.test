@@ -25,14 +25,15 @@ test sizing-1.2 {a variant is built with a pn_inv1 load of its own injector and 
 } -result [join {
     {snmdl::cell pn_inv -drains 4 -name pn_inv4 -driver_w 0.55 -injector_w 0.5 -injector_l 0.13 -out out}
     {snmdl::cell pn_inv -drains 1 -name pn_inv1 -driver_w 0.55 -injector_w 0.5 -injector_l 0.13 -out out}
-    {snmdl::cell inj_bias -injector_w 0.5 -injector_l 0.13 -resistor_l 6.0 -out out}} \n]
+    {snmdl::cell inj_bias -injector_w 0.5 -injector_l 0.13 -resistor_l 6.0 -out out}
+    {snmdl::cell nn_buf -name nn_buf -out out}} \n]
 
 # a variant folder with only some of its netlists
 set scratch [file join $root build test sizing]
 file delete -force $scratch
 set partial [file join $scratch [snmdl::sizing::name [variant 0.6]] extracted]
 file mkdir $partial
-foreach cell {pn_inv4 inj_bias} {
+foreach cell {pn_inv4 inj_bias nn_buf} {
     close [open [file join $partial $cell.spice] w]
 }
 
@@ -40,10 +41,10 @@ test sizing-1.3 {a variant without its extracted load fails} -body {
     snmdl::sizing::netlists [variant 0.6] $scratch
 } -returnCodes error -match glob -result {no extracted pn_inv1: */d0p6_i1_l0p25_r3p75/extracted/pn_inv1.spice is missing}
 
-test sizing-1.4 {the netlists of a variant are the cell, its load and the bias} -body {
+test sizing-1.4 {the netlists of a variant are the cell, its load, the bias and the NMOS injector's cell} -body {
     close [open [file join $partial pn_inv1.spice] w]
     lmap path [snmdl::sizing::netlists [variant 0.6] $scratch] {file tail $path}
-} -result {pn_inv4.spice pn_inv1.spice inj_bias.spice}
+} -result {pn_inv4.spice pn_inv1.spice inj_bias.spice nn_buf.spice}
 
 test sizing-1.5 {a variant folder that was never extracted fails} -body {
     snmdl::sizing::netlists [variant 0.7] $scratch

@@ -205,12 +205,12 @@ proc snmdl::handcalc::agrees {hand simulated {tolerance ""}} {
     return [expr {$ratio >= 1.0 - $tolerance && $ratio <= 1.0 + $tolerance}]
 }
 
-# The hand figures of one corner on the netlists of pn_inv4 and inj_bias
-# in folder: the fits, VBP as benches/inj_bias.sp gives it, V_L and the
-# current of one drain
+# The hand figures of one corner on the netlists of pn_inv4, inj_bias and
+# nn_buf in folder: the fits, VBP as benches/inj_bias.sp gives it, V_L and
+# the current of one drain
 proc snmdl::handcalc::hand {run corner folder} {
     variable here
-    set netlists [list [file join $folder pn_inv4.spice] [file join $folder inj_bias.spice]]
+    set netlists [lmap cell {pn_inv4 inj_bias nn_buf} {file join $folder $cell.spice}]
     set bias [snmdl::spice::bench [file join $run bias] [file join $here .. .. benches inj_bias.sp] \
         $corner $netlists {vbp_v}]
     set fits [fits $run $corner [lindex $netlists 0]]

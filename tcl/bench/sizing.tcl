@@ -9,7 +9,7 @@ namespace eval snmdl::sizing {
     variable root [file dirname [file dirname $::here]]
     variable corners {tt ss sf_hot}
     # the extracted cells of a variant, in the order of its netlists
-    variable extracted {pn_inv4 pn_inv1 inj_bias}
+    variable extracted {pn_inv4 pn_inv1 inj_bias nn_buf}
     # the rail gap rule of the specification, in % of VDD
     variable rail_gap_max 10.0
 }
@@ -24,9 +24,9 @@ proc snmdl::sizing::name {variant} {
 }
 
 # The cells of one variant: pn_inv4, the pn_inv1 that loads it in mdl_dc
-# with the same injector and driver, and inj_bias built for that injector.
-# They take the library's cell names, so the benches instantiate them
-# unchanged.
+# with the same injector and driver, inj_bias built for that injector, and
+# the library's nn_buf, whose injector benches/inj_bias.sp reads. They take
+# the library's cell names, so the benches instantiate them unchanged.
 proc snmdl::sizing::cells {variant out} {
     set sizes [list -driver_w [dict get $variant driver_w] \
         -injector_w [dict get $variant injector_w] -injector_l [dict get $variant injector_l]]
@@ -36,7 +36,8 @@ proc snmdl::sizing::cells {variant out} {
         [list snmdl::cell inj_bias \
             -injector_w [dict get $variant injector_w] \
             -injector_l [dict get $variant injector_l] \
-            -resistor_l [dict get $variant resistor_l] -out $out]]
+            -resistor_l [dict get $variant resistor_l] -out $out] \
+        [list snmdl::cell nn_buf {*}[snmdl::library::entry nn_buf options] -name nn_buf -out $out]]
 }
 
 # One Magic run builds every variant under folder/NAME

@@ -2,6 +2,15 @@
 
 namespace eval snmdl::bias {
     namespace import ::snmdl::draw::*
+
+    # The NMOS diode MND that gives VBN: separate Activ fingers as narrow
+    # as those of the nn_buf injector, so that the two track over the
+    # corners, and wide and long enough in all that its gate needs little
+    # drive and the mirror device above it stays saturated (make bias,
+    # doc/bias.md)
+    variable diode_n_fingers 4
+    variable diode_n_finger_w 0.6
+    variable diode_n_l 0.2
 }
 
 # The unit injector that the cell mirrors, and the reference resistor (um)
@@ -113,33 +122,49 @@ proc snmdl::bias::inj_draw {params} {
     rect metal1 [expr {$cp_x1 + 0.05}] 2.10 [expr {$cp_x2 + 0.31}] 2.36
     rect metal1 [expr {$cp_x2 + 0.05}] 2.10 [expr {$cp_x2 + 0.31}] 3.78
 
-    # NMOS diode for VBN under the mirror, gate contact to its right
+    # NMOS diode for VBN under the mirror and the PMOS capacitor: fingers
+    # side by side under one gate, its contact to their right, the drain
+    # row up to the mirror through a riser
+    variable diode_n_fingers
+    variable diode_n_finger_w
+    variable diode_n_l
     set mnd_x1 [expr {$mpm_x1 + 0.10}]
-    set mnd_x2 [expr {$mnd_x1 + 0.3}]
-    device nmos $mnd_x1 $mnd_x2 0.37 0.75 0.88 1.24 0.52 1.08
+    set mnd_gate [expr {0.75 + $diode_n_l}]
+    set drain_cut [expr {$mnd_gate + 0.20}]
+    set finger_x $mnd_x1
+    for {set k 0} {$k < $diode_n_fingers} {incr k} {
+        set mnd_x2 [expr {$finger_x + $diode_n_finger_w}]
+        device nmos $finger_x $mnd_x2 0.37 0.75 $mnd_gate [expr {$mnd_gate + 0.36}] 0.52 $drain_cut
+        set finger_x [expr {$mnd_x2 + 0.24}]
+    }
+    rect poly $mnd_x1 0.75 $mnd_x2 $mnd_gate
     set vbn_pad [expr {$mnd_x2 + 0.20}]
     rect poly $vbn_pad 0.665 [expr {$vbn_pad + 0.30}] 0.965
     cut pc [expr {$vbn_pad + 0.15}] 0.815
     rect metal1 [expr {$mnd_x1 + 0.02}] 0 [expr {$mnd_x2 - 0.02}] 0.65
-    rect metal1 [expr {$mnd_x1}] 0.95 [expr {$vbn_pad + 0.31}] 1.21
-    rect metal1 [expr {$vbn_pad - 0.01}] 0.70 [expr {$vbn_pad + 0.31}] 1.21
-    rect metal1 $mnd_x1 0.95 $mnd_x2 2.38
+    set drain_y1 [expr {$drain_cut - 0.13}]
+    set drain_y2 [expr {$drain_cut + 0.13}]
+    rect metal1 [expr {$mnd_x1}] $drain_y1 [expr {$vbn_pad + 0.31}] $drain_y2
+    rect metal1 [expr {$vbn_pad - 0.01}] 0.70 [expr {$vbn_pad + 0.31}] $drain_y2
+    set riser_x2 [expr {$mnd_x1 + 0.30}]
+    rect metal1 $mnd_x1 $drain_y1 $riser_x2 2.38
     rect metal1 [expr {$mpm_x1 + 0.05}] 2.12 [expr {$mpm_x2 - 0.05}] 2.38
 
     # NMOS capacitor on VBN under the resistor, its gate joins the diode's
     device nmos $cn_x1 $cn_x2 0.37 0.71 1.03 1.37 0.52 1.22
     rect poly [expr {$cn_x1 - 0.18}] 0.71 [expr {$cn_x2 + 0.18}] 1.03
-    rect poly [expr {$cn_x2 + 0.18}] 0.75 $mnd_x1 0.88
-    rect poly $mnd_x2 0.75 $vbn_pad 0.88
+    rect poly [expr {$cn_x2 + 0.18}] 0.75 $mnd_x1 $mnd_gate
+    rect poly $mnd_x2 0.75 $vbn_pad $mnd_gate
     rect metal1 [expr {$cn_x1 + 0.05}] 0 [expr {$cn_x2 - 0.05}] 0.65
     rect metal1 [expr {$vss_x - 0.13}] 1.09 [expr {$cn_x2 - 0.05}] 1.35
 
     set site [dict get [snmdl::template::values] site_width]
-    set width [expr {ceil(($cp_x2 + 0.31 + 0.15) / $site - 1e-6) * $site}]
+    set right [expr {max($cp_x2 + 0.31, $vbn_pad + 0.31)}]
+    set width [expr {ceil(($right + 0.15) / $site - 1e-6) * $site}]
     snmdl::draw::row_frame $width
 
     snmdl::draw::pin VBP 1 [expr {$p + 0.02}] 2.12 [expr {$p + 0.28}] 2.78 output signal
-    snmdl::draw::pin VBN 2 $mnd_x1 1.21 $mnd_x2 2.12 output signal
+    snmdl::draw::pin VBN 2 $mnd_x1 $drain_y2 $riser_x2 2.12 output signal
     snmdl::draw::rail_pins 3 $width
     return $width
 }
@@ -153,5 +178,7 @@ proc snmdl::bias::inj_views {params} {
         functions {VBP 0 VBN 1} weakest {} \
         resistor_w [dict get $params resistor_w] resistor_l [dict get $params resistor_l] \
         diode_w [expr {2.0 * $wp}] mirror_w [expr {double($wp)}] \
-        injector_l [expr {double([dict get $params injector_l])}] cap_w $cap_w]
+        injector_l [expr {double([dict get $params injector_l])}] cap_w $cap_w \
+        diode_n_w [expr {$snmdl::bias::diode_n_fingers * $snmdl::bias::diode_n_finger_w}] \
+        diode_n_l $snmdl::bias::diode_n_l diode_n_fingers $snmdl::bias::diode_n_fingers]
 }

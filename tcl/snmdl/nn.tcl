@@ -4,11 +4,12 @@ namespace eval snmdl::nn {
     namespace import ::snmdl::draw::*
 }
 
-# Channel sizes in um. The injector has the size of the NMOS diode MND in
-# inj_bias, which mirrors the unit current; at V_DS = VDD it carries less
-# than the PMOS unit injector (46.8 against 58.1 uA at tt).
+# Channel sizes in um. The injector has the length of the NMOS diode MND
+# in inj_bias and fingers about as narrow, but less width in all, because
+# at V_DS = VDD it carries more than MND at VBN. 2.04 um puts its current
+# within a few % of the PMOS unit current (make bias, doc/bias.md).
 proc snmdl::nn::buf_defaults {} {
-    return {drains 2 driver_w 0.65 driver_l 0.13 injector_w 0.3 injector_l 0.13 name ""}
+    return {drains 2 driver_w 0.65 driver_l 0.13 injector_w 2.04 injector_l 0.2 name ""}
 }
 
 proc snmdl::nn::buf_name {params} {
