@@ -8,10 +8,11 @@ filed later from a reading of the plan and the specification, each run
 here as one schematic simulation at tt (``make review``). DR15 came up
 while the first cells were built and changed how implants are drawn.
 DR16 to DR19 restate the review of the next steps in the same document
-(its section Review of the next steps), and DR27, DR30 and DR32 the
-faults of its section Third turn that the unit receiver mends. DR20 to
-DR26 (the CML family) and DR28, DR29, DR31 and DR33 belong to parts not
-taken up yet and have no row here.
+(its section Review of the next steps), DR27, DR30 and DR32 the
+faults of its section Third turn that the unit receiver mends, and DR28
+the fault of the same section in the VBN mirror of ``inj_bias``. DR20 to
+DR26 (the CML family) and DR29, DR31 and DR33 belong to parts not taken
+up yet and have no row here.
 Each row gives the failing case, how bad it is, what was done, and the
 test or run that covers it. Where the covering part is not built yet, the
 row names its row on signoff/pending.
@@ -239,6 +240,24 @@ row names its row on signoff/pending.
        are now 0.6 to 9.4% fast against 10 to 20% before, with its path
        and stage tests path-6.3 to path-6.6 listed as misses
        (``plan:char:path``)
+   * - DR28
+     - The NMOS diode MND of ``inj_bias`` (0.3/0.13 um) needed 0.85 to
+       0.94 V of gate drive, so the PMOS mirror device MPM had 0.23 to
+       0.38 V across it and ran in triode, and the NMOS injector carried
+       46.8 against 58.1 uA at tt and 27.4 against 37.9 uA at ss. Nothing
+       printed or gated it.
+     - medium
+     - MND is four separate fingers of 0.6/0.2 um, as narrow as the
+       ``nn_buf`` injector's, so that the two track over the corners, and
+       the ``nn_buf`` injector is 2.04/0.2 um in three fingers. The bench
+       prints the NMOS unit current (``unit_current_n_ua``) and its share
+       of the PMOS one (``unit_current_n_pct``).
+     - the row ``inj_bias_nmos_current`` of signoff/snmdl.toml (90 to
+       110% at tt and ss, 99.4% at both in CI); ``make bias`` at commit
+       COMMIT (doc/bias.md: 96.5 to 100.6% of the PMOS current at tt, ss,
+       sf_hot, ff_cold and fs_cold and 92.4 to 102.6% at ff_hot, ss_cold
+       and sf_cold, MPM saturated by at least 43 mV at all eight);
+       tests/mirror.test (the judgement and the picks of the study)
    * - DR30
      - The grid started at the capacitance of ``pn_inv4`` A, but
        ``pn_aoi22``'s inputs hold 3.39 to 3.92 fF, so a net into them lay

@@ -443,7 +443,7 @@ proc snmdl::bias_study::main {extracted folder page} {
     append text "The margin is V_SD less PSP's saturation voltage vdss of MPM, read from a copy of MPM at the operating point, so MPM is saturated while it is positive. "
     append text "The gated corners are $gated, where the NMOS current must lie within ${tolerance_pct}% of the PMOS one and the margin must be positive. "
     append text "ff_hot is ff at 1.32 V and 125 C, ss_cold and sf_cold are ss and sf at 1.08 V and -40 C; they are printed and gate nothing. "
-    append text "The MND tables run the hand CDL with MND and the nn_buf injector as separate fingers of $finger um, as inj_bias draws MND, because a finger that narrow carries 12% less current at tt than its share of one wide device, and more at the cold slow corners. "
+    append text "The MND tables run the hand CDL with MND and the nn_buf injector as separate fingers of $finger um, as inj_bias draws MND, because a narrow finger carries less current than its share of one wide device, by an amount that moves with the corner. "
     append text "The injector table runs nn_buf variants drawn by the generator and extracted, the last table the extracted library cells.\n\n"
 
     append text "## MND length\n\nMND and the nn_buf injector as $length_count fingers of $finger um, at the gated corners:\n\n"

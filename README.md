@@ -36,12 +36,13 @@ magic -dnull -noconsole -T ihp-sg13g2 -rcfile snmdl.tcl
 
 A new cell of an existing family is one line in tcl/library.tcl and its hand-written CDL in cells/, beside its entries in the sign-off configurations; doc/design.md (The cell list) says what a new family and the studies take.
 
-Four studies run outside CI:
+Five studies run outside CI:
 
 ```
 make compare       # pn_inv1, pn_inv4, nn_buf and pn_aoi22 against kit cells in the chain bench, doc/comparison.md
 make sizing        # the pn_inv4 sizing sweep on extracted variants, doc/sizing.md
 make sizing_cells  # the pn_inv1, nn_buf and pn_aoi22 sweeps, doc/sizing_CELL.md
+make bias          # the VBN mirror of inj_bias at eight corners, MND and the nn_buf injector sized, doc/bias.md
 make path          # a flip-flop to flip-flop MDL path in OpenSTA against ngspice, the tables of doc/design.md (Characterisation)
 ```
 

@@ -39,15 +39,27 @@ The cell is 5.76 um (12 sites) by 3.78 um. Each driver drain is 0.65/0.13 um, so
 
 ## inj_bias
 
-`inj_bias` sets VBP and VBN for one row region of MDL cells. An rppd resistor (0.5 by 3.75 um) pulls a reference current through a diode-connected PMOS of 2.0/0.25 um, twice a unit injector at the injector's length, so a unit injector carries about half the reference. A 1.0/0.25 um PMOS on VBP, one unit injector, mirrors the unit current into a diode-connected NMOS (0.3/0.13 um) for VBN. VBP carries a PMOS capacitor to VDD (2.0/0.55 um) and VBN an NMOS capacitor to VSS (5.45/0.32 um under the resistor), so both start at their off level (VBP at VDD, VBN at ground) and keep injectors off until the reference settles. The generator takes `-injector_w`, `-injector_l` and `-resistor_l`, so the mirror follows the injector it serves.
+`inj_bias` sets VBP and VBN for one row region of MDL cells. An rppd resistor (0.5 by 3.75 um) pulls a reference current through a diode-connected PMOS of 2.0/0.25 um, twice a unit injector at the injector's length, so a unit injector carries about half the reference. A 1.0/0.25 um PMOS on VBP (MPM), one unit injector, mirrors the unit current into a diode-connected NMOS (MND) for VBN, drawn as four separate fingers of 0.6/0.2 um. VBP carries a PMOS capacitor to VDD (2.0/0.55 um) and VBN an NMOS capacitor to VSS (5.45/0.32 um under the resistor), so both start at their off level (VBP at VDD, VBN at ground) and keep injectors off until the reference settles. The generator takes `-injector_w`, `-injector_l` and `-resistor_l`, so the mirror follows the injector it serves.
 
-The resistor lies along x in the PMOS strip, inside the NWell, so its third terminal is VDD. The cell is 12.0 um (25 sites) wide. `signoff`'s lvs does not compare resistor bodies, so tests/bias.test reads the drawn rppd body from the GDS, as the kit's LVS deck finds it, and compares its width and length with cells/inj_bias.cdl.
+MND is sized so that MPM stays saturated. MPM's gate drive is that of a unit injector, about 0.59 V above threshold at tt, so PSP puts its saturation voltage at 0.47 V (0.50 V at sf_hot), and VBN must stay about that far below VDD. The first MND, a single 0.3/0.13 um device, needed 0.85 to 0.94 V of gate drive and left MPM 0.23 to 0.38 V, so MPM ran in triode and the NMOS injector carried 46.8 against 58.1 uA at tt and 27.4 against 37.9 uA at ss (DR28). The drain voltages of the two injectors were not the cause, as these notes once said: with MPM saturated the NMOS injector carries more than MND, because it sits at VDD and MND at VBN. MND's fingers are as narrow as those of the `nn_buf` injector, because a narrow finger carries less current than its share of one wide device, by an amount that moves with the corner. Three 0.6/0.2 um fingers against one 1.8/0.2 um device at V_GS = 0.57 V and V_DS = 1.2 V carried 12% less at tt, 14% less in the ss models at 125 C and 24% less in the ss models at -40 C (one operating-point run, not kept as a script). A first MND drawn as one 2.0/0.2 um strip, against a folded 1.8/0.2 um injector, gave 85.7 to 94.6% of the unit current over the five gated corners and 75.7% at ss_cold (one run of `make bias` on the working tree before commit 7c42b2d). `make bias` (tcl/bench/bias.tcl, doc/bias.md) sizes MND on the hand CDL at eight corners. At L = 0.13 um four fingers leave MPM 7 mV short of saturation at the worst gated corner, while at 0.2 um, where the same width needs less gate drive, four fingers are the fewest whose saturation margin (V_SD less PSP's vdss) stays positive at every corner and, over 30 mismatch samples at sf_hot, at the mean less three standard deviations. The generator draws MND at that size whatever `-injector_w` and `-injector_l` are, which plan:generator:bias_length names.
 
-The bench benches/inj_bias.sp reads the unit current as the current into a `pn_inv4` input held at ground, with the bias fed by a 1 ns supply ramp. On the extracted netlists (`make sizing`, doc/sizing.md) it gives 58.1 uA at tt, 37.9 uA at ss, 49.7 uA at sf_hot and 87.6 uA at ff_cold (ff, 1.32 V, -40 C), inside the locked 20 to 100 uA window with about 12% to spare at the fast corner. The unit current depends only weakly on the resistor, because most of the supply drops across the diode: 3.25 um gave 61.3 uA at tt and 92.9 uA at ff_cold, 4.0 um gave 56.6 and 85.2 uA (one run of benches/inj_bias.sp on extracted variants with tcl/bench/spice.tcl, not kept as a script).
+The resistor lies along x in the PMOS strip, inside the NWell, so its third terminal is VDD. MND's fingers lie side by side under one gate in the NMOS half, below MPM and the PMOS capacitor, and a Metal1 riser joins their drain row to MPM's drain. The cell is 12.0 um (25 sites) wide. `signoff`'s lvs does not compare resistor bodies, so tests/bias.test reads the drawn rppd body from the GDS, as the kit's LVS deck finds it, and compares its width and length with cells/inj_bias.cdl.
+
+The bench benches/inj_bias.sp reads the unit current as the current into a `pn_inv4` input held at ground, and the NMOS unit current (unit_current_n_ua) as the current that an `nn_buf` input held at VDD draws, with the bias fed by a 1 ns supply ramp. It prints the NMOS current in % of the PMOS one as unit_current_n_pct, which the row inj_bias_nmos_current of signoff/snmdl.toml holds within 90 to 110% at tt and ss, and its settling time is the later of the two currents. `make bias` at commit 7c42b2d gave, on the extracted cells:
+
+| corner | PMOS unit current (uA) | NMOS unit current (uA) | NMOS/PMOS (%) | VBN (V) | V_SD of MPM less vdss (mV) |
+|---|---|---|---|---|---|
+| tt | 58.1 | 57.8 | 99.4 | 0.569 | 161 |
+| ss | 37.9 | 37.6 | 99.4 | 0.543 | 85 |
+| sf_hot | 49.7 | 48.0 | 96.5 | 0.541 | 43 |
+| ff_cold | 87.6 | 87.2 | 99.5 | 0.578 | 236 |
+| fs_cold | 72.3 | 72.7 | 100.6 | 0.588 | 264 |
+
+At ff_hot, ss_cold and sf_cold (ff at 1.32 V and 125 C, ss and sf at 1.08 V and -40 C), which gate nothing, the NMOS current is 102.6, 94.4 and 92.4% of the PMOS one and MPM stays saturated by at least 68 mV. A hand figure checks the saturation voltage at tt: the square law's V_SG - |V_T| is 617 mV with V_T fitted to the extracted injector, against PSP's 470 mV, which velocity saturation brings lower. On the extracted netlists (`make sizing`, doc/sizing.md) it gives 58.1 uA at tt, 37.9 uA at ss, 49.7 uA at sf_hot and 87.6 uA at ff_cold (ff, 1.32 V, -40 C), inside the locked 20 to 100 uA window with about 12% to spare at the fast corner. The unit current depends only weakly on the resistor, because most of the supply drops across the diode: 3.25 um gave 61.3 uA at tt and 92.9 uA at ff_cold, 4.0 um gave 56.6 and 85.2 uA (one run of benches/inj_bias.sp on extracted variants with tcl/bench/spice.tcl, not kept as a script).
 
 ## nn_buf
 
-`nn_buf` is the NN stage, the way from an NP output to PN inputs. Everything sits in the NMOS half of the row. The injector on A is an NMOS of 0.3/0.13 um with its gate on VBN, the size of the NMOS diode in `inj_bias` that mirrors the unit current. With A held at VDD it carries 46.8 uA at tt (from the Liberty leakage), less than the 58.1 uA of the PMOS unit injector, because the diode sits at a lower drain voltage. It stands at the left with a vertical gate, its source column on VSS and its drain column up to the A bar. The driver is the same multidrain driver as in `pn_inv4` (snmdl::draw::multidrain, shared by both families), here with two drains of 0.65/0.13 um. The NWell half holds only the template's well and tie.
+`nn_buf` is the NN stage, the way from an NP output to PN inputs. Everything sits in the NMOS half of the row. The injector on A is an NMOS of 2.04/0.2 um with its gate on VBN, drawn as three fingers of 0.68 um, close to the 0.6 um fingers of MND in `inj_bias`. It is narrower in all than MND's 2.4 um, because at V_DS = VDD it carries more than MND at VBN. `make bias` swept drawn and extracted variants from 1.86 to 2.22 um and took the width whose current over tt, ss, sf_hot, ff_cold and fs_cold is centred nearest the PMOS unit current: 96.5 to 100.6% of it (57.8 uA at tt). It stands at the left with vertical gates, its source columns on VSS and its drain columns up to the A bar. The driver is the same multidrain driver as in `pn_inv4` (snmdl::draw::multidrain, shared by both families), here with two drains of 0.65/0.13 um. The NWell half holds only the template's well and tie.
 
 | port | kind | pin |
 |---|---|---|
@@ -56,7 +68,7 @@ The bench benches/inj_bias.sp reads the unit current as the current into a `pn_i
 | Y0, Y1 | `nout` open drains | vertical Metal1 strips, one a drain |
 | VDD, VSS | supply | the rails |
 
-The cell is 3.36 um (7 sites) wide. `snmdl::cell nn_buf` takes `-drains` (1 to 8), `-driver_w`, `-driver_l`, `-injector_w` and `-injector_l`. An injector is folded into fingers of at most 0.79 um, which keeps its gate bar and contacts under the NWell. Its unit load is a PN input, so the fixture and mdl_dc put a `pn_inv1` input on each drain.
+The cell is 4.80 um (10 sites) wide. The injector that DR28 needs took it from 3.36 um (12.70 um2) to 4.80 um (18.14 um2), and its drains put 1.5 fF more on A (4.41 against 2.89 fF at tt). `snmdl::cell nn_buf` takes `-drains` (1 to 8), `-driver_w`, `-driver_l`, `-injector_w` and `-injector_l`. An injector is folded into fingers of at most 0.79 um, which keeps its gate bar and contacts under the NWell. Its unit load is a PN input, so the fixture and mdl_dc put a `pn_inv1` input on each drain.
 
 ## pn_aoi22
 
@@ -110,13 +122,13 @@ Over its 30 samples at sf_hot the rail gap reached 9.24% at most (mean 8.81%, st
 
 ### pn_inv1, nn_buf and pn_aoi22
 
-`make sizing_cells` (tcl/bench/cell_sizing.tcl) sweeps the pull-down width of the other MDL cells with the library's injector and bias. Each variant is built under the library cell's name beside the library's `inj_bias` and the library's `pn_inv1`, which is the unit load and the load stage. `pn_inv1` is its own unit load, so a `pn_inv1` variant is built alone with `inj_bias` and loads itself. The variants are extracted with `signoff extract signoff/study.toml` and run through their mdl_dc rows at tt, ss and sf_hot. The guard is found for each cell as it was for `pn_inv4`, from 30 mismatch samples at sf_hot of the narrowest width that meets 10% without one, and the pick is the narrowest width within the guarded bound. doc/sizing_pn_inv1.md, doc/sizing_nn_buf.md and doc/sizing_pn_aoi22.md hold the sweeps, and the table below comes from `make sizing_cells` at commit be415b1.
+`make sizing_cells` (tcl/bench/cell_sizing.tcl) sweeps the pull-down width of the other MDL cells with the library's injector and bias. Each variant is built under the library cell's name beside the library's `inj_bias` and the library's `pn_inv1`, which is the unit load and the load stage. `pn_inv1` is its own unit load, so a `pn_inv1` variant is built alone with `inj_bias` and loads itself. The variants are extracted with `signoff extract signoff/study.toml` and run through their mdl_dc rows at tt, ss and sf_hot. The guard is found for each cell as it was for `pn_inv4`, from 30 mismatch samples at sf_hot of the narrowest width that meets 10% without one, and the pick is the narrowest width within the guarded bound. doc/sizing_pn_inv1.md, doc/sizing_nn_buf.md and doc/sizing_pn_aoi22.md hold the sweeps, and the table below comes from `make sizing_cells` at commit 7c42b2d, after MND of `inj_bias` became four fingers (DR28). The nominal figures are those of commit be415b1. The mismatch samples drew other values once `inj_bias` had other devices, so the guarded bounds moved by up to 0.3 points, and every cell kept its width.
 
 | cell | swept | chosen | guarded bound | rail gap tt / ss / sf_hot | margin tt / ss / sf_hot | I_on tt | mean + 3 sigma at sf_hot |
 |---|---|---|---|---|---|---|---|
-| `pn_inv1` | driver, 0.50 to 0.80 um | 0.65 um | 8.93% | 5.75 / 6.64 / 8.50% | 710 / 666 / 652 mV | 57.8 uA | 9.46% |
-| `nn_buf` | driver, 0.50 to 0.80 um a drain | 0.65 um | 9.02% | 5.75 / 6.64 / 8.50% | 710 / 666 / 652 mV | 116 uA | 9.30% |
-| `pn_aoi22` | each stacked device, 1.1 to 1.8 um | 1.20 um | 9.25% | 6.24 / 7.20 / 9.18% | 704 / 660 / 644 mV | 57.8 uA | 9.92% |
+| `pn_inv1` | driver, 0.50 to 0.80 um | 0.65 um | 8.66% | 5.75 / 6.64 / 8.50% | 710 / 666 / 652 mV | 57.8 uA | 9.72% |
+| `nn_buf` | driver, 0.50 to 0.80 um a drain | 0.65 um | 8.87% | 5.75 / 6.64 / 8.50% | 710 / 666 / 652 mV | 116 uA | 9.66% |
+| `pn_aoi22` | each stacked device, 1.1 to 1.8 um | 1.20 um | 9.44% | 6.24 / 7.20 / 9.18% | 704 / 660 / 644 mV | 57.8 uA | 9.72% |
 
 `pn_inv1` gives the V_L, rail gaps and margins of `pn_inv4` to every printed digit, because each drain of either cell meets one load injector and both sweeps take V_M from a `pn_inv1` with the variant's driver. Only the mismatch samples differ, and both cells land on 0.65 um, which is how `pn_inv1` is drawn. Its I_on is that of one drain. `nn_buf` lands on the same 0.65 um, because its driver meets the same load injector with its input at VDD. In use its input comes from a PMOS open drain and reaches at most V_H, not VDD, which this rule does not see. The stacks of `pn_aoi22` each carry the one load injector on Y, so every stacked device is sized for that current (DR8), and a stack of two 1.2 um devices meets the rule where one 0.65 um device does for `pn_inv4`, inside the guard by a small step (9.18% against 9.25% at sf_hot). The next narrower width, 1.1 um, gives 10.24% without mismatch.
 
@@ -132,11 +144,11 @@ doc/comparison.md, written by `make compare` at commit 75ed9a8, measures each MD
 | `pn_inv4`, every drain loaded | sg13g2_inv_1, fan-out 4 | 0.92 | 0.83 | 21.77 against 5.44 |
 | `pn_inv4`, fan-out 1 | sg13g2_inv_1, fan-out 1 | 2.33 | 2.05 | 21.77 against 5.44 |
 | `pn_aoi22`, fan-out 1 | sg13g2_a22oi_1, fan-out 1 | 0.84 | 0.74 | 16.33 against 10.89 |
-| `nn_buf` between sg13g2_inv_1 stages | sg13g2_inv_1 in its place | 1.63 | 1.51 | 12.70 against 5.44 |
+| `nn_buf` between sg13g2_inv_1 stages | sg13g2_inv_1 in its place | 1.82 | 1.83 | 18.14 against 5.44 |
 
 `pn_inv1` takes 37.6 ps at tt and 54.3 ps at ss, against 26.2 ps and 42.1 ps for sg13g2_inv_1, on twice its area. Its rise (29.5 ps at tt) comes close to the kit inverter's, and the fall is the slow edge (45.6 ps at tt, 74.2 ps at ss), because its driver pulls the next input down against that input's injector. While its input is low it draws one injector current, 57.8 uA at tt and 37.7 uA at ss, so its PDP at 1 GHz is 1.51 fJ against 0.22 fJ at tt. The cell is there to receive NMOS open drains, and as a plain inverter it is slower and larger than the kit's and draws static current.
 
-`nn_buf` is slower than sg13g2_inv_1 in its place because it pulls its output down against the receiver's injector, while the kit inverter has that injector helping its rise. Its job is the interface from NP outputs to PN inputs, which needs an NMOS-injected input that no kit cell has. Every MDL cell carries static current: a PN cell one injector for every input held low, and `nn_buf` its NMOS injector while A is high.
+`nn_buf` is slower than sg13g2_inv_1 in its place because it pulls its output down against the receiver's injector, while the kit inverter has that injector helping its rise. Its job is the interface from NP outputs to PN inputs, which needs an NMOS-injected input that no kit cell has. The injector that DR28 needs made it slower still: with the NMOS current raised to the unit current (46.8 to 57.8 uA at tt) and 1.5 fF more on A, the sg13g2_inv_1 before it raises A more slowly, and the fall of `nn_buf` went from 50.8 to 64.4 ps at tt and from 90.7 to 127.4 ps at ss, the ratio from 1.63 to 1.82 at tt and from 1.51 to 1.83 at ss (pages of commits 75ed9a8 and COMMIT). The same current holds the high level of A at 0.95 V at ss, 12% below VDD, so the 1 GHz run at ss no longer counts as full swing and has no power figure. Every MDL cell carries static current: a PN cell one injector for every input held low, and `nn_buf` its NMOS injector while A is high.
 
 The previous page (commit 2e3d06f) used a `pn_inv4` input with its drains open as the receiver of the NN chains and as the side load of `pn_inv4` with every drain loaded. With the lighter `pn_inv1` receiver, `nn_buf` went from 63.6 to 49.8 ps at tt (92.9 to 74.7 ps at ss) and sg13g2_inv_1 in its place from 36.4 to 30.6 ps (58.5 to 49.5 ps), so their ratio fell from 1.75 to 1.63 at tt and from 1.59 to 1.51 at ss. `pn_inv4` with every drain loaded became slightly slower, 61.5 to 62.9 ps at tt and 87.5 to 89.3 ps at ss, with a faster rise and a slower fall (83.7 to 88.2 ps at tt), and its ratio rose from 0.90 to 0.92 at tt and from 0.81 to 0.83 at ss. Why the lighter side loads slow the fall has not been looked into. Every other row is unchanged. The sizing sweep (doc/sizing.md) still loads each variant's drains with inputs of the variant itself, so its library row keeps the 61.5 ps of the previous page.
 
@@ -295,14 +307,14 @@ The capacitance of an injected input is one value for both edges: its gate and j
 |---|---|---|---|
 | `pn_inv1` A | 2.38 fF | 2.37 fF | 0.74 to 2.59 fF |
 | `pn_inv4` A | 5.82 fF | 5.65 fF | 0.68 to 2.55 fF |
-| `nn_buf` A | 2.89 fF | 2.80 fF | 0.34 to 0.82 fF |
+| `nn_buf` A | 4.41 fF | 4.36 fF | 0.29 to 1.92 fF |
 | `pn_aoi22` A, B, C, D | 3.92, 3.64, 3.69, 3.39 fF | 3.86, 3.58, 3.63, 3.33 fF | 0.06 to 2.53 fF |
 
-At tt `signoff`'s span reaches up to the Liberty value within its factor for `nn_buf` and `pn_aoi22`, so only their ss items fail, and for `pn_inv1` it does so at both corners. The A input of `pn_aoi22` holds the most, because its fingers sit next to the Y columns and see the Miller charge of Y. The capacitances hardly moved when the fixture's receivers changed (5.819 to 5.818 fF for `pn_inv4` A at tt), because the charge over a full edge depends only on where the drains settle, and each drain has a receiver in both fixtures.
+At tt `signoff`'s span reaches up to the Liberty value within its factor for `pn_aoi22`, so only its ss items fail, and for `pn_inv1` it does so at both corners. `nn_buf` A passed at tt in the same way until its injector grew to 2.04 um (DR28); its injector's current now takes more of the charge (0.73 to 2.10 fF at tt), and both corners fail. The A input of `pn_aoi22` holds the most, because its fingers sit next to the Y columns and see the Miller charge of Y. The capacitances hardly moved when the fixture's receivers changed (5.819 to 5.818 fF for `pn_inv4` A at tt), because the charge over a full edge depends only on where the drains settle, and each drain has a receiver in both fixtures.
 
 ### Power
 
-Leakage of an MDL cell is the static current of its own supplies, so `pn_inv4` and `pn_inv1` with A low carry their injector: 69.7 uW at tt and 40.9 uW at ss, against 79 pW and 15 pW with A high for `pn_inv4` (29 pW and 7 pW for `pn_inv1`). `signoff`'s leakage items pass at both corners. `pn_aoi22` carries one injector's current for every input held low (69.7 uW each at tt), and `nn_buf` carries its NMOS injector's current with A high (56.2 uW at tt, drawn from the source that holds A), none with A low.
+Leakage of an MDL cell is the static current of its own supplies, so `pn_inv4` and `pn_inv1` with A low carry their injector: 69.7 uW at tt and 40.9 uW at ss, against 79 pW and 15 pW with A high for `pn_inv4` (29 pW and 7 pW for `pn_inv1`). `signoff`'s leakage items pass at both corners. `pn_aoi22` carries one injector's current for every input held low (69.7 uW each at tt), and `nn_buf` carries its NMOS injector's current with A high (69.3 uW at tt, drawn from the source that holds A), none with A low.
 
 The internal energy of a `pn_inv4` output is what the cell's own supply gives in an edge beyond the standing current of the new state, shared among the four drains. It is small at a fast edge (0.03 fJ per output for a rise and a fall at 10 ps, tt) and grows with the input ramp, because the injector keeps running while A moves (2.2 fJ per output for both edges at 500 ps). The load of a PN output is charged by the receiver's injector from the receiver's supply, so no load energy is taken off. `signoff` takes the load's CV2 off all the same, so at the lightest load its ngspice figure comes out negative (-12.8 fJ for a `pn_inv4` output at tt, against 0.22 fJ in Liberty). Whether the item passes then depends on the bound that `signoff` puts around a figure that small: the `pn_inv1` and `pn_inv4` items pass, the `nn_buf` and `pn_aoi22` items fail and stand on signoff/pending as 'tool:'. The energy that a receiver's injector spends charging its net is in no cell's internal power (`plan:char:net_energy`).
 

@@ -1,6 +1,6 @@
 # nn_buf sizing sweep
 
-Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit be415b1. Every variant is nn_buf with -driver_w set and the library's injector, built beside the library's inj_bias and pn_inv1 and extracted by `signoff extract signoff/study.toml`. The library's pn_inv1 is the unit load and the load stage that gives V_M. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
+Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 7c42b2d. Every variant is nn_buf with -driver_w set and the library's injector, built beside the library's inj_bias and pn_inv1 and extracted by `signoff extract signoff/study.toml`. The library's pn_inv1 is the unit load and the load stage that gives V_M. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
 
 | driver_w (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) |
 |---|---|---|---|---|---|---|
@@ -13,12 +13,12 @@ Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit be415b1. Ev
 
 ## Mismatch
 
-The first pick without a guard was driver_w 0.60 um, with a nominal rail gap of 9.43% at sf_hot. Over 30 mismatch samples at sf_hot its rail gap had a mean of 9.52% and a standard deviation of 0.307%, so the mean plus 3 standard deviations lies 10.8% above the nominal figure. The nominal rail gap must therefore stay within 9.02% at every sizing corner. The rail gap of the chosen width over the same number of samples:
+The first pick without a guard was driver_w 0.60 um, with a nominal rail gap of 9.43% at sf_hot. Over 30 mismatch samples at sf_hot its rail gap had a mean of 9.59% and a standard deviation of 0.346%, so the mean plus 3 standard deviations lies 12.7% above the nominal figure. The nominal rail gap must therefore stay within 8.87% at every sizing corner. The rail gap of the chosen width over the same number of samples:
 
 | corner | samples | mean (%) | standard deviation (%) | highest (%) | mean + 3 sigma (%) |
 |---|---|---|---|---|---|
-| tt | 30 | 5.80 | 0.133 | 6.06 | 6.20 |
-| sf_hot | 30 | 8.58 | 0.238 | 9.11 | 9.30 |
+| tt | 30 | 5.82 | 0.196 | 6.31 | 6.41 |
+| sf_hot | 30 | 8.63 | 0.344 | 9.52 | 9.66 |
 
 ## Chosen
 

@@ -1,6 +1,6 @@
 # pn_aoi22 sizing sweep
 
-Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit be415b1. Every variant is pn_aoi22 with -stack_w set and the library's injector, built beside the library's inj_bias and pn_inv1 and extracted by `signoff extract signoff/study.toml`. The library's pn_inv1 is the unit load and the load stage that gives V_M. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
+Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 7c42b2d, with uncommitted changes in doc/comparison.md, doc/design.md, tcl/bench/bias.tcl. Every variant is pn_aoi22 with -stack_w set and the library's injector, built beside the library's inj_bias and pn_inv1 and extracted by `signoff extract signoff/study.toml`. The library's pn_inv1 is the unit load and the load stage that gives V_M. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
 
 | stack_w (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) |
 |---|---|---|---|---|---|---|
@@ -15,12 +15,12 @@ Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit be415b1. Ev
 
 ## Mismatch
 
-The first pick without a guard was stack_w 1.20 um, with a nominal rail gap of 9.18% at sf_hot. Over 30 mismatch samples at sf_hot its rail gap had a mean of 9.12% and a standard deviation of 0.267%, so the mean plus 3 standard deviations lies 8.1% above the nominal figure. The nominal rail gap must therefore stay within 9.25% at every sizing corner. The rail gap of the chosen width over the same number of samples:
+The first pick without a guard was stack_w 1.20 um, with a nominal rail gap of 9.18% at sf_hot. Over 30 mismatch samples at sf_hot its rail gap had a mean of 9.16% and a standard deviation of 0.187%, so the mean plus 3 standard deviations lies 5.9% above the nominal figure. The nominal rail gap must therefore stay within 9.44% at every sizing corner. The rail gap of the chosen width over the same number of samples:
 
 | corner | samples | mean (%) | standard deviation (%) | highest (%) | mean + 3 sigma (%) |
 |---|---|---|---|---|---|
-| tt | 30 | 6.20 | 0.165 | 6.53 | 6.69 |
-| sf_hot | 30 | 9.12 | 0.267 | 9.64 | 9.92 |
+| tt | 30 | 6.23 | 0.117 | 6.53 | 6.58 |
+| sf_hot | 30 | 9.16 | 0.187 | 9.62 | 9.72 |
 
 ## Chosen
 

@@ -1,6 +1,6 @@
 # pn_inv1 sizing sweep
 
-Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit be415b1. Every variant is pn_inv1 with -driver_w set and the library's injector, built beside the library's inj_bias and extracted by `signoff extract signoff/study.toml`. pn_inv1 is its own unit load, so the loads on its outputs and the load stage that gives V_M are copies of the same variant. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
+Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 7c42b2d. Every variant is pn_inv1 with -driver_w set and the library's injector, built beside the library's inj_bias and extracted by `signoff extract signoff/study.toml`. pn_inv1 is its own unit load, so the loads on its outputs and the load stage that gives V_M are copies of the same variant. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
 
 | driver_w (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) |
 |---|---|---|---|---|---|---|
@@ -13,12 +13,12 @@ Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit be415b1. Ev
 
 ## Mismatch
 
-The first pick without a guard was driver_w 0.60 um, with a nominal rail gap of 9.43% at sf_hot. Over 30 mismatch samples at sf_hot its rail gap had a mean of 9.37% and a standard deviation of 0.398%, so the mean plus 3 standard deviations lies 12.0% above the nominal figure. The nominal rail gap must therefore stay within 8.93% at every sizing corner. The rail gap of the chosen width over the same number of samples:
+The first pick without a guard was driver_w 0.60 um, with a nominal rail gap of 9.43% at sf_hot. Over 30 mismatch samples at sf_hot its rail gap had a mean of 9.38% and a standard deviation of 0.500%, so the mean plus 3 standard deviations lies 15.4% above the nominal figure. The nominal rail gap must therefore stay within 8.66% at every sizing corner. The rail gap of the chosen width over the same number of samples:
 
 | corner | samples | mean (%) | standard deviation (%) | highest (%) | mean + 3 sigma (%) |
 |---|---|---|---|---|---|
-| tt | 30 | 5.73 | 0.193 | 6.24 | 6.30 |
-| sf_hot | 30 | 8.45 | 0.339 | 9.41 | 9.46 |
+| tt | 30 | 5.73 | 0.232 | 6.29 | 6.43 |
+| sf_hot | 30 | 8.46 | 0.421 | 9.55 | 9.72 |
 
 ## Chosen
 
