@@ -1,14 +1,4 @@
 # The VBN mirror of inj_bias over the corners (make bias)
-#
-#   tclsh tcl/bench/bias.tcl EXTRACTED FOLDER PAGE
-#
-# The NMOS diode MND is sized on the hand CDL, the nn_buf injector on
-# extracted variants beside the library's inj_bias, and then the library's
-# extracted cells are measured. The NMOS unit current is
-# an nn_buf injector with A held at VDD, the PMOS one a pn_inv4 injector
-# with A held at ground, both as benches/inj_bias.sp prints them. The
-# mirror device MPM is saturated while V_SD stays above PSP's saturation
-# voltage (vdss), read from a copy of MPM at the bench's VBP and VBN.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sizing.tcl]
@@ -78,9 +68,9 @@ proc snmdl::bias_study::schematic {path sizes} {
     return $text
 }
 
-# The bench's circuit with MPM copied beside it, so that PSP's operating
-# point of the mirror device can be read. ECP holds the copy's drain at VBN
-# without loading it. Every figure is echoed as "bias: name = value".
+# The circuit of benches/inj_bias.sp at its operating point, with MPM
+# copied beside it so that PSP's saturation voltage (vdss) of the mirror
+# device can be read. ECP holds the copy's drain at VBN without loading it.
 proc snmdl::bias_study::deck {corner netlists mirror {seed ""}} {
     set deck "* VBN mirror at $corner\n[snmdl::spice::header $corner $seed]"
     foreach path $netlists {
