@@ -56,7 +56,7 @@ For the power the chain input toggles at a rate f, so that every stage makes one
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | tt | 66.2 | 70.9 | 68.6 |
 | pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | tt | 56.8 | 67.8 | 62.3 |
 | sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | tt | 74.3 | 75.7 | 74.1 |
-| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | tt | 48.7 | 50.8 | 49.8 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | tt | 46.7 | 64.4 | 55.6 |
 | sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv1` and the next stage) | tt | 22.7 | 38.6 | 30.6 |
 | pn_inv1 | fan-out 1 (Y to the next stage) | ss | 34.4 | 74.2 | 54.3 |
 | pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | ss | 47.9 | 123.7 | 86.4 |
@@ -65,7 +65,7 @@ For the power the chain input toggles at a rate f, so that every stage makes one
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | ss | 104.9 | 111.6 | 108.2 |
 | pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | ss | 69.6 | 109.5 | 89.5 |
 | sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | ss | 120.3 | 122.7 | 120.3 |
-| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | ss | 58.6 | 90.7 | 74.7 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | ss | 54.1 | 127.4 | 90.8 |
 | sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv1` and the next stage) | ss | 34.2 | 64.8 | 49.5 |
 
 The ratios of the mean delays are these:
@@ -76,7 +76,7 @@ The ratios of the mean delays are these:
 | `pn_inv4` with every drain loaded over sg13g2_inv_1 at fan-out 4 | 0.92 | 0.83 |
 | `pn_inv4` over sg13g2_inv_1, both at fan-out 1 | 2.33 | 2.05 |
 | `pn_aoi22` over sg13g2_a22oi_1, both at fan-out 1 | 0.84 | 0.74 |
-| `nn_buf` over sg13g2_inv_1 in its place | 1.63 | 1.51 |
+| `nn_buf` over sg13g2_inv_1 in its place | 1.82 | 1.83 |
 
 ## Static current and power
 
@@ -89,7 +89,7 @@ The ratios of the mean delays are these:
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | tt | 113 pA | 45.0 pA | 78.9 pA | 22.0 | no full swing (input -0.02 to 0.11 V, output 1.20 to 1.20 V) | 1.51 | 21.96 | 109.8 | 7.53 |
 | pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | tt | 174 uA | 116 uA | 145 uA | 184.2 | no full swing (input 0.06 to 0.13 V, output 1.20 to 1.20 V) | 11.47 | 10.10 | 224.6 | 13.99 |
 | sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | tt | 85.7 pA | 75.4 pA | 80.6 pA | 15.5 | no full swing (input -0.03 to 0.52 V, output 1.18 to 1.23 V) | 1.15 | 15.54 | 77.7 | 5.76 |
-| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | tt | 9.23 pA | 45.8 uA | 22.9 uA | 29.3 | no full swing (input -0.01 to 1.04 V, output 0.38 to 1.09 V) | 1.46 | 1.82 | 36.6 | 1.82 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | tt | 15.7 pA | 56.0 uA | 28.0 uA | 36.3 | no full swing (input -0.01 to 0.56 V, output 1.18 to 1.22 V) | 2.02 | 2.69 | 47.1 | 2.61 |
 | sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv1` and the next stage) | tt | 53.6 pA | 42.6 pA | 48.1 pA | 8.4 | no full swing (input -0.04 to 1.20 V, output 0.15 to 1.24 V) | 0.26 | 8.39 | 42.0 | 1.28 |
 | pn_inv1 | fan-out 1 (Y to the next stage) | ss | 37.7 uA | 503 pA | 18.8 uA | 24.7 | no full swing (input 0.07 to 0.41 V, output 1.06 to 1.10 V) | 1.34 | 4.35 | 42.1 | 2.29 |
 | pn_inv4 | fan-out 1 (Y0 to the next stage, Y1 to Y3 open) | ss | 37.7 uA | 513 pA | 18.8 uA | 27.6 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 2.39 | 7.29 | 56.8 | 4.91 |
@@ -98,10 +98,10 @@ The ratios of the mean delays are these:
 | sg13g2_inv_1 | fan-out 4 (next stage and 3 side loads) | ss | 138 pA | 436 pA | 287 pA | 17.3 | no full swing (input -0.01 to 0.00 V, output 1.08 to 1.08 V) | 1.87 | 17.29 | 86.4 | 9.36 |
 | pn_aoi22 | fan-out 1, A switching (B open, C and D held low) | ss | 113 uA | 75.8 uA | 94.6 uA | 110.3 | no full swing (input 0.07 to 0.09 V, output 1.08 to 1.08 V) | 9.87 | 8.10 | 142.6 | 12.77 |
 | sg13g2_a22oi_1 | fan-out 1, A1 switching (A2 high, B1 and B2 held low) | ss | 165 pA | 1.15 nA | 659 pA | 12.4 | no full swing (input 1.00 to 1.10 V, output -0.00 to 0.00 V) | 1.49 | 12.43 | 62.1 | 7.47 |
-| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | ss | 77.8 pA | 26.8 uA | 13.4 uA | 15.1 | no full swing (input -0.02 to 0.14 V, output 1.08 to 1.09 V) | 1.13 | 0.66 | 17.7 | 1.32 |
+| nn_buf | between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open) | ss | 129 pA | 36.2 uA | 18.1 uA | no full swing (input -0.01 to 0.95 V, output 0.12 to 1.09 V) | no full swing (input -0.01 to 0.01 V, output 1.08 to 1.08 V) | no full swing | no full swing | no full swing | no full swing |
 | sg13g2_inv_1 | in place of `nn_buf` (Y to a receiving `pn_inv1` and the next stage) | ss | 95.0 pA | 415 pA | 255 pA | 6.3 | no full swing (input -0.04 to 0.52 V, output 1.05 to 1.11 V) | 0.31 | 6.35 | 31.7 | 1.57 |
 
-The `inj_bias` instance draws 153 uA at tt and 97.8 uA at ss from its own supply for a whole chain.
+The `inj_bias` instance draws 164 uA at tt and 107 uA at ss from its own supply for a whole chain.
 
 Of the static current of `pn_aoi22` in either input state, the injectors of the inputs held low take 116 uA at tt and 75.8 uA at ss.
 
@@ -116,7 +116,7 @@ Where a 5 GHz run does reach full swing, its power and the power at 5 GHz activi
 | sg13g2_inv_1 | 1.44 by 3.78 | 5.44 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef |
 | pn_aoi22 | 4.320 by 3.780 | 16.33 | lef/pn_aoi22.lef |
 | sg13g2_a22oi_1 | 2.88 by 3.78 | 10.89 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef |
-| nn_buf | 3.360 by 3.780 | 12.70 | lef/nn_buf.lef |
+| nn_buf | 4.800 by 3.780 | 18.14 | lef/nn_buf.lef |
 
 The area of `inj_bias` is not included, because one instance serves a row region. Nor are those of the receiving `pn_inv1` of the NN chain and the `pn_inv1` on its drain, which stand in for the MDL stages that follow.
 
@@ -150,11 +150,11 @@ None.
 | cell | devices in the extracted netlist |
 |---|---|
 | pn_inv1 | 1 sg13_lv_nmos w=0.65u l=0.13u, 1 sg13_lv_pmos w=1u l=0.25u |
-| inj_bias | 1 rppd w=0.5u l=3.75u, 1 sg13_lv_nmos w=0.3u l=0.13u, 1 sg13_lv_nmos w=5.45u l=0.32u, 1 sg13_lv_pmos w=2u l=0.55u, 1 sg13_lv_pmos w=2u l=0.25u, 1 sg13_lv_pmos w=1u l=0.25u |
+| inj_bias | 1 rppd w=0.5u l=3.75u, 4 sg13_lv_nmos w=0.6u l=0.2u, 1 sg13_lv_nmos w=5.45u l=0.32u, 1 sg13_lv_pmos w=2u l=0.55u, 1 sg13_lv_pmos w=2u l=0.25u, 1 sg13_lv_pmos w=1u l=0.25u |
 | pn_inv4 | 4 sg13_lv_nmos w=0.65u l=0.13u, 1 sg13_lv_pmos w=1u l=0.25u |
 | sg13g2_inv_1 | 1 sg13_lv_nmos w=0.74u l=0.13u, 1 sg13_lv_pmos w=1.12u l=0.13u |
 | pn_aoi22 | 8 sg13_lv_nmos w=0.6u l=0.13u, 4 sg13_lv_pmos w=1u l=0.25u |
 | sg13g2_a22oi_1 | 4 sg13_lv_nmos w=0.74u l=0.13u, 4 sg13_lv_pmos w=1.12u l=0.13u |
-| nn_buf | 2 sg13_lv_nmos w=0.65u l=0.13u, 1 sg13_lv_nmos w=0.3u l=0.13u |
+| nn_buf | 3 sg13_lv_nmos w=0.68u l=0.2u, 2 sg13_lv_nmos w=0.65u l=0.13u |
 
-These figures were written by `tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md` at commit 75ed9a8, and the working tree was clean. The netlists in build/compare/extracted come from `signoff extract` (`make compare` runs it before the bench). The simulator was ngspice-45, one thread a run.
+These figures were written by `tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md` at commit f90df66, and the working tree was clean. The netlists in build/compare/extracted come from `signoff extract` (`make compare` runs it before the bench). The simulator was ngspice-45, one thread a run.
