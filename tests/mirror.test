@@ -169,12 +169,4 @@ test mirror-6.3 {a missing netlist fails} -body {
     snmdl::bias_study::mirror [file join $cases nokit.spice]
 } -returnCodes error -match glob -result {no netlist *nokit.spice}
 
-test mirror-7.1 {a spread needs two samples} -body {
-    snmdl::bias_study::stats {0.01}
-} -returnCodes error -result {a spread needs two samples or more, not 1}
-
-test mirror-7.2 {mean and sample standard deviation} -body {
-    lmap value [snmdl::bias_study::stats {1 2 3 4}] {format %.4f $value}
-} -result {2.5000 1.2910}
-
 cleanupTests

@@ -175,20 +175,6 @@ proc snmdl::bias_study::judge {rows corners tolerance} {
     return [list $misses $worst $least]
 }
 
-# Mean and sample standard deviation
-proc snmdl::bias_study::stats {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "a spread needs two samples or more, not $count"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
-}
-
 # The fewest MND fingers whose margin is positive at every corner and
 # whose guarded margin (mean less sigmas standard deviations over the
 # mismatch samples) is positive too. candidates: count -> {least lower},
@@ -292,7 +278,7 @@ proc snmdl::bias_study::mismatch {folder diode injector} {
     for {set seed 1} {$seed <= $samples} {incr seed} {
         lappend margins [dict get [point [file join $folder seed$seed] $guard_corner $paths $seed] margin_v]
     }
-    return [stats $margins]
+    return [snmdl::sizing::stats $margins]
 }
 
 proc snmdl::bias_study::main {extracted folder page} {

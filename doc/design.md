@@ -45,7 +45,7 @@ MND is sized so that MPM stays saturated. MPM's gate drive is that of a unit inj
 
 The resistor lies along x in the PMOS strip, inside the NWell, so its third terminal is VDD. MND's fingers lie side by side under one gate in the NMOS half, below MPM and the PMOS capacitor, and a Metal1 riser joins their drain row to MPM's drain. The cell is 12.0 um (25 sites) wide. `signoff`'s lvs does not compare resistor bodies, so tests/bias.test reads the drawn rppd body from the GDS, as the kit's LVS deck finds it, and compares its width and length with cells/inj_bias.cdl.
 
-The bench benches/inj_bias.sp reads the unit current as the current into a `pn_inv4` input held at ground, and the NMOS unit current (unit_current_n_ua) as the current that an `nn_buf` input held at VDD draws, with the bias fed by a 1 ns supply ramp. It prints the NMOS current in % of the PMOS one as unit_current_n_pct, which the row inj_bias_nmos_current of signoff/snmdl.toml holds within 90 to 110% at tt and ss, and its settling time is the later of the two currents. `make bias` at commit 7c42b2d gave, on the extracted cells:
+The bench benches/inj_bias.sp reads the unit current as the current into a `pn_inv4` input held at ground, and the NMOS unit current (unit_current_n_ua) as the current that an `nn_buf` input held at VDD draws, with the bias fed by a 1 ns supply ramp. It prints the NMOS current in % of the PMOS one as unit_current_n_pct, which the row inj_bias_nmos_current of signoff/snmdl.toml holds within 90 to 110% at tt and ss, and its settling time is the later of the two currents. `make bias` at commit 4362fe8 gave, on the extracted cells (doc/bias.md):
 
 | corner | PMOS unit current (uA) | NMOS unit current (uA) | NMOS/PMOS (%) | VBN (V) | V_SD of MPM less vdss (mV) |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The margins read differently in the two kinds of sweep. Where the load stage car
 
 ## Against the kit
 
-doc/comparison.md, written by `make compare` at commit 75ed9a8, measures each MDL cell in the chain bench against the kit cell it replaces, a middle stage with real input edges at tt and ss. The receivers of the NN chains and the side loads of `pn_inv4` are `pn_inv1` inputs whose own drain lands on one more `pn_inv1`, as the characterisation fixture holds its unit load. The mean stage delays compare as follows:
+doc/comparison.md, written by `make compare` at commit f90df66, measures each MDL cell in the chain bench against the kit cell it replaces, a middle stage with real input edges at tt and ss. The receivers of the NN chains and the side loads of `pn_inv4` are `pn_inv1` inputs whose own drain lands on one more `pn_inv1`, as the characterisation fixture holds its unit load. The mean stage delays compare as follows:
 
 | MDL stage | kit stage | delay ratio, tt | delay ratio, ss | area (um2) |
 |---|---|---|---|---|
@@ -148,7 +148,7 @@ doc/comparison.md, written by `make compare` at commit 75ed9a8, measures each MD
 
 `pn_inv1` takes 37.6 ps at tt and 54.3 ps at ss, against 26.2 ps and 42.1 ps for sg13g2_inv_1, on twice its area. Its rise (29.5 ps at tt) comes close to the kit inverter's, and the fall is the slow edge (45.6 ps at tt, 74.2 ps at ss), because its driver pulls the next input down against that input's injector. While its input is low it draws one injector current, 57.8 uA at tt and 37.7 uA at ss, so its PDP at 1 GHz is 1.51 fJ against 0.22 fJ at tt. The cell is there to receive NMOS open drains, and as a plain inverter it is slower and larger than the kit's and draws static current.
 
-`nn_buf` is slower than sg13g2_inv_1 in its place because it pulls its output down against the receiver's injector, while the kit inverter has that injector helping its rise. Its job is the interface from NP outputs to PN inputs, which needs an NMOS-injected input that no kit cell has. The injector that DR28 needs made it slower still: with the NMOS current raised to the unit current (46.8 to 57.8 uA at tt) and 1.5 fF more on A, the sg13g2_inv_1 before it raises A more slowly, and the fall of `nn_buf` went from 50.8 to 64.4 ps at tt and from 90.7 to 127.4 ps at ss, the ratio from 1.63 to 1.82 at tt and from 1.51 to 1.83 at ss (pages of commits 75ed9a8 and COMMIT). The same current holds the high level of A at 0.95 V at ss, 12% below VDD, so the 1 GHz run at ss no longer counts as full swing and has no power figure. Every MDL cell carries static current: a PN cell one injector for every input held low, and `nn_buf` its NMOS injector while A is high.
+`nn_buf` is slower than sg13g2_inv_1 in its place because it pulls its output down against the receiver's injector, while the kit inverter has that injector helping its rise. Its job is the interface from NP outputs to PN inputs, which needs an NMOS-injected input that no kit cell has. The injector that DR28 needs made it slower still: with the NMOS current raised to the unit current (46.8 to 57.8 uA at tt) and 1.5 fF more on A, the sg13g2_inv_1 before it raises A more slowly, and the fall of `nn_buf` went from 50.8 to 64.4 ps at tt and from 90.7 to 127.4 ps at ss, the ratio from 1.63 to 1.82 at tt and from 1.51 to 1.83 at ss (pages written at commits 75ed9a8 and f90df66). The same current holds the high level of A at 0.95 V at ss, 12% below VDD, so the 1 GHz run at ss no longer counts as full swing and has no power figure. Every MDL cell carries static current: a PN cell one injector for every input held low, and `nn_buf` its NMOS injector while A is high.
 
 The previous page (commit 2e3d06f) used a `pn_inv4` input with its drains open as the receiver of the NN chains and as the side load of `pn_inv4` with every drain loaded. With the lighter `pn_inv1` receiver, `nn_buf` went from 63.6 to 49.8 ps at tt (92.9 to 74.7 ps at ss) and sg13g2_inv_1 in its place from 36.4 to 30.6 ps (58.5 to 49.5 ps), so their ratio fell from 1.75 to 1.63 at tt and from 1.59 to 1.51 at ss. `pn_inv4` with every drain loaded became slightly slower, 61.5 to 62.9 ps at tt and 87.5 to 89.3 ps at ss, with a faster rise and a slower fall (83.7 to 88.2 ps at tt), and its ratio rose from 0.90 to 0.92 at tt and from 0.81 to 0.83 at ss. Why the lighter side loads slow the fall has not been looked into. Every other row is unchanged. The sizing sweep (doc/sizing.md) still loads each variant's drains with inputs of the variant itself, so its library row keeps the 61.5 ps of the previous page.
 
