@@ -1,6 +1,6 @@
 # pn_aoi22 sizing sweep
 
-Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 7c42b2d, with uncommitted changes in doc/comparison.md, doc/design.md, tcl/bench/bias.tcl. Every variant is pn_aoi22 with -stack_w set and the library's injector, built beside the library's inj_bias and pn_inv1 and extracted by `signoff extract signoff/study.toml`. The library's pn_inv1 is the unit load and the load stage that gives V_M. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
+Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit b5f8928. Every variant is pn_aoi22 with -stack_w set and the library's injector, built beside the library's inj_bias and pn_inv1 and extracted by `signoff extract signoff/study.toml`. The library's pn_inv1 is the unit load and the load stage that gives V_M. V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.
 
 | stack_w (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) |
 |---|---|---|---|---|---|---|
