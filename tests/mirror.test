@@ -158,15 +158,20 @@ test mirror-5.5 {a missing file fails} -body {
 
 # the mirror device of an extracted bias cell
 test mirror-6.1 {the mirror device is found with its drain and source either way round} -body {
-    snmdl::bias_study::mirror [file join $cases one_mirror.spice]
-} -result {{VDD VBP VBN VDD} {ad=0.35p pd=2.7u as=0.45p ps=2.9u w=1u l=0.25u}}
+    list [snmdl::bias_study::mirror [file join $cases one_mirror.spice]] \
+        [snmdl::bias_study::mirror [file join $cases cell.cdl]]
+} -result {X4 MPM}
 
-test mirror-6.2 {two PMOS between VBN and VBP fail} -body {
+test mirror-6.2 {two PMOS from VDD to VBN fail} -body {
     snmdl::bias_study::mirror [file join $cases two_mirrors.spice]
-} -returnCodes error -match glob -result {*two_mirrors.spice: 2 PMOS devices between VBN and VBP, expected one}
+} -returnCodes error -match glob -result {*two_mirrors.spice: 2 PMOS devices from VDD to VBN with their gate on VBP, expected one}
 
 test mirror-6.3 {a missing netlist fails} -body {
     snmdl::bias_study::mirror [file join $cases nokit.spice]
 } -returnCodes error -match glob -result {no netlist *nokit.spice}
+
+test mirror-6.4 {a PMOS on VBN with its gate elsewhere is no mirror} -body {
+    snmdl::bias_study::mirror [file join $cases wrong_gate.spice]
+} -returnCodes error -match glob -result {*wrong_gate.spice: 0 PMOS devices*}
 
 cleanupTests

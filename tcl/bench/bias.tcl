@@ -68,9 +68,9 @@ proc snmdl::bias_study::schematic {path sizes} {
     return $text
 }
 
-# The circuit of benches/inj_bias.sp at its operating point, with MPM
-# copied beside it so that PSP's saturation voltage (vdss) of the mirror
-# device can be read. ECP holds the copy's drain at VBN without loading it.
+# The circuit of benches/inj_bias.sp at its operating point, with PSP's
+# saturation voltage (vdss) read off the mirror device, the instance named
+# mirror inside inj_bias
 proc snmdl::bias_study::deck {corner netlists mirror {seed ""}} {
     set deck "* VBN mirror at $corner\n[snmdl::spice::header $corner $seed]"
     foreach path $netlists {
@@ -80,9 +80,7 @@ proc snmdl::bias_study::deck {corner netlists mirror {seed ""}} {
     append deck "xbias VBP VBN VDD 0 inj_bias\n"
     append deck "xstage A VBP y0 y1 y2 y3 VDD 0 pn_inv4\nva A 0 0\n"
     append deck "xbuf N VBN z0 z1 VDD 0 nn_buf\nvn VDD N 0\n"
-    append deck "ecp VBNC 0 VBN 0 1\n"
-    append deck "xd0 VBNC VBP VDD VDD sg13_lv_pmos [join [lindex $mirror 1]]\n"
-    set point "@n.xd0.nsg13_lv_pmos"
+    set point "@n.xbias.[string tolower $mirror].nsg13_lv_pmos"
     append deck ".control\nop\n"
     append deck "let unit_ua = i(va) * 1e6\nlet unit_n_ua = i(vn) * 1e6\n"
     append deck "let vbp = v(vbp)\nlet vbn = v(vbn)\n"
@@ -94,19 +92,21 @@ proc snmdl::bias_study::deck {corner netlists mirror {seed ""}} {
     return $deck
 }
 
-# The one MPM device of an inj_bias netlist: the PMOS with its gate on VBP
-# between VBN and VDD, either way round as extraction may give it
+# The instance name of MPM in an inj_bias netlist: the one PMOS with its
+# gate on VBP between VBN and VDD, either way round as extraction may give it
 proc snmdl::bias_study::mirror {path} {
-    set devices [snmdl::handcalc::devices $path inj_bias sg13_lv_pmos {VBN VBP}]
-    if {[llength $devices] != 1} {
-        error "$path: [llength $devices] PMOS devices between VBN and VBP, expected one"
+    set found {}
+    foreach line [lrange [snmdl::spice::subckt $path inj_bias] 1 end] {
+        lassign [regexp -all -inline {\S+} $line] name drain gate source bulk model
+        if {$model eq "sg13_lv_pmos" && $gate eq "VBP" && $bulk eq "VDD"
+                && [lsort [list $drain $source]] eq {VBN VDD}} {
+            lappend found $name
+        }
     }
-    set device [lindex $devices 0]
-    lassign [lindex $device 0] drain gate source bulk
-    if {$gate ne "VBP" || [lsort [list $drain $source]] ne {VBN VDD} || $bulk ne "VDD"} {
-        error "$path: the PMOS between VBN and VBP has terminals [lindex $device 0], expected VBN VBP VDD VDD"
+    if {[llength $found] != 1} {
+        error "$path: [llength $found] PMOS devices from VDD to VBN with their gate on VBP, expected one"
     }
-    return $device
+    return [lindex $found 0]
 }
 
 # The figures of one run, with the NMOS current in % of the PMOS one and
