@@ -174,4 +174,13 @@ test mirror-6.4 {a PMOS on VBN with its gate elsewhere is no mirror} -body {
     snmdl::bias_study::mirror [file join $cases wrong_gate.spice]
 } -returnCodes error -match glob -result {*wrong_gate.spice: 0 PMOS devices*}
 
+test mirror-7.1 {the drawn MND and nn_buf injector match the study's picks} -body {
+    list [snmdl::bias_study::drawn_misses inj_bias {diode_n_finger_w 0.6 diode_n_w 2.4 diode_n_l 0.2}] \
+        [snmdl::bias_study::drawn_misses nn_buf {injector_w 2.04 injector_l 0.2}]
+} -result {{} {}}
+
+test mirror-7.2 {a pick that the library is not drawn with is a miss} -body {
+    snmdl::bias_study::drawn_misses nn_buf {injector_w 2.1 injector_l 0.2}
+} -result {{the sweep has injector_w 2.1 um for nn_buf, but the library cell is drawn with 2.04 um}}
+
 cleanupTests

@@ -253,6 +253,17 @@ proc snmdl::bias_study::candidate {folder diode injector corners} {
     return $rows
 }
 
+# What of the study's picks (key value ...) the library cell is not drawn with
+proc snmdl::bias_study::drawn_misses {cell sizes} {
+    set misses {}
+    foreach {key value} $sizes {
+        if {[catch {snmdl::sizing::drawn $cell $key $value} said]} {
+            lappend misses $said
+        }
+    }
+    return $misses
+}
+
 proc snmdl::bias_study::injector_name {width} {
     return nn_buf_i[string map {. p} [format %g $width]]
 }
@@ -334,14 +345,8 @@ proc snmdl::bias_study::main {extracted folder page} {
         puts "bias: MND $count x $finger/$length done"
     }
     set diode_count [pick_diode $candidates]
-    set drawn [list [snmdl::sizing::drawn_size inj_bias diode_n_fingers] \
-        [snmdl::sizing::drawn_size inj_bias diode_n_w] [snmdl::sizing::drawn_size inj_bias diode_n_l]]
-    set picked [list $diode_count [expr {$diode_count * $finger}] $length]
-    set drawn_misses {}
-    if {[lindex $drawn 0] != [lindex $picked 0] || abs([lindex $drawn 1] - [lindex $picked 1]) > 1e-9 \
-            || abs([lindex $drawn 2] - [lindex $picked 2]) > 1e-9} {
-        lappend drawn_misses "the study picks MND $picked (fingers, width, length), but inj_bias is drawn with $drawn"
-    }
+    set drawn_misses [drawn_misses inj_bias [list diode_n_finger_w $finger \
+        diode_n_w [expr {$diode_count * $finger}] diode_n_l $length]]
 
     # nn_buf injector variants, drawn and extracted, against the library's
     # inj_bias and pn_inv4
@@ -369,11 +374,7 @@ proc snmdl::bias_study::main {extracted folder page} {
         puts "bias: injector $w/$length done"
     }
     set injector_w [pick_injector $spread $tolerance_pct]
-    foreach {key value} [list injector_w $injector_w injector_l $length] {
-        if {[catch {snmdl::sizing::drawn nn_buf $key $value} said]} {
-            lappend drawn_misses $said
-        }
-    }
+    lappend drawn_misses {*}[drawn_misses nn_buf [list injector_w $injector_w injector_l $length]]
 
     # the library's extracted cells: this study's deck and the bench that
     # signoff runs, which must agree
@@ -416,7 +417,7 @@ proc snmdl::bias_study::main {extracted folder page} {
     append text [expr {[llength $changes] ? " with changes in [join $changes {, }]" : ""}]
     append text ". MPM (the PMOS mirror, a unit injector) feeds the NMOS diode MND, whose gate is VBN. "
     append text "The NMOS unit current is the nn_buf injector with A held at VDD, the PMOS one the pn_inv4 injector with A at ground. "
-    append text "The margin is V_SD less PSP's saturation voltage vdss of MPM, read from a copy of MPM at the operating point, so MPM is saturated while it is positive. "
+    append text "The margin is V_SD less PSP's saturation voltage vdss of MPM, read off MPM at the operating point, so MPM is saturated while it is positive. "
     append text "The gated corners are $gated, where the NMOS current must lie within ${tolerance_pct}% of the PMOS one and the margin must be positive. "
     append text "ff_hot is ff at 1.32 V and 125 C, ss_cold and sf_cold are ss and sf at 1.08 V and -40 C; they are printed and gate nothing. "
     append text "The MND tables run the hand CDL with MND and the nn_buf injector as separate fingers of $finger um, as inj_bias draws MND, because a narrow finger carries less current than its share of one wide device, by an amount that moves with the corner. "

@@ -180,5 +180,6 @@ proc snmdl::bias::inj_views {params} {
         diode_w [expr {2.0 * $wp}] mirror_w [expr {double($wp)}] \
         injector_l [expr {double([dict get $params injector_l])}] cap_w $cap_w \
         diode_n_w [expr {$snmdl::bias::diode_n_fingers * $snmdl::bias::diode_n_finger_w}] \
-        diode_n_l $snmdl::bias::diode_n_l diode_n_fingers $snmdl::bias::diode_n_fingers]
+        diode_n_l $snmdl::bias::diode_n_l diode_n_fingers $snmdl::bias::diode_n_fingers \
+        diode_n_finger_w $snmdl::bias::diode_n_finger_w]
 }
