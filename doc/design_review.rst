@@ -254,7 +254,7 @@ row names its row on signoff/pending.
        of the PMOS one (``unit_current_n_pct``).
      - the row ``inj_bias_nmos_current`` of signoff/snmdl.toml (90 to
        110% at tt and ss, 99.4% at both in CI); ``make bias`` at commit
-       4362fe8 (doc/bias.md: 96.5 to 100.6% of the PMOS current at tt, ss,
+       8dd91a2 (doc/bias.md: 96.5 to 100.6% of the PMOS current at tt, ss,
        sf_hot, ff_cold and fs_cold and 92.4 to 102.6% at ff_hot, ss_cold
        and sf_cold, MPM saturated by at least 43 mV at all eight);
        tests/mirror.test (the judgement and the picks of the study)

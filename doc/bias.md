@@ -1,6 +1,6 @@
 # VBN mirror of inj_bias
 
-Written by tcl/bench/bias.tcl (`make bias`) at commit 4362fe8. MPM (the PMOS mirror, a unit injector) feeds the NMOS diode MND, whose gate is VBN. The NMOS unit current is the nn_buf injector with A held at VDD, the PMOS one the pn_inv4 injector with A at ground. The margin is V_SD less PSP's saturation voltage vdss of MPM, read from a copy of MPM at the operating point, so MPM is saturated while it is positive. The gated corners are tt ss sf_hot ff_cold fs_cold, where the NMOS current must lie within 10.0% of the PMOS one and the margin must be positive. ff_hot is ff at 1.32 V and 125 C, ss_cold and sf_cold are ss and sf at 1.08 V and -40 C; they are printed and gate nothing. The MND tables run the hand CDL with MND and the nn_buf injector as separate fingers of 0.6 um, as inj_bias draws MND, because a narrow finger carries less current than its share of one wide device, by an amount that moves with the corner. The injector table runs nn_buf variants drawn by the generator and extracted, the last table the extracted library cells.
+Written by tcl/bench/bias.tcl (`make bias`) at commit 8dd91a2. MPM (the PMOS mirror, a unit injector) feeds the NMOS diode MND, whose gate is VBN. The NMOS unit current is the nn_buf injector with A held at VDD, the PMOS one the pn_inv4 injector with A at ground. The margin is V_SD less PSP's saturation voltage vdss of MPM, read off MPM at the operating point, so MPM is saturated while it is positive. The gated corners are tt ss sf_hot ff_cold fs_cold, where the NMOS current must lie within 10.0% of the PMOS one and the margin must be positive. ff_hot is ff at 1.32 V and 125 C, ss_cold and sf_cold are ss and sf at 1.08 V and -40 C; they are printed and gate nothing. The MND tables run the hand CDL with MND and the nn_buf injector as separate fingers of 0.6 um, as inj_bias draws MND, because a narrow finger carries less current than its share of one wide device, by an amount that moves with the corner. The injector table runs nn_buf variants drawn by the generator and extracted, the last table the extracted library cells.
 
 ## MND length
 
@@ -19,8 +19,8 @@ Fingers of 0.6 um at L = 0.2 um, with the nn_buf injector the same device, at al
 | fingers | W (um) | VBN (V) | least margin (mV) | guard (mV) | NMOS current (% of PMOS) |
 |---|---|---|---|---|---|
 | 2 | 1.20 | 0.624 to 0.682 | -44 (sf_hot) | not run | 97.4 to 109.5 |
-| 3 | 1.80 | 0.557 to 0.643 | 9 (sf_hot) | 10 / 8.1 / -14 | 102.9 to 116.0 |
-| 4 | 2.40 | 0.515 to 0.619 | 43 (sf_hot) | 44 / 7.6 / 21 | 106.7 to 120.9 |
+| 3 | 1.80 | 0.557 to 0.643 | 9 (sf_hot) | 9 / 7.8 / -14 | 102.9 to 116.0 |
+| 4 | 2.40 | 0.515 to 0.619 | 43 (sf_hot) | 43 / 7.6 / 20 | 106.7 to 120.9 |
 | 5 | 3.00 | 0.486 to 0.601 | 67 (sf_hot) | not run | 109.8 to 125.0 |
 | 6 | 3.60 | 0.463 to 0.588 | 86 (sf_hot) | not run | 112.4 to 128.6 |
 

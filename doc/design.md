@@ -45,7 +45,7 @@ MND is sized so that MPM stays saturated. MPM's gate drive is that of a unit inj
 
 The resistor lies along x in the PMOS strip, inside the NWell, so its third terminal is VDD. MND's fingers lie side by side under one gate in the NMOS half, below MPM and the PMOS capacitor, and a Metal1 riser joins their drain row to MPM's drain. The cell is 12.0 um (25 sites) wide. `signoff`'s lvs does not compare resistor bodies, so tests/bias.test reads the drawn rppd body from the GDS, as the kit's LVS deck finds it, and compares its width and length with cells/inj_bias.cdl.
 
-The bench benches/inj_bias.sp reads the unit current as the current into a `pn_inv4` input held at ground, and the NMOS unit current (unit_current_n_ua) as the current that an `nn_buf` input held at VDD draws, with the bias fed by a 1 ns supply ramp. It prints the NMOS current in % of the PMOS one as unit_current_n_pct, which the row inj_bias_nmos_current of signoff/snmdl.toml holds within 90 to 110% at tt and ss, and its settling time is the later of the two currents. `make bias` at commit 4362fe8 gave, on the extracted cells (doc/bias.md):
+The bench benches/inj_bias.sp reads the unit current as the current into a `pn_inv4` input held at ground, and the NMOS unit current (unit_current_n_ua) as the current that an `nn_buf` input held at VDD draws, with the bias fed by a 1 ns supply ramp. It prints the NMOS current in % of the PMOS one as unit_current_n_pct, which the row inj_bias_nmos_current of signoff/snmdl.toml holds within 90 to 110% at tt and ss, and its settling time is the later of the two currents. `make bias` at commit 8dd91a2 gave, on the extracted cells (doc/bias.md):
 
 | corner | PMOS unit current (uA) | NMOS unit current (uA) | NMOS/PMOS (%) | VBN (V) | V_SD of MPM less vdss (mV) |
 |---|---|---|---|---|---|
