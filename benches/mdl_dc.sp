@@ -63,6 +63,20 @@ xpn_aoi22_y_load pn_aoi22_y_load pn_aoi22_vbp pn_aoi22_y_load_y vddf 0 pn_inv1
 xpn_aoi22_vm vm_in pn_aoi22_vbp pn_aoi22_vm_out vddf 0 pn_inv1
 xpn_aoi22_vm_ref pn_aoi22_vm_out pn_aoi22_vbp vddf vddf sg13_lv_pmos w=1.0u l=0.25u
 
+* np_oai22, A low, B low, C high, D high, every output on an nn_buf input
+xnp_oai22_bias np_oai22_vbp np_oai22_vbn vddf 0 inj_bias
+vnp_oai22_a np_oai22_a 0 0
+vnp_oai22_b np_oai22_b 0 0
+vnp_oai22_c np_oai22_c 0 {vdd}
+vnp_oai22_d np_oai22_d 0 {vdd}
+xnp_oai22 np_oai22_a np_oai22_b np_oai22_c np_oai22_d np_oai22_vbn np_oai22_y vdd 0 np_oai22
+vnp_oai22_y np_oai22_y np_oai22_y_load 0
+xnp_oai22_y_load np_oai22_y_load np_oai22_vbn np_oai22_y_load_y0 np_oai22_y_load_y1 vddf 0 nn_buf
+
+* np_oai22 load stage threshold, its output on the reference injector
+xnp_oai22_vm vm_in np_oai22_vbn np_oai22_vm_out np_oai22_vm_y1 vddf 0 nn_buf
+xnp_oai22_vm_ref np_oai22_vm_out np_oai22_vbp vddf vddf sg13_lv_pmos w=1.0u l=0.25u
+
 .control
 set num_threads=1
 
@@ -129,6 +143,17 @@ echo "pn_aoi22_vl_mv = $&pn_aoi22_vl_mv"
 echo "pn_aoi22_rail_gap_pct = $&pn_aoi22_rail_gap_pct"
 echo "pn_aoi22_ion_ua = $&pn_aoi22_ion_ua"
 set pn_aoi22_vl_mv = "$&pn_aoi22_vl_mv"
+
+* np_oai22 levels
+let np_oai22_y_mv = v(np_oai22_y) * 1000
+echo "np_oai22 output levels in mV: Y $&np_oai22_y_mv"
+let np_oai22_vh_mv = np_oai22_y_mv
+let np_oai22_rail_gap_pct = (supply * 1000 - np_oai22_vh_mv) / supply / 10
+let np_oai22_ion_ua = (i(vnp_oai22_y)) * 1e6
+echo "np_oai22_vh_mv = $&np_oai22_vh_mv"
+echo "np_oai22_rail_gap_pct = $&np_oai22_rail_gap_pct"
+echo "np_oai22_ion_ua = $&np_oai22_ion_ua"
+set np_oai22_vh_mv = "$&np_oai22_vh_mv"
 
 * load stage thresholds
 dc vsweep 0 $supply 1m
@@ -197,5 +222,21 @@ let pn_aoi22_vm_mv = pn_aoi22_vm_v * 1000
 let pn_aoi22_margin_mv = pn_aoi22_vm_mv - $pn_aoi22_vl_mv
 echo "pn_aoi22_vm_mv = $&pn_aoi22_vm_mv"
 echo "pn_aoi22_margin_mv = $&pn_aoi22_margin_mv"
+
+* np_oai22 load stage threshold
+if vecmin(v(np_oai22_vm_out)) ge $supply / 2
+  echo "error: the np_oai22 load stage never pulls its output below half the supply"
+  quit 1
+end
+let np_oai22_vm_gap = v(np_oai22_vm_out) - v(vm_in)
+if np_oai22_vm_gap[0] le 0 | np_oai22_vm_gap[last] ge 0
+  echo "error: the transfer curve of the np_oai22 load stage does not cross V_out = V_in"
+  quit 1
+end
+meas dc np_oai22_vm_v when v(np_oai22_vm_out)=v(vm_in) cross=1
+let np_oai22_vm_mv = np_oai22_vm_v * 1000
+let np_oai22_margin_mv = $np_oai22_vh_mv - np_oai22_vm_mv
+echo "np_oai22_vm_mv = $&np_oai22_vm_mv"
+echo "np_oai22_margin_mv = $&np_oai22_margin_mv"
 .endc
 .end

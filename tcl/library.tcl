@@ -10,6 +10,7 @@ namespace eval snmdl::library {
         pn_inv   {file pn   prefix inv}
         pn_aoi   {file pn   prefix aoi}
         nn_buf   {file nn   prefix buf}
+        np_oai   {file np   prefix oai}
         inj_bias {file bias prefix inj}
     }
 
@@ -19,6 +20,7 @@ namespace eval snmdl::library {
         pn_inv4  {family pn_inv options {-drains 4}}
         nn_buf   {family nn_buf options {}}
         pn_aoi22 {family pn_aoi options {}}
+        np_oai22 {family np_oai options {}}
         inj_bias {family inj_bias options {}}
     }
 

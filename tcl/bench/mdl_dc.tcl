@@ -187,7 +187,8 @@ proc snmdl::mdl_dc::netlist {name row kind} {
     dict for {port level} [dict get $row inputs] {
         lappend levels "$port [expr {$level ? "high" : "low"}]"
     }
-    lappend lines "* $name, [join $levels {, }], every output on a [dict get $load cell] input"
+    set article [expr {[string match {[aeinou]*} [dict get $load cell]] ? "an" : "a"}]
+    lappend lines "* $name, [join $levels {, }], every output on $article [dict get $load cell] input"
     lappend lines "x${name}_bias ${name}_vbp ${name}_vbn vddf 0 inj_bias"
     dict for {port level} [dict get $row inputs] {
         set net ${name}_[string tolower $port]

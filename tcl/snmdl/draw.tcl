@@ -10,7 +10,47 @@ proc snmdl::draw::um {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
 }
 
+# While mirrored is on, shapes are reflected about the middle of the row
+# and every device layer takes its opposite type, so an NP cell is drawn
+# by the floor plan of its PN dual. The row frame and the rail pins are
+# never mirrored.
+namespace eval snmdl::draw {
+    variable mirrored 0
+    variable opposite {
+        ndiff pdiff pdiff ndiff nmos pmos pmos nmos ndc pdc pdc ndc
+        psubdiff nsubdiff nsubdiff psubdiff psc nsc nsc psc
+    }
+}
+
+# Evaluate script in the caller with mirrored set to on (1) or off (0),
+# restored afterwards even on an error
+proc snmdl::draw::mirror {on script} {
+    variable mirrored
+    set saved $mirrored
+    set mirrored $on
+    set code [catch {uplevel 1 $script} result options]
+    set mirrored $saved
+    return -options $options $result
+}
+
+# A rectangle as it is painted: y reflected about the middle of the row
+# while mirrored
+proc snmdl::draw::placed {x1 y1 x2 y2} {
+    variable mirrored
+    if {!$mirrored} {
+        return [list $x1 $y1 $x2 $y2]
+    }
+    set height [dict get [snmdl::template::values] row_height]
+    return [list $x1 [expr {$height - $y2}] $x2 [expr {$height - $y1}]]
+}
+
 proc snmdl::draw::rect {layer x1 y1 x2 y2} {
+    variable mirrored
+    variable opposite
+    if {$mirrored && [dict exists $opposite $layer]} {
+        set layer [dict get $opposite $layer]
+    }
+    lassign [placed $x1 $y1 $x2 $y2] x1 y1 x2 y2
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
@@ -163,6 +203,10 @@ proc snmdl::draw::multidrain {x0 width length drains gate_x1} {
 
 # Rails, ties, well and pSD of a row cell of the given width
 proc snmdl::draw::row_frame {width} {
+    mirror 0 {row_frame_unmirrored $width}
+}
+
+proc snmdl::draw::row_frame_unmirrored {width} {
     set t [snmdl::template::values]
     set height [dict get $t row_height]
     set rail [expr {[dict get $t rail_width] / 2.0}]
@@ -235,6 +279,10 @@ proc snmdl::draw::drain_and_rail_pins {index straps width} {
 
 # The VDD and VSS rails as pins index and index + 1; returns the last
 proc snmdl::draw::rail_pins {index width} {
+    return [mirror 0 {rail_pins_unmirrored $index $width}]
+}
+
+proc snmdl::draw::rail_pins_unmirrored {index width} {
     set height [dict get [snmdl::template::values] row_height]
     set half [expr {[dict get [snmdl::template::values] rail_width] / 2.0}]
     pin VDD $index 0 [expr {$height - $half}] $width [expr {$height + $half}] inout power abutment
@@ -246,6 +294,7 @@ proc snmdl::draw::rail_pins {index width} {
 # fails with an empty message when called inside a proc, so it runs at
 # global level.
 proc snmdl::draw::pin {name index x1 y1 x2 y2 class use {shape ""}} {
+    lassign [placed $x1 $y1 $x2 $y2] x1 y1 x2 y2
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c metal1
     uplevel #0 [list port make $index]

@@ -203,14 +203,29 @@ proc snmdl::pn::aoi_name {params} {
     return $name[size_tags $params $defaults]
 }
 
-proc snmdl::pn::aoi_check {params} {
-    foreach {key lo hi} {stack_w 0.3 4 driver_l 0.13 0.3 injector_w 0.3 4 injector_l 0.13 1.0} {
-        set value [number pn_aoi $params $key $lo $hi]
+proc snmdl::pn::aoi_check {params {style ""}} {
+    if {$style eq ""} {
+        set style [aoi_style]
+    }
+    set family [dict get $style family]
+    foreach {key lo hi} [list stack_w 0.3 [dict get $style stack_max] driver_l 0.13 0.3 \
+            injector_w 0.3 4 injector_l 0.13 1.0] {
+        set value [number $family $params $key $lo $hi]
         if {![on_grid $value]} {
-            error "pn_aoi: -$key $value is off the 5 nm grid"
+            error "$family: -$key $value is off the 5 nm grid"
         }
     }
-    aoi_plan $params
+    aoi_plan $params $style
+}
+
+# What differs between the PN WIRE-AND and its NP dual, which is drawn by
+# the same floor plan mirrored: the family, the widest stack, the
+# procedure that folds an injector, the widest finger of a stacked
+# device in grid units, the bias port and whether the plan is mirrored.
+# An NMOS stack finger stays within 0.96 um (pSD.j).
+proc snmdl::pn::aoi_style {} {
+    return {family pn_aoi stack_max 4 injector ::snmdl::pn::aoi_injector_fingers
+        stack_finger_max 192 bias VBP mirrored 0}
 }
 
 # Injector fingers of pn_aoi22, as injector_fingers but at most 1.05 um
@@ -222,12 +237,12 @@ proc snmdl::pn::aoi_injector_fingers {width} {
 
 # Widths (grid units) of the fingers of one stacked device: as few as
 # fit under most, differing by at most one grid step
-proc snmdl::pn::aoi_stack_fingers {width most} {
+proc snmdl::pn::aoi_stack_fingers {width most {family pn_aoi}} {
     set units [grid $width]
     set count [expr {($units + $most - 1) / $most}]
     set each [expr {$units / $count}]
     if {$each < 30} {
-        error "pn_aoi: a stack of $width um does not split into fingers of 0.15 to [expr {$most / 200.0}] um"
+        error "$family: a stack of $width um does not split into fingers of 0.15 to [expr {$most / 200.0}] um"
     }
     set wide [expr {$units % $count}]
     set widths {}
@@ -243,19 +258,23 @@ proc snmdl::pn::aoi_stack_fingers {width most} {
 # (y_bar, level 2), the gate contacts of the NMOS inputs (y_pad, level 1)
 # and the Metal1 that ties the Y columns (y_join), with the input Metal1
 # (y_input) between the two levels.
-proc snmdl::pn::aoi_levels {params} {
-    lassign [aoi_injector_fingers [dict get $params injector_w]] count units
+proc snmdl::pn::aoi_levels {params {style ""}} {
+    if {$style eq ""} {
+        set style [aoi_style]
+    }
+    set family [dict get $style family]
+    lassign [[dict get $style injector] [dict get $params injector_w]] count units
     set y_top 3.30
     set y_pmos [expr {$y_top - $units / 200.0}]
 
     # level 2 must stay 0.18 below the PMOS gate ends, level 1 0.18 below
     # level 2, and the contacts 0.14 clear of the NMOS Activ
     set pad_max [expr {$y_pmos - 0.90}]
-    set most [expr {min(192, round(($pad_max - 0.14 - 0.48) * 200.0 - 0.5))}]
+    set most [expr {min([dict get $style stack_finger_max], round(($pad_max - 0.14 - 0.48) * 200.0 - 0.5))}]
     if {$most < 30} {
-        error "pn_aoi: no room for the NMOS stacks under injector fingers of [expr {$units / 200.0}] um"
+        error "$family: no room for the stacks beside injector fingers of [expr {$units / 200.0}] um"
     }
-    set widths [aoi_stack_fingers [dict get $params stack_w] $most]
+    set widths [aoi_stack_fingers [dict get $params stack_w] $most $family]
     set y_nmos 0.48
     set top [expr {$y_nmos + [tcl::mathfunc::max {*}$widths] / 200.0}]
 
@@ -265,7 +284,7 @@ proc snmdl::pn::aoi_levels {params} {
         set y_pad [expr {max($y_pad, 0.89 + 0.44)}]
     }
     if {$y_pad > $pad_max + 1e-6} {
-        error "pn_aoi: no room for the NMOS gate contacts under injector fingers of [expr {$units / 200.0}] um"
+        error "$family: no room for the gate contacts of the stacks beside injector fingers of [expr {$units / 200.0}] um"
     }
     return [dict create \
         injector_count $count injector_units $units \
@@ -376,8 +395,11 @@ proc snmdl::pn::aoi_pmos_x {columns net} {
 # where each input rises from its NMOS gate contact to its injector.
 # Stack 2 and injector island 2 move right until the Metal1 of the inputs
 # on the left (B, A) and on the right (C, D) keep apart.
-proc snmdl::pn::aoi_plan {params} {
-    set levels [aoi_levels $params]
+proc snmdl::pn::aoi_plan {params {style ""}} {
+    if {$style eq ""} {
+        set style [aoi_style]
+    }
+    set levels [aoi_levels $params $style]
     set fingers [llength [dict get $levels widths]]
     set ln [dict get $params driver_l]
     set lp [dict get $params injector_l]
@@ -428,7 +450,7 @@ proc snmdl::pn::aoi_plan {params} {
         }
     }
     if {$moved} {
-        error "pn_aoi: no floor plan found for these sizes"
+        error "[dict get $style family]: no floor plan found for these sizes"
     }
     return [dict merge $levels [dict create placed $placed columns $columns \
         a_ys $a_ys c_ys $c_ys pitch $pitch]]
@@ -450,8 +472,15 @@ proc snmdl::pn::aoi_plan {params} {
 # VSS columns keep their contacts low. The injectors sit in the PMOS row
 # in the order B A | C D under a VBP bar along its top, and each input
 # rises on Metal1 from its gate contact to its injector drains.
-proc snmdl::pn::aoi_draw {params} {
-    set plan [aoi_plan $params]
+proc snmdl::pn::aoi_draw {params {style ""}} {
+    if {$style eq ""} {
+        set style [aoi_style]
+    }
+    return [snmdl::draw::mirror [dict get $style mirrored] {aoi_draw_plan $params $style}]
+}
+
+proc snmdl::pn::aoi_draw_plan {params style} {
+    set plan [aoi_plan $params $style]
     dict with plan {}
     set ln [dict get $params driver_l]
     set lp [dict get $params injector_l]
@@ -639,7 +668,7 @@ proc snmdl::pn::aoi_draw {params} {
     foreach net {A B C D} {
         snmdl::draw::pin $net [incr index] {*}[dict get $shapes $net] input signal
     }
-    snmdl::draw::pin VBP [incr index] {*}$vbp_shape input signal
+    snmdl::draw::pin [dict get $style bias] [incr index] {*}$vbp_shape input signal
     snmdl::draw::pin Y [incr index] {*}$y_shape output signal
     snmdl::draw::rail_pins [incr index] $width
     return $width

@@ -1,6 +1,6 @@
 # tests/library.test: every library cell, and one more that is not
 [library]
-cells = ["pn_inv1", "pn_inv4", "nn_buf", "pn_aoi22", "pn_inv9"]
+cells = ["pn_inv1", "pn_inv4", "nn_buf", "pn_aoi22", "np_oai22", "pn_inv9"]
 
 [[cell]]
 name = "pn_inv1"
@@ -28,6 +28,13 @@ name = "pn_aoi22"
 fixture = """
 xl0 Y VBP l0 VDDF 0 pn_inv1
 xm0 l0 VBP m0 VDDF 0 pn_inv1
+"""
+
+[[cell]]
+name = "np_oai22"
+fixture = """
+xl0 Y VBN l0a l0b VDDF 0 nn_buf
+xm0 l0a VBP_F m0a VDDF 0 pn_inv1
 """
 
 [[cell]]
