@@ -143,7 +143,7 @@ test sizing-7.1 {a width's variant is named by the cell and the width} -body {
 
 test sizing-7.2 {a cell without a sweep is refused} -body {
     snmdl::cell_sizing::sweep pn_inv4
-} -returnCodes error -result {no sizing sweep for 'pn_inv4', expected one of: pn_inv1 nn_buf pn_aoi22}
+} -returnCodes error -result {no sizing sweep for 'pn_inv4', expected one of: pn_inv1 nn_buf pn_aoi22 np_oai22}
 
 test sizing-7.3 {an NMOS open drain is built beside its receiver and inj_bias} -body {
     snmdl::cell_sizing::support nn_buf
@@ -184,14 +184,104 @@ test sizing-7.7 {the pick reads the width under the key it is given, in either o
 
 test sizing-7.8 {make reads the cells that have a sweep} -body {
     exec tclsh [file join $root tcl bench cell_sizing.tcl] cells
-} -result {pn_inv1 nn_buf pn_aoi22}
+} -result {pn_inv1 nn_buf pn_aoi22 np_oai22}
 
-test sizing-7.5 {a row gives the width, V_L at each corner, the worst gap and margin and I_on} -body {
+test sizing-7.5 {a row gives the width, V_L at each corner, the worst gap and margin, I_on and the area} -body {
     set result [dict create]
     foreach {corner vl gap margin} {tt 69.1 5.75 709.9 ss 71.7 6.64 666.2 sf_hot 91.8 8.50 651.8} {
         dict set result $corner [dict create vl_mv $vl rail_gap_pct $gap margin_mv $margin ion_ua 115.6]
     }
-    snmdl::cell_sizing::row 0.65 $result
-} -result {| 0.65 | 69.1 | 71.7 | 91.8 | 8.50 | 652 | 115.6 |}
+    snmdl::cell_sizing::row nn_buf 0.65 $result 18.144
+} -result {| 0.65 | 69.1 | 71.7 | 91.8 | 8.50 | 652 | 115.6 | 18.14 |}
+
+# P-type outputs: V_H, and fs_hot beside the sizing corners
+proc p_result {tt ss sf fs} {
+    set result [dict create]
+    foreach corner {tt ss sf_hot fs_hot} gap [list $tt $ss $sf $fs] {
+        dict set result $corner [dict create vh_mv [expr {1200 - 12 * $gap}] rail_gap_pct $gap \
+            margin_mv [expr {400 - $gap}] ion_ua 40.0]
+    }
+    return $result
+}
+
+test sizing-8.1 {an NMOS open drain is judged by V_L, a PMOS one by V_H} -body {
+    list [snmdl::cell_sizing::level nn_buf] [snmdl::cell_sizing::level pn_aoi22] \
+        [snmdl::cell_sizing::level np_oai22]
+} -result {vl_mv vl_mv vh_mv}
+
+test sizing-8.2 {a sweep without corners takes the sizing corners and sf_hot as its guard} -body {
+    set sweep [snmdl::cell_sizing::sweep nn_buf]
+    list [dict get $sweep corners] [dict get $sweep guard]
+} -result {{tt ss sf_hot} sf_hot}
+
+test sizing-8.3 {np_oai22 is swept at fs_hot too, with its guard there} -body {
+    set sweep [snmdl::cell_sizing::sweep np_oai22]
+    list [dict get $sweep corners] [dict get $sweep guard]
+} -result {{tt ss sf_hot fs_hot} fs_hot}
+
+test sizing-8.4 {a guard corner outside the sweep's corners fails} -setup {
+    set saved $snmdl::cell_sizing::sweeps
+    dict set snmdl::cell_sizing::sweeps np_oai22 guard ff_cold
+} -body {
+    snmdl::cell_sizing::sweep np_oai22
+} -cleanup {
+    set snmdl::cell_sizing::sweeps $saved
+} -returnCodes error -result {the guard corner ff_cold of np_oai22 is not one of its corners}
+
+test sizing-8.5 {an unknown corner in a sweep fails} -setup {
+    set saved $snmdl::cell_sizing::sweeps
+    dict set snmdl::cell_sizing::sweeps np_oai22 corners {tt nokit_hot}
+} -body {
+    snmdl::cell_sizing::sweep np_oai22
+} -cleanup {
+    set snmdl::cell_sizing::sweeps $saved
+} -returnCodes error -match glob -result {unknown corner 'nokit_hot', expected one of: *}
+
+test sizing-8.6 {the worst gap over named corners counts fs_hot, in either place of the highest} -body {
+    list [snmdl::sizing::worst_gap [p_result 6 7 8 9.5] {tt ss sf_hot fs_hot}] \
+        [snmdl::sizing::worst_gap [p_result 9.5 7 8 6] {tt ss sf_hot fs_hot}] \
+        [snmdl::sizing::worst_gap [p_result 6 7 8 9.5]]
+} -result {9.5 9.5 8}
+
+test sizing-8.7 {a named corner without a figure fails} -body {
+    snmdl::sizing::worst_gap [result 6 7 8] {tt ss sf_hot fs_hot}
+} -returnCodes error -result {no rail gap at fs_hot}
+
+test sizing-8.8 {a width just past the bound at fs_hot alone is passed over when fs_hot is named} -body {
+    set narrow [dict create width 2.6]
+    set wide [dict create width 2.8]
+    set corners {tt ss sf_hot fs_hot}
+    list [dict get [snmdl::sizing::pick [list $narrow [p_result 7 8 8 10.01] $wide [p_result 6 7 7 9.2]] 10 width $corners] width] \
+        [dict get [snmdl::sizing::pick [list $wide [p_result 6 7 7 9.2] $narrow [p_result 7 8 8 10.01]] 10 width $corners] width] \
+        [dict get [snmdl::sizing::pick [list $narrow [p_result 7 8 8 10.0] $wide [p_result 6 7 7 9.2]] 10 width $corners] width] \
+        [dict get [snmdl::sizing::pick [list $narrow [p_result 7 8 8 10.01] $wide [p_result 6 7 7 9.2]] 10 width] width]
+} -result {2.8 2.8 2.6 2.6}
+
+test sizing-8.9 {a P-type row gives V_H at each of its corners and the worst of them} -body {
+    snmdl::cell_sizing::row np_oai22 2.6 [p_result 6.0 7.0 7.5 8.25] 32.659
+} -result {| 2.60 | 1128.0 | 1116.0 | 1110.0 | 1101.0 | 8.25 | 392 | 40.0 | 32.66 |}
+
+test sizing-8.10 {np_oai22 is built beside inj_bias and its receiver nn_buf} -body {
+    list [snmdl::cell_sizing::receiver np_oai22] [snmdl::cell_sizing::support np_oai22] \
+        [join [snmdl::cell_sizing::cells np_oai22 2.6 out] \n]
+} -result [list nn_buf {inj_bias nn_buf} [join {
+    {snmdl::cell np_oai -stack_w 2.6 -name np_oai22 -out out}
+    {snmdl::cell inj_bias -name inj_bias -out out}
+    {snmdl::cell nn_buf -name nn_buf -out out}} \n]]
+
+# the area of a width comes from the LEF of its build
+set built [file join $root tests cases sizing]
+
+test sizing-8.11 {the area of a width is the SIZE of its LEF} -body {
+    snmdl::cell_sizing::area np_oai22 2.6 $built
+} -result 32.6592
+
+test sizing-8.12 {a width that was never built fails} -body {
+    snmdl::cell_sizing::area np_oai22 2.8 $built
+} -returnCodes error -match glob -result {no LEF */np_oai22_w2p8/lef/np_oai22.lef}
+
+test sizing-8.13 {a LEF whose SIZE is garbled fails} -body {
+    snmdl::cell_sizing::area np_oai22 2.4 $built
+} -returnCodes error -match glob -result {*SIZE of np_oai22 not understood: SIZE 8.640 BY ;}
 
 cleanupTests

@@ -5,11 +5,16 @@ source [file join $here sizing.tcl]
 
 namespace eval snmdl::cell_sizing {
     # The swept option of each cell and its widths in um. The injector and
-    # bias are the library's, so only the pull-down path moves.
+    # bias are the library's, so only the driver moves. A sweep may name
+    # its corners and the corner of its mismatch guard; the defaults are
+    # the sizing corners and sf_hot. A P-type output is held up by a PMOS
+    # driver, which is weakest at fs_hot.
     variable sweeps {
         pn_inv1  {option driver_w widths {0.5 0.55 0.6 0.65 0.7 0.8}}
         nn_buf   {option driver_w widths {0.5 0.55 0.6 0.65 0.7 0.8}}
         pn_aoi22 {option stack_w widths {1.1 1.2 1.3 1.35 1.4 1.5 1.6 1.8}}
+        np_oai22 {option stack_w widths {2.2 2.4 2.5 2.6 2.7 2.8 3.0 3.3 3.6}
+                  corners {tt ss sf_hot fs_hot} guard fs_hot}
     }
 }
 
@@ -18,7 +23,23 @@ proc snmdl::cell_sizing::sweep {cell} {
     if {![dict exists $sweeps $cell]} {
         error "no sizing sweep for '$cell', expected one of: [dict keys $sweeps]"
     }
-    return [dict get $sweeps $cell]
+    set sweep [dict merge [dict create corners $snmdl::sizing::corners guard sf_hot] \
+        [dict get $sweeps $cell]]
+    foreach corner [dict get $sweep corners] {
+        snmdl::spice::corner $corner
+    }
+    if {[dict get $sweep guard] ni [dict get $sweep corners]} {
+        error "the guard corner [dict get $sweep guard] of $cell is not one of its corners"
+    }
+    return $sweep
+}
+
+# The level that a cell's outputs are judged by: V_L (vl_mv) for NMOS
+# open drains, V_H (vh_mv) for PMOS ones
+proc snmdl::cell_sizing::level {cell} {
+    set views [snmdl::library::views $cell]
+    set kind [dict get $views ports [lindex [snmdl::library::ports $views {nout pout}] 0]]
+    return [dict get {nout vl_mv pout vh_mv} $kind]
 }
 
 proc snmdl::cell_sizing::name {cell width} {
@@ -69,10 +90,10 @@ proc snmdl::cell_sizing::extract {cell width folder} {
     return [snmdl::sizing::extract_cells $folder [name $cell $width] [concat $cell [support $cell]]]
 }
 
-# mdl_dc of one width at the sizing corners
+# mdl_dc of one width at the sweep's corners
 proc snmdl::cell_sizing::measure {cell netlists folder} {
     set result [dict create]
-    foreach corner $snmdl::sizing::corners {
+    foreach corner [dict get [sweep $cell] corners] {
         set dc [snmdl::mdl_dc::run [file join $folder mdl_dc_$corner] $corner $netlists "" \
             [snmdl::mdl_dc::rows $cell]]
         dict set result $corner [dict get $dc $cell]
@@ -90,23 +111,36 @@ proc snmdl::cell_sizing::mismatch {cell netlists folder corner count} {
     return $gaps
 }
 
-proc snmdl::cell_sizing::row {width result} {
+# The area of one width in um2, from the LEF that the build wrote
+proc snmdl::cell_sizing::area {cell width folder} {
+    lassign [snmdl::chain::size [file join $folder [name $cell $width] lef $cell.lef] $cell] x y
+    return [expr {$x * $y}]
+}
+
+proc snmdl::cell_sizing::row {cell width result area} {
+    set corners [dict get [sweep $cell] corners]
+    set level [level $cell]
     set cells [list [format %.2f $width]]
-    foreach corner $snmdl::sizing::corners {
-        lappend cells [format %.1f [dict get $result $corner vl_mv]]
+    foreach corner $corners {
+        lappend cells [format %.1f [dict get $result $corner $level]]
     }
-    lappend cells [format %.2f [snmdl::sizing::worst_gap $result]]
-    lappend cells [format %.0f [tcl::mathfunc::min {*}[lmap corner $snmdl::sizing::corners {
+    lappend cells [format %.2f [snmdl::sizing::worst_gap $result $corners]]
+    lappend cells [format %.0f [tcl::mathfunc::min {*}[lmap corner $corners {
         dict get $result $corner margin_mv}]]]
     lappend cells [format %.1f [dict get $result tt ion_ua]]
+    lappend cells [format %.2f $area]
     return "| [join $cells { | }] |"
 }
 
-# The sweep of one cell: every width at the sizing corners, the guard from
-# the mismatch spread of the first pick at sf_hot, and the pick within it
+# The sweep of one cell: every width at the sweep's corners, the guard
+# from the mismatch spread of the first pick at the guard corner, and the
+# pick within it
 proc snmdl::cell_sizing::main {cell folder page} {
     set sweep [sweep $cell]
     set option [dict get $sweep option]
+    set corners [dict get $sweep corners]
+    set guard [dict get $sweep guard]
+    set level [level $cell]
     set samples $snmdl::sizing::samples
     set sigmas $snmdl::sizing::guard_sigmas
     set limit $snmdl::sizing::rail_gap_max
@@ -116,33 +150,42 @@ proc snmdl::cell_sizing::main {cell folder page} {
 
     set results {}
     set netlists [dict create]
+    set areas [dict create]
     set lines {}
     set count [llength [dict get $sweep widths]]
     set done 0
     foreach width [dict get $sweep widths] {
         set run [file join $folder [name $cell $width]]
         dict set netlists $width [extract $cell $width $folder]
+        dict set areas $width [area $cell $width $folder]
         set result [measure $cell [dict get $netlists $width] $run]
         lappend results [dict create width $width] $result
-        lappend lines [row $width $result]
+        lappend lines [row $cell $width $result [dict get $areas $width]]
         puts "sizing: $cell [incr done] of $count, $option $width"
         flush stdout
     }
 
-    set first [dict get [snmdl::sizing::pick $results $limit width] width]
+    set first [dict get [snmdl::sizing::pick $results $limit width $corners] width]
     set run [file join $folder [name $cell $first]]
-    lassign [snmdl::sizing::stats [mismatch $cell [dict get $netlists $first] $run sf_hot $samples]] mean sigma
-    set nominal [dict get $results [dict create width $first] sf_hot rail_gap_pct]
+    lassign [snmdl::sizing::stats [mismatch $cell [dict get $netlists $first] $run $guard $samples]] mean sigma
+    set nominal [dict get $results [dict create width $first] $guard rail_gap_pct]
     set bound [snmdl::sizing::guarded_bound $limit $nominal $mean $sigma $sigmas]
-    set chosen [dict get [snmdl::sizing::pick $results $bound width] width]
+    set chosen [dict get [snmdl::sizing::pick $results $bound width $corners] width]
     set chosen_result [dict get $results [dict create width $chosen]]
     set run [file join $folder [name $cell $chosen]]
     set spreads {}
-    foreach corner {tt sf_hot} {
+    foreach corner [expr {$guard eq "tt" ? {tt} : [list tt $guard]}] {
         set gaps [mismatch $cell [dict get $netlists $chosen] $run $corner $samples]
         lappend spreads [snmdl::sizing::spread $corner $gaps $sigmas]
     }
 
+    if {$level eq "vl_mv"} {
+        set symbol V_L
+        set path "the weakest pull-down path"
+    } else {
+        set symbol V_H
+        set path "the weakest pull-up path"
+    }
     set text "# $cell sizing sweep\n\n"
     append text "Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit $record. "
     append text "Every variant is $cell with -$option set and the library's injector, built beside the library's "
@@ -152,29 +195,42 @@ proc snmdl::cell_sizing::main {cell folder page} {
     } else {
         append text "The library's [receiver $cell] is the unit load and the load stage that gives V_M. "
     }
-    append text "V_L, the margin and I_on come from the mdl_dc bench with the weakest path on. "
-    append text "sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner.\n\n"
-    append text "| $option (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) |\n"
-    append text "|---|---|---|---|---|---|---|\n"
+    append text "$symbol, the margin and I_on come from the mdl_dc bench with $path on"
+    if {$level eq "vh_mv"} {
+        append text ", and the rail gap is VDD - V_H"
+    }
+    append text ". sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner"
+    if {"fs_hot" in $corners} {
+        append text ", and fs_hot is fs (slow PMOS) under the same conditions"
+    }
+    append text ". The area is that of the variant's LEF.\n\n"
+    set header "| $option (um) |"
+    set rule "|---|"
+    foreach corner $corners {
+        append header " $symbol $corner (mV) |"
+        append rule "---|"
+    }
+    append text "$header worst rail gap (%) | worst margin (mV) | I_on tt (uA) | area (um2) |\n"
+    append text "$rule---|---|---|---|\n"
     append text [join $lines \n]\n\n
     append text "## Mismatch\n\n"
-    append text [format "The first pick without a guard was %s %.2f um, with a nominal rail gap of %.2f%% at sf_hot. Over %d mismatch samples at sf_hot its rail gap had a mean of %.2f%% and a standard deviation of %.3f%%, so the mean plus %d standard deviations lies %.1f%% above the nominal figure. " \
-        $option $first $nominal $samples $mean $sigma $sigmas \
+    append text [format "The first pick without a guard was %s %.2f um, with a nominal rail gap of %.2f%% at %s. Over %d mismatch samples at %s its rail gap had a mean of %.2f%% and a standard deviation of %.3f%%, so the mean plus %d standard deviations lies %.1f%% above the nominal figure. " \
+        $option $first $nominal $guard $samples $guard $mean $sigma $sigmas \
         [expr {100.0 * (($mean + $sigmas * $sigma) / $nominal - 1.0)}]]
     append text [format "The nominal rail gap must therefore stay within %.2f%% at every sizing corner. The rail gap of the chosen width over the same number of samples:\n\n" $bound]
     append text "| corner | samples | mean (%) | standard deviation (%) | highest (%) | mean + $sigmas sigma (%) |\n"
     append text "|---|---|---|---|---|---|\n"
     append text [join $spreads \n]\n\n
     append text "## Chosen\n\n"
-    append text [format "The narrowest width within the guarded bound is %s %.2f um, and the library cell is drawn with %.2f um. Its figures:\n\n" \
-        $option $chosen $library]
-    append text "| corner | V_L (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) |\n"
+    append text [format "The narrowest width within the guarded bound is %s %.2f um (%.2f um2), and the library cell is drawn with %.2f um. Its figures:\n\n" \
+        $option $chosen [dict get $areas $chosen] $library]
+    append text "| corner | $symbol (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) |\n"
     append text "|---|---|---|---|---|---|\n"
-    foreach corner $snmdl::sizing::corners {
-        dict with chosen_result $corner {
-            append text [format "| %s | %.1f | %.2f | %.1f | %.1f | %.1f |\n" $corner \
-                $vl_mv $rail_gap_pct $vm_mv $margin_mv $ion_ua]
-        }
+    foreach corner $corners {
+        set figures [dict get $chosen_result $corner]
+        append text [format "| %s | %.1f | %.2f | %.1f | %.1f | %.1f |\n" $corner \
+            [dict get $figures $level] [dict get $figures rail_gap_pct] [dict get $figures vm_mv] \
+            [dict get $figures margin_mv] [dict get $figures ion_ua]]
     }
     # the page is written either way, but a library cell that is not drawn
     # at the chosen width fails the sweep

@@ -126,11 +126,15 @@ proc snmdl::sizing::measure {variant folder} {
     return $result
 }
 
-# The worst rail gap of a variant over the sizing corners
-proc snmdl::sizing::worst_gap {result} {
+# The worst rail gap of a variant over the sizing corners, or over the
+# corners given
+proc snmdl::sizing::worst_gap {result {over ""}} {
     variable corners
+    if {$over eq ""} {
+        set over $corners
+    }
     set worst ""
-    foreach corner $corners {
+    foreach corner $over {
         if {![dict exists $result $corner rail_gap_pct]} {
             error "no rail gap at $corner"
         }
@@ -145,10 +149,11 @@ proc snmdl::sizing::worst_gap {result} {
 # The variant with the narrowest driver (the width under key) whose worst
 # rail gap stays within bound. results is a list of variant and result
 # pairs of one injector and bias; it is an error if none meets the bound.
-proc snmdl::sizing::pick {results bound {key driver_w}} {
+# over names the corners, default the sizing corners.
+proc snmdl::sizing::pick {results bound {key driver_w} {over ""}} {
     set best ""
     foreach {variant result} $results {
-        if {[worst_gap $result] > $bound} {
+        if {[worst_gap $result $over] > $bound} {
             continue
         }
         if {$best eq "" || [dict get $variant $key] < [dict get $best $key]} {

@@ -2,9 +2,11 @@
 
 namespace eval snmdl::spice {
     # Corners by name. tt and ss are the specification's. sf_hot is the
-    # sizing corner: slow NMOS, fast PMOS and the low-resistance rppd corner
-    # give the highest V_L. ff_cold gives the highest injector current. The
-    # last three widen the study of the VBN mirror.
+    # sizing corner of N-type outputs: slow NMOS, fast PMOS and the
+    # low-resistance rppd corner give the highest V_L. fs_hot is its mirror
+    # for P-type outputs, where a slow PMOS driver holds V_H against the
+    # NMOS injector. ff_cold gives the highest injector current. ff_hot,
+    # ss_cold and sf_cold widen the study of the VBN mirror.
     variable corners [dict create \
         tt      {process tt vdd 1.2  temp 25  res typ cap typ hbt typ} \
         ss      {process ss vdd 1.08 temp 125 res wcs cap wcs hbt wcs} \
@@ -13,7 +15,8 @@ namespace eval snmdl::spice {
         fs_cold {process fs vdd 1.32 temp -40 res typ cap typ hbt typ} \
         ff_hot  {process ff vdd 1.32 temp 125 res bcs cap bcs hbt bcs} \
         ss_cold {process ss vdd 1.08 temp -40 res wcs cap wcs hbt wcs} \
-        sf_cold {process sf vdd 1.08 temp -40 res bcs cap typ hbt typ}]
+        sf_cold {process sf vdd 1.08 temp -40 res bcs cap typ hbt typ} \
+        fs_hot  {process fs vdd 1.08 temp 125 res bcs cap typ hbt typ}]
 }
 
 proc snmdl::spice::corner {name} {
