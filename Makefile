@@ -79,11 +79,16 @@ review:
 		PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/review/sizing.sp > sizing.out || exit 1; \
 		grep -E '^(vl_mv|rail_gap|unit_current)' sizing.out; done
 
-# pn_inv1, pn_inv4 and nn_buf against sg13g2_inv_1 and pn_aoi22 against
-# sg13g2_a22oi_1 in the chain bench, into doc/comparison.md
+# pn_inv1, pn_inv4 and nn_buf against sg13g2_inv_1, pn_aoi22 against
+# sg13g2_a22oi_1, and np_oai22 against sg13g2_o21ai_1 and against two
+# sg13g2_or2_1 into a sg13g2_nand2_1 in the chain bench, into
+# doc/comparison.md. The MDL areas come from the LEF that make cells has
+# just built beside the extracted layouts.
+COMPARE_CELLS := pn_inv1 pn_inv4 nn_buf pn_aoi22 np_oai22 inj_bias \
+	sg13g2_inv_1 sg13g2_a22oi_1 sg13g2_o21ai_1 sg13g2_or2_1 sg13g2_nand2_1
 compare: cells
-	signoff extract signoff/snmdl.toml pn_inv1 pn_inv4 nn_buf pn_aoi22 inj_bias sg13g2_inv_1 sg13g2_a22oi_1 --to build/compare/extracted --out build/compare/signoff
-	tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md
+	signoff extract -j 2 signoff/snmdl.toml $(COMPARE_CELLS) --to build/compare/extracted --out build/compare/signoff
+	tclsh tcl/bench/chain.tcl build/compare/extracted build/compare/run doc/comparison.md -lef build/lef
 
 # a kit flip-flop into an MDL chain, in OpenSTA with the kit's and the
 # committed Liberty and in ngspice

@@ -10,5 +10,12 @@ module np_oai22 (A, B, C, D, VBN, Y);
     output Y;
 
     assign Y = ~((A | B) & (C | D));
+    // delays from snmdl_tt.lib, written by make char
+    specify
+        (A => Y) = (0.062, 0.134);
+        (B => Y) = (0.060, 0.151);
+        (C => Y) = (0.061, 0.132);
+        (D => Y) = (0.060, 0.155);
+    endspecify
 endmodule
 `endcelldefine

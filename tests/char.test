@@ -17,7 +17,12 @@ proc near {a b {rel 1e-9}} {
 # descriptions from the library's views
 test char-0.1 "nn_buf: VBN held at ground to turn its injector off, pn_inv1 A as its receiver" -body {
     dict get $snmdl::char::cells nn_buf
-} -result {inputs A outputs {Y0 Y1} functions {Y0 !A Y1 !A} bias {VBN 0} supplies {VDD vdd VSS 0} receiver {pn_inv1 A}}
+} -result {inputs A outputs {Y0 Y1} functions {Y0 !A Y1 !A} bias {VBN 0} supplies {VDD vdd VSS 0} kind nout receiver {pn_inv1 A}}
+
+test char-0.3 "np_oai22: a PMOS open drain with nn_buf A as its receiver" -body {
+    set description [dict get $snmdl::char::cells np_oai22]
+    list [dict get $description kind] [dict get $description receiver] [dict get $description bias]
+} -result {pout {nn_buf A} {VBN 0}}
 
 test char-0.2 "inj_bias is placed with its two outputs" -body {
     set snmdl::char::placed
@@ -250,6 +255,41 @@ test char-8.2 "a grid point missing fails" -body {
 test char-8.3 "an output that does not settle in its window fails" -body {
     snmdl::char::read_grid $small [grid_figures $small "" 2e-9] {Y0 negative_unate}
 } -returnCodes error -match glob -result "Y0 rise at slew 10e-12, load 6e-15 does not settle*"
+
+test char-8.5 "an output that settles just inside its window passes, one just past it fails" -body {
+    # the rise at the lightest point: ramp / 2 + delay + 4 slews against a
+    # window of ramp + 1.0 ns + 0.15 ns a fF
+    set inside [catch {snmdl::char::read_grid $small [grid_figures $small "" 1248e-12] {Y0 negative_unate}}]
+    set past [catch {snmdl::char::read_grid $small [grid_figures $small "" 1249e-12] {Y0 negative_unate}} said]
+    list $inside $past $said
+} -match glob -result {0 1 {Y0 rise at slew 10e-12, load 6e-15 does not settle*}}
+
+proc with_kind {plan kind} {
+    dict replace $plan description [dict replace [dict get $plan description] kind $kind]
+}
+
+test char-8.6 "the rise of a PMOS open drain leaves out its net's charge, its fall and an NMOS drain's keep theirs" -body {
+    set vdd [dict get $small vdd]
+    set pout [with_kind $small pout]
+    set tables [snmdl::char::read_grid $pout [grid_figures $pout ""] {Y0 negative_unate}]
+    set tables_n [snmdl::char::read_grid $small [grid_figures $small ""] {Y0 negative_unate}]
+    set rise [lindex [dict get $tables {Y0 rise}] 2 0 1]
+    set rise_n [lindex [dict get $tables_n {Y0 rise}] 2 0 1]
+    set fall [lindex [dict get $tables {Y0 fall}] 2 0 1]
+    set fall_n [lindex [dict get $tables_n {Y0 fall}] 2 0 1]
+    list [format %.4g [expr {($rise_n - $rise) / (20e-15 * $vdd ** 2)}]] [expr {$fall == $fall_n}]
+} -result {1 1}
+
+test char-8.7 "the net energy follows the kind, and an unknown kind fails" -body {
+    set vdd [dict get $small vdd]
+    list [snmdl::char::net_energy $small 10e-15] \
+        [format %.4g [expr {[snmdl::char::net_energy [with_kind $small pout] 10e-15] / $vdd ** 2}]] \
+        [catch {snmdl::char::net_energy [with_kind $small nokit] 10e-15} said] $said
+} -result {0.0 1e-14 1 {no open-drain kind 'nokit'}}
+
+test char-8.8 "a plan without a kind fails" -body {
+    snmdl::char::net_energy [dict replace $small description [dict remove [dict get $small description] kind]] 10e-15
+} -returnCodes error -match glob -result {*kind*}
 
 # the job pool
 set good "* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"snmdl: v = \$&v(a)\"\nquit\n.endc\n.end\n"

@@ -261,13 +261,73 @@ test sizing-8.9 {a P-type row gives V_H at each of its corners and the worst of 
     snmdl::cell_sizing::row np_oai22 2.6 [p_result 6.0 7.0 7.5 8.25] 32.659
 } -result {| 2.60 | 1128.0 | 1116.0 | 1110.0 | 1101.0 | 8.25 | 392 | 40.0 | 32.66 |}
 
-test sizing-8.10 {np_oai22 is built beside inj_bias and its receiver nn_buf} -body {
+test sizing-8.10 {np_oai22 is built beside inj_bias, its receiver nn_buf and that one's unit load} -body {
     list [snmdl::cell_sizing::receiver np_oai22] [snmdl::cell_sizing::support np_oai22] \
         [join [snmdl::cell_sizing::cells np_oai22 2.6 out] \n]
-} -result [list nn_buf {inj_bias nn_buf} [join {
+} -result [list nn_buf {inj_bias nn_buf pn_inv1} [join {
     {snmdl::cell np_oai -stack_w 2.6 -name np_oai22 -out out}
     {snmdl::cell inj_bias -name inj_bias -out out}
-    {snmdl::cell nn_buf -name nn_buf -out out}} \n]]
+    {snmdl::cell nn_buf -name nn_buf -out out}
+    {snmdl::cell pn_inv -drains 1 -name pn_inv1 -out out}} \n]]
+
+# the receiver of a P-type output at V_H
+test sizing-9.1 {each output drives one receiver, and a second receiver sits at VDD} -body {
+    lassign [snmdl::cell_sizing::receiver_deck np_oai22] deck names roles
+    set lines [split $deck \n]
+    list [join [lsearch -all -inline -glob $lines {[xv]*}] \n] $names $roles
+} -result [list [join {
+    {vdd vdd 0 {vdd}}
+    {xbias vbp vbn vdd 0 inj_bias}
+    {vin_a in_a 0 0}
+    {vin_b in_b 0 0}
+    {vin_c in_c 0 {vdd}}
+    {vin_d in_d 0 {vdd}}
+    {xcell in_a in_b in_c in_d vbn out_y vdd 0 np_oai22}
+    {xr_out_y_y0_load r_out_y_y0 vbp r_out_y_y0_load_y vdd 0 pn_inv1}
+    {xr_out_y_y1_load r_out_y_y1 vbp r_out_y_y1_load_y vdd 0 pn_inv1}
+    {xr_out_y out_y vbn r_out_y_y0 r_out_y_y1 vdd 0 nn_buf}
+    {xreference_y0_load reference_y0 vbp reference_y0_load_y vdd 0 pn_inv1}
+    {xreference_y1_load reference_y1 vbp reference_y1_load_y vdd 0 pn_inv1}
+    {xreference vdd vbn reference_y0 reference_y1 vdd 0 nn_buf}} \n] \
+    {out_y_mv r_out_y_y0_mv r_out_y_y1_mv reference_y0_mv reference_y1_mv} \
+    {high out_y received {r_out_y_y0 r_out_y_y1} reference {reference_y0 reference_y1}}]
+
+test sizing-9.2 {a cell with NMOS open drains has no receiver at V_H} -body {
+    snmdl::cell_sizing::receiver_deck nn_buf
+} -returnCodes error -result {nn_buf has no PMOS open drains to drive a receiver with}
+
+proc levels {y r0 r1 f0 f1} {
+    dict create out_y_mv $y r_out_y_y0_mv $r0 r_out_y_y1_mv $r1 reference_y0_mv $f0 reference_y1_mv $f1
+}
+set roles {high out_y received {r_out_y_y0 r_out_y_y1} reference {reference_y0 reference_y1}}
+set two_outputs {high {out_y out_z} received {r_out_y_y0} reference {reference_y0}}
+
+test sizing-9.3 {the highest receiver level is picked, on either drain} -body {
+    list [dict get [snmdl::cell_sizing::receiver_levels [levels 1000 110.8 110.9 91.7 91.8] $roles] received] \
+        [dict get [snmdl::cell_sizing::receiver_levels [levels 1000 110.9 110.8 91.8 91.7] $roles] received] \
+        [dict get [snmdl::cell_sizing::receiver_levels [levels 1000 110.9 110.8 91.8 91.7] $roles] reference] \
+        [dict get [snmdl::cell_sizing::receiver_levels [levels 1000 110.9 110.8 91.7 91.8] $roles] reference]
+} -result {110.9 110.9 91.8 91.8}
+
+test sizing-9.4 {the lowest V_H is picked, on either output} -body {
+    set figures [dict merge [levels 1003.5 1 1 1 1] {out_z_mv 1003.4}]
+    set swapped [dict merge [levels 1003.4 1 1 1 1] {out_z_mv 1003.5}]
+    list [dict get [snmdl::cell_sizing::receiver_levels $figures $two_outputs] high] \
+        [dict get [snmdl::cell_sizing::receiver_levels $swapped $two_outputs] high]
+} -result {1003.4 1003.4}
+
+test sizing-9.5 {a level that the run did not print fails} -body {
+    snmdl::cell_sizing::receiver_levels [dict remove [levels 1000 110 110 91 91] r_out_y_y1_mv] $roles
+} -returnCodes error -result {no level of r_out_y_y1}
+
+test sizing-9.6 {a role without levels fails} -body {
+    snmdl::cell_sizing::receiver_levels [levels 1000 110 110 91 91] {high out_y received {} reference {reference_y0}}
+} -returnCodes error -result {no received levels}
+
+test sizing-9.7 {a garbled level in the run's output fails} -body {
+    lassign [snmdl::cell_sizing::receiver_deck np_oai22] deck names
+    snmdl::spice::figures "out_y_mv = 1003.5\nr_out_y_y0_mv = nan\n" $names
+} -returnCodes error -result {figure r_out_y_y0_mv is not a number: 'nan'}
 
 # the area of a width comes from the LEF of its build
 set built [file join $root tests cases sizing]

@@ -53,12 +53,18 @@ proc snmdl::cell_sizing::receiver {cell} {
     return [lindex [dict get $snmdl::library::receivers $kind] 0]
 }
 
-# The library cells that a variant's mdl_dc row needs beside it: the
-# receiver of its open drains and inj_bias. A cell that is its own
-# receiver is loaded by the variant itself, so the library copy is left
-# out, where it would overwrite the variant under the same name.
+# The library cells that a variant's runs need beside it: the receiver
+# of its open drains, the receiver's own unit load where the receiver has
+# open drains too, and inj_bias. A cell that is its own receiver is loaded
+# by the variant itself, so the library copy is left out, where it would
+# overwrite the variant under the same name.
 proc snmdl::cell_sizing::support {cell} {
-    set cells [lsort -unique [list [receiver $cell] inj_bias]]
+    set receiver [receiver $cell]
+    set cells [list $receiver inj_bias]
+    if {[snmdl::library::ports [snmdl::library::views $receiver] {nout pout}] ne ""} {
+        lappend cells [receiver $receiver]
+    }
+    set cells [lsort -unique $cells]
     return [lsearch -all -inline -exact -not $cells $cell]
 }
 
@@ -109,6 +115,124 @@ proc snmdl::cell_sizing::mismatch {cell netlists folder corner count} {
         lappend gaps [dict get $dc $cell rail_gap_pct]
     }
     return $gaps
+}
+
+# The receiver's level on a P-type output. mdl_dc holds every input of a
+# row at VDD, but the NMOS-injected input of a receiver sits at the V_H of
+# the PMOS drain that drives it, so its driver has less gate drive than
+# its own sizing assumed. The deck drives each output of the cell (its
+# weakest pull-up path on) into one receiver whose drains land on their
+# own unit loads, and puts a second receiver with its input at VDD beside
+# it. Returns the deck and the names of the figures it prints.
+proc snmdl::cell_sizing::receiver_deck {cell} {
+    set row [dict get [snmdl::mdl_dc::rows $cell] $cell]
+    if {[dict values [dict get $row outputs]] ne [lrepeat [dict size [dict get $row outputs]] p]} {
+        error "$cell has no PMOS open drains to drive a receiver with"
+    }
+    lassign [dict get $snmdl::library::receivers pout] receiver input
+    set receiver_views [snmdl::library::views $receiver]
+    set receiver_ports [dict keys [dict get $receiver_views ports]]
+    set drains [snmdl::library::ports $receiver_views {nout pout}]
+    if {$drains eq ""} {
+        error "the receiver $receiver has no open drains whose level could be read"
+    }
+    lassign [dict get $snmdl::library::receivers [dict get $receiver_views ports [lindex $drains 0]]] unit unit_input
+    set unit_ports [dict keys [dict get [snmdl::library::views $unit] ports]]
+    set bias {VBP vbp VBN vbn VDD vdd VSS 0}
+
+    set lines [list "* $cell driving $receiver $input at its V_H, written by tcl/bench/cell_sizing.tcl" \
+        "vdd vdd 0 {vdd}" "xbias vbp vbn vdd 0 inj_bias"]
+    set nets $bias
+    dict for {port level} [dict get $row inputs] {
+        set net in_[string tolower $port]
+        lappend lines "v$net $net 0 [expr {$level ? "{vdd}" : 0}]"
+        dict set nets $port $net
+    }
+    set levels {}
+    foreach port [dict keys [dict get $row outputs]] {
+        dict set nets $port out_[string tolower $port]
+        lappend levels out_[string tolower $port]
+    }
+    lappend lines [snmdl::mdl_dc::instance cell $cell [dict get $row ports] $nets cell]
+
+    # one receiver on each output, and one with its input at VDD
+    set received {}
+    set reference {}
+    set pairs {}
+    foreach net $levels {
+        lappend pairs r_$net $net
+    }
+    foreach {name in} [concat $pairs reference vdd] {
+        set nets [dict merge $bias [dict create $input $in]]
+        foreach drain $drains {
+            set drain_net ${name}_[string tolower $drain]
+            dict set nets $drain $drain_net
+            lappend lines [snmdl::mdl_dc::instance ${drain_net}_load $unit $unit_ports \
+                [dict merge $bias [dict create $unit_input $drain_net]] ${drain_net}_load]
+            if {$name eq "reference"} {
+                lappend reference $drain_net
+            } else {
+                lappend received $drain_net
+            }
+        }
+        lappend lines [snmdl::mdl_dc::instance $name $receiver $receiver_ports $nets $name]
+    }
+
+    lappend lines ".control" "set num_threads=1" "op"
+    set names {}
+    foreach net [concat $levels $received $reference] {
+        lappend lines "let ${net}_mv = v($net) * 1000" "echo \"${net}_mv = \$&${net}_mv\""
+        lappend names ${net}_mv
+    }
+    lappend lines ".endc" ".end"
+    return [list [join $lines \n]\n $names [dict create high $levels received $received reference $reference]]
+}
+
+# The worst of the levels named in roles, in mV: the lowest V_H of the
+# cell, the highest V_L of the receivers on it and of the reference
+proc snmdl::cell_sizing::receiver_levels {figures roles} {
+    set result [dict create]
+    foreach {role pick} {high min received max reference max} {
+        set values [lmap net [dict get $roles $role] {
+            if {![dict exists $figures ${net}_mv]} {
+                error "no level of $net"
+            }
+            dict get $figures ${net}_mv
+        }]
+        if {$values eq ""} {
+            error "no $role levels"
+        }
+        dict set result $role [tcl::mathfunc::$pick {*}$values]
+    }
+    return $result
+}
+
+# The receiver's levels at one corner on the given netlists
+proc snmdl::cell_sizing::receiver_run {cell netlists folder corner} {
+    lassign [receiver_deck $cell] deck names roles
+    set out [snmdl::spice::run $folder [snmdl::spice::with_models $deck $corner $netlists]]
+    return [receiver_levels [snmdl::spice::figures $out $names] $roles]
+}
+
+# The page's section on the receiver of a P-type output, at the chosen
+# width and every corner of the sweep
+proc snmdl::cell_sizing::receiver_section {cell netlists folder corners} {
+    lassign [dict get $snmdl::library::receivers pout] receiver input
+    set text "\n## The receiver at V_H\n\n"
+    append text "mdl_dc sizes $receiver with $input at VDD. Driven by $cell, $input sits at the V_H above, so the driver of $receiver has less gate drive. "
+    append text "Here each output of the chosen width drives $input of one $receiver (weakest pull-up path on), whose drains land on their unit loads, beside a second $receiver with $input at VDD. "
+    append text "The rail gap of $receiver is its worst V_L in % of VDD, against the 10% of its own row. The figures are reported and gate nothing.\n\n"
+    append text "| corner | V_H of $cell (mV) | V_L of $receiver (mV) | rail gap (%) | V_L with $input at VDD (mV) | rail gap (%) |\n"
+    append text "|---|---|---|---|---|---|\n"
+    foreach corner $corners {
+        set vdd [dict get [snmdl::spice::corner $corner] vdd]
+        set levels [receiver_run $cell $netlists [file join $folder receiver_$corner] $corner]
+        dict with levels {
+            append text [format "| %s | %.1f | %.1f | %.2f | %.1f | %.2f |\n" $corner $high $received \
+                [expr {$received / $vdd / 10.0}] $reference [expr {$reference / $vdd / 10.0}]]
+        }
+    }
+    return $text
 }
 
 # The area of one width in um2, from the LEF that the build wrote
@@ -231,6 +355,9 @@ proc snmdl::cell_sizing::main {cell folder page} {
         append text [format "| %s | %.1f | %.2f | %.1f | %.1f | %.1f |\n" $corner \
             [dict get $figures $level] [dict get $figures rail_gap_pct] [dict get $figures vm_mv] \
             [dict get $figures margin_mv] [dict get $figures ion_ua]]
+    }
+    if {$level eq "vh_mv"} {
+        append text [receiver_section $cell [dict get $netlists $chosen] $run $corners]
     }
     # the page is written either way, but a library cell that is not drawn
     # at the chosen width fails the sweep

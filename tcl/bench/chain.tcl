@@ -39,7 +39,8 @@ namespace eval snmdl::chain {
     # load, its own drains open; without it those drains are open) and bias
     # (a bias port the cell must have). mean is "pair", half the delay of
     # the middle stage and the next, or "edges", the middle stage alone.
-    # kit marks a kit cell, whose size comes from the kit's LEF. The sizing
+    # kit marks a kit cell, whose size comes from the kit's LEF, and a
+    # cell of the composites table is the bench's own subcircuit. The sizing
     # sweep measures its pn_inv4 variants in pn_own, because a variant's
     # inputs stand for its own library and pn_inv1 is not built for a
     # variant's bias.
@@ -70,6 +71,18 @@ namespace eval snmdl::chain {
             text "fan-out 1, A1 switching (A2 high, B1 and B2 held low)"
             chain_text {sg13g2_a22oi_1, fan-out 1}
             stage_text {Y drives A1 of the next stage. A2 is tied to VDD, B1 and B2 are held low by a 0 V source}} \
+        oai_fo1 {cell np_oai22 chain {{bias VBN held {C high}}}
+            text "fan-out 1, A switching (B and D open, C tied high)"
+            chain_text {`np_oai22`, fan-out 1}
+            stage_text {Y drives A of the next stage. B and D have no driver and float low on their own injectors, C is tied to VDD}} \
+        kit_oai_fo1 {cell sg13g2_o21ai_1 kit 1 chain {{in A2 held {A1 low B1 high}}}
+            text "fan-out 1, A2 switching (A1 held low, B1 high)"
+            chain_text {sg13g2_o21ai_1, fan-out 1}
+            stage_text {Y drives A2 of the next stage. A1 is held low by a 0 V source, B1 is tied to VDD}} \
+        kit_o22ai_fo1 {cell bench_o22ai kit 1 chain {{held {B low C high D low}}}
+            text "fan-out 1, A switching (B and D held low, C high)"
+            chain_text {`bench_o22ai` (two sg13g2_or2_1 into sg13g2_nand2_1), fan-out 1}
+            stage_text {Each stage is one sg13g2_or2_1 on A and B and one on C and D, both into a sg13g2_nand2_1, whose Y drives A of the next stage. B and D are held low by a 0 V source, C is tied to VDD}} \
         nn_mixed {cell nn_buf mean edges chain {{cell sg13g2_inv_1} {bias VBN receiver pn_inv1 unit pn_inv1}}
             text "between sg13g2_inv_1 stages (Y0 to a receiving `pn_inv1` and the next stage, Y1 open)"
             chain_text {`nn_buf` between sg13g2_inv_1 stages}
@@ -86,8 +99,24 @@ namespace eval snmdl::chain {
         pn_all kit_fo4 "`pn_inv4` with every drain loaded over sg13g2_inv_1 at fan-out 4"
         pn_fo1 kit_fo1 "`pn_inv4` over sg13g2_inv_1, both at fan-out 1"
         aoi_fo1 kit_aoi_fo1 "`pn_aoi22` over sg13g2_a22oi_1, both at fan-out 1"
+        oai_fo1 kit_oai_fo1 "`np_oai22` over sg13g2_o21ai_1, both at fan-out 1"
+        oai_fo1 kit_o22ai_fo1 "`np_oai22` over `bench_o22ai`, both at fan-out 1"
         nn_mixed kit_mixed "`nn_buf` over sg13g2_inv_1 in its place"
     }
+
+    # Stages of several kit cells, as subcircuits that the bench writes
+    # into the deck. Each part maps its ports to the composite's ports or
+    # to nets inside, which carry wire like any other net; VDD and VSS go
+    # to the composite's own. bench_o22ai is Y = !((A|B) & (C|D)), because
+    # the kit has no sg13g2_o22ai_1. A enters its sg13g2_or2_1 on pin B and
+    # that cell drives pin A of the nand, so that in both cells the
+    # switching input gates the device next to the output, as in the
+    # other AOI and OAI setups.
+    variable composites [dict create \
+        bench_o22ai {ports {A B C D Y VDD VSS} parts {
+            ab {cell sg13g2_or2_1 nets {B A A B X ab}}
+            cd {cell sg13g2_or2_1 nets {B C A D X cd}}
+            y  {cell sg13g2_nand2_1 nets {A ab B cd Y Y}}}}]
 
     variable names [dict create \
         static {static_high_a static_low_a out_low_v out_high_v bias_a held_a} \
@@ -191,6 +220,7 @@ proc snmdl::chain::instance {name cell ports nets} {
 # take (VBP, VBN), with the bias cell's ports when there are any
 proc snmdl::chain::cells {setup} {
     variable loads
+    variable composites
     variable stages
     variable middle
     set load [dict get $setup load]
@@ -212,10 +242,23 @@ proc snmdl::chain::cells {setup} {
         }
         foreach cell [list [dict get $role cell] [dict get $role side_cell] \
                 {*}[dict get $role receiver] {*}[dict get $role unit]] {
-            if {![dict exists $ports $cell]} {
-                set path [file normalize [file join $folder $cell.spice]]
-                dict set ports $cell [snmdl::spice::ports $path $cell]
-                lappend lines ".include $path"
+            if {[dict exists $ports $cell]} {
+                continue
+            }
+            set netlists [list $cell]
+            if {[dict exists $composites $cell]} {
+                set netlists [lsort -unique [lmap {name part} [dict get $composites $cell parts] {dict get $part cell}]]
+            }
+            foreach name $netlists {
+                if {![dict exists $ports $name]} {
+                    set path [file normalize [file join $folder $name.spice]]
+                    dict set ports $name [snmdl::spice::ports $path $name]
+                    lappend lines ".include $path"
+                }
+            }
+            if {[dict exists $composites $cell]} {
+                lappend lines [composite $cell $ports]
+                dict set ports $cell [dict get $composites $cell ports]
             }
         }
         set cell [dict get $role cell]
@@ -297,6 +340,56 @@ proc snmdl::chain::cells {setup} {
     return [dict create lines $lines roles $roles ports $ports biasnets $biasnets biasports $biasports]
 }
 
+# The subcircuit of a composite stage, its parts' ports given in ports.
+# Every port of a part must be connected and every port of the composite
+# must reach a part, so that no input floats and no output is left behind.
+proc snmdl::chain::composite {name ports} {
+    variable composites
+    variable wire
+    if {![dict exists $composites $name]} {
+        error "no composite $name"
+    }
+    set own [dict get $composites $name ports]
+    foreach port {VDD VSS} {
+        if {$port ni $own} {
+            error "composite $name has no port $port"
+        }
+    }
+    set lines [list "* $name: the chain bench's own stage of kit cells" ".subckt $name $own"]
+    set used {VDD VSS}
+    set inside [dict create]
+    dict for {part spec} [dict get $composites $name parts] {
+        set cell [dict get $spec cell]
+        set nets [dict merge [dict get $spec nets] {VDD VDD VSS VSS}]
+        foreach port [dict get $ports $cell] {
+            if {![dict exists $nets $port]} {
+                error "composite $name: port $port of $part ($cell) is not connected"
+            }
+        }
+        lappend lines [instance $part $cell [dict get $ports $cell] $nets]
+        foreach net [dict values $nets] {
+            if {$net in $own} {
+                lappend used $net
+            } else {
+                dict incr inside $net
+            }
+        }
+    }
+    foreach port $own {
+        if {$port ni $used} {
+            error "composite $name: port $port reaches no part"
+        }
+    }
+    dict for {net count} $inside {
+        if {$count < 2} {
+            error "composite $name: net $net touches one port only"
+        }
+        lappend lines "cw_$net $net VSS $wire"
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
 # Nets that every instance of a cell shares: ground and its bias ports
 proc snmdl::chain::common {ports} {
     set nets {VSS 0}
@@ -310,10 +403,18 @@ proc snmdl::chain::common {ports} {
 
 # The chain of one setup: the instances and wires from the input net n0
 # to the end stage, the middle stage on VDDM and the bias on VDDB. Inputs
-# held low sit on the net held, those of the middle stage on held_m. A
-# middle stage whose input injector is an NMOS (VBN) takes its input
-# through vim, because that injector's current enters by the input.
-# Returns the text and whether vim and vheldm are there.
+# held low sit on the net held, those of the middle stage on held_m, and
+# the middle stage's inputs tied high on high_m, fed from VDDM through
+# vhighm, so that what they draw counts in the stage.
+#
+# A middle stage whose input injector is an NMOS (VBN) and whose driver
+# is another cell takes its input through vim, because that injector's
+# current enters by the input from a supply that no stage of its own
+# carries. In a chain of one NP cell the stage before carries it, as the
+# middle stage carries that of the next, so there is no vim.
+#
+# Returns the text, whether vim is there, and the probes of the held
+# inputs of the middle stage.
 proc snmdl::chain::circuit {setup} {
     variable stages
     variable middle
@@ -332,14 +433,15 @@ proc snmdl::chain::circuit {setup} {
 
     set wires {}
     set sources {}
-    set probes [dict create input 0 held 0 low 0]
+    set probes [dict create input 0 held 0 low 0 high 0]
     for {set k 1} {$k <= $stages + 1} {incr k} {
         set role [lindex $roles [expr {($k - 1) % [llength $roles]}]]
         set cell [dict get $role cell]
         set ports [dict get $chain ports $cell]
         set common [common $ports]
         set in n[expr {$k - 1}]
-        if {$k == $middle && "VBN" in $ports} {
+        set driver [dict get [lindex $roles [expr {($k - 2) % [llength $roles]}]] cell]
+        if {$k == $middle && "VBN" in $ports && $driver ne $cell} {
             lappend sources "vim $in m_in 0"
             set in m_in
             dict set probes input 1
@@ -349,7 +451,11 @@ proc snmdl::chain::circuit {setup} {
         set held [held $role [expr {$k == $middle}]]
         set nets [dict merge $nets $held]
         foreach net [dict values $held] {
-            dict set probes [expr {$net eq "held_m" ? "held" : "low"}] 1
+            switch -- $net {
+                held_m {dict set probes held 1}
+                high_m {dict set probes high 1}
+                held {dict set probes low 1}
+            }
         }
         set loaded {}
         if {$k <= $stages} {
@@ -376,11 +482,17 @@ proc snmdl::chain::circuit {setup} {
     if {[dict get $probes low]} {
         lappend lines "vheld held 0 0"
     }
+    set held {}
     if {[dict get $probes held]} {
         lappend lines "vheldm held_m 0 0"
+        lappend held vheldm
+    }
+    if {[dict get $probes high]} {
+        lappend lines "vhighm VDDM high_m 0"
+        lappend held vhighm
     }
     lappend lines {*}$sources
-    return [dict create text [join $lines \n] input [dict get $probes input] held [dict get $probes held]]
+    return [dict create text [join $lines \n] input [dict get $probes input] held $held]
 }
 
 # The side loads and the receiver of one stage, named after it. loaded
@@ -443,12 +555,16 @@ proc snmdl::chain::listener {name cell nets chain unit} {
     return [list [linsert $lines 0 [instance $name $cell $ports $nets]] $wires]
 }
 
-# The nets of the held inputs of a role: VDD for high, held or held_m
-# (middle stage) for low
+# The nets of the held inputs of a role: VDD or high_m (middle stage) for
+# high, held or held_m for low
 proc snmdl::chain::held {role middle} {
     set nets [dict create]
     dict for {port level} [dict get $role held] {
-        dict set nets $port [expr {$level eq "high" ? "VDD" : ($middle ? "held_m" : "held")}]
+        if {$level eq "high"} {
+            dict set nets $port [expr {$middle ? "high_m" : "VDD"}]
+        } else {
+            dict set nets $port [expr {$middle ? "held_m" : "held"}]
+        }
     }
     return $nets
 }
@@ -505,7 +621,7 @@ proc snmdl::chain::deck {kind setup corner args} {
         }
     }
     set input 0
-    set held 0
+    set held {}
     if {$kind eq "hand"} {
         lappend lines [hand_circuit $setup $corner {*}$args]
     } else {
@@ -521,7 +637,7 @@ proc snmdl::chain::deck {kind setup corner args} {
             # each op is a plot of its own, so print before the next
             lappend lines "op" \
                 "let i_high = $supply" "let v_low = v($out)" "let i_bias = -i(vddb)" \
-                "let i_held = [expr {$held ? "i(vheldm)" : 0}]" \
+                "let i_held = [expr {[llength $held] ? [join [lmap probe $held {format i(%s) $probe}] { + }] : 0}]" \
                 {echo "static_high_a = $&i_high"} {echo "out_low_v = $&v_low"} \
                 {echo "bias_a = $&i_bias"} {echo "held_a = $&i_held"} \
                 "alter vin dc = $vdd" "op" \
@@ -981,16 +1097,101 @@ proc snmdl::chain::tables {rows} {
 
 # The mean delay of one load at one corner from the rows
 proc snmdl::chain::mean {rows load corner} {
+    need [row $rows $load $corner] mean_ps
+}
+
+# The one row of a load at a corner
+proc snmdl::chain::row {rows load corner} {
     set found {}
     foreach row $rows {
         if {[dict get $row load] eq $load && [dict get $row corner] eq $corner} {
-            lappend found [need $row mean_ps]
+            lappend found $row
         }
     }
     if {[llength $found] != 1} {
         error "table: [llength $found] results for $load at $corner, expected one"
     }
     return [lindex $found 0]
+}
+
+# A ratio of two positive figures, with two decimals below 100 and as
+# mantissa and power of ten from there, since an MDL static current is
+# some 10^5 times a kit cell's leakage
+proc snmdl::chain::times {value base} {
+    foreach number [list $value $base] {
+        if {![string is double -strict $number] || $number <= 0} {
+            error "table: no ratio of $value over $base"
+        }
+    }
+    set ratio [expr {double($value) / $base}]
+    if {[format %.2f $ratio] < 100} {
+        return [format %.2f $ratio]
+    }
+    set exponent [expr {int(floor(log10($ratio)))}]
+    set mantissa [expr {$ratio / pow(10, $exponent)}]
+    if {[format %.1f $mantissa] eq "10.0"} {
+        set mantissa 1.0
+        incr exponent
+    }
+    return [format %.1fe%d $mantissa $exponent]
+}
+
+# The ratio of a figure of two rows that exists only at full swing of the
+# first rate, or "no full swing" when either row fell short
+proc snmdl::chain::swung_ratio {mine theirs name} {
+    variable rates
+    set g [ghz [lindex $rates 0]]
+    if {![need $mine swing_${g}ghz] || ![need $theirs swing_${g}ghz]} {
+        return "no full swing"
+    }
+    times [need $mine $name] [need $theirs $name]
+}
+
+# The area in um2 of a cell of areas, or the sum over a composite's cells
+proc snmdl::chain::area {areas name} {
+    if {![dict exists $areas $name]} {
+        error "table: no area of $name"
+    }
+    set entry [dict get $areas $name]
+    if {[lindex $entry 0] eq "parts"} {
+        set sum 0.0
+        foreach part [lindex $entry 1] {
+            if {![dict exists $areas $part] || [lindex [dict get $areas $part] 0] eq "parts"} {
+                error "table: no area of $part, a cell of $name"
+            }
+            set sum [expr {$sum + [area $areas $part]}]
+        }
+        return $sum
+    }
+    lassign $entry width height
+    if {[llength $entry] != 3 || ![string is double -strict $width] || ![string is double -strict $height]} {
+        error "table: area of $name not understood: $entry"
+    }
+    return [expr {$width * $height}]
+}
+
+# The cells of a composite in words: "two sg13g2_or2_1 and one sg13g2_nand2_1"
+proc snmdl::chain::parts_text {parts} {
+    set counts [dict create]
+    foreach part $parts {
+        dict incr counts $part
+    }
+    set items {}
+    dict for {part count} $counts {
+        set word [expr {$count <= 4 ? [lindex {zero one two three four} $count] : $count}]
+        lappend items "$word $part"
+    }
+    return [sentence $items]
+}
+
+# A cell as the page names it: a kit cell bare, a composite with its cells
+proc snmdl::chain::named {cell} {
+    variable composites
+    if {![dict exists $composites $cell]} {
+        return $cell
+    }
+    set parts [lmap {name part} [dict get $composites $cell parts] {dict get $part cell}]
+    return "`$cell` ([parts_text $parts])"
 }
 
 # The setups that rows hold, in the order of the table of setups
@@ -1011,8 +1212,8 @@ proc snmdl::chain::present {rows} {
 
 # The whole of doc/comparison.md. info holds command, commit, changes,
 # netlists, ngspice, bias, corners and devices; areas maps each cell to
-# {width height lef}; hand is what snmdl::chain::hand returned, or empty
-# when the rows hold no pn_all.
+# {width height lef} and each composite to {parts LIST}; hand is what
+# snmdl::chain::hand returned, or empty when the rows hold no pn_all.
 proc snmdl::chain::document {info rows areas hand} {
     variable stages
     variable middle
@@ -1065,7 +1266,7 @@ proc snmdl::chain::document {info rows areas hand} {
             error "table: 0 results for $mdl at [lindex $corners 0], expected one"
         }
         lappend pairs $mdl $kit $words
-        set item "`[dict get $loads $mdl cell]` against [dict get $loads $kit cell]"
+        set item "`[dict get $loads $mdl cell]` against [named [dict get $loads $kit cell]]"
         if {$item ni $against} {
             lappend against $item
         }
@@ -1124,11 +1325,33 @@ proc snmdl::chain::document {info rows areas hand} {
             "An MDL net carries exactly one injected receiver, and input A of `pn_inv1` is the library's unit receiver of an NMOS open drain. $receivers_text"
     }
 
+    set sides {}
     if {"aoi_fo1" in $present} {
-        lappend text "" "### Side inputs" "" \
+        lappend sides \
             "In the AOI chains one input switches and the others are held so that it alone switches Y. In `pn_aoi22` A switches with B high and C and D low. B has no driver and floats high on its own injector. C and D must be held low by a driver, here a 0 V source (one CMOS output would serve as well), and their injectors then draw current from the stage's own supply into that source. That current is part of the stage's static current and power, and it is given on its own below the power table." \
-            "" \
             "In sg13g2_a22oi_1 (ports Y A1 A2 B1 B2 VDD VSS, Y = !(A1&A2 | B1&B2)) A1 switches, A2 is tied to VDD, and B1 and B2 are held low by a 0 V source. We switch A1 because it gates the NMOS next to Y with the held-on A2 device below it, as A does in `pn_aoi22` with B. On the PMOS side A1 is in parallel with the off A2 device, in series with the B1 and B2 pair, which is on."
+    }
+    if {"oai_fo1" in $present} {
+        lappend sides \
+            "In `np_oai22` A switches with B and D low and C high, so that Y = !A. B and D have no driver and float low on their own injectors. C is tied to VDD, and its injector then draws one unit current from that supply in either input state. In the measured stage C is tied to the stage's own supply, so that current is part of the stage's static current and power, as is that of the inputs of a PN cell held low, and it is given on its own below the power table. The inputs tied high in the other setups' measured stages go to the stage's own supply too, where a kit cell draws only the gate leakage."
+    }
+    if {"kit_oai_fo1" in $present || "kit_o22ai_fo1" in $present} {
+        lappend sides \
+            "The kit has no sg13g2_o22ai_1, so `np_oai22` is measured against two references. sg13g2_o21ai_1 is the only OR-AND-invert cell of the kit. It is a single complex gate like `np_oai22`, with one OR pair where `np_oai22` has two. `bench_o22ai` builds the whole function of `np_oai22` from kit cells, two sg13g2_or2_1 into a sg13g2_nand2_1, so its delay runs through two cells and its area and leakage hold both OR pairs. It is a subcircuit that the bench writes into each deck, and no kit cell."
+    }
+    if {"kit_oai_fo1" in $present} {
+        lappend sides \
+            "In sg13g2_o21ai_1 (ports Y A1 A2 B1 VDD VSS, Y = !((A1|A2)&B1)) A2 switches, A1 is held low by a 0 V source, and B1 is tied to VDD. We switch A2 because it gates the PMOS next to Y with the held-on A1 device between it and VDD, as A does in `np_oai22` with B. A1 gates the PMOS at VDD, so its rise would have to charge the node between the two devices as well. On the NMOS side A1 and A2 are alike, in parallel below the B1 device, which is on."
+    }
+    if {"kit_o22ai_fo1" in $present} {
+        lappend sides \
+            "In `bench_o22ai` (ports A B C D Y VDD VSS) A switches, B and D are held low by a 0 V source, and C is tied to VDD. The cells are picked by the same rule. A enters its sg13g2_or2_1 (ports X A B VDD VSS) on pin B, which gates the PMOS next to the cell's inner NOR node with the held-on pin A device between it and VDD. That sg13g2_or2_1 drives pin A of the sg13g2_nand2_1 (ports Y A B VDD VSS), whose NMOS is next to Y with the held-on pin B device below it, and the sg13g2_or2_1 of C and D holds pin B high. All three cells of a stage are on the stage's supply. The nets between them carry the bench's wire, and the stage delay runs from A through the sg13g2_or2_1 and the sg13g2_nand2_1 to Y."
+    }
+    if {[llength $sides]} {
+        lappend text "" "### Side inputs"
+        foreach paragraph $sides {
+            lappend text "" $paragraph
+        }
     }
     if {"nn_mixed" in $present} {
         set receiver [lindex [role_values nn_mixed receiver] 0]
@@ -1151,6 +1374,19 @@ proc snmdl::chain::document {info rows areas hand} {
     if {"nn_mixed" in $present} {
         lappend text "" \
             "`nn_buf` has no device on VDD. Its injector pulls its own input down, so the injector's current enters through the input, from the driver of stage [expr {$middle - 1}]. A 0 V source in series with the input of stage $middle reads it, and the bench adds it to the supply current of the stage for the static current and the power. Over whole periods the charge of the input cancels in that current, and the injector's current remains."
+    }
+    set np {}
+    foreach load $present {
+        set cell [dict get $loads $load cell]
+        if {![dict exists $loads $load kit] && "VBN" in [role_values $load bias] \
+                && ![llength [role_values $load cell]] && $cell ni $np} {
+            lappend np $cell
+        }
+    }
+    if {[llength $np]} {
+        set np_text [join [lmap cell $np {format `%s` $cell}] {, }]
+        lappend text "" \
+            "In an NP chain the injector of a net draws its current through the PMOS drain that pulls the net up. The supply of an NP stage ($np_text) therefore carries the charge of its output net, as that of a kit cell does, and while Y is high also the current of the next stage's injector. The injector of its own input A is carried by the stage before. Along a chain of one cell each stage then carries the same current as if it were charged with its own injectors, and only the two input states trade places: with the input low, Y is high, and the stage carries the next injector besides its inputs tied high. For that reason the bench puts no 0 V source in series with the input of an NP stage driven by its own cell, because that would count one injector twice."
     }
     lappend text "" \
         "For the power the chain input toggles at a rate f, so that every stage makes one rise and one fall every 1/f. The power is VDD times the mean current of the stage $middle supply, averaged over whole periods [sentence $windows]. A run reaches full swing when the input and the output of stage $middle both come within $rail_pct% of VDD of each rail in that window. A run that does not is listed with its node ranges instead of a power figure. The power-delay product (PDP) is the $g GHz power times the mean delay. Few chains pass [ghz $activity] GHz pulses to the measured stage, so the power at [ghz $activity] GHz activity is worked out from the $g GHz run as well: the energy a cycle is the $g GHz power less the mean static power, over the period, and the power at a rate f is the static power plus f times that energy."
@@ -1193,7 +1429,8 @@ proc snmdl::chain::document {info rows areas hand} {
         lappend text "The `$bias` instance draws [sentence $biases] from its own supply for a whole chain."
     }
     foreach load $present {
-        if {[dict exists $loads $load kit] || "low" ni [held_levels $load]} {
+        set levels [held_levels $load]
+        if {[dict exists $loads $load kit] || ![llength $levels]} {
             continue
         }
         set shares {}
@@ -1202,7 +1439,15 @@ proc snmdl::chain::document {info rows areas hand} {
                 lappend shares "[si [need $row held_a] A] at [dict get $row corner]"
             }
         }
-        lappend text "" "Of the static current of `[dict get $loads $load cell]` in either input state, the injectors of the inputs held low take [sentence $shares]."
+        set how {}
+        foreach {level words} {low "held low" high "tied high"} {
+            if {$level in $levels} {
+                lappend how $words
+            }
+        }
+        set how [sentence $how]
+        set whose [expr {[llength $levels] > 1 ? "injectors of the inputs $how take" : "injector of the input $how takes"}]
+        lappend text "" "Of the static current of `[dict get $loads $load cell]` in either input state, the $whose [sentence $shares]."
     }
 
     set checks [activity_checks $rows]
@@ -1211,9 +1456,15 @@ proc snmdl::chain::document {info rows areas hand} {
     }
 
     lappend text "" "## Area" "" "| cell | size (um) | area (um2) | from |" "|---|---|---|---|"
+    set built {}
     dict for {name size} $areas {
-        lassign $size width height lef
-        lappend text "| $name | $width by $height | [format %.2f [expr {$width * $height}]] | $lef |"
+        if {[lindex $size 0] eq "parts"} {
+            lappend text "| $name | [parts_text [lindex $size 1]] | [format %.2f [area $areas $name]] | the rows of its cells |"
+            lappend built $name
+        } else {
+            lassign $size width height lef
+            lappend text "| $name | $width by $height | [format %.2f [area $areas $name]] | $lef |"
+        }
     }
     set area_text "The area of `$bias` is not included, because one instance serves a row region."
     if {"nn_mixed" in $present} {
@@ -1225,7 +1476,23 @@ proc snmdl::chain::document {info rows areas hand} {
             append area_text " Nor are those of the receiving `$receiver` of the NN chain and the `$unit` on its drain, which stand in for the MDL stages that follow."
         }
     }
+    foreach name $built {
+        append area_text " The area of `$name` is the sum of those of its cells, as they would be placed side by side in a row."
+    }
     lappend text "" $area_text
+
+    lappend text "" "## Ratios" "" \
+        "The other figures of each pair compare as follows, each the MDL stage over the kit stage. The static current is the mean of the two input states, and a power-delay product is only formed where both stages reach full swing at [ghz [lindex $rates 0]] GHz. These ratios are reported and gate nothing." "" \
+        "| ratio | corner | static current | PDP at [ghz [lindex $rates 0]] GHz | PDP at [ghz $activity] GHz activity | area |" \
+        "|---|---|---|---|---|---|"
+    foreach {mdl kit words} $pairs {
+        set area [times [area $areas [dict get $loads $mdl cell]] [area $areas [dict get $loads $kit cell]]]
+        foreach corner $corners {
+            set mine [row $rows $mdl $corner]
+            set theirs [row $rows $kit $corner]
+            lappend text "| $words | $corner | [times [need $mine static_mean_a] [need $theirs static_mean_a]] | [swung_ratio $mine $theirs pdp_fj] | [swung_ratio $mine $theirs activity_pdp_fj] | $area |"
+        }
+    }
 
     if {[llength $hand]} {
         set cell [dict get $loads pn_all cell]
@@ -1310,17 +1577,47 @@ proc snmdl::chain::compared {} {
     return $list
 }
 
+# The sizes of the cells of setups, as the document takes them: MDL cells
+# from the LEF files in lefs, kit cells from the kit's LEF, and composites
+# as the list of their cells. Paths under root are shown relative to it.
+proc snmdl::chain::cell_sizes {setups lefs root} {
+    variable loads
+    variable composites
+    set kitlef [file join [snmdl::spice::pdk] libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    set areas [dict create]
+    foreach load $setups {
+        set cell [dict get $loads $load cell]
+        set parts [list $cell]
+        if {[dict exists $composites $cell]} {
+            set parts [lmap {name part} [dict get $composites $cell parts] {dict get $part cell}]
+        }
+        foreach part $parts {
+            set lef [expr {[dict exists $loads $load kit] ? $kitlef : [file join $lefs $part.lef]}]
+            set shown [string map [list $root/ "" [file dirname [snmdl::spice::pdk]] {$PDK_ROOT}] $lef]
+            if {![dict exists $areas $part]} {
+                dict set areas $part [list {*}[size $lef $part] $shown]
+            }
+        }
+        if {[dict exists $composites $cell] && ![dict exists $areas $cell]} {
+            dict set areas $cell [list parts $parts]
+        }
+    }
+    return $areas
+}
+
 # tclsh tcl/bench/chain.tcl NETLISTS RUN DOC ?-corners LIST? ?-setups LIST?
-# ?-bias NAME?
+# ?-bias NAME? ?-lef FOLDER?
 proc snmdl::chain::compare {netlists run doc args} {
     variable here
     variable loads
+    variable composites
     set root [file dirname [file dirname $here]]
     set options [snmdl::spice::options \
-        [dict create -corners {tt ss} -setups [compared] -bias inj_bias] $args]
+        [dict create -corners {tt ss} -setups [compared] -bias inj_bias -lef lef] $args]
     set corners [dict get $options -corners]
     set setups [dict get $options -setups]
     set bias [dict get $options -bias]
+    set lefs [file join $root [dict get $options -lef]]
     foreach corner $corners {
         snmdl::spice::corner $corner
     }
@@ -1332,19 +1629,13 @@ proc snmdl::chain::compare {netlists run doc args} {
 
     # areas and ports first, so that a missing LEF or netlist stops the
     # run before the simulations
-    set kitlef [file join [snmdl::spice::pdk] libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
-    set areas [dict create]
+    set areas [cell_sizes $setups $lefs $root]
     set names {}
     foreach load $setups {
         set cell [dict get $loads $load cell]
-        set lef [expr {[dict exists $loads $load kit] ? $kitlef : [file join $root lef $cell.lef]}]
-        set shown [string map [list $root/ "" [file dirname [snmdl::spice::pdk]] {$PDK_ROOT}] $lef]
-        if {![dict exists $areas $cell]} {
-            dict set areas $cell [list {*}[size $lef $cell] $shown]
-        }
         set chain [cells [dict create cell $cell bias $bias folder $netlists load $load]]
         foreach name [dict keys [dict get $chain ports]] {
-            if {$name ni $names} {
+            if {$name ni $names && ![dict exists $composites $name]} {
                 lappend names $name
             }
         }
@@ -1387,7 +1678,7 @@ proc snmdl::chain::compare {netlists run doc args} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 3} {
-        puts stderr "usage: tclsh tcl/bench/chain.tcl NETLISTS RUN DOC ?-corners LIST? ?-setups LIST? ?-bias NAME?"
+        puts stderr "usage: tclsh tcl/bench/chain.tcl NETLISTS RUN DOC ?-corners LIST? ?-setups LIST? ?-bias NAME? ?-lef FOLDER?"
         exit 2
     }
     if {[catch {snmdl::chain::compare {*}$argv} message]} {

@@ -58,6 +58,7 @@ proc snmdl::char::descriptions {} {
             bias $bias \
             supplies [dict create {*}[concat {*}[lmap port [snmdl::library::ports $views power] {list $port vdd}] \
                 {*}[lmap port [snmdl::library::ports $views ground] {list $port 0}]]] \
+            kind $kinds \
             receiver [dict get $snmdl::library::receivers $kinds]]
     }
     return [list $cells $placed]

@@ -98,10 +98,14 @@ proc snmdl::char::deck_text {plan title lines control} {
 }
 
 # Times of one two-edge transient: the input leaves its first level at
-# first, comes back at second, and the run ends at stop
+# first, comes back at second, and the run ends at stop. The fixed part
+# of the window covers the output's own capacitance. The fall of
+# np_oai22's Y is a receiver's injector current into its wide PMOS drains
+# and the receiver, about 15 fF at ss, and needs some 1.4 ns to settle
+# at the lightest load, so 0.5 ns was too short.
 proc snmdl::char::timing {slew load} {
     set ramp [expr {$slew / ($snmdl::char::slew_high - $snmdl::char::slew_low)}]
-    set window [expr {$ramp + 0.5e-9 + 0.15e-9 * $load / 1e-15}]
+    set window [expr {$ramp + 1.0e-9 + 0.15e-9 * $load / 1e-15}]
     set first 0.1e-9
     set second [expr {$first + $ramp + $window}]
     set stop [expr {$second + $ramp + $window}]
@@ -196,6 +200,19 @@ proc snmdl::char::energy {plan figures edge tag slew load} {
         set joules [expr {$joules - $volts * $charge}]
     }
     return $joules
+}
+
+# Energy of a rising output that is not the cell's own. A PMOS open drain
+# charges its whole net from the cell's supply, and OpenSTA counts that
+# charge again as the net's switching power, so it leaves the rise's
+# internal energy. An NMOS open drain's net is charged by the receiver's
+# injector from another supply, which the cell's supplies never see.
+proc snmdl::char::net_energy {plan load} {
+    switch -- [dict get $plan description kind] {
+        nout {return 0.0}
+        pout {return [expr {$load * [dict get $plan vdd] ** 2}]}
+        default {error "no open-drain kind '[dict get $plan description kind]'"}
+    }
 }
 
 # Every input state, as dicts of pin and 0 or 1
@@ -473,6 +490,9 @@ proc snmdl::char::read_grid {plan figures switching} {
                     set input_rises [expr {($dir eq "rise") == ($sense eq "positive_unate")}]
                     set edge [expr {$input_rises ? 1 : 2}]
                     set energy [expr {[energy $plan $figures $edge g_${k}_$j $slew $load] / $count}]
+                    if {$dir eq "rise"} {
+                        set energy [expr {$energy - [net_energy $plan $load]}]
+                    }
                     lset rows 0 end+1 $d
                     lset rows 1 end+1 $t
                     lset rows 2 end+1 $energy

@@ -141,6 +141,7 @@ proc snmdl::recheck::library {corner lib extracted config out workers} {
             foreach edge {1 2} {
                 set energy [expr {$energy + [snmdl::char::energy $plan $figures $edge r $slew $load] / $count}]
             }
+            set energy [expr {$energy - [snmdl::char::net_energy $plan $load]}]
             set key [string tolower "${output}_rise_r"]
             set fall [string tolower "${output}_fall_r"]
             dict lappend gathered [list $cell {*}$group] [dict create output $output sense $sense \

@@ -28,8 +28,10 @@ proc snmdl::draw::mirror {on script} {
     variable mirrored
     set saved $mirrored
     set mirrored $on
-    set code [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     set mirrored $saved
+    # one level up, so that return, break and continue act in the caller
+    dict incr options -level
     return -options $options $result
 }
 
@@ -116,7 +118,8 @@ proc snmdl::draw::size_tags {params defaults} {
 # An option value that must be a number from lo to hi
 proc snmdl::draw::number {family params key lo hi} {
     set value [dict get $params $key]
-    if {![string is double -strict $value] || $value < $lo || $value > $hi} {
+    # NaN compares false both ways, so it must fail the range as a whole
+    if {![string is double -strict $value] || !($value >= $lo && $value <= $hi)} {
         error "$family: -$key must be a number from $lo to $hi, not '$value'"
     }
     return $value

@@ -48,8 +48,8 @@ proc snmdl::nn::buf_check {params} {
 # Finger count and width of the injector. Its fingers, the gate bar and
 # the contacts on the bar must stay below the NWell at 1.75 um, which
 # leaves 0.79 um of Activ above the 0.48 um that pSD.j keeps free.
-proc snmdl::nn::injector_fingers {width} {
-    return [fingers nn_buf $width 0.79]
+proc snmdl::nn::injector_fingers {width {family nn_buf}} {
+    return [fingers $family $width 0.79]
 }
 
 # Draw into the current (empty) edit cell. Returns the cell width.

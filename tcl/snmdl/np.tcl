@@ -10,7 +10,7 @@ namespace eval snmdl::np {
 # from the sizing sweep (doc/sizing_np_oai22.md). The injectors are those
 # of nn_buf, so that each input carries the same current.
 proc snmdl::np::oai_defaults {} {
-    return {stack_w 3.0 driver_l 0.13 injector_w 2.04 injector_l 0.2 name ""}
+    return {stack_w 2.7 driver_l 0.13 injector_w 2.04 injector_l 0.2 name ""}
 }
 
 # np_oai22 is the dual of pn_aoi22 and is drawn by its floor plan,

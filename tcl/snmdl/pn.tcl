@@ -231,8 +231,8 @@ proc snmdl::pn::aoi_style {} {
 # Injector fingers of pn_aoi22, as injector_fingers but at most 1.05 um
 # wide: the VBP bar runs above the PMOS row, and the PMOS row must start
 # high enough to leave room for the NMOS gate bars below it.
-proc snmdl::pn::aoi_injector_fingers {width} {
-    return [fingers pn_aoi $width 1.05]
+proc snmdl::pn::aoi_injector_fingers {width {family pn_aoi}} {
+    return [fingers $family $width 1.05]
 }
 
 # Widths (grid units) of the fingers of one stacked device: as few as
@@ -263,7 +263,7 @@ proc snmdl::pn::aoi_levels {params {style ""}} {
         set style [aoi_style]
     }
     set family [dict get $style family]
-    lassign [[dict get $style injector] [dict get $params injector_w]] count units
+    lassign [[dict get $style injector] [dict get $params injector_w] $family] count units
     set y_top 3.30
     set y_pmos [expr {$y_top - $units / 200.0}]
 

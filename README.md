@@ -39,7 +39,7 @@ A new cell of an existing family is one line in tcl/library.tcl and its hand-wri
 Five studies run outside CI:
 
 ```
-make compare       # pn_inv1, pn_inv4, nn_buf and pn_aoi22 against kit cells in the chain bench, doc/comparison.md
+make compare       # pn_inv1, pn_inv4, nn_buf, pn_aoi22 and np_oai22 against kit cells in the chain bench, doc/comparison.md
 make sizing        # the pn_inv4 sizing sweep on extracted variants, doc/sizing.md
 make sizing_cells  # the pn_inv1, nn_buf and pn_aoi22 sweeps, doc/sizing_CELL.md
 make bias          # the VBN mirror of inj_bias at eight corners, MND and the nn_buf injector sized, doc/bias.md
@@ -69,4 +69,4 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 | tests/ | tcltest files run by tests/all.tcl, own inputs in tests/cases/ |
 | doc/ | design notes, the sizing sweep, the kit comparison, the design review and the CI budget |
 
-The requirements compare `np_oai22` with sg13g2_o22ai_1, which the kit on this machine (0.3.0) does not have. That comparison will use sg13g2_o21ai_1 and the same function built from two sg13g2_or2_1 and one sg13g2_nand2_1.
+The requirements compare `np_oai22` with sg13g2_o22ai_1, which the kit on this machine (0.3.0) does not have. doc/comparison.md therefore compares it with sg13g2_o21ai_1 and with `bench_o22ai`, the same function that the chain bench builds from two sg13g2_or2_1 and one sg13g2_nand2_1.
