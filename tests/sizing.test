@@ -145,9 +145,9 @@ test sizing-7.2 {a cell without a sweep is refused} -body {
     snmdl::cell_sizing::sweep pn_inv4
 } -returnCodes error -result {no sizing sweep for 'pn_inv4', expected one of: pn_inv1 nn_buf pn_aoi22 np_oai22}
 
-test sizing-7.3 {an NMOS open drain is built beside its receiver and inj_bias} -body {
-    snmdl::cell_sizing::support nn_buf
-} -result {inj_bias pn_inv1}
+test sizing-7.3 {an NMOS open drain is built beside its receiver and inj_bias, nn_buf beside its driver too} -body {
+    list [snmdl::cell_sizing::support pn_aoi22] [snmdl::cell_sizing::support nn_buf]
+} -result {{inj_bias pn_inv1} {inj_bias np_oai22 pn_inv1}}
 
 test sizing-7.9 {pn_inv1 is its own receiver, so only inj_bias is built beside it} -body {
     list [snmdl::cell_sizing::receiver pn_inv1] [snmdl::cell_sizing::support pn_inv1] \
@@ -165,6 +165,7 @@ test sizing-7.11 {another cell's width is drawn beside the library's load and bi
 } -result [join {
     {snmdl::cell nn_buf -driver_w 0.6 -name nn_buf -out out}
     {snmdl::cell inj_bias -name inj_bias -out out}
+    {snmdl::cell np_oai -name np_oai22 -out out}
     {snmdl::cell pn_inv -drains 1 -name pn_inv1 -out out}} \n]
 
 test sizing-7.4 {a cell folder outside the project is refused} -body {
@@ -191,8 +192,8 @@ test sizing-7.5 {a row gives the width, V_L at each corner, the worst gap and ma
     foreach {corner vl gap margin} {tt 69.1 5.75 709.9 ss 71.7 6.64 666.2 sf_hot 91.8 8.50 651.8} {
         dict set result $corner [dict create vl_mv $vl rail_gap_pct $gap margin_mv $margin ion_ua 115.6]
     }
-    snmdl::cell_sizing::row nn_buf 0.65 $result 18.144
-} -result {| 0.65 | 69.1 | 71.7 | 91.8 | 8.50 | 652 | 115.6 | 18.14 |}
+    snmdl::cell_sizing::row pn_inv1 0.65 $result 10.886
+} -result {| 0.65 | 69.1 | 71.7 | 91.8 | 8.50 | 652 | 115.6 | 10.89 |}
 
 # P-type outputs: V_H, and fs_hot beside the sizing corners
 proc p_result {tt ss sf fs} {
@@ -210,7 +211,7 @@ test sizing-8.1 {an NMOS open drain is judged by V_L, a PMOS one by V_H} -body {
 } -result {vl_mv vl_mv vh_mv}
 
 test sizing-8.2 {a sweep without corners takes the sizing corners and sf_hot as its guard} -body {
-    set sweep [snmdl::cell_sizing::sweep nn_buf]
+    set sweep [snmdl::cell_sizing::sweep pn_aoi22]
     list [dict get $sweep corners] [dict get $sweep guard]
 } -result {{tt ss sf_hot} sf_hot}
 
@@ -328,6 +329,54 @@ test sizing-9.7 {a garbled level in the run's output fails} -body {
     lassign [snmdl::cell_sizing::receiver_deck np_oai22] deck names
     snmdl::spice::figures "out_y_mv = 1003.5\nr_out_y_y0_mv = nan\n" $names
 } -returnCodes error -result {figure r_out_y_y0_mv is not a number: 'nan'}
+
+# nn_buf driven by np_oai22
+test sizing-10.1 {nn_buf is swept at fs_hot too, with np_oai22 driving its input} -body {
+    set sweep [snmdl::cell_sizing::sweep nn_buf]
+    list [dict get $sweep corners] [dict get $sweep guard] [dict get $sweep driven_by]
+} -result {{tt ss sf_hot fs_hot} sf_hot np_oai22}
+
+test sizing-10.2 {a driven cell that no PMOS drain lands on fails} -setup {
+    set saved $snmdl::cell_sizing::sweeps
+    dict set snmdl::cell_sizing::sweeps pn_aoi22 driven_by np_oai22
+} -body {
+    snmdl::cell_sizing::sweep pn_aoi22
+} -cleanup {
+    set snmdl::cell_sizing::sweeps $saved
+} -returnCodes error -result {pn_aoi22 is driven by np_oai22 in its sweep, but it is not the receiver of PMOS open drains}
+
+test sizing-10.3 {a driver without a PMOS open drain fails} -setup {
+    set saved $snmdl::cell_sizing::sweeps
+    dict set snmdl::cell_sizing::sweeps nn_buf driven_by pn_aoi22
+} -body {
+    snmdl::cell_sizing::sweep nn_buf
+} -cleanup {
+    set snmdl::cell_sizing::sweeps $saved
+} -returnCodes error -result {nn_buf is driven by pn_aoi22 in its sweep, which has no PMOS open drain}
+
+test sizing-10.4 {the driven gap sizes the cell when it is the worse, and the row's gap when that is} -body {
+    set driven [snmdl::cell_sizing::driven {rail_gap_pct 8.50 vl_mv 91.8} {high 1003.5 received 110.8 reference 91.8} 1.08]
+    set row [snmdl::cell_sizing::driven {rail_gap_pct 9.50 vl_mv 102.6} {high 1100.0 received 97.2 reference 91.8} 1.08]
+    list [format %.2f [dict get $driven rail_gap_pct]] [dict get $driven row_gap_pct] \
+        [format %.2f [dict get $driven driven_gap_pct]] [dict get $driven driven_vh_mv] \
+        [format %.2f [dict get $row rail_gap_pct]] [format %.2f [dict get $row driven_gap_pct]]
+} -result {10.26 8.50 10.26 1003.5 9.50 9.00}
+
+test sizing-10.5 {a driven run without the receiver's level fails} -body {
+    snmdl::cell_sizing::driven {rail_gap_pct 8.50} {high 1003.5 reference 91.8} 1.08
+} -returnCodes error -result {no figure received for the driven rail gap}
+
+test sizing-10.6 {a garbled row gap fails} -body {
+    snmdl::cell_sizing::driven {rail_gap_pct x} {high 1003.5 received 110.8} 1.08
+} -returnCodes error -result {no figure rail_gap_pct for the driven rail gap}
+
+test sizing-10.7 {a row of a driven sweep gives the driven V_L at each corner} -body {
+    set result [dict create]
+    foreach {corner vl driven gap} {tt 69.1 80.2 6.68 ss 71.7 87.9 8.14 sf_hot 91.8 110.8 10.26 fs_hot 70.8 83.3 7.71} {
+        dict set result $corner [dict create vl_mv $vl driven_vl_mv $driven rail_gap_pct $gap margin_mv 650 ion_ua 115.6]
+    }
+    snmdl::cell_sizing::row nn_buf 0.65 $result 18.144
+} -result {| 0.65 | 69.1 | 71.7 | 91.8 | 70.8 | 80.2 | 87.9 | 110.8 | 83.3 | 10.26 | 650 | 115.6 | 18.14 |}
 
 # the area of a width comes from the LEF of its build
 set built [file join $root tests cases sizing]

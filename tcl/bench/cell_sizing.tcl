@@ -8,10 +8,14 @@ namespace eval snmdl::cell_sizing {
     # bias are the library's, so only the driver moves. A sweep may name
     # its corners and the corner of its mismatch guard; the defaults are
     # the sizing corners and sf_hot. A P-type output is held up by a PMOS
-    # driver, which is weakest at fs_hot.
+    # driver, which is weakest at fs_hot. driven_by names the library cell
+    # whose PMOS open drain drives the swept cell's NMOS-injected input:
+    # that input then sits at the driver's V_H rather than at VDD, and the
+    # rail gap that sizes the cell is the worse of the two.
     variable sweeps {
         pn_inv1  {option driver_w widths {0.5 0.55 0.6 0.65 0.7 0.8}}
-        nn_buf   {option driver_w widths {0.5 0.55 0.6 0.65 0.7 0.8}}
+        nn_buf   {option driver_w widths {0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 1.0}
+                  corners {tt ss sf_hot fs_hot} driven_by np_oai22}
         pn_aoi22 {option stack_w widths {1.1 1.2 1.3 1.35 1.4 1.5 1.6 1.8}}
         np_oai22 {option stack_w widths {2.2 2.4 2.5 2.6 2.7 2.8 3.0 3.3 3.6}
                   corners {tt ss sf_hot fs_hot} guard fs_hot}
@@ -30,6 +34,15 @@ proc snmdl::cell_sizing::sweep {cell} {
     }
     if {[dict get $sweep guard] ni [dict get $sweep corners]} {
         error "the guard corner [dict get $sweep guard] of $cell is not one of its corners"
+    }
+    if {[dict exists $sweep driven_by]} {
+        set driver [dict get $sweep driven_by]
+        if {[lindex [dict get $snmdl::library::receivers pout] 0] ne $cell} {
+            error "$cell is driven by $driver in its sweep, but it is not the receiver of PMOS open drains"
+        }
+        if {[snmdl::library::ports [snmdl::library::views $driver] pout] eq ""} {
+            error "$cell is driven by $driver in its sweep, which has no PMOS open drain"
+        }
     }
     return $sweep
 }
@@ -64,6 +77,10 @@ proc snmdl::cell_sizing::support {cell} {
     if {[snmdl::library::ports [snmdl::library::views $receiver] {nout pout}] ne ""} {
         lappend cells [receiver $receiver]
     }
+    set sweep [sweep $cell]
+    if {[dict exists $sweep driven_by]} {
+        lappend cells [dict get $sweep driven_by]
+    }
     set cells [lsort -unique $cells]
     return [lsearch -all -inline -exact -not $cells $cell]
 }
@@ -96,23 +113,54 @@ proc snmdl::cell_sizing::extract {cell width folder} {
     return [snmdl::sizing::extract_cells $folder [name $cell $width] [concat $cell [support $cell]]]
 }
 
-# mdl_dc of one width at the sweep's corners
+# mdl_dc of one width at the sweep's corners, and where the sweep names a
+# driver, the level with the input at that driver's V_H
 proc snmdl::cell_sizing::measure {cell netlists folder} {
     set result [dict create]
     foreach corner [dict get [sweep $cell] corners] {
-        set dc [snmdl::mdl_dc::run [file join $folder mdl_dc_$corner] $corner $netlists "" \
-            [snmdl::mdl_dc::rows $cell]]
-        dict set result $corner [dict get $dc $cell]
+        dict set result $corner [figures $cell $netlists [file join $folder $corner] $corner]
     }
     return $result
+}
+
+# The figures of one width at one corner, with a mismatch seed if one is
+# given. rail_gap_pct is the gap that sizes the cell: mdl_dc's (row_gap_pct)
+# or, where the sweep names a driver, the worse of that and the gap with
+# the input at the driver's V_H (driven_gap_pct, driven_vl_mv).
+proc snmdl::cell_sizing::figures {cell netlists folder corner {seed ""}} {
+    set sweep [sweep $cell]
+    set dc [dict get [snmdl::mdl_dc::run [file join $folder mdl_dc] $corner $netlists $seed \
+        [snmdl::mdl_dc::rows $cell]] $cell]
+    dict set dc row_gap_pct [dict get $dc rail_gap_pct]
+    if {[dict exists $sweep driven_by]} {
+        set levels [receiver_run [dict get $sweep driven_by] $netlists [file join $folder driven] $corner $seed]
+        set dc [driven $dc $levels [dict get [snmdl::spice::corner $corner] vdd]]
+    }
+    return $dc
+}
+
+# mdl_dc's figures with those of the driven run: the receiver's V_L and
+# the driver's V_H in mV, and the worse rail gap as the one that sizes
+proc snmdl::cell_sizing::driven {dc levels vdd} {
+    foreach {key from} {received levels high levels rail_gap_pct dc} {
+        if {![dict exists [set $from] $key] || ![string is double -strict [dict get [set $from] $key]]} {
+            error "no figure $key for the driven rail gap"
+        }
+    }
+    set gap [expr {[dict get $levels received] / $vdd / 10.0}]
+    dict set dc row_gap_pct [dict get $dc rail_gap_pct]
+    dict set dc driven_vl_mv [dict get $levels received]
+    dict set dc driven_vh_mv [dict get $levels high]
+    dict set dc driven_gap_pct $gap
+    dict set dc rail_gap_pct [expr {max($gap, [dict get $dc row_gap_pct])}]
+    return $dc
 }
 
 proc snmdl::cell_sizing::mismatch {cell netlists folder corner count} {
     set gaps {}
     for {set seed 1} {$seed <= $count} {incr seed} {
-        set dc [snmdl::mdl_dc::run [file join $folder mismatch_$corner] $corner $netlists $seed \
-            [snmdl::mdl_dc::rows $cell]]
-        lappend gaps [dict get $dc $cell rail_gap_pct]
+        set dc [figures $cell $netlists [file join $folder mismatch_$corner] $corner $seed]
+        lappend gaps [dict get $dc rail_gap_pct]
     }
     return $gaps
 }
@@ -208,9 +256,9 @@ proc snmdl::cell_sizing::receiver_levels {figures roles} {
 }
 
 # The receiver's levels at one corner on the given netlists
-proc snmdl::cell_sizing::receiver_run {cell netlists folder corner} {
+proc snmdl::cell_sizing::receiver_run {cell netlists folder corner {seed ""}} {
     lassign [receiver_deck $cell] deck names roles
-    set out [snmdl::spice::run $folder [snmdl::spice::with_models $deck $corner $netlists]]
+    set out [snmdl::spice::run $folder [snmdl::spice::with_models $deck $corner $netlists $seed]]
     return [receiver_levels [snmdl::spice::figures $out $names] $roles]
 }
 
@@ -247,6 +295,11 @@ proc snmdl::cell_sizing::row {cell width result area} {
     set cells [list [format %.2f $width]]
     foreach corner $corners {
         lappend cells [format %.1f [dict get $result $corner $level]]
+    }
+    if {[dict exists [sweep $cell] driven_by]} {
+        foreach corner $corners {
+            lappend cells [format %.1f [dict get $result $corner driven_vl_mv]]
+        }
     }
     lappend cells [format %.2f [snmdl::sizing::worst_gap $result $corners]]
     lappend cells [format %.0f [tcl::mathfunc::min {*}[lmap corner $corners {
@@ -313,7 +366,7 @@ proc snmdl::cell_sizing::main {cell folder page} {
     set text "# $cell sizing sweep\n\n"
     append text "Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit $record. "
     append text "Every variant is $cell with -$option set and the library's injector, built beside the library's "
-    append text "[join [support $cell] { and }] and extracted by `signoff extract signoff/study.toml`. "
+    append text "[snmdl::chain::sentence [support $cell]] and extracted by `signoff extract signoff/study.toml`. "
     if {[receiver $cell] eq $cell} {
         append text "$cell is its own unit load, so the loads on its outputs and the load stage that gives V_M are copies of the same variant. "
     } else {
@@ -327,12 +380,25 @@ proc snmdl::cell_sizing::main {cell folder page} {
     if {"fs_hot" in $corners} {
         append text ", and fs_hot is fs (slow PMOS) under the same conditions"
     }
-    append text ". The area is that of the variant's LEF.\n\n"
+    append text ". The area is that of the variant's LEF."
+    if {[dict exists $sweep driven_by]} {
+        set driver [dict get $sweep driven_by]
+        lassign [dict get $snmdl::library::receivers pout] - input
+        append text " In use $input of $cell is driven by a PMOS open drain, which holds it at its V_H rather than at VDD, so each width is also run with $input driven by the library's $driver (its weakest pull-up path on, $cell's drains on their unit loads), and the rail gap that sizes the cell, in the worst rail gap column, the mismatch samples and the pick, is the worse of the two."
+    }
+    append text "\n\n"
     set header "| $option (um) |"
     set rule "|---|"
     foreach corner $corners {
         append header " $symbol $corner (mV) |"
         append rule "---|"
+    }
+    if {[dict exists $sweep driven_by]} {
+        set driver [dict get $sweep driven_by]
+        foreach corner $corners {
+            append header " $symbol from $driver $corner (mV) |"
+            append rule "---|"
+        }
     }
     append text "$header worst rail gap (%) | worst margin (mV) | I_on tt (uA) | area (um2) |\n"
     append text "$rule---|---|---|---|\n"
@@ -348,13 +414,23 @@ proc snmdl::cell_sizing::main {cell folder page} {
     append text "## Chosen\n\n"
     append text [format "The narrowest width within the guarded bound is %s %.2f um (%.2f um2), and the library cell is drawn with %.2f um. Its figures:\n\n" \
         $option $chosen [dict get $areas $chosen] $library]
-    append text "| corner | $symbol (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) |\n"
-    append text "|---|---|---|---|---|---|\n"
+    if {[dict exists $sweep driven_by]} {
+        append text "| corner | $symbol (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) | V_H of [dict get $sweep driven_by] (mV) | $symbol from it (mV) | rail gap (%) |\n"
+        append text "|---|---|---|---|---|---|---|---|---|\n"
+    } else {
+        append text "| corner | $symbol (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) |\n"
+        append text "|---|---|---|---|---|---|\n"
+    }
     foreach corner $corners {
         set figures [dict get $chosen_result $corner]
-        append text [format "| %s | %.1f | %.2f | %.1f | %.1f | %.1f |\n" $corner \
-            [dict get $figures $level] [dict get $figures rail_gap_pct] [dict get $figures vm_mv] \
+        append text [format "| %s | %.1f | %.2f | %.1f | %.1f | %.1f |" $corner \
+            [dict get $figures $level] [dict get $figures row_gap_pct] [dict get $figures vm_mv] \
             [dict get $figures margin_mv] [dict get $figures ion_ua]]
+        if {[dict exists $figures driven_vl_mv]} {
+            append text [format " %.1f | %.1f | %.2f |" [dict get $figures driven_vh_mv] \
+                [dict get $figures driven_vl_mv] [dict get $figures driven_gap_pct]]
+        }
+        append text \n
     }
     if {$level eq "vh_mv"} {
         append text [receiver_section $cell [dict get $netlists $chosen] $run $corners]
