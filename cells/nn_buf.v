@@ -11,8 +11,8 @@ module nn_buf (A, VBN, Y0, Y1);
     assign Y1 = ~A;
     // delays from snmdl_tt.lib, written by make char
     specify
-        (A => Y0) = (0.012, 0.050);
-        (A => Y1) = (0.011, 0.050);
+        (A => Y0) = (0.018, 0.045);
+        (A => Y1) = (0.017, 0.045);
     endspecify
 endmodule
 `endcelldefine

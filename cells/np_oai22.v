@@ -12,10 +12,10 @@ module np_oai22 (A, B, C, D, VBN, Y);
     assign Y = ~((A | B) & (C | D));
     // delays from snmdl_tt.lib, written by make char
     specify
-        (A => Y) = (0.062, 0.134);
-        (B => Y) = (0.060, 0.151);
-        (C => Y) = (0.061, 0.132);
-        (D => Y) = (0.060, 0.155);
+        (A => Y) = (0.063, 0.139);
+        (B => Y) = (0.061, 0.156);
+        (C => Y) = (0.062, 0.137);
+        (D => Y) = (0.061, 0.160);
     endspecify
 endmodule
 `endcelldefine

@@ -60,7 +60,7 @@ foreach options {
 # library name and variant tags
 foreach {options name} {
     {}                                      nn_buf
-    {-drains 2 -driver_w 0.650}             nn_buf
+    {-drains 2 -driver_w 0.800}             nn_buf
     {-drains 3}                             nn_buf_d3
     {-driver_w 0.6}                         nn_buf_w0p6
     {-driver_l 0.3}                         nn_buf_l0p3
@@ -77,7 +77,7 @@ foreach {options name} {
 # views
 test nn-4.1 {buf_views of the library cell} -body {
     snmdl::nn::buf_views [params]
-} -result {ports {A nin VBN bias Y0 nout Y1 nout VDD power VSS ground} functions {Y0 !A Y1 !A} weakest {A 1} injector_w 2.04 injector_l 0.2 driver_w 0.65 driver_l 0.13}
+} -result {ports {A nin VBN bias Y0 nout Y1 nout VDD power VSS ground} functions {Y0 !A Y1 !A} weakest {A 1} injector_w 2.04 injector_l 0.2 driver_w 0.8 driver_l 0.13}
 
 test nn-4.2 {buf_views passes the given widths, one output a drain} -body {
     set views [snmdl::nn::buf_views [params -drains 3 -driver_w 1.2 -driver_l 0.2 -injector_w 0.6 -injector_l 0.5]]

@@ -7,9 +7,11 @@ namespace eval snmdl::nn {
 # Channel sizes in um. The injector has the length of the NMOS diode MND
 # in inj_bias and fingers about as narrow, but less width in all, because
 # at V_DS = VDD it carries more than MND at VBN. 2.04 um puts its current
-# within a few % of the PMOS unit current (make bias, doc/bias.md).
+# within a few % of the PMOS unit current (make bias, doc/bias.md). The
+# driver width comes from the sizing sweep with A driven by np_oai22
+# (doc/sizing_nn_buf.md).
 proc snmdl::nn::buf_defaults {} {
-    return {drains 2 driver_w 0.65 driver_l 0.13 injector_w 2.04 injector_l 0.2 name ""}
+    return {drains 2 driver_w 0.8 driver_l 0.13 injector_w 2.04 injector_l 0.2 name ""}
 }
 
 proc snmdl::nn::buf_name {params} {

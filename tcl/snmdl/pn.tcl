@@ -471,7 +471,9 @@ proc snmdl::pn::aoi_plan {params {style ""}} {
 # column. The Y columns are tied by Metal1 below level 1, where interior
 # VSS columns keep their contacts low. The injectors sit in the PMOS row
 # in the order B A | C D under a VBP bar along its top, and each input
-# rises on Metal1 from its gate contact to its injector drains.
+# rises on Metal1 from its gate contact to its injector drains. np_oai22
+# is this plan mirrored (snmdl::np), where each NMOS named here is a PMOS,
+# VSS is VDD, VBP is VBN, and "above" reads "below".
 proc snmdl::pn::aoi_draw {params {style ""}} {
     if {$style eq ""} {
         set style [aoi_style]
