@@ -101,7 +101,7 @@ sizing: setup
 	rm -rf build/sizing
 	tclsh tcl/bench/sizing.tcl build/sizing doc/sizing.md
 
-# the sweeps of tcl/bench/cell_sizing.tcl (pn_inv1, nn_buf, pn_aoi22), into doc/sizing_CELL.md
+# the sweeps of tcl/bench/cell_sizing.tcl (pn_inv1, nn_buf, pn_aoi22, np_oai22), into doc/sizing_CELL.md
 sizing_cells: setup
 	rm -rf build/cell_sizing
 	sized=$$(tclsh tcl/bench/cell_sizing.tcl cells) && test -n "$$sized" && \

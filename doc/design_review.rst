@@ -114,7 +114,10 @@ row names its row on signoff/pending.
      - medium
      - Compare with sg13g2_o21ai_1 and with two sg13g2_or2_1 and one
        sg13g2_nand2_1; the README says so.
-     - not built: ``plan:study:kit_comparison``
+     - the chain bench (``make compare``, doc/comparison.md at commit
+       COMPARE_COMMIT: ``np_oai22`` over sg13g2_o21ai_1 and over
+       ``bench_o22ai``); tests/chain.test for the stage of several kit
+       cells
    * - DR11
      - ``magic -T ihp-sg13g2`` finds the technology file only in the working
        folder and fails from a clean clone.
@@ -194,10 +197,14 @@ row names its row on signoff/pending.
        drawn before ``np_oai22``.
      - the receiver of each open-drain kind in tcl/library.tcl, read by
        mdl_dc and ``snmdl::char`` (tests/mdl_dc.test, mdl_dc-1.5;
-       tests/char.test, char-0.1 and char-0.5 for a PMOS drain landing on
-       ``nn_buf`` A); ``nn_buf`` is drawn and characterised, with C_rcv of
-       its A pin in the Liberty (2.89 fF at tt); ``np_oai22`` is not built
-       (``plan:cell:np_oai22``)
+       tests/char.test, char-0.1, char-0.3 and char-0.5 for a PMOS drain
+       landing on ``nn_buf`` A); the ``np_oai22`` fixture in
+       signoff/snmdl.toml holds an ``nn_buf`` input on Y, and in the
+       ``signoff run`` of .ci/run its logic items pass at tt and ss and its
+       mdl_dc rows (margin and rail gap, V_H against the ``nn_buf`` load
+       stage) pass; ``make recheck`` holds the fixture's ``nn_buf``
+       receiver to C_rcv (4.93 fF at tt) and checks that no input of its
+       kind is smaller (``lightest``)
    * - DR18
      - The flow's floorplan step runs ``eliminate_dead_logic``, which deletes
        an exit-load MDL cell whose outputs are open and leaves the exit net

@@ -16,7 +16,7 @@ Magic draws no implant of its own for these strips, and this Magic (8.3.629) los
 
 ## The cell list
 
-tcl/library.tcl lists the library cells, each with its family and options, and the families, each with the file under tcl/snmdl that draws it. `make cells` (tcl/cells.tcl), the Makefile's `char` and `views` targets (`tclsh tcl/library.tcl names`), `snmdl::char`, the mdl_dc rows and the tests all read it. What a cell is beyond its name comes from its family's `views` procedure: the ports in schematic order with their kinds (`pin`, `nin`, `nout`, `pout`, `bias`, `bias_out`, `power`, `ground`), the function of each output in Liberty's syntax, and the input levels that turn the weakest pull path on. The Verilog model is written from those functions, and the CDL from the family's hand-written template in tcl/snmdl/templates, whose `@EACH` lines repeat once a drain and `@FOR` lines once an item of a list that the views give (the folded stacks of `pn_aoi22`).
+tcl/library.tcl lists the library cells, each with its family and options, and the families, each with the file under tcl/snmdl that draws it. `make cells` (tcl/cells.tcl), the Makefile's `char` and `views` targets (`tclsh tcl/library.tcl names`), `snmdl::char`, the mdl_dc rows and the tests all read it. What a cell is beyond its name comes from its family's `views` procedure: the ports in schematic order with their kinds (`pin`, `nin`, `nout`, `pout`, `bias`, `bias_out`, `power`, `ground`), the function of each output in Liberty's syntax, and the input levels that turn the weakest pull path on. The Verilog model is written from those functions, and the CDL from the family's hand-written template in tcl/snmdl/templates, whose `@EACH` lines repeat once a drain and `@FOR` lines once an item of a list that the views give (the folded stacks of `pn_aoi22` and `np_oai22`).
 
 A new cell of an existing family takes one line in tcl/library.tcl and a hand-written cells/CELL.cdl. A new family adds its procedures in tcl/snmdl and its CDL template, four files in all. The sign-off configurations are written by hand beside them: the cell's name and its `[[cell]]` entry with the fixture in signoff/snmdl.toml, and its name in signoff/study.toml, which tests/library.test holds against tcl/library.tcl. `make views` and `make decks` write the committed LEF, Liberty, Verilog and benches/mdl_dc.sp. The studies take an entry of their own where they are wanted: a sizing sweep in tcl/bench/cell_sizing.tcl and a chain setup in tcl/bench/chain.tcl.
 
@@ -83,9 +83,26 @@ The cell is 4.80 um (10 sites) wide. The injector that DR28 needs took it from 3
 
 With the library's 1.2 um stacked devices (two fingers of 0.6 um each) the cell is 4.32 um (9 sites) wide, set by the injector row. The hand-written cells/pn_aoi22.cdl lists the four injectors and the eight NMOS fingers with their middle nodes as drawn, and the CDL template writes the same lines for any `-stack_w` (tests/aoi.test compares the two for the library cell). `-stack_w` from 0.3 to 4 um always draws: a width whose 5 nm units do not split evenly goes into fingers that differ by one grid step. The two stacks are alike, and mdl_dc gave the same rail gap to five digits with A and B on, with C and D on, and with three inputs high (at tt and sf_hot, on the 1.2 um variant that `make sizing_cells` extracted just before commit 8b035cd, run with snmdl::mdl_dc::run and the row's inputs changed, not kept as a script). The weakest path of the row is therefore one stack on (A and B high, C and D low).
 
+## np_oai22
+
+`np_oai22` is the NP WIRE-OR gate, Y = !((A|B)&(C|D)): two PMOS stacks tied on Y, each of which pulls Y up while both of its inputs are low, and an NMOS injector on each input that pulls the input down when no driver holds it high. It is the dual of `pn_aoi22`, and the generator draws it from the same floor plan, mirrored about the middle of the row with every device type swapped (`snmdl::draw::mirror`, used by `snmdl::np::oai_draw`). The stacks lie in the NWell half as folded PMOS fingers, VDD B n A Y A n B VDD for the first stack and mirrored for the second, each finger pair with a middle node of its own. The injectors are those of `nn_buf` (2.04/0.2 um, three fingers of 0.68 um), so that every NMOS-injected input carries the same current, and they stand in the NMOS half in the order B A and C D under a VBN poly bar that runs along the VSS rail. The row frame and the rail pins are drawn without the mirror.
+
+| port | kind | pin |
+|---|---|---|
+| A, B, C, D | `nin` inputs, NMOS injector inside | horizontal Metal1 strips from the gate contacts to the injector drains |
+| VBN | injector bias input | Metal1 strip over the VBN poly contact at the left edge |
+| Y | `pout` open drain | Metal1 strip that ties the Y columns |
+| VDD, VSS | supply | the rails |
+
+A PMOS finger may reach down to y = 2.10 um, 0.31 um inside the NWell and 0.30 um inside the pSD strip (pSD.i), and the gate pads above the injectors leave room for fingers of up to 1.10 um. The library's 2.7 um stacked devices are therefore three fingers of 0.9 um each. The hand-written cells/np_oai22.cdl lists the four injectors and the twelve PMOS fingers with their middle nodes, and the template writes the same lines for any `-stack_w` from 0.3 to 6 um (tests/np.test). The cell is 8.64 um (18 sites) wide, 32.66 um2, twice the area of `pn_aoi22`. The four injectors set the width: every stack width of the sweep below, from 2.2 to 3.6 um, gives the same cell.
+
+A PMOS driver that holds V_H near VDD against an NMOS injector must be wide. The MDL paper (Section II) asks for a ratio near 0.1 at such a node where a PN node does with about 1, and finds NP gates about twice as slow as PN gates because of the large PMOS drivers. Here each stacked PMOS is 2.7 um against 1.2 um for each NMOS of `pn_aoi22`, from the sizing sweep below. The cost shows in capacitance rather than area: each input drives 2.7 um of PMOS gate (5.6 to 7.0 fF at tt, against 3.4 to 3.9 fF for `pn_aoi22`), and Y carries the drains of both stacks. Y falls only on its receiver's injector current, so that edge is the slow one (Against the kit).
+
+The unit load of a PMOS open drain is an `nn_buf` input (DR17). The fixture of signoff/snmdl.toml puts one on Y, biased from the fixture's `inj_bias` on the cell's own VBN, and the drains of that `nn_buf` land on `pn_inv1` inputs, so that its Miller charge counts as in a block. C_rcv of a PMOS open drain is the Liberty capacitance of `nn_buf` A.
+
 ## The DC gate
 
-The `mdl_dc` bench (benches/mdl_dc.sp, written by tcl/bench/mdl_dc.tcl from a table with one row a cell) holds every MDL cell to the paper's design rule, V_L below the next stage's threshold, and to the rail gap. For each row it builds the cell with the inputs that turn its weakest pull-down path on, loads every output with one unit load stage as the characterisation fixture does, and feeds the row's own `inj_bias` and the loads from a supply of their own. The worst output gives V_L. A second copy of the load stage has its input swept and its output on a reference injector drawn as a plain 1.0/0.25 um device line, and V_M is where its transfer curve crosses V_out = V_in. Because the reference is not a library cell, V_M stays put when the library's injector changes, which is what lets F2 fail the gate (DR2). The unit load and the V_M stage are `pn_inv1`.
+The `mdl_dc` bench (benches/mdl_dc.sp, written by tcl/bench/mdl_dc.tcl from a table with one row a cell) holds every MDL cell to the paper's design rule, V_L below the next stage's threshold, and to the rail gap. For each row it builds the cell with the inputs that turn its weakest pull-down path on, loads every output with one unit load stage as the characterisation fixture does, and feeds the row's own `inj_bias` and the loads from a supply of their own. The worst output gives V_L (V_H for the PMOS open drain of `np_oai22`, whose weakest pull-up path is one stack on, A and B low with C and D high). A second copy of the load stage has its input swept and its output on a reference injector drawn as a plain 1.0/0.25 um device line, and V_M is where its transfer curve crosses V_out = V_in. Because the reference is not a library cell, V_M stays put when the library's injector changes, which is what lets F2 fail the gate (DR2). The unit load and the V_M stage are `pn_inv1` for NMOS open drains and `nn_buf` for PMOS open drains. The V_M stage of `nn_buf` drives the same reference injector from its first drain, since both load stages have NMOS drivers.
 
 | figure | meaning |
 |---|---|
@@ -93,7 +110,7 @@ The `mdl_dc` bench (benches/mdl_dc.sp, written by tcl/bench/mdl_dc.tcl from a ta
 | CELL_rail_gap_pct | V_L in % of VDD (VDD - V_H for P-type outputs), worst output |
 | CELL_ion_ua | I_on, the DC current into the outputs in the ZERO state, summed over the outputs |
 
-The margins and rail gaps of `pn_inv1`, `pn_inv4`, `nn_buf` and `pn_aoi22` are locked rows, judged by `signoff run` at tt and ss. The rows come from tcl/library.tcl and each cell's views, and every output is loaded, as the fixture loads it (DR8). The run fails, rather than printing a margin, when the load stage never pulls its output below half the supply or its transfer curve does not cross V_out = V_in.
+The margins and rail gaps of `pn_inv1`, `pn_inv4`, `nn_buf`, `pn_aoi22` and `np_oai22` are locked rows, judged by `signoff run` at tt and ss. The rows come from tcl/library.tcl and each cell's views, and every output is loaded, as the fixture loads it (DR8). The run fails, rather than printing a margin, when the load stage never pulls its output below half the supply or its transfer curve does not cross V_out = V_in.
 
 A hand calculation checks V_L and I_on at one point. tcl/bench/handcalc.tcl fits the square law to the extracted devices of `pn_inv4`: the injector in saturation (V_SG from 0.7 to 1.1 V) and one drain in triode (V_DS of 50 mV, V_GS from 0.8 to 1.2 V). With V_SG = VDD - VBP the injector current is (k_p/2)(V_SG - V_Tp)^2, and V_L solves k_n((VDD - V_Tn)V_L - V_L^2/2) = I. tests/handcalc.test holds both figures within 25% of mdl_dc at tt. `tclsh tcl/bench/handcalc.tcl build/handcalc/run_tt tt build/handcalc/extracted`, on netlists from `signoff extract`, gave:
 
@@ -120,23 +137,32 @@ The guard for mismatch comes from 30 mismatch samples of mdl_dc at sf_hot with f
 
 Over its 30 samples at sf_hot the rail gap reached 9.24% at most (mean 8.81%, standard deviation 0.22%, mean + 3 sigma 9.49%). In the chain bench with every drain loaded the stage takes 61.5 ps at tt, against 89.1 ps for the earlier sizing (0.5/0.13 um injector on a 6 um rppd, drivers of 1.0 um, R' = 2), and the next narrower driver (0.60 um) would gain 1.8 ps. At about the same worst rail gap the library injector and bias gave 61.5 ps (0.65 um driver, 8.50%) against 65.0 ps for the earlier injector and bias (0.55 um, 8.94%), and 73.1 ps for the library injector on an 8 um rppd (41.0 uA at tt, 0.50 um, 8.36%). Most of the gain is the higher injector current. The ff and fs corners and mismatch at ss are not part of the sizing yet, beyond the unit current at ff_cold (`plan:corners`).
 
-### pn_inv1, nn_buf and pn_aoi22
+### The other MDL cells
 
-`make sizing_cells` (tcl/bench/cell_sizing.tcl) sweeps the pull-down width of the other MDL cells with the library's injector and bias. Each variant is built under the library cell's name beside the library's `inj_bias` and the library's `pn_inv1`, which is the unit load and the load stage. `pn_inv1` is its own unit load, so a `pn_inv1` variant is built alone with `inj_bias` and loads itself. The variants are extracted with `signoff extract signoff/study.toml` and run through their mdl_dc rows at tt, ss and sf_hot. The guard is found for each cell as it was for `pn_inv4`, from 30 mismatch samples at sf_hot of the narrowest width that meets 10% without one, and the pick is the narrowest width within the guarded bound. doc/sizing_pn_inv1.md, doc/sizing_nn_buf.md and doc/sizing_pn_aoi22.md hold the sweeps, and the table below comes from `make sizing_cells` at commit 7c42b2d, after MND of `inj_bias` became four fingers (DR28). The nominal figures are those of commit be415b1. The mismatch samples drew other values once `inj_bias` had other devices, so the guarded bounds moved by up to 0.3 points, and every cell kept its width.
+`make sizing_cells` (tcl/bench/cell_sizing.tcl) sweeps the driver width of the other MDL cells with the library's injector and bias. Each variant is built under the library cell's name beside the library's `inj_bias` and the library's receiver of its open drains, which is the unit load and the load stage: `pn_inv1` for NMOS open drains and `nn_buf` for the PMOS open drain of `np_oai22` (with the `pn_inv1` that loads the drains of that `nn_buf`). `pn_inv1` is its own unit load, so a `pn_inv1` variant is built alone with `inj_bias` and loads itself. The variants are extracted with `signoff extract signoff/study.toml` and run through their mdl_dc rows at tt, ss and sf_hot. The guard is found for each cell as it was for `pn_inv4`, from 30 mismatch samples at the guard corner of the narrowest width that meets 10% without one, and the pick is the narrowest width within the guarded bound. The pages doc/sizing_pn_inv1.md, doc/sizing_nn_buf.md, doc/sizing_pn_aoi22.md and doc/sizing_np_oai22.md hold the sweeps, with the area of each width.
 
-| cell | swept | chosen | guarded bound | rail gap tt / ss / sf_hot | margin tt / ss / sf_hot | I_on tt | mean + 3 sigma at sf_hot |
+A P-type output is held up by a PMOS driver, which is weakest at fs (fast NMOS, slow PMOS), so the `np_oai22` sweep adds fs_hot (fs at 1.08 V and 125 C with the low-resistance rppd corner) and takes its guard there. The rail gap of `np_oai22` is VDD - V_H, and its margin is V_H - V_M of the `nn_buf` load stage.
+
+`nn_buf` is sized for the input that it meets in use. mdl_dc holds A at VDD, but a PMOS open drain holds A at its V_H, 7 to 8% below VDD, so the driver of `nn_buf` has less gate drive. The `nn_buf` sweep therefore also runs every width with A driven by the library's `np_oai22` (one stack on, as in its mdl_dc row) and sizes the cell by the worse of the two rail gaps, in the nominal runs and in the mismatch samples. It runs at fs_hot too, where `np_oai22` gives its lowest V_H. At the earlier 0.65 um driver the driven rail gap comes to 10.26% at sf_hot against 8.50% with A at VDD (its row in doc/sizing_nn_buf.md), so the driver went to 0.80 um. The cell keeps its 4.80 um width, and A holds 4.93 fF at tt instead of 4.41 fF. The driven figures were checked once against a hand-written deck of the same circuit (np_oai22, one `nn_buf` on Y, a second `nn_buf` with A at VDD, `pn_inv1` inputs on the drains), run on the extracted cells with tcl/bench/spice.tcl at tt, ss, sf_hot and fs_hot on the 0.65 um cell, which gave the same V_H and V_L to 0.1 mV (a script that is not kept).
+
+The table below comes from `make sizing_cells`: `pn_inv1` and `pn_aoi22` at commit 7c42b2d, with the nominal figures of commit be415b1 (the mismatch samples drew other values once `inj_bias` had other devices, so their guarded bounds moved by up to 0.3 points, and every cell kept its width), `nn_buf` at commit 05dfaba and `np_oai22` at commit 05dfaba.
+
+| cell | swept | chosen | guarded bound | rail gap tt / ss / sf_hot | margin tt / ss / sf_hot | I_on tt | mean + 3 sigma at the guard corner |
 |---|---|---|---|---|---|---|---|
-| `pn_inv1` | driver, 0.50 to 0.80 um | 0.65 um | 8.66% | 5.75 / 6.64 / 8.50% | 710 / 666 / 652 mV | 57.8 uA | 9.72% |
-| `nn_buf` | driver, 0.50 to 0.80 um a drain | 0.65 um | 8.87% | 5.75 / 6.64 / 8.50% | 710 / 666 / 652 mV | 116 uA | 9.66% |
-| `pn_aoi22` | each stacked device, 1.1 to 1.8 um | 1.20 um | 9.44% | 6.24 / 7.20 / 9.18% | 704 / 660 / 644 mV | 57.8 uA | 9.72% |
+| `pn_inv1` | driver, 0.50 to 0.80 um | 0.65 um | 8.66% | 5.75 / 6.64 / 8.50% | 710 / 666 / 652 mV | 57.8 uA | 9.72% (sf_hot) |
+| `nn_buf` | driver, 0.50 to 1.00 um a drain, A at VDD and driven by `np_oai22` | 0.80 um | 8.41% | 5.19 / 6.19 / 7.75% driven (4.51 / 5.14 / 6.55% at VDD) | 725 / 682 / 673 mV | 116 uA | 8.87% (sf_hot) |
+| `pn_aoi22` | each stacked device, 1.1 to 1.8 um | 1.20 um | 9.44% | 6.24 / 7.20 / 9.18% | 704 / 660 / 644 mV | 57.8 uA | 9.72% (sf_hot) |
+| `np_oai22` | each stacked PMOS, 2.2 to 3.6 um | 2.70 um | 8.32% | 7.00 / 7.49 / 7.08%, 8.12% at fs_hot | 369 / 292 / 292 mV | 56.5 uA | 9.73% (fs_hot) |
 
-`pn_inv1` gives the V_L, rail gaps and margins of `pn_inv4` to every printed digit, because each drain of either cell meets one load injector and both sweeps take V_M from a `pn_inv1` with the variant's driver. Only the mismatch samples differ, and both cells land on 0.65 um, which is how `pn_inv1` is drawn. Its I_on is that of one drain. `nn_buf` lands on the same 0.65 um, because its driver meets the same load injector with its input at VDD. In use its input comes from a PMOS open drain and reaches at most V_H, not VDD, which this rule does not see. The stacks of `pn_aoi22` each carry the one load injector on Y, so every stacked device is sized for that current (DR8), and a stack of two 1.2 um devices meets the rule where one 0.65 um device does for `pn_inv4`, inside the guard by a small step (9.18% against 9.25% at sf_hot). The next narrower width, 1.1 um, gives 10.24% without mismatch.
+`pn_inv1` gives the V_L, rail gaps and margins of `pn_inv4` to every printed digit, because each drain of either cell meets one load injector and both sweeps take V_M from a `pn_inv1` with the variant's driver. Only the mismatch samples differ, and both cells land on 0.65 um, which is how `pn_inv1` is drawn. Its I_on is that of one drain. The stacks of `pn_aoi22` each carry the one load injector on Y, so every stacked device is sized for that current (DR8), and a stack of two 1.2 um devices meets the rule where one 0.65 um device does for `pn_inv4`, inside the guard by a small step (9.18% against 9.25% at sf_hot). The next narrower width, 1.1 um, gives 10.24% without mismatch.
 
-The margins read differently in the two kinds of sweep. Where the load stage carries the variant's driver (`pn_inv4` and `pn_inv1`), V_M falls as the driver widens, and the worst margin stays between 641 and 655 mV from 0.45 to 0.80 um before it drops to 621 mV at 1.05 um. Where the load is the library's `pn_inv1` (`nn_buf` and `pn_aoi22`), V_M stays put and the margin grows with the width. No margin in the four sweeps falls below 600 mV.
+The stacked PMOS devices of `np_oai22` meet the rule at 2.7 um, where the first pick without a guard was 2.4 um (9.15% at fs_hot). Mismatch spreads the P-type level more than the N-type ones: the standard deviation of the rail gap over 30 samples at fs_hot was 0.63% at 2.4 um, against 0.19 to 0.31% for the N-type cells at sf_hot, so the guard takes the bound down to 8.32%. The four injectors set the cell's width, so a wider stack would cost no area, but it would put more gate on each input and more drain on Y, and both edges of an NP node run on injector current. Its margin is smaller than the N-type ones (292 mV at ss), because V_M of the `nn_buf` load stage sits at about 0.7 V and V_H only some 80 mV below VDD, and it is still far from zero.
+
+The margins read differently in the two kinds of sweep. Where the load stage carries the variant's driver (`pn_inv4` and `pn_inv1`), V_M falls as the driver widens, and the worst margin stays between 641 and 655 mV from 0.45 to 0.80 um before it drops to 621 mV at 1.05 um. Where the load is a library cell (`nn_buf`, `pn_aoi22` and `np_oai22`), V_M stays put and the margin grows with the width. No N-type margin in the sweeps falls below 575 mV.
 
 ## Against the kit
 
-doc/comparison.md, written by `make compare` at commit f90df66, measures each MDL cell in the chain bench against the kit cell it replaces, a middle stage with real input edges at tt and ss. The receivers of the NN chains and the side loads of `pn_inv4` are `pn_inv1` inputs whose own drain lands on one more `pn_inv1`, as the characterisation fixture holds its unit load. The mean stage delays compare as follows:
+doc/comparison.md, written by `make compare` at commit COMPARE_COMMIT, measures each MDL cell in the chain bench against the kit cell it replaces, a middle stage with real input edges at tt and ss. The receivers of the NN chains and the side loads of `pn_inv4` are `pn_inv1` inputs whose own drain lands on one more `pn_inv1`, as the characterisation fixture holds its unit load. The mean stage delays compare as follows:
 
 | MDL stage | kit stage | delay ratio, tt | delay ratio, ss | area (um2) |
 |---|---|---|---|---|
@@ -144,11 +170,15 @@ doc/comparison.md, written by `make compare` at commit f90df66, measures each MD
 | `pn_inv4`, every drain loaded | sg13g2_inv_1, fan-out 4 | 0.92 | 0.83 | 21.77 against 5.44 |
 | `pn_inv4`, fan-out 1 | sg13g2_inv_1, fan-out 1 | 2.33 | 2.05 | 21.77 against 5.44 |
 | `pn_aoi22`, fan-out 1 | sg13g2_a22oi_1, fan-out 1 | 0.84 | 0.74 | 16.33 against 10.89 |
-| `nn_buf` between sg13g2_inv_1 stages | sg13g2_inv_1 in its place | 1.82 | 1.83 | 18.14 against 5.44 |
+| `np_oai22`, fan-out 1 | sg13g2_o21ai_1, fan-out 1 | 1.53 | 1.40 | 32.66 against 9.07 |
+| `np_oai22`, fan-out 1 | `bench_o22ai` (two sg13g2_or2_1 into sg13g2_nand2_1), fan-out 1 | 1.00 | 0.90 | 32.66 against 25.40 |
+| `nn_buf` between sg13g2_inv_1 stages | sg13g2_inv_1 in its place | 1.73 | 1.65 | 18.14 against 5.44 |
 
 `pn_inv1` takes 37.6 ps at tt and 54.3 ps at ss, against 26.2 ps and 42.1 ps for sg13g2_inv_1, on twice its area. Its rise (29.5 ps at tt) comes close to the kit inverter's, and the fall is the slow edge (45.6 ps at tt, 74.2 ps at ss), because its driver pulls the next input down against that input's injector. While its input is low it draws one injector current, 57.8 uA at tt and 37.7 uA at ss, so its PDP at 1 GHz is 1.51 fJ against 0.22 fJ at tt. The cell is there to receive NMOS open drains, and as a plain inverter it is slower and larger than the kit's and draws static current.
 
-`nn_buf` is slower than sg13g2_inv_1 in its place because it pulls its output down against the receiver's injector, while the kit inverter has that injector helping its rise. Its job is the interface from NP outputs to PN inputs, which needs an NMOS-injected input that no kit cell has. The injector that DR28 needs made it slower still: with the NMOS current raised to the unit current (46.8 to 57.8 uA at tt) and 1.5 fF more on A, the sg13g2_inv_1 before it raises A more slowly, and the fall of `nn_buf` went from 50.8 to 64.4 ps at tt and from 90.7 to 127.4 ps at ss, the ratio from 1.63 to 1.82 at tt and from 1.51 to 1.83 at ss (pages written at commits 75ed9a8 and f90df66). The same current holds the high level of A at 0.95 V at ss, 12% below VDD, so the 1 GHz run at ss no longer counts as full swing and has no power figure. Every MDL cell carries static current: a PN cell one injector for every input held low, and `nn_buf` its NMOS injector while A is high.
+`nn_buf` is slower than sg13g2_inv_1 in its place because it pulls its output down against the receiver's injector, while the kit inverter has that injector helping its rise. Its job is the interface from NP outputs to PN inputs, which needs an NMOS-injected input that no kit cell has. The injector that DR28 needs made it slower: with the NMOS current raised to the unit current (46.8 to 57.8 uA at tt) and 1.5 fF more on A, the sg13g2_inv_1 before it raises A more slowly, and the fall of `nn_buf` went from 50.8 to 64.4 ps at tt and from 90.7 to 127.4 ps at ss, the ratio from 1.63 to 1.82 at tt and from 1.51 to 1.83 at ss (pages written at commits 75ed9a8 and f90df66). The wider driver that A's real high level needs (0.80 against 0.65 um, Sizing) won part of it back: the fall takes 54.0 ps at tt and 100.4 ps at ss, and the ratio is 1.73 and 1.65. The injector holds the high level of A at 0.95 V at ss, 12% below VDD, so the 1 GHz run at ss does not count as full swing and has no power figure.
+
+`np_oai22` takes 114.1 ps a stage at tt and 165.9 ps at ss, 1.83 times `pn_aoi22`, close to the factor of two that the MDL paper gives between NP and PN gates. Both edges of its output net run on small currents. The rise is its PMOS stack against the next input's injector, and the fall is that injector's current alone into the net, which holds the next stage's A input (6.96 fF at tt) and the drains of both stacks. Against sg13g2_o21ai_1, the only OR-AND-invert cell of the kit, it is 1.53 times as slow at tt and 1.40 times at ss on 3.6 times the area. Against the whole function built from kit cells (`bench_o22ai`, two sg13g2_or2_1 into a sg13g2_nand2_1, the kit having no sg13g2_o22ai_1) it is as fast at tt and 10% faster at ss on 1.29 times the area. Its static current is two NMOS unit currents with its input low (114 uA at tt: the injector of C, tied high, and that of the next stage while Y is high) and one with its input high (57.8 uA, C alone), which is the NMOS unit current of benches/inj_bias.sp at tt (doc/bias.md) to the printed digit. Its PDP at 1 GHz is 12.6 fJ at tt, against 0.92 fJ for sg13g2_o21ai_1 and 2.99 fJ for `bench_o22ai`. At ss the 1 GHz run does not reach full swing: the input of stage 4 stays at 0.13 V, because the fall of an NP net slows as the injector leaves saturation near ground, so there is no power figure at ss. As an OAI gate on its own `np_oai22` pays in speed, area and power. It is there for the WIRE-OR of NP nodes into `nn_buf` and the PN cells, which no kit cell provides. Every MDL cell carries static current: a PN cell one injector for every input held low, and `nn_buf` its NMOS injector while A is high.
 
 The previous page (commit 2e3d06f) used a `pn_inv4` input with its drains open as the receiver of the NN chains and as the side load of `pn_inv4` with every drain loaded. With the lighter `pn_inv1` receiver, `nn_buf` went from 63.6 to 49.8 ps at tt (92.9 to 74.7 ps at ss) and sg13g2_inv_1 in its place from 36.4 to 30.6 ps (58.5 to 49.5 ps), so their ratio fell from 1.75 to 1.63 at tt and from 1.59 to 1.51 at ss. `pn_inv4` with every drain loaded became slightly slower, 61.5 to 62.9 ps at tt and 87.5 to 89.3 ps at ss, with a faster rise and a slower fall (83.7 to 88.2 ps at tt), and its ratio rose from 0.90 to 0.92 at tt and from 0.81 to 0.83 at ss. Why the lighter side loads slow the fall has not been looked into. Every other row is unchanged. The sizing sweep (doc/sizing.md) still loads each variant's drains with inputs of the variant itself, so its library row keeps the 61.5 ps of the previous page.
 
@@ -204,7 +234,7 @@ The figures in this section came from `ngspice -b case3.sp` and `ngspice -b case
 
 ## Characterisation
 
-`make char` extracts every cell of tcl/library.tcl with `signoff extract` and runs `snmdl::char` (tcl/char/) in plain tclsh on those netlists at tt and ss. The cells with open drains (`pn_inv1`, `pn_inv4`, `nn_buf`, `pn_aoi22`) are characterised, and `inj_bias` is only placed (pins and area). It writes lib/snmdl_tt.lib and lib/snmdl_ss.lib and the Verilog models with their `specify` delays (into build/lib and build/char/verilog; `make views` copies them over the committed files, and signoff's `rebuilt` compares the two). One call characterises one cell at one corner:
+`make char` extracts every cell of tcl/library.tcl with `signoff extract` and runs `snmdl::char` (tcl/char/) in plain tclsh on those netlists at tt and ss. The cells with open drains (`pn_inv1`, `pn_inv4`, `nn_buf`, `pn_aoi22`, `np_oai22`) are characterised, and `inj_bias` is only placed (pins and area). It writes lib/snmdl_tt.lib and lib/snmdl_ss.lib and the Verilog models with their `specify` delays (into build/lib and build/char/verilog; `make views` copies them over the committed files, and signoff's `rebuilt` compares the two). One call characterises one cell at one corner:
 
 ```
 tclsh
@@ -212,7 +242,7 @@ tclsh
 % snmdl::char pn_inv4 -corner tt -workers 2
 ```
 
-Each cell and corner runs as a few ngspice control decks in a pool of workers (two by default, set with `-workers` or `make char CHAR_WORKERS=N`), each with its own run folder and one ngspice thread. The first deck measures the input capacitances, the second the leakage of every input state and, where an arc has more than one side state, every side state at the middle of the grid. The slowest side state of each arc is then swept over the whole 5 by 5 grid in one deck. One transient per grid point moves the input up and then down and measures every output that switches (the four drains of `pn_inv4`) on both edges, with the kit's thresholds (50% for delay, 20% and 80% for slew). The window of each edge grows with the load and the input ramp, and the reader refuses a point where the output has not settled well inside it. The transient runs with gear integration, reltol 1e-4 and a 2 ps step limit.
+Each cell and corner runs as a few ngspice control decks in a pool of workers (two by default, set with `-workers` or `make char CHAR_WORKERS=N`), each with its own run folder and one ngspice thread. The first deck measures the input capacitances, the second the leakage of every input state and, where an arc has more than one side state, every side state at the middle of the grid. The slowest side state of each arc is then swept over the whole 5 by 5 grid in one deck. One transient per grid point moves the input up and then down and measures every output that switches (the four drains of `pn_inv4`) on both edges, with the kit's thresholds (50% for delay, 20% and 80% for slew). The window of each edge is the input ramp plus 1.0 ns plus 0.15 ns a fF of load, and the reader refuses a point where the output has not settled well inside it. The fixed part was 0.5 ns until `np_oai22`, whose Y falls on its receiver's injector alone and needs about 1.4 ns to settle at ss at the lightest load. The longer window moved no figure of the other cells by more than 1.9%, and that in a 0.41 fJ energy (the committed Liberty files against those of one `make char` with the new window, before commit cba2008). The transient runs with gear integration, reltol 1e-4 and a 2 ps step limit.
 
 | figure | how it is measured |
 |---|---|
@@ -224,11 +254,11 @@ Each cell and corner runs as a few ngspice control decks in a pool of workers (t
 
 ### Loads
 
-The net rule puts exactly one injected receiver on every connected MDL output, and OpenSTA adds that receiver's Liberty capacitance to the net. The load index of an MDL output is therefore what OpenSTA adds up on the net: the wire, every CMOS listener pin, and the receiver's pin capacitance. The unit receiver of an NMOS open drain is `pn_inv1` A, and C_rcv is its Liberty capacitance (2.38 fF at tt, 2.37 fF at ss). The fixture holds one `pn_inv1` input on every output, so a table entry at index C is simulated as the fixture plus C - C_rcv, and the grid starts at C_rcv.
+The net rule puts exactly one injected receiver on every connected MDL output, and OpenSTA adds that receiver's Liberty capacitance to the net. The load index of an MDL output is therefore what OpenSTA adds up on the net: the wire, every CMOS listener pin, and the receiver's pin capacitance. The unit receiver of an NMOS open drain is `pn_inv1` A, and C_rcv is its Liberty capacitance (2.38 fF at tt, 2.37 fF at ss). That of a PMOS open drain is `nn_buf` A (4.93 fF at tt, 4.86 fF at ss). The fixture holds one receiver of the output's kind on every output, so a table entry at index C is simulated as the fixture plus C - C_rcv, and the grid starts at C_rcv.
 
 The fixture's receiver must be in the state that C_rcv describes. Its own drain lands on one more `pn_inv1` input, as in a block, so the drain swings and its Miller charge counts. The first fixture held `pn_inv4` receivers with open drains. They presented 4.39 fF against the 5.82 fF that the shift took off, so every table was 7 to 15% fast (DR27). `make recheck` now simulates each fixture receiver on its own (the cell taken out, a source driving the output at 10 ps, the receiver's own injector off) and holds its charge over the swing to C_rcv within 2%. At tt and ss every receiver of every cell gives C_rcv to four digits. tests/char.test checks the same on the `pn_inv4` fixture (char-16.1) and shows that receivers with open drains fail it (char-16.2, 1.89 fF).
 
-C_rcv must also be the smallest injected input of its kind. A net that lands on a smaller input lies below the grid, and OpenSTA extrapolates along a line that reaches zero load at a negative delay. With `pn_inv4` A as the receiver, `nn_buf` Y0 into a `pn_aoi22` input came out 31% fast at tt (DR30). `pn_inv1` A holds 2.38 fF against 3.39 fF for `pn_aoi22` D, the smallest other input of its kind, and `make recheck` checks this for each kind and corner (items named `lightest`).
+C_rcv must also be the smallest injected input of its kind. A net that lands on a smaller input lies below the grid, and OpenSTA extrapolates along a line that reaches zero load at a negative delay. With `pn_inv4` A as the receiver, `nn_buf` Y0 into a `pn_aoi22` input came out 31% fast at tt (DR30). `pn_inv1` A holds 2.38 fF against 3.39 fF for `pn_aoi22` D, the smallest other input of its kind, and `nn_buf` A 4.93 fF against 5.56 fF for `np_oai22` D. `make recheck` checks this for each kind and corner (items named `lightest`).
 
 The loaded state is the slowest that a legal net allows. An exit receiver, whose drain is left open because its net leaves for CMOS, holds 1.89 fF at tt (1.89 fF at ss) instead of 2.38 fF (DR32). By hand, the difference is the driver's gate-drain overlap and the wiring between A and Y, times the part of the Miller swing that an open drain does not make, 1 - V_L/VDD. With the per-drain terms of the hand calculation below (0.34 fF and 0.10 fF at tt) this gives 0.41 fF against the 0.49 fF simulated. The table is therefore slow on an exit net, by the exit stage of the path bench below.
 
@@ -240,8 +270,11 @@ The plan put the shift into the fixture as a capacitor of -C_rcv on each output,
 |---|---|---|---|
 | `pn_inv1` | 6 | within 0.2% | within 0.1% |
 | `pn_inv4` | 24 | within 2.4% | within 1.1% |
-| `nn_buf` | 10 | within 1.3% | within 0.5% |
+| `nn_buf` | 10 | within 1.1% | within 0.6% |
 | `pn_aoi22` | 26 | within 1.0%, in the slowest side state, which signoff also reports | falls within 0.3% of the slow end of the side states that signoff tries, rises 7.6 to 11.5% above the one side state that it names |
+| `np_oai22` | 24 | within 0.3%, in the slowest side state | 7.8 to 18.0% above the one side state that signoff names |
+
+The rows of `nn_buf` (0.80 um driver) and `np_oai22` come from one `signoff run` on the working tree at commit 05dfaba, looked up by the same script.
 
 The points that lie between grid points after the shift carry the table's interpolation error, which is why `pn_inv4` agrees within 2.4% rather than the 0.34% of the earlier tables, whose shifted points fell near grid points. `signoff` judges a slew against the span of the side states it tries and names the quickest when a table lies below it, while the tables hold the side state with the slowest delay. The slews of `pn_aoi22` therefore lie above the named state once the receiver is counted once, which is the side of the span that the tables are meant to be on. The recheck below judges them against the whole span.
 
@@ -307,16 +340,19 @@ The capacitance of an injected input is one value for both edges: its gate and j
 |---|---|---|---|
 | `pn_inv1` A | 2.38 fF | 2.37 fF | 0.74 to 2.59 fF |
 | `pn_inv4` A | 5.82 fF | 5.65 fF | 0.68 to 2.55 fF |
-| `nn_buf` A | 4.41 fF | 4.36 fF | 0.29 to 1.92 fF |
+| `nn_buf` A | 4.93 fF | 4.86 fF | 0.20 to 2.41 fF |
 | `pn_aoi22` A, B, C, D | 3.92, 3.64, 3.69, 3.39 fF | 3.86, 3.58, 3.63, 3.33 fF | 0.06 to 2.53 fF |
+| `np_oai22` A, B, C, D | 6.96, 5.98, 6.49, 5.56 fF | 6.87, 5.89, 6.39, 5.47 fF | 0.04 to 2.97 fF |
 
-At tt `signoff`'s span reaches up to the Liberty value within its factor for `pn_aoi22`, so only its ss items fail, and for `pn_inv1` it does so at both corners. `nn_buf` A passed at tt in the same way until its injector grew to 2.04 um (DR28); its injector's current now takes more of the charge (0.73 to 2.10 fF at tt), and both corners fail. The A input of `pn_aoi22` holds the most, because its fingers sit next to the Y columns and see the Miller charge of Y. The capacitances hardly moved when the fixture's receivers changed (5.819 to 5.818 fF for `pn_inv4` A at tt), because the charge over a full edge depends only on where the drains settle, and each drain has a receiver in both fixtures.
+At tt `signoff`'s span reaches up to the Liberty value within its factor for `pn_aoi22`, so only its ss items fail, and for `pn_inv1` it does so at both corners. `nn_buf` A passed at tt in the same way until its injector grew to 2.04 um (DR28); its injector's current now takes more of the charge (1.25 to 1.58 fF at tt), and both corners fail. The inputs of `np_oai22` fail at both corners for the same reason. Its A and C fingers sit next to the Y columns, as in `pn_aoi22`, and hold the most, and the inputs of the first stack hold about 0.45 fF more than those of the second, which has not been looked into. The `nn_buf` and `np_oai22` rows are from the Liberty of commit 05dfaba and its `signoff run` above. The A input of `pn_aoi22` holds the most, because its fingers sit next to the Y columns and see the Miller charge of Y. The capacitances hardly moved when the fixture's receivers changed (5.819 to 5.818 fF for `pn_inv4` A at tt), because the charge over a full edge depends only on where the drains settle, and each drain has a receiver in both fixtures.
 
 ### Power
 
-Leakage of an MDL cell is the static current of its own supplies, so `pn_inv4` and `pn_inv1` with A low carry their injector: 69.7 uW at tt and 40.9 uW at ss, against 79 pW and 15 pW with A high for `pn_inv4` (29 pW and 7 pW for `pn_inv1`). `signoff`'s leakage items pass at both corners. `pn_aoi22` carries one injector's current for every input held low (69.7 uW each at tt), and `nn_buf` carries its NMOS injector's current with A high (69.3 uW at tt, drawn from the source that holds A), none with A low.
+Leakage of an MDL cell is the static current of its own supplies, so `pn_inv4` and `pn_inv1` with A low carry their injector: 69.7 uW at tt and 40.9 uW at ss, against 79 pW and 15 pW with A high for `pn_inv4` (29 pW and 7 pW for `pn_inv1`). `signoff`'s leakage items pass at both corners. `pn_aoi22` carries one injector's current for every input held low (69.7 uW each at tt), and `nn_buf` carries its NMOS injector's current with A high (69.3 uW at tt, drawn from the source that holds A), none with A low. `np_oai22` carries one NMOS injector's current for every input held high, drawn from the sources that hold them, and the receiver's injector through a stack while Y is high: 68.6 uW at tt with every input low and 277 uW with all four high.
 
 The internal energy of a `pn_inv4` output is what the cell's own supply gives in an edge beyond the standing current of the new state, shared among the four drains. It is small at a fast edge (0.03 fJ per output for a rise and a fall at 10 ps, tt) and grows with the input ramp, because the injector keeps running while A moves (2.2 fJ per output for both edges at 500 ps). The load of a PN output is charged by the receiver's injector from the receiver's supply, so no load energy is taken off. `signoff` takes the load's CV2 off all the same, so at the lightest load its ngspice figure comes out negative (-12.8 fJ for a `pn_inv4` output at tt, against 0.22 fJ in Liberty). Whether the item passes then depends on the bound that `signoff` puts around a figure that small: the `pn_inv1` and `pn_inv4` items pass, the `nn_buf` and `pn_aoi22` items fail and stand on signoff/pending as 'tool:'. The energy that a receiver's injector spends charging its net is in no cell's internal power (`plan:char:net_energy`).
+
+A PMOS open drain charges its whole net from the cell's own supply when it rises, so that energy is C V^2 with C the load index, the charge that OpenSTA counts again as the net's switching power. `snmdl::char` therefore takes C V^2 off the rise of every PMOS open drain (`snmdl::char::net_energy`), and the recheck does the same. Without it the tables of `np_oai22` gave 37.5 fJ for a rise and a fall at 20 fF at tt where `signoff`'s ngspice gave 11.8 to 14.9 fJ beyond the load's CV2 (one `signoff run` on the working tree before commit cba2008). With it the energy items of `np_oai22` pass at both corners.
 
 ### Hand figures
 

@@ -1,6 +1,6 @@
 # nn_buf sizing sweep
 
-Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 155cf4e. Every variant is nn_buf with -driver_w set and the library's injector, built beside the library's inj_bias, np_oai22 and pn_inv1 and extracted by `signoff extract signoff/study.toml`. The library's pn_inv1 is the unit load and the load stage that gives V_M. V_L, the margin and I_on come from the mdl_dc bench with the weakest pull-down path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner, and fs_hot is fs (slow PMOS) under the same conditions. The area is that of the variant's LEF. In use A of nn_buf is driven by a PMOS open drain, which holds it at its V_H rather than at VDD, so each width is also run with A driven by the library's np_oai22 (its weakest pull-up path on, nn_buf's drains on their unit loads), and the rail gap that sizes the cell, in the worst rail gap column, the mismatch samples and the pick, is the worse of the two.
+Written by tcl/bench/cell_sizing.tcl (`make sizing_cells`) at commit 05dfaba. Every variant is nn_buf with -driver_w set and the library's injector, built beside the library's inj_bias, np_oai22 and pn_inv1 and extracted by `signoff extract signoff/study.toml`. The library's pn_inv1 is the unit load and the load stage that gives V_M. V_L, the margin and I_on come from the mdl_dc bench with the weakest pull-down path on. sf_hot is sf at 1.08 V and 125 C with the low-resistance rppd corner, and fs_hot is fs (slow PMOS) under the same conditions. The area is that of the variant's LEF. In use A of nn_buf is driven by a PMOS open drain, which holds it at its V_H rather than at VDD, so each width is also run with A driven by the library's np_oai22 (its weakest pull-up path on, nn_buf's drains on their unit loads), and the rail gap that sizes the cell, in the worst rail gap column, the mismatch samples and the pick, is the worse of the two.
 
 | driver_w (um) | V_L tt (mV) | V_L ss (mV) | V_L sf_hot (mV) | V_L fs_hot (mV) | V_L from np_oai22 tt (mV) | V_L from np_oai22 ss (mV) | V_L from np_oai22 sf_hot (mV) | V_L from np_oai22 fs_hot (mV) | worst rail gap (%) | worst margin (mV) | I_on tt (uA) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ The first pick without a guard was driver_w 0.70 um, with a nominal rail gap of 
 
 ## Chosen
 
-The narrowest width within the guarded bound is driver_w 0.80 um (18.14 um2), and the library cell is drawn with 0.65 um. Its figures:
+The narrowest width within the guarded bound is driver_w 0.80 um (18.14 um2), and the library cell is drawn with 0.80 um. Its figures:
 
 | corner | V_L (mV) | rail gap (%) | V_M of the load (mV) | margin (mV) | I_on (uA) | V_H of np_oai22 (mV) | V_L from it (mV) | rail gap (%) |
 |---|---|---|---|---|---|---|---|---|
