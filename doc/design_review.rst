@@ -115,7 +115,7 @@ row names its row on signoff/pending.
      - Compare with sg13g2_o21ai_1 and with two sg13g2_or2_1 and one
        sg13g2_nand2_1; the README says so.
      - the chain bench (``make compare``, doc/comparison.md at commit
-       COMPARE_COMMIT: ``np_oai22`` over sg13g2_o21ai_1 and over
+       38e4a65: ``np_oai22`` over sg13g2_o21ai_1 and over
        ``bench_o22ai``); tests/chain.test for the stage of several kit
        cells
    * - DR11

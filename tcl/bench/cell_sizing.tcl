@@ -47,12 +47,16 @@ proc snmdl::cell_sizing::sweep {cell} {
     return $sweep
 }
 
+# The kind of a cell's open drains (nout or pout)
+proc snmdl::cell_sizing::kind {cell} {
+    set views [snmdl::library::views $cell]
+    return [dict get $views ports [lindex [snmdl::library::ports $views {nout pout}] 0]]
+}
+
 # The level that a cell's outputs are judged by: V_L (vl_mv) for NMOS
 # open drains, V_H (vh_mv) for PMOS ones
 proc snmdl::cell_sizing::level {cell} {
-    set views [snmdl::library::views $cell]
-    set kind [dict get $views ports [lindex [snmdl::library::ports $views {nout pout}] 0]]
-    return [dict get {nout vl_mv pout vh_mv} $kind]
+    return [dict get {nout vl_mv pout vh_mv} [kind $cell]]
 }
 
 proc snmdl::cell_sizing::name {cell width} {
@@ -61,9 +65,7 @@ proc snmdl::cell_sizing::name {cell width} {
 
 # The receiver of a cell's open drains, the unit load of its mdl_dc row
 proc snmdl::cell_sizing::receiver {cell} {
-    set views [snmdl::library::views $cell]
-    set kind [dict get $views ports [lindex [snmdl::library::ports $views {nout pout}] 0]]
-    return [lindex [dict get $snmdl::library::receivers $kind] 0]
+    return [lindex [dict get $snmdl::library::receivers [kind $cell]] 0]
 }
 
 # The library cells that a variant's runs need beside it: the receiver
@@ -171,7 +173,8 @@ proc snmdl::cell_sizing::mismatch {cell netlists folder corner count} {
 # its own sizing assumed. The deck drives each output of the cell (its
 # weakest pull-up path on) into one receiver whose drains land on their
 # own unit loads, and puts a second receiver with its input at VDD beside
-# it. Returns the deck and the names of the figures it prints.
+# it. Returns the deck, the names of the figures it prints and the nets
+# of each role (high, received, reference).
 proc snmdl::cell_sizing::receiver_deck {cell} {
     set row [dict get [snmdl::mdl_dc::rows $cell] $cell]
     if {[dict values [dict get $row outputs]] ne [lrepeat [dict size [dict get $row outputs]] p]} {

@@ -162,7 +162,7 @@ The margins read differently in the two kinds of sweep. Where the load stage car
 
 ## Against the kit
 
-doc/comparison.md, written by `make compare` at commit COMPARE_COMMIT, measures each MDL cell in the chain bench against the kit cell it replaces, a middle stage with real input edges at tt and ss. The receivers of the NN chains and the side loads of `pn_inv4` are `pn_inv1` inputs whose own drain lands on one more `pn_inv1`, as the characterisation fixture holds its unit load. The mean stage delays compare as follows:
+doc/comparison.md, written by `make compare` at commit 38e4a65, measures each MDL cell in the chain bench against the kit cell it replaces, a middle stage with real input edges at tt and ss. The receivers of the NN chains and the side loads of `pn_inv4` are `pn_inv1` inputs whose own drain lands on one more `pn_inv1`, as the characterisation fixture holds its unit load. The mean stage delays compare as follows:
 
 | MDL stage | kit stage | delay ratio, tt | delay ratio, ss | area (um2) |
 |---|---|---|---|---|
