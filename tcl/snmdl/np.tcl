@@ -20,20 +20,13 @@ proc snmdl::np::oai_defaults {} {
 # 0.31 um inside the NWell and 0.30 um inside the pSD strip (pSD.i), so
 # it is at most 1.20 um wide. The injectors fold as nn_buf's do.
 proc snmdl::np::oai_style {} {
-    return {family np_oai stack_max 6 injector ::snmdl::nn::injector_fingers
+    return {family np_oai cell np_oai22 defaults ::snmdl::np::oai_defaults
+        stack_max 6 injector ::snmdl::nn::injector_fingers
         stack_finger_max 240 bias VBN mirrored 1}
 }
 
 proc snmdl::np::oai_name {params} {
-    if {[dict get $params name] ne ""} {
-        return [dict get $params name]
-    }
-    set defaults [oai_defaults]
-    set name np_oai22
-    if {[dict get $params stack_w] != [dict get $defaults stack_w]} {
-        append name _w[tag [dict get $params stack_w]]
-    }
-    return $name[size_tags $params $defaults]
+    return [snmdl::pn::aoi_name $params [oai_style]]
 }
 
 proc snmdl::np::oai_check {params} {

@@ -191,12 +191,15 @@ proc snmdl::pn::aoi_defaults {} {
     return {stack_w 1.2 driver_l 0.13 injector_w 1.0 injector_l 0.25 name ""}
 }
 
-proc snmdl::pn::aoi_name {params} {
+proc snmdl::pn::aoi_name {params {style ""}} {
+    if {$style eq ""} {
+        set style [aoi_style]
+    }
     if {[dict get $params name] ne ""} {
         return [dict get $params name]
     }
-    set defaults [aoi_defaults]
-    set name pn_aoi22
+    set defaults [[dict get $style defaults]]
+    set name [dict get $style cell]
     if {[dict get $params stack_w] != [dict get $defaults stack_w]} {
         append name _w[tag [dict get $params stack_w]]
     }
@@ -219,12 +222,14 @@ proc snmdl::pn::aoi_check {params {style ""}} {
 }
 
 # What differs between the PN WIRE-AND and its NP dual, which is drawn by
-# the same floor plan mirrored: the family, the widest stack, the
-# procedure that folds an injector, the widest finger of a stacked
-# device in grid units, the bias port and whether the plan is mirrored.
-# An NMOS stack finger stays within 0.96 um (pSD.j).
+# the same floor plan mirrored: the family, the cell name without tags
+# and the procedure of the defaults, the widest stack, the procedure
+# that folds an injector, the widest finger of a stacked device in grid
+# units, the bias port and whether the plan is mirrored. An NMOS stack
+# finger stays within 0.96 um (pSD.j).
 proc snmdl::pn::aoi_style {} {
-    return {family pn_aoi stack_max 4 injector ::snmdl::pn::aoi_injector_fingers
+    return {family pn_aoi cell pn_aoi22 defaults ::snmdl::pn::aoi_defaults
+        stack_max 4 injector ::snmdl::pn::aoi_injector_fingers
         stack_finger_max 192 bias VBP mirrored 0}
 }
 
