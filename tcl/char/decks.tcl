@@ -202,11 +202,12 @@ proc snmdl::char::energy {plan figures edge tag slew load} {
     return $joules
 }
 
-# Energy of a rising output that is not the cell's own. A PMOS open drain
-# charges its whole net from the cell's supply, and OpenSTA counts that
-# charge again as the net's switching power, so it leaves the rise's
-# internal energy. An NMOS open drain's net is charged by the receiver's
-# injector from another supply, which the cell's supplies never see.
+# The energy of the net that a rising output charges, C V^2 at load index
+# C, which leaves the rise's internal energy. A PMOS open drain charges
+# its net from the cell's own supply, and OpenSTA counts that charge again
+# as the net's switching power. An NMOS open drain's net is charged by the
+# receiver's injector from another supply, which the cell's supplies
+# never see.
 proc snmdl::char::net_energy {plan load} {
     switch -- [dict get $plan description kind] {
         nout {return 0.0}
