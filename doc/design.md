@@ -382,4 +382,4 @@ The capacitance of VBP (2.25 fF at tt) has no hand figure in the code. Worked ou
 
 ### Time
 
-`make char` takes about 22 s of wall time and 43 s of CPU time for `pn_inv4` at both corners with two workers (one run, unpinned, at commit deb4e24). Nearly all of it is the two grid decks, one for each corner. With `nn_buf` and `pn_aoi22` it took 130 s of wall time and 251 s of CPU time (one run pinned to two cores just before commit 8b035cd, with that commit's cells and characteriser). With `pn_inv1` as a fifth cell and the unit receiver it took 95.5 s of wall time (one run pinned to two cores on a clean clone at commit ad9ed0f; the CI budget page gives the other steps). `pn_aoi22` sweeps a grid for each of its four inputs in its slowest side state, so most of the time is its eight grid decks.
+`make char` takes about 22 s of wall time and 43 s of CPU time for `pn_inv4` at both corners with two workers (one run, unpinned, at commit deb4e24). Nearly all of it is the two grid decks, one for each corner. With `nn_buf` and `pn_aoi22` it took 130 s of wall time and 251 s of CPU time (one run pinned to two cores just before commit 8b035cd, with that commit's cells and characteriser). With `pn_inv1` as a fifth cell and the unit receiver it took 95.5 s of wall time (one run pinned to two cores on a clean clone at commit ad9ed0f; the CI budget page gives the other steps). `pn_aoi22` sweeps a grid for each of its four inputs in its slowest side state, so most of the time is its eight grid decks. `np_oai22` does the same with slower edges and took 172.7 s at tt on one worker against 97.7 s for `pn_aoi22`, and with it `make char` took 378.0 s of wall time on two workers (doc/ci_budget.md gives both runs).
