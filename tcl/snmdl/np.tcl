@@ -18,7 +18,8 @@ proc snmdl::np::oai_defaults {} {
 # the PMOS stacks in the NWell half, the NMOS injectors below them under
 # a VBN bar along the VSS rail. A PMOS finger may reach down to 2.10 um,
 # 0.31 um inside the NWell and 0.30 um inside the pSD strip (pSD.i), so
-# it is at most 1.20 um wide. The injectors fold as nn_buf's do.
+# it is at most 1.20 um wide; with the library's injectors the gate pads
+# between the rows keep it to 1.10 um. The injectors fold as nn_buf's do.
 proc snmdl::np::oai_style {} {
     return {family np_oai cell np_oai22 defaults ::snmdl::np::oai_defaults
         stack_max 6 injector ::snmdl::nn::injector_fingers
