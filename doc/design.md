@@ -145,7 +145,7 @@ A P-type output is held up by a PMOS driver, which is weakest at fs (fast NMOS, 
 
 `nn_buf` is sized for the input that it meets in use. mdl_dc holds A at VDD, but a PMOS open drain holds A at its V_H, 7 to 8% below VDD, so the driver of `nn_buf` has less gate drive. The `nn_buf` sweep therefore also runs every width with A driven by the library's `np_oai22` (one stack on, as in its mdl_dc row) and sizes the cell by the worse of the two rail gaps, in the nominal runs and in the mismatch samples. It runs at fs_hot too, where `np_oai22` gives its lowest V_H. At the earlier 0.65 um driver the driven rail gap comes to 10.26% at sf_hot against 8.50% with A at VDD (its row in doc/sizing_nn_buf.md), so the driver went to 0.80 um. The cell keeps its 4.80 um width, and A holds 4.93 fF at tt instead of 4.41 fF. The driven figures were checked once against a hand-written deck of the same circuit (np_oai22, one `nn_buf` on Y, a second `nn_buf` with A at VDD, `pn_inv1` inputs on the drains), run on the extracted cells with tcl/bench/spice.tcl at tt, ss, sf_hot and fs_hot on the 0.65 um cell, which gave the same V_H and V_L to 0.1 mV (a script that is not kept).
 
-The table below comes from `make sizing_cells`: `pn_inv1` and `pn_aoi22` at commit 7c42b2d, with the nominal figures of commit be415b1 (the mismatch samples drew other values once `inj_bias` had other devices, so their guarded bounds moved by up to 0.3 points, and every cell kept its width), `nn_buf` at commit 05dfaba and `np_oai22` at commit 05dfaba.
+The table below comes from `make sizing_cells`: `pn_inv1` and `pn_aoi22` at commit 210b491, whose pages give the same figures as at commit 7c42b2d with the area of each width added (the nominal figures are those of commit be415b1, and the mismatch samples drew other values once `inj_bias` had other devices, so the guarded bounds moved by up to 0.3 points and every cell kept its width), and `nn_buf` and `np_oai22` at commit 05dfaba. `pn_aoi22` keeps its 16.33 um2 up to 1.5 um stacks and grows to 23.59 um2 at 1.6 um.
 
 | cell | swept | chosen | guarded bound | rail gap tt / ss / sf_hot | margin tt / ss / sf_hot | I_on tt | mean + 3 sigma at the guard corner |
 |---|---|---|---|---|---|---|---|
