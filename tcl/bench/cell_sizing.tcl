@@ -144,8 +144,8 @@ proc snmdl::cell_sizing::figures {cell netlists folder corner {seed ""}} {
 # mdl_dc's figures with those of the driven run: the receiver's V_L and
 # the driver's V_H in mV, and the worse rail gap as the one that sizes
 proc snmdl::cell_sizing::driven {dc levels vdd} {
-    foreach {key from} {received levels high levels rail_gap_pct dc} {
-        if {![dict exists [set $from] $key] || ![string is double -strict [dict get [set $from] $key]]} {
+    foreach {figures key} [list $levels received $levels high $dc rail_gap_pct] {
+        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
             error "no figure $key for the driven rail gap"
         }
     }

@@ -1403,7 +1403,7 @@ proc snmdl::chain::document {info rows areas hand} {
     foreach {mdl kit words} $pairs {
         set line "| $words |"
         foreach corner $corners {
-            append line " [format %.2f [expr {[mean $rows $mdl $corner] / [mean $rows $kit $corner]}]] |"
+            append line " [times [mean $rows $mdl $corner] [mean $rows $kit $corner]] |"
         }
         lappend text $line
     }

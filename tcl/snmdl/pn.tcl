@@ -192,9 +192,7 @@ proc snmdl::pn::aoi_defaults {} {
 }
 
 proc snmdl::pn::aoi_name {params {style ""}} {
-    if {$style eq ""} {
-        set style [aoi_style]
-    }
+    set style [aoi_style $style]
     if {[dict get $params name] ne ""} {
         return [dict get $params name]
     }
@@ -207,9 +205,7 @@ proc snmdl::pn::aoi_name {params {style ""}} {
 }
 
 proc snmdl::pn::aoi_check {params {style ""}} {
-    if {$style eq ""} {
-        set style [aoi_style]
-    }
+    set style [aoi_style $style]
     set family [dict get $style family]
     foreach {key lo hi} [list stack_w 0.3 [dict get $style stack_max] driver_l 0.13 0.3 \
             injector_w 0.3 4 injector_l 0.13 1.0] {
@@ -227,7 +223,11 @@ proc snmdl::pn::aoi_check {params {style ""}} {
 # that folds an injector, the widest finger of a stacked device in grid
 # units, the bias port and whether the plan is mirrored. An NMOS stack
 # finger stays within 0.96 um (pSD.j).
-proc snmdl::pn::aoi_style {} {
+# A style that a caller gave is passed on, an empty one is pn_aoi's.
+proc snmdl::pn::aoi_style {{given ""}} {
+    if {$given ne ""} {
+        return $given
+    }
     return {family pn_aoi cell pn_aoi22 defaults ::snmdl::pn::aoi_defaults
         stack_max 4 injector ::snmdl::pn::aoi_injector_fingers
         stack_finger_max 192 bias VBP mirrored 0}
@@ -264,9 +264,7 @@ proc snmdl::pn::aoi_stack_fingers {width most {family pn_aoi}} {
 # and the Metal1 that ties the Y columns (y_join), with the input Metal1
 # (y_input) between the two levels.
 proc snmdl::pn::aoi_levels {params {style ""}} {
-    if {$style eq ""} {
-        set style [aoi_style]
-    }
+    set style [aoi_style $style]
     set family [dict get $style family]
     lassign [[dict get $style injector] [dict get $params injector_w] $family] count units
     set y_top 3.30
@@ -401,9 +399,7 @@ proc snmdl::pn::aoi_pmos_x {columns net} {
 # Stack 2 and injector island 2 move right until the Metal1 of the inputs
 # on the left (B, A) and on the right (C, D) keep apart.
 proc snmdl::pn::aoi_plan {params {style ""}} {
-    if {$style eq ""} {
-        set style [aoi_style]
-    }
+    set style [aoi_style $style]
     set levels [aoi_levels $params $style]
     set fingers [llength [dict get $levels widths]]
     set ln [dict get $params driver_l]
@@ -480,9 +476,7 @@ proc snmdl::pn::aoi_plan {params {style ""}} {
 # is this plan mirrored (snmdl::np), where each NMOS named here is a PMOS,
 # VSS is VDD, VBP is VBN, and "above" reads "below".
 proc snmdl::pn::aoi_draw {params {style ""}} {
-    if {$style eq ""} {
-        set style [aoi_style]
-    }
+    set style [aoi_style $style]
     return [snmdl::draw::mirror [dict get $style mirrored] {aoi_draw_plan $params $style}]
 }
 
