@@ -24,9 +24,9 @@ test char-0.3 "np_oai22: a PMOS open drain with nn_buf A as its receiver" -body 
     list [dict get $description kind] [dict get $description receiver] [dict get $description bias]
 } -result {pout {nn_buf A} {VBN 0}}
 
-test char-0.2 "inj_bias is placed with its two outputs" -body {
+test char-0.2 "inj_bias has no arcs: its two outputs and its supplies" -body {
     set snmdl::char::placed
-} -result {inj_bias {outputs {VBP VBN}}}
+} -result {inj_bias {outputs {VBP VBN} supplies {VDD vdd VSS 0}}}
 
 # A family of the test's own whose ports and functions each case sets
 namespace eval snmdl::fake {}
@@ -564,5 +564,73 @@ test char-16.1 "the fixture's receivers hold the receiver's capacitance at tt an
 test char-16.2 "receivers with open drains hold less and fail" -body {
     held tt [file join $cases receivers.toml]
 } -result {Y0 0 Y1 0 Y2 0 Y3 0}
+
+# Static power of the cells without arcs (make recheck)
+test char-17.1 "a stated static power within 5% of the fresh one passes, just past it fails, on both sides" -body {
+    list [snmdl::recheck::leakage_ok 104.9e-6 100e-6] [snmdl::recheck::leakage_ok 105.1e-6 100e-6] \
+        [snmdl::recheck::leakage_ok 95.1e-6 100e-6] [snmdl::recheck::leakage_ok 94.9e-6 100e-6]
+} -result {1 0 1 0}
+
+set leakage_lib [snmdl::liberty::read [file join $cases leakage.lib]]
+test char-17.2 "a cell's own cell_leakage_power, in the library's unit" -body {
+    near [snmdl::recheck::stated_leakage $leakage_lib own] 196.9e-6
+} -result 1
+
+test char-17.3 "a cell without one takes the library's default, 0 W, and fails against its static power" -body {
+    set stated [snmdl::recheck::stated_leakage $leakage_lib none]
+    list $stated [snmdl::recheck::leakage_ok $stated 196.9e-6]
+} -result {0.0 0}
+
+test char-17.4 "another unit" -body {
+    near [snmdl::recheck::stated_leakage [snmdl::liberty::read [file join $cases leakage_nw.lib]] own] 196.9e-6
+} -result 1
+
+test char-17.5 "a garbled static power fails" -body {
+    snmdl::recheck::stated_leakage $leakage_lib garbled
+} -returnCodes error -result "the static power of garbled is not a number: '2e8pW'"
+
+test char-17.6 "no static power and no default fails" -body {
+    snmdl::recheck::stated_leakage [snmdl::liberty::read [file join $cases leakage_nw.lib]] none
+} -returnCodes error -result "Liberty: 0 values of default_cell_leakage_power, expected one"
+
+test char-17.7 "a unit that Liberty does not allow fails" -body {
+    snmdl::recheck::stated_leakage [snmdl::liberty::read [file join $cases leakage_unit.lib]] own
+} -returnCodes error -result "leakage_power_unit '1 picowatt' is not one that Liberty allows"
+
+test char-17.8 "a cell missing from the library fails" -body {
+    snmdl::recheck::stated_leakage $leakage_lib inj_bias
+} -returnCodes error -result "Liberty: no cell (inj_bias)"
+
+test char-17.9 "the static deck: power ports on the rail, ground ports returned through a source, outputs open" -body {
+    set deck [snmdl::recheck::static_deck inj_bias tt [file join $cases inj_bias.spice] \
+        [dict get $snmdl::char::placed inj_bias]]
+    lmap line [split $deck \n] {
+        if {![regexp {^(xdut|vrail|vret_\S+|let) } $line]} continue
+        set line
+    }
+} -result {{xdut VBP VBN rail VSS inj_bias} {vrail rail 0 1.2} {vret_VSS VSS 0 0} {let static = 0 + 1.2 * i(vret_VSS)}}
+
+test char-17.10 "a netlist without the cell's ground port fails" -body {
+    snmdl::recheck::static_deck inj_bias ss [file join $cases no_ground.spice] [dict get $snmdl::char::placed inj_bias]
+} -returnCodes error -match glob -result "*no_ground.spice: inj_bias has no port VSS"
+
+test char-17.11 "a description without a ground port fails" -body {
+    snmdl::recheck::static_deck inj_bias ss [file join $cases inj_bias.spice] {outputs {VBP VBN} supplies {VDD vdd}}
+} -returnCodes error -result "inj_bias needs a power and a ground port for its static power, it has: VDD vdd"
+
+# inj_bias on the netlist that make char extracted against the committed
+# Liberty at tt and ss, as make recheck runs it
+proc static_against {corner} {
+    global root out
+    set deck [snmdl::recheck::static_deck inj_bias $corner [file join $root build extracted inj_bias.spice] \
+        [dict get $snmdl::char::placed inj_bias]]
+    set fresh [dict get [snmdl::char::figures [snmdl::spice::run [file join $out static_$corner] $deck] static] static]
+    set stated [snmdl::recheck::stated_leakage [snmdl::liberty::read [file join $root lib snmdl_$corner.lib]] inj_bias]
+    snmdl::recheck::leakage_ok $stated $fresh
+}
+
+test char-17.12 "the committed Liberty gives inj_bias its static power at tt and ss within 5%" -body {
+    list [static_against tt] [static_against ss]
+} -result {1 1}
 
 cleanupTests

@@ -25,18 +25,21 @@ source [file join $snmdl::char::root tcl library.tcl]
 snmdl::library::load
 
 # Descriptions of the library cells from their views: the characterised
-# cells (those with open drains) and the cells that Liberty only places
-# (pins and area). Bias pins hold their injectors off while an input's
-# capacitance is measured. receiver names the cell and pin of the unit
-# load on the outputs, which the fixture holds.
+# cells (those with open drains) and the cells that have no arcs, which
+# Liberty gives with their pins, area and static power. Bias pins hold
+# their injectors off while an input's capacitance is measured. receiver
+# names the cell and pin of the unit load on the outputs, which the
+# fixture holds. supplies gives the level of each power and ground port.
 proc snmdl::char::descriptions {} {
     set cells [dict create]
     set placed [dict create]
     foreach name [snmdl::library::names] {
         set views [snmdl::library::views $name]
         set outputs [snmdl::library::ports $views {nout pout}]
+        set supplies [dict create {*}[concat {*}[lmap port [snmdl::library::ports $views power] {list $port vdd}] \
+            {*}[lmap port [snmdl::library::ports $views ground] {list $port 0}]]]
         if {$outputs eq ""} {
-            dict set placed $name outputs [snmdl::library::ports $views bias_out]
+            dict set placed $name [dict create outputs [snmdl::library::ports $views bias_out] supplies $supplies]
             continue
         }
         set bias [dict create]
@@ -56,8 +59,7 @@ proc snmdl::char::descriptions {} {
             outputs $outputs \
             functions [dict get $views functions] \
             bias $bias \
-            supplies [dict create {*}[concat {*}[lmap port [snmdl::library::ports $views power] {list $port vdd}] \
-                {*}[lmap port [snmdl::library::ports $views ground] {list $port 0}]]] \
+            supplies $supplies \
             kind $kinds \
             receiver [dict get $snmdl::library::receivers $kinds]]
     }

@@ -1,5 +1,6 @@
-# Fresh ngspice runs against the committed Liberty of the MDL cells, where
-# signoff's arcs check simulates another circuit (doc/design.md,
+# Fresh ngspice runs against the committed Liberty: the MDL cells, where
+# signoff's arcs check simulates another circuit, and the static power of
+# the cells without arcs, which signoff does not simulate (doc/design.md,
 # Characterisation)
 
 source [file join [file dirname [file normalize [info script]]] char.tcl]
@@ -51,7 +52,8 @@ proc snmdl::recheck::points {table} {
     return [list [list [lindex $slews 0] [lindex $loads end]] [list $between_slew $between_load]]
 }
 
-# Items {name ok text} for every characterised cell of one library
+# Items {name ok text} for every characterised cell of one library, and
+# the static power of every cell without arcs
 proc snmdl::recheck::library {corner lib extracted config out workers} {
     set library [snmdl::liberty::read $lib]
     set arcs [snmdl::liberty::arcs $library]
@@ -105,6 +107,13 @@ proc snmdl::recheck::library {corner lib extracted config out workers} {
             }
         }
     }
+
+    # the static power of each cell without arcs
+    dict for {cell description} $snmdl::char::placed {
+        set deck [static_deck $cell $corner [file join $extracted $cell.spice] $description]
+        lappend jobs [list [list $cell static] [file join $out $corner $cell static] $deck]
+        dict set wanted [list $cell static] {}
+    }
     set printed [snmdl::char::pool $jobs $workers ""]
 
     # fresh figures of each arc point, gathered over its side states
@@ -113,6 +122,13 @@ proc snmdl::recheck::library {corner lib extracted config out workers} {
     dict for {key entry} $wanted {
         lassign $key cell kind
         set text [dict get $printed $key]
+        if {$kind eq "static"} {
+            set fresh [dict get [snmdl::char::figures $text static] static]
+            set stated [stated_leakage $library $cell]
+            lappend items [list "$cell/$corner/leakage" [leakage_ok $stated $fresh] \
+                [format "static power: Liberty %.4g uW, ngspice %.4g uW" [expr {$stated * 1e6}] [expr {$fresh * 1e6}]]]
+            continue
+        }
         if {$kind eq "receivers"} {
             lassign $entry plan names
             set shift [dict get $plan shift]
@@ -312,6 +328,88 @@ proc snmdl::recheck::energy_sum {library cell output input slew load} {
         error "$cell $output has $found energy tables from $input, expected a rise and a fall"
     }
     return $total
+}
+
+# Static power
+
+# A deck of its own for the static power of a cell without arcs, so that
+# the figure does not come from the characteriser's supply terms: every
+# power port on one source at VDD, each ground port back to ground through
+# a 0 V source, the other ports open. The power is VDD times the current
+# that the ground ports return.
+proc snmdl::recheck::static_deck {cell corner netlist description} {
+    set ports [snmdl::spice::ports $netlist $cell]
+    set supplies [dict get $description supplies]
+    dict for {port level} $supplies {
+        if {$port ni $ports} {
+            error "$netlist: $cell has no port $port"
+        }
+    }
+    set nodes {}
+    set returns {}
+    foreach port $ports {
+        if {![dict exists $supplies $port]} {
+            lappend nodes $port
+        } elseif {[dict get $supplies $port] eq "vdd"} {
+            lappend nodes rail
+        } else {
+            lappend nodes $port
+            lappend returns $port
+        }
+    }
+    if {"rail" ni $nodes || ![llength $returns]} {
+        error "$cell needs a power and a ground port for its static power, it has: $supplies"
+    }
+    set vdd [dict get [snmdl::spice::corner $corner] vdd]
+    set lines [list "* snmdl::recheck $cell $corner static power"]
+    lappend lines [string trimright [snmdl::spice::header $corner]]
+    lappend lines ".include [file normalize $netlist]" "xdut $nodes $cell" "vrail rail 0 $vdd"
+    set terms {}
+    foreach port $returns {
+        lappend lines "vret_$port $port 0 0"
+        lappend terms "+ $vdd * i(vret_$port)"
+    }
+    lappend lines ".control" "op" "let static = 0 [join $terms { }]" \
+        "echo \"snmdl: static = \$&static\"" "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# The static power that a library gives a cell, in W: its
+# cell_leakage_power, or the library's default where it has none, as
+# OpenSTA takes it, in the library's leakage_power_unit
+proc snmdl::recheck::stated_leakage {library cell} {
+    set top [lindex $library 2]
+    set body [lindex [snmdl::liberty::group $top cell $cell] 2]
+    if {[has_attribute $body cell_leakage_power]} {
+        set value [snmdl::liberty::attribute $body cell_leakage_power]
+    } else {
+        set value [snmdl::liberty::attribute $top default_cell_leakage_power]
+    }
+    if {![string is double -strict $value]} {
+        error "the static power of $cell is not a number: '$value'"
+    }
+    set unit [string trim [snmdl::liberty::attribute $top leakage_power_unit] \"]
+    set scales {fW 1e-15 pW 1e-12 nW 1e-9 uW 1e-6 mW 1e-3 W 1.0}
+    if {![regexp {^(1|10|100)(fW|pW|nW|uW|mW|W)$} $unit -> count prefix]} {
+        error "leakage_power_unit '$unit' is not one that Liberty allows"
+    }
+    return [expr {$value * $count * [dict get $scales $prefix]}]
+}
+
+proc snmdl::recheck::has_attribute {body name} {
+    foreach entry $body {
+        if {[lindex $entry 0] eq "attr" && [lindex $entry 1] eq $name} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# A stated static power against a fresh one: within the share of the
+# fresh figure
+proc snmdl::recheck::leakage_ok {stated fresh} {
+    variable share
+    return [expr {abs($stated - $fresh) <= $share * abs($fresh)}]
 }
 
 # The fixture receivers
