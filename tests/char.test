@@ -633,4 +633,40 @@ test char-17.12 "the committed Liberty gives inj_bias its static power at tt and
     list [static_against tt] [static_against ss]
 } -result {1 1}
 
+# The static power that make char writes for the cells without arcs
+test char-17.13 "the static deck of a cell without arcs: one state, the supplies' DC power, no probe" -body {
+    set plan [snmdl::char::placed_plan inj_bias tt $cases]
+    lassign [snmdl::char::states_deck $plan] deck names
+    list $names [lmap line [split $deck \n] {
+        if {![regexp {^(xdut|vs_|vi_|cl_|let|tran)} $line]} continue
+        set line
+    }]
+} -result {leak_0 {{xdut VBP VBN VDD VSS inj_bias} {vs_VDD VDD 0 {vdd}} {vs_VSS VSS 0 0} {let leak_0 = 0 - 1.2 * i(vs_VDD) - 0 * i(vs_VSS)}}}
+
+test char-17.14 "a netlist without the cell's ground port fails" -body {
+    file mkdir [file join $out noground]
+    file copy -force [file join $cases no_ground.spice] [file join $out noground inj_bias.spice]
+    snmdl::char::placed_plan inj_bias tt [file join $out noground]
+} -returnCodes error -match glob -result "*inj_bias.spice: inj_bias has no port VSS"
+
+test char-17.15 "a cell with arcs is not taken for one without" -body {
+    snmdl::char::static_power pn_inv4 tt 1 $cases [file join $out static_wrong]
+} -returnCodes error -result "pn_inv4 is not a cell without arcs; those are: inj_bias"
+
+test char-17.16 "a missing or garbled static power result fails" -body {
+    set garbled [file join $out garbled_static.dict]
+    snmdl::spice::write $garbled "cell inj_bias corner\n"
+    list [catch {snmdl::char::read_placed [file join $out none.dict]} a] $a \
+        [catch {snmdl::char::read_placed $garbled} b] [string match "*garbled_static.dict is not a result of snmdl::char" $b]
+} -match glob -result {1 {no static power result */none.dict} 1 1}
+
+test char-17.17 "make char's static power of inj_bias agrees with the recheck's own deck at tt" -body {
+    set path [snmdl::char::static_power inj_bias tt 1 [file join $root build extracted] [file join $out static]]
+    set written [dict get [snmdl::char::read_placed $path] leakage]
+    set deck [snmdl::recheck::static_deck inj_bias tt [file join $root build extracted inj_bias.spice] \
+        [dict get $snmdl::char::placed inj_bias]]
+    set fresh [dict get [snmdl::char::figures [snmdl::spice::run [file join $out static_recheck] $deck] static] static]
+    expr {abs($written - $fresh) <= 1e-3 * $fresh}
+} -result 1
+
 cleanupTests

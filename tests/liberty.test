@@ -51,7 +51,8 @@ proc result {corner vdd} {
 }
 file mkdir $out/tt
 snmdl::spice::write $out/tt/pn_inv4.dict [result tt 1.2]\n
-set lib [snmdl::char::liberty tt [list $out/tt/pn_inv4.dict] [file join $cases lef] $out/snmdl_tt.lib]
+snmdl::spice::write $out/tt/inj_bias.dict "cell inj_bias corner tt vdd 1.2 temp 25 leakage 1.969e-4\n"
+set lib [snmdl::char::liberty tt [list $out/tt/pn_inv4.dict $out/tt/inj_bias.dict] [file join $cases lef] $out/snmdl_tt.lib]
 set library [snmdl::liberty::read $lib]
 
 # writer and reader
@@ -98,10 +99,34 @@ test liberty-1.5 "capacitance, leakage and area are written in the kit's units" 
         [snmdl::liberty::attribute [lindex $cell 2] area]
 } -result {0.006 3.5e+07 21.7728}
 
-test liberty-1.6 "a placed cell has its pins and area" -body {
+test liberty-1.6 "a cell without arcs has its area, static power in pW and pins" -body {
     set cell [snmdl::liberty::group [lindex $library 2] cell inj_bias]
-    list [snmdl::liberty::attribute [lindex $cell 2] area] [lmap pin [snmdl::liberty::groups [lindex $cell 2] pin] {lindex $pin 1}]
-} -result {45.3600 {VBP VBN}}
+    list [snmdl::liberty::attribute [lindex $cell 2] area] \
+        [snmdl::liberty::attribute [lindex $cell 2] cell_leakage_power] \
+        [lmap pin [snmdl::liberty::groups [lindex $cell 2] pin] {lindex $pin 1}]
+} -result {45.3600 1.969e+08 {VBP VBN}}
+
+test liberty-1.13 "a cell without arcs and without its static power result fails" -body {
+    snmdl::char::liberty tt [list $out/tt/pn_inv4.dict] [file join $cases lef] $out/wrong.lib
+} -returnCodes error -result "no static power result of inj_bias at tt"
+
+test liberty-1.14 "a static power result without its figure fails" -body {
+    file mkdir $out/bare
+    snmdl::spice::write $out/bare/inj_bias.dict "cell inj_bias corner tt vdd 1.2 temp 25\n"
+    snmdl::char::liberty tt [list $out/tt/pn_inv4.dict $out/bare/inj_bias.dict] [file join $cases lef] $out/wrong.lib
+} -returnCodes error -match glob -result "*/bare/inj_bias.dict has no leakage"
+
+test liberty-1.15 "a garbled static power fails" -body {
+    file mkdir $out/garbled
+    snmdl::spice::write $out/garbled/inj_bias.dict "cell inj_bias corner tt vdd 1.2 temp 25 leakage 0.2mW\n"
+    snmdl::char::liberty tt [list $out/tt/pn_inv4.dict $out/garbled/inj_bias.dict] [file join $cases lef] $out/wrong.lib
+} -returnCodes error -match glob -result "*/garbled/inj_bias.dict: the static power is not a number: '0.2mW'"
+
+test liberty-1.16 "a static power result of another corner fails" -body {
+    file mkdir $out/ssbias
+    snmdl::spice::write $out/ssbias/inj_bias.dict "cell inj_bias corner ss vdd 1.08 temp 125 leakage 1.158e-4\n"
+    snmdl::char::liberty tt [list $out/tt/pn_inv4.dict $out/ssbias/inj_bias.dict] [file join $cases lef] $out/wrong.lib
+} -returnCodes error -match glob -result "*/ssbias/inj_bias.dict is of corner ss, not tt"
 
 test liberty-1.7 "a result of another corner fails" -body {
     snmdl::char::liberty ss [list $out/tt/pn_inv4.dict] [file join $cases lef] $out/wrong.lib
@@ -114,7 +139,7 @@ test liberty-1.8 "a result at another supply fails" -body {
 } -returnCodes error -match glob -result "*was run at 1.08 V, the corner is at 1.2 V"
 
 test liberty-1.9 "a missing LEF fails" -body {
-    snmdl::char::liberty tt [list $out/tt/pn_inv4.dict] [file join $cases nokit] $out/wrong.lib
+    snmdl::char::liberty tt [list $out/tt/pn_inv4.dict $out/tt/inj_bias.dict] [file join $cases nokit] $out/wrong.lib
 } -returnCodes error -match glob -result "no LEF */nokit/*.lef"
 
 test liberty-1.10 "a LEF without SIZE fails" -body {

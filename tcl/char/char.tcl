@@ -147,6 +147,76 @@ proc snmdl::char::run {cells corners workers extracted out config} {
     return $paths
 }
 
+# The static power of cells without arcs at corners, one operating point
+# each with the leakage terms of the characterised cells (states_deck):
+# the cell alone on its supplies, its outputs open, as in a block its
+# bias outputs land only on gates. Writes OUT/CORNER/CELL.dict with the
+# power in W and returns the paths.
+proc snmdl::char::static_power {cells corners workers extracted out} {
+    variable placed
+    set plans [dict create]
+    foreach corner $corners {
+        snmdl::spice::corner $corner
+        foreach cell $cells {
+            if {![dict exists $placed $cell]} {
+                error "$cell is not a cell without arcs; those are: [dict keys $placed]"
+            }
+            dict set plans [list $cell $corner] [placed_plan $cell $corner $extracted]
+        }
+    }
+    set paths {}
+    dict for {key decks} [round $plans [list single states states_deck] $out $workers] {
+        lassign $key cell corner
+        set plan [dict get $plans $key]
+        set states [read_states $plan [dict get $decks states]]
+        if {[llength $states] != 1} {
+            error "$cell has [llength $states] input states, a cell without arcs has one"
+        }
+        set path [file join $out $corner $cell.dict]
+        snmdl::spice::write $path [dict create cell $cell corner $corner vdd [dict get $plan vdd] \
+            temp [dict get [snmdl::spice::corner $corner] temp] leakage [lindex $states 0 1]]\n
+        lappend paths $path
+    }
+    return $paths
+}
+
+# A plan for a cell without arcs: no inputs, no outputs to load, no fixture
+proc snmdl::char::placed_plan {cell corner extracted} {
+    variable placed
+    set supplies [dict get $placed $cell supplies]
+    set netlist [file join $extracted $cell.spice]
+    set ports [snmdl::spice::ports $netlist $cell]
+    foreach port [dict keys $supplies] {
+        if {$port ni $ports} {
+            error "$netlist: $cell has no port $port"
+        }
+    }
+    set description [dict create inputs {} outputs {} functions {} bias {} supplies $supplies]
+    return [dict create cell $cell corner $corner vdd [dict get [snmdl::spice::corner $corner] vdd] \
+        ports $ports netlists [list $netlist] fixture "" description $description \
+        shift 0.0 loads {} slews $snmdl::char::slews]
+}
+
+# The result of static_power for one cell at one corner
+proc snmdl::char::read_placed {path} {
+    if {![file readable $path]} {
+        error "no static power result $path"
+    }
+    set result [string trim [snmdl::spice::slurp $path]]
+    if {[catch {dict size $result}]} {
+        error "$path is not a result of snmdl::char"
+    }
+    foreach key {cell corner vdd temp leakage} {
+        if {![dict exists $result $key]} {
+            error "$path has no $key"
+        }
+    }
+    if {![string is double -strict [dict get $result leakage]]} {
+        error "$path: the static power is not a number: '[dict get $result leakage]'"
+    }
+    return $result
+}
+
 # The decks of every plan in one pool. writer, a command prefix, gives a
 # plan's decks as a list of {tag deck names}; each deck runs in
 # OUT/CORNER/CELL/TAG. Returns the figures by plan key and tag.

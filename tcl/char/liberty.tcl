@@ -3,21 +3,36 @@
 namespace eval snmdl::char {}
 
 # Write the library of one corner from result files (OUT/CORNER/CELL.dict)
-# and the LEF of every cell (its area), placed cells included
+# and the LEF of every cell (its area). Every cell without arcs needs its
+# static power result as well.
 proc snmdl::char::liberty {corner results lef_dir path} {
     variable placed
     set c [snmdl::spice::corner $corner]
     set name snmdl_$corner
     set cells [dict create]
+    set statics [dict create]
     foreach file $results {
-        set result [read_result $file]
+        if {[dict exists $placed [file rootname [file tail $file]]]} {
+            set result [read_placed $file]
+        } else {
+            set result [read_result $file]
+        }
         if {[dict get $result corner] ne $corner} {
             error "$file is of corner [dict get $result corner], not $corner"
         }
         if {abs([dict get $result vdd] - [dict get $c vdd]) > 1e-9} {
             error "$file was run at [dict get $result vdd] V, the corner is at [dict get $c vdd] V"
         }
-        dict set cells [dict get $result cell] $result
+        if {[dict exists $placed [dict get $result cell]]} {
+            dict set statics [dict get $result cell] $result
+        } else {
+            dict set cells [dict get $result cell] $result
+        }
+    }
+    foreach cell [dict keys $placed] {
+        if {![dict exists $statics $cell]} {
+            error "no static power result of $cell at $corner"
+        }
     }
     set lines {}
     lappend lines "/* Written by snmdl::char (tcl/char/liberty.tcl, make char) from the netlists of signoff extract */"
@@ -67,7 +82,7 @@ proc snmdl::char::liberty {corner results lef_dir path} {
         if {[dict exists $cells $cell]} {
             lappend lines {*}[cell_group $cell [dict get $cells $cell] $area]
         } else {
-            lappend lines {*}[placed_group $cell [dict get $placed $cell] $area]
+            lappend lines {*}[placed_group $cell [dict get $placed $cell] [dict get $statics $cell] $area]
         }
     }
     lappend lines "\}"
@@ -177,8 +192,10 @@ proc snmdl::char::cell_group {cell result area} {
     return $lines
 }
 
-proc snmdl::char::placed_group {cell description area} {
+# A cell without arcs: its area, static power and output pins
+proc snmdl::char::placed_group {cell description result area} {
     set lines [list "  cell ($cell) \{" "    area : $area;"]
+    lappend lines [format "    cell_leakage_power : %.6g;" [expr {[dict get $result leakage] * 1e12}]]
     foreach pin [dict get $description outputs] {
         lappend lines "    pin ($pin) \{" {      direction : output;} "    \}"
     }

@@ -1,5 +1,5 @@
-# make char: every characterised cell at tt and ss, then Liberty and the
-# Verilog delays taken from it
+# make char: every characterised cell at tt and ss, the static power of
+# the cells without arcs, then Liberty and the Verilog delays taken from it
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 
 if {[catch {snmdl::spice::options [dict create -workers 2 -extracted build/extracted -out build/char \
@@ -13,6 +13,8 @@ set corners {tt ss}
 set cells [dict keys $snmdl::char::cells]
 if {[catch {
     set results [snmdl::char::run $cells $corners ${-workers} ${-extracted} ${-out} ${-config}]
+    lappend results {*}[snmdl::char::static_power [dict keys $snmdl::char::placed] $corners \
+        ${-workers} ${-extracted} ${-out}]
     foreach corner $corners {
         set paths {}
         foreach path $results {
