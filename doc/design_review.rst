@@ -12,7 +12,8 @@ DR16 to DR19 restate the review of the next steps in the same document
 faults of its section Third turn that the unit receiver mends, and DR28
 the fault of the same section in the VBN mirror of ``inj_bias``. DR20 to
 DR26 (the CML family) and DR29, DR31 and DR33 belong to parts not taken
-up yet and have no row here.
+up yet and have no row here. SN1 is a fault of the characterisation
+found after those rounds.
 Each row gives the failing case, how bad it is, what was done, and the
 test or run that covers it. Where the covering part is not built yet, the
 row names its row on signoff/pending.
@@ -291,3 +292,10 @@ row names its row on signoff/pending.
      - tests/char.test, char-16.2; the exit stage x5 of ``make path``,
        6 to 12% slow on its rise at W = 2 and 8 fF (path-6.5 and
        path-6.6, listed misses)
+   * - SN1
+     - ``inj_bias`` had no cell_leakage_power, so OpenSTA took 0 W against
+       196.9 uW at tt and 115.8 uW at ss.
+     - medium
+     - ``make char`` measures its static power; the Liberty gives it.
+     - ``make recheck`` items ``inj_bias/*/leakage``; tests/char.test,
+       char-17.*

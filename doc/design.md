@@ -234,7 +234,7 @@ The figures in this section came from `ngspice -b case3.sp` and `ngspice -b case
 
 ## Characterisation
 
-`make char` extracts every cell of tcl/library.tcl with `signoff extract` and runs `snmdl::char` (tcl/char/) in plain tclsh on those netlists at tt and ss. The cells with open drains (`pn_inv1`, `pn_inv4`, `nn_buf`, `pn_aoi22`, `np_oai22`) are characterised, and `inj_bias` is only placed (pins and area). It writes lib/snmdl_tt.lib and lib/snmdl_ss.lib and the Verilog models with their `specify` delays (into build/lib and build/char/verilog; `make views` copies them over the committed files, and signoff's `rebuilt` compares the two). One call characterises one cell at one corner:
+`make char` extracts every cell of tcl/library.tcl with `signoff extract` and runs `snmdl::char` (tcl/char/) in plain tclsh on those netlists at tt and ss. The cells with open drains (`pn_inv1`, `pn_inv4`, `nn_buf`, `pn_aoi22`, `np_oai22`) are characterised. `inj_bias` has no arcs, and the Liberty gives its pins, area and static power. It writes lib/snmdl_tt.lib and lib/snmdl_ss.lib and the Verilog models with their `specify` delays (into build/lib and build/char/verilog; `make views` copies them over the committed files, and signoff's `rebuilt` compares the two). One call characterises one cell at one corner:
 
 ```
 tclsh
@@ -249,7 +249,7 @@ Each cell and corner runs as a few ngspice control decks in a pool of workers (t
 | delay, slew | the input is a straight ramp (slews of 10, 30, 80, 200 and 500 ps), the load index runs from C_rcv to 20 fF in four geometric steps |
 | input capacitance | charge that the input's source gives over a full edge at 10 ps, over the swing, mean of both edges, with the cell's own injectors off (VBP at VDD, VBN at ground) |
 | VBP and VBN capacitance | the same for a full edge on the cell's bias pin |
-| leakage | DC power of the cell's supplies and input sources in each input state; cell_leakage_power is their mean |
+| leakage | DC power of the cell's supplies and input sources in each input state; cell_leakage_power is their mean. `inj_bias` has no inputs: the DC power of its supplies with VBP and VBN open, one operating point |
 | internal power | energy of the cell's supplies in each edge beyond the standing current at its end, shared among the outputs that switch together |
 
 ### Loads
@@ -280,7 +280,7 @@ The points that lie between grid points after the shift carry the table's interp
 
 How much of `signoff`'s gap is the receiver's gate was tried once with the new tables. A copy of the tree at commit 049ec67 had a bare injector device line (`xmi0 Y0 VBP VDDF VDDF sg13_lv_pmos w=1.0u l=0.25u`, and one for each drain) in place of each fixture receiver of `pn_inv4`, so that nothing but the injector and C loads an output, and `signoff run --only arcs` ran on it. Its ngspice figures lay above the tables at the same index by 3.1 to 22.1% for delays and 3.9 to 20.3% for slews at both corners, apart from one delay near zero (-0.8 ps against -14.5 ps in the table at 200 ps and 2.38 fF). On the tables before DR27 was mended the same trial gave 5 to 30%. What is left is the receiver's gate, which the bare injector replaces by a linear capacitor of C_rcv.
 
-`make recheck` (tcl/char/recheck.tcl, part of `make ci`) stands in for the failing items. It reads the committed Liberty, takes C_rcv from the receiver's pin in it, and simulates again at the quickest slew and the heaviest load and at one point between grid points (49 ps and 9.3 fF at tt), for every arc at tt and ss and in every side state in which the arc's input moves an output. As `signoff` judges its own items, a delay must lie within 5% or 2 ps of the slowest side state and a slew within the span of the side states or 5% or 2 ps past either end. Because the tables hold the side state with the slowest delay, a slew must also lie within 5% or 2 ps of that state's own slew, which catches a slew table taken in another state that the span alone would pass. The input capacitances must lie within a factor of 1.35 of the fresh figure, and each output's rise plus fall energy within the span or a factor of 1.35 of either end (energies within 0.05 fJ pass as well). The first recheck of `pn_aoi22` (one `make recheck` just before commit 8b035cd, with that commit's Liberty) simulated only the first side state and failed 48 items, with tables up to 15% slower than that state, because the tables hold the slowest one. It shares the deck writer of `snmdl::char`, so it catches a wrong table, a wrong lookup or a stale file, not a wrong deck. At commit deb4e24 the points between grid points agreed within 0.5%.
+`make recheck` (tcl/char/recheck.tcl, part of `make ci`) stands in for the failing items. It reads the committed Liberty, takes C_rcv from the receiver's pin in it, and simulates again at the quickest slew and the heaviest load and at one point between grid points (49 ps and 9.3 fF at tt), for every arc at tt and ss and in every side state in which the arc's input moves an output. As `signoff` judges its own items, a delay must lie within 5% or 2 ps of the slowest side state and a slew within the span of the side states or 5% or 2 ps past either end. Because the tables hold the side state with the slowest delay, a slew must also lie within 5% or 2 ps of that state's own slew, which catches a slew table taken in another state that the span alone would pass. The input capacitances must lie within a factor of 1.35 of the fresh figure, and each output's rise plus fall energy within the span or a factor of 1.35 of either end (energies within 0.05 fJ pass as well). The first recheck of `pn_aoi22` (one `make recheck` just before commit 8b035cd, with that commit's Liberty) simulated only the first side state and failed 48 items, with tables up to 15% slower than that state, because the tables hold the slowest one. For the arcs it shares the deck writer of `snmdl::char`, so it catches a wrong table, a wrong lookup or a stale file, not a wrong deck. At commit deb4e24 the points between grid points agreed within 0.5%. It also simulates the static power of `inj_bias`, which no `signoff` item looks at, in a deck of its own (VDD times the current that VSS returns, not the characteriser's supply terms), and holds the Liberty's cell_leakage_power within 5% of it (items `inj_bias/tt/leakage` and `inj_bias/ss/leakage`).
 
 ### One path in OpenSTA and ngspice
 
@@ -349,6 +349,8 @@ At tt `signoff`'s span reaches up to the Liberty value within its factor for `pn
 ### Power
 
 Leakage of an MDL cell is the static current of its own supplies, so `pn_inv4` and `pn_inv1` with A low carry their injector: 69.7 uW at tt and 40.9 uW at ss, against 79 pW and 15 pW with A high for `pn_inv4` (29 pW and 7 pW for `pn_inv1`). `signoff`'s leakage items pass at both corners. `pn_aoi22` carries one injector's current for every input held low (69.7 uW each at tt), and `nn_buf` carries its NMOS injector's current with A high (69.3 uW at tt, drawn from the source that holds A), none with A low. `np_oai22` carries one NMOS injector's current for every input held high, drawn from the sources that hold them, and the receiver's injector through a stack while Y is high: 68.6 uW at tt with every input low and 277 uW with all four high.
+
+`inj_bias` draws its reference current (the rppd and MPD) and the mirror current of MPM into MND from VDD all the time. The Liberty gives that as its cell_leakage_power, taken with VBP and VBN open, since in a block they land only on injector gates: 196.9 uW at tt and 115.8 uW at ss (164.1 and 107.2 uA; `make char` on the code of commit 2494292, the committed Liberty). Every row region carries one. `make recheck` simulates it again in a deck of its own and holds the Liberty within 5%; in the same run (on commit 2494292) both corners agree to the printed 0.1 uW. As a hand figure, MPD is twice a unit injector and MPM one, so the cell carries about three unit currents: 3 x 58.10 uA x 1.2 V = 209.2 uW at tt and 3 x 37.89 uA x 1.08 V = 122.7 uW at ss, 6.2% and 6.0% above the simulated figures, with the unit currents of benches/inj_bias.sp in one `signoff run` on commit 2494292. How the current splits between the two branches was not measured.
 
 The internal energy of a `pn_inv4` output is what the cell's own supply gives in an edge beyond the standing current of the new state, shared among the four drains. It is small at a fast edge (0.03 fJ per output for a rise and a fall at 10 ps, tt) and grows with the input ramp, because the injector keeps running while A moves (2.2 fJ per output for both edges at 500 ps). The load of a PN output is charged by the receiver's injector from the receiver's supply, so no load energy is taken off. `signoff` takes the load's CV2 off all the same, so at the lightest load its ngspice figure comes out negative (-12.8 fJ for a `pn_inv4` output at tt, against 0.22 fJ in Liberty). Whether the item passes then depends on the bound that `signoff` puts around a figure that small: the `pn_inv1` and `pn_inv4` items pass, the `nn_buf` and `pn_aoi22` items fail and stand on signoff/pending as 'tool:'. The energy that a receiver's injector spends charging its net is in no cell's internal power (`plan:char:net_energy`).
 
