@@ -595,7 +595,7 @@ test char-17.6 "no static power and no default fails" -body {
 
 test char-17.7 "a unit that Liberty does not allow fails" -body {
     snmdl::recheck::stated_leakage [snmdl::liberty::read [file join $cases leakage_unit.lib]] own
-} -returnCodes error -result "leakage_power_unit '1 picowatt' is not one that Liberty allows"
+} -returnCodes error -result "leakage_power_unit '1 picowatt' is not one of 1, 10 or 100 fW to W"
 
 test char-17.8 "a cell missing from the library fails" -body {
     snmdl::recheck::stated_leakage $leakage_lib inj_bias

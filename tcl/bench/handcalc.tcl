@@ -535,11 +535,9 @@ proc snmdl::handcalc::liberty_capacitance {path cell pin} {
 # Leakage power of a cell in the input state when, in W
 proc snmdl::handcalc::liberty_leakage {path cell when} {
     set library [library $path]
-    set unit [snmdl::liberty::attribute $library leakage_power_unit]
-    if {![regexp {^(1|10|100)(f|p|n|u|m|)W$} $unit -> size scale]} {
-        error "$path: leakage_power_unit '$unit' is not one of 1, 10 or 100 fW to W"
+    if {[catch {snmdl::liberty::leakage_unit $library} watts]} {
+        error "$path: $watts"
     }
-    set watts [expr {$size * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0} $scale]}]
     set values {}
     set cell_group [snmdl::liberty::group $library cell $cell]
     foreach group [snmdl::liberty::groups [lindex $cell_group 2] leakage_power] {

@@ -199,18 +199,7 @@ proc snmdl::char::placed_plan {cell corner extracted} {
 
 # The result of static_power for one cell at one corner
 proc snmdl::char::read_placed {path} {
-    if {![file readable $path]} {
-        error "no static power result $path"
-    }
-    set result [string trim [snmdl::spice::slurp $path]]
-    if {[catch {dict size $result}]} {
-        error "$path is not a result of snmdl::char"
-    }
-    foreach key {cell corner vdd temp leakage} {
-        if {![dict exists $result $key]} {
-            error "$path has no $key"
-        }
-    }
+    set result [read_dict $path {cell corner vdd temp leakage} "no static power result"]
     if {![string is double -strict [dict get $result leakage]]} {
         error "$path: the static power is not a number: '[dict get $result leakage]'"
     }
@@ -287,14 +276,21 @@ proc snmdl::char::switching {description pin state} {
 }
 
 proc snmdl::char::read_result {path} {
+    return [read_dict $path {cell corner vdd temp slews loads capacitance leakage arcs} \
+        "no characterisation result"]
+}
+
+# A result file of snmdl::char: a dict that holds at least keys. missing
+# says what is missing where there is no file.
+proc snmdl::char::read_dict {path keys missing} {
     if {![file readable $path]} {
-        error "no characterisation result $path"
+        error "$missing $path"
     }
     set result [string trim [snmdl::spice::slurp $path]]
     if {[catch {dict size $result}]} {
         error "$path is not a result of snmdl::char"
     }
-    foreach key {cell corner vdd temp slews loads capacitance leakage arcs} {
+    foreach key $keys {
         if {![dict exists $result $key]} {
             error "$path has no $key"
         }

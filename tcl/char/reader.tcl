@@ -146,6 +146,25 @@ proc snmdl::liberty::attribute {body name} {
     return [lindex $values 0]
 }
 
+# Whether a body holds an attribute
+proc snmdl::liberty::has {body name} {
+    foreach entry $body {
+        if {[lindex $entry 0] eq "attr" && [lindex $entry 1] eq $name} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The leakage_power_unit of a library body, in W
+proc snmdl::liberty::leakage_unit {top} {
+    set unit [string trim [attribute $top leakage_power_unit] \"]
+    if {![regexp {^(1|10|100)(f|p|n|u|m|)W$} $unit -> size scale]} {
+        error "leakage_power_unit '$unit' is not one of 1, 10 or 100 fW to W"
+    }
+    return [expr {$size * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0} $scale]}]
+}
+
 # A table group as {index_1 index_2 rows}, numbers as read
 proc snmdl::liberty::table {body} {
     set parts [dict create]

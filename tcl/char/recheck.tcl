@@ -380,7 +380,7 @@ proc snmdl::recheck::static_deck {cell corner netlist description} {
 proc snmdl::recheck::stated_leakage {library cell} {
     set top [lindex $library 2]
     set body [lindex [snmdl::liberty::group $top cell $cell] 2]
-    if {[has_attribute $body cell_leakage_power]} {
+    if {[snmdl::liberty::has $body cell_leakage_power]} {
         set value [snmdl::liberty::attribute $body cell_leakage_power]
     } else {
         set value [snmdl::liberty::attribute $top default_cell_leakage_power]
@@ -388,21 +388,7 @@ proc snmdl::recheck::stated_leakage {library cell} {
     if {![string is double -strict $value]} {
         error "the static power of $cell is not a number: '$value'"
     }
-    set unit [string trim [snmdl::liberty::attribute $top leakage_power_unit] \"]
-    set scales {fW 1e-15 pW 1e-12 nW 1e-9 uW 1e-6 mW 1e-3 W 1.0}
-    if {![regexp {^(1|10|100)(fW|pW|nW|uW|mW|W)$} $unit -> count prefix]} {
-        error "leakage_power_unit '$unit' is not one that Liberty allows"
-    }
-    return [expr {$value * $count * [dict get $scales $prefix]}]
-}
-
-proc snmdl::recheck::has_attribute {body name} {
-    foreach entry $body {
-        if {[lindex $entry 0] eq "attr" && [lindex $entry 1] eq $name} {
-            return 1
-        }
-    }
-    return 0
+    return [expr {$value * [snmdl::liberty::leakage_unit $top]}]
 }
 
 # A stated static power against a fresh one: within the share of the
