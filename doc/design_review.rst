@@ -12,8 +12,8 @@ DR16 to DR19 restate the review of the next steps in the same document
 faults of its section Third turn that the unit receiver mends, and DR28
 the fault of the same section in the VBN mirror of ``inj_bias``. DR20 to
 DR26 (the CML family) and DR29, DR31 and DR33 belong to parts not taken
-up yet and have no row here. SN1 is a fault of the characterisation
-found after those rounds.
+up yet and have no row here. SN1, a fault of the characterisation, and
+SN2, one of these notes, were found after those rounds.
 Each row gives the failing case, how bad it is, what was done, and the
 test or run that covers it. Where the covering part is not built yet, the
 row names its row on signoff/pending.
@@ -299,3 +299,10 @@ row names its row on signoff/pending.
      - ``make char`` measures its static power; the Liberty gives it.
      - ``make recheck`` items ``inj_bias/*/leakage``; tests/char.test,
        char-17.*
+   * - SN2
+     - The notes held OpenSTA's error on stages whose input an injector
+       raises inside 10% and named no fast path; on some legal nets
+       these, and ``nn_buf`` falls, are timed fast.
+     - medium
+     - The notes say so.
+     - None; ``plan:char:mdl_waveform`` and ``plan:char:nn_buf_fall``

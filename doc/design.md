@@ -328,7 +328,9 @@ The x3 rise is slow because the `pn_aoi22` tables hold the slowest side state, w
 
 A rise into a receiver larger than `pn_inv1` is slow as well: x1 into the A pin of x2 (`pn_inv4`, 5.82 fF at tt) by 13 to 27%, and x2 into the A pin of x3 (`pn_aoi22`, 3.92 fF) by 4 to 15%. The tables take such a receiver as a `pn_inv1` plus a linear capacitor of the difference. With x2's input replaced by exactly that (a `pn_inv1` and 3.44 fF), n1 rises in 73.8 ps at tt and 90.9 ps at ss instead of 61.8 ps and 75.6 ps, against 75.8 ps and 96.1 ps in OpenSTA. A `pn_inv4` input therefore charges past 50% sooner than its Liberty capacitance suggests, probably because much of that capacitance is the Miller charge of its four drains, which comes late in the edge. A rise into a `pn_inv1` input (x4 on a rising Q) agrees within 6.4%.
 
-The stages whose input is a rising MDL node (x3 and x5 on a rising Q, x2 on a falling Q) are 0.6 to 9.4% fast. Liberty still takes the injector-shaped rise of such a node as a straight ramp (`plan:char:mdl_waveform`), but with the fixture's receiver in its loaded state that costs less than the limit. x4 on a falling Q is the exception, because of the n3 slew above.
+The stages whose input is a rising MDL node (x3 and x5 on a rising Q, x2 on a falling Q) are 0.6 to 9.4% fast, because Liberty takes the injector-shaped rise of such a node as a straight ramp (`plan:char:mdl_waveform`). x4 on a falling Q is the exception, because of the n3 slew above. On this path's nets, where the rise comes from a `pn_inv4` drain into `pn_inv4` A (x2) or `pn_aoi22` A (x3), or from a `pn_inv1` drain into `pn_inv1` A (x5), the straight ramp costs less than the limit. On other legal nets it costs more: a `pn_inv4` whose input a `pn_inv1` drain raises and whose Y0 lands on a `pn_inv4` input is more than 10% fast at ss in runs that are not kept, and no bench of the project times such a net.
+
+The tables of `nn_buf` take A on a straight ramp to VDD, but in use A stops short of VDD, at V_H under a PMOS open drain and at the level that a CMOS pull-up holds against the NMOS injector (0.95 V for sg13g2_inv_1 at ss, Against the kit), so the driver pulls its drains down later than the tables say: the output falls of `nn_buf` are fast in OpenSTA, and a path through `nn_buf`, a CMOS entry into `nn_buf` A most of all, can be timed faster than the circuit runs (`plan:char:nn_buf_fall`; runs that are not kept). This path holds no `nn_buf`.
 
 The exit stage x5 is 6 to 12% slow when Y rises (7.1% and 6.0% at tt, 12.4% and 11.6% at ss) and 1 to 6% fast when Y falls. DR32 expected OpenSTA to be 8 to 13% slow on exit nets with the old tables. The rise lies in that range at ss and a little below it at tt, and the fall is fast, as the other stages with a rising MDL input are. With xe's drain on one more `pn_inv1`, Y rises in 52.4 ps at tt and 61.9 ps at ss instead of 50.8 ps and 59.7 ps, so the open drain of the exit receiver accounts for 3 to 4 points of the error, and 3.8% and 8.4% remain. OpenSTA also takes the top of the D pin's capacitance range on a max path (1.60 fF rising and 2.65 fF falling at tt, against 1.42 fF and 1.68 fF nominal).
 
