@@ -301,7 +301,7 @@ Every net that a stage drives (q, n1 to n5 and the six side nets) carries a wire
 | ss | 8 fF | rise | 1132.5 ps | 1067.2 ps | 1.061 |
 | ss | 8 fF | fall | 1235.6 ps | 1187.2 ps | 1.041 |
 
-OpenSTA is slow on every path, by 4 to 11%. With W = 2 fF and a rising Q the path misses the 10% limit at both corners (1.108 at tt, and 1.1003 at ss, which the table rounds down), so `make path` fails. tests/path.test holds the path at W = 2 fF at each corner (path-6.3 and path-6.4), and both are listed misses. The stages, as ratios of OpenSTA to ngspice:
+OpenSTA is slow on each of these paths, by 4 to 11%. With W = 2 fF and a rising Q the path misses the 10% limit at both corners (1.108 at tt, and 1.1003 at ss, which the table rounds down), so `make path` fails. tests/path.test holds the path at W = 2 fF at each corner (path-6.3 and path-6.4), and both are listed misses. The stages, as ratios of OpenSTA to ngspice:
 
 | Q edge | stage | cell | arc | tt, 2 fF | tt, 8 fF | ss, 2 fF | ss, 8 fF |
 |---|---|---|---|---|---|---|---|
